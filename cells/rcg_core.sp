@@ -1,0 +1,56 @@
+* balun RCG core
+.subckt rcg_core in xp xn bp_core bn_core vdd vss
+
+* common-gate input device
+XM1 xp g1 in vss sg13_lv_nmos w=150u l=0.13u ng=15 as=43.5p ad=43.5p ps=330u pd=330u
+XRD1 vdd xp vss rsil w=2u l=216u
+
+* booster with its resistor load
+XM2 d2 in vss vss sg13_lv_nmos w=27u l=0.13u ng=3 as=7.83p ad=7.83p ps=60u pd=60u
+XM2C g1 vc d2 vss sg13_lv_nmos w=9.6u l=0.13u ng=1 as=2.78p ad=2.78p ps=19.8u pd=19.8u
+XRL vdd g1 vss rsil w=2u l=180u
+
+* surplus pull-down on the booster node
+XMPD g1 vpdf spd vss sg13_lv_nmos w=80u l=0.5u ng=8 as=23.2p ad=23.2p ps=176u pd=176u
+XRPD spd vss vss rsil w=4u l=86u
+
+* balun branch and its cascode
+XM3 d3 in vss vss sg13_lv_nmos w=280u l=0.13u ng=28 as=81.2p ad=81.2p ps=616u pd=616u
+XM3C xn vc d3 vss sg13_lv_nmos w=100u l=0.13u ng=10 as=29p ad=29p ps=220u pd=220u
+XRD3 vdd xn vss rsil w=2u l=216u
+
+* xn bleed
+XMB xn bpf vdd vdd sg13_lv_pmos w=120u l=0.5u ng=12 as=34.8p ad=34.8p ps=264u pd=264u
+
+* bleed gate filter
+XMFB bp_core vss bpf vdd sg13_lv_pmos w=0.5u l=20u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XCFB bpf vdd cap_cmim w=20u l=20u
+
+* reference diodes
+XMPR bp_core bp_core vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.6u pd=8.6u
+XMNR bn_core bn_core vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.6u pd=8.6u
+
+* cascode gate
+XMCP vc bp_core vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.6u pd=8.6u
+XMCB1 vc vc vcb vss sg13_lv_nmos w=1.33u l=0.13u ng=1 as=0.39p ad=0.39p ps=3.2u pd=3.2u
+XMCB2 vcb vcb vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.09p ad=1.09p ps=8.1u pd=8.1u
+
+* replica of the booster node
+XRLR vdd h vss rsil w=1u l=900u
+XM1T h h vt2 vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.78p ad=0.78p ps=6u pd=6u
+XM2T vt2 vt2 vss vss sg13_lv_nmos w=2.7u l=0.13u ng=1 as=0.78p ad=0.78p ps=6u pd=6u
+XMPDR h vpd spdr vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u
+XRPDR spdr vss vss rsil w=0.5u l=108u
+
+* stack current against its reference
+XM2S ds vt2 vss vss sg13_lv_nmos w=2.7u l=0.13u ng=1 as=0.78p ad=0.78p ps=6u pd=6u
+XMS1 ds ds vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.6u pd=8.6u
+XMS2 vpd ds vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.6u pd=8.6u
+XMSR vpd bn_core vss vss sg13_lv_nmos w=2.88u l=0.5u ng=1 as=0.93p ad=0.93p ps=7u pd=7u
+XCC vpd vss cap_cmim w=30u l=30u
+
+* pull-down gate filter
+XMFP vpd vdd vpdf vss sg13_lv_nmos w=0.5u l=50u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XCFP vpdf vss cap_cmim w=40u l=40u
+
+.ends rcg_core
