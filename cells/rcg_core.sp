@@ -1,12 +1,12 @@
 * balun RCG core
-.subckt rcg_core in xp xn bp_core bn_core vdd vss
+.subckt rcg_core in inb xp xn bp_core bn_core vdd vss
 
 * common-gate input device
 XM1 xp g1 in vss sg13_lv_nmos w=150u l=0.13u ng=15 as=43.5p ad=43.5p ps=330u pd=330u
 XRD1 vdd xp vss rsil w=2u l=216u
 
 * booster with its resistor load
-XM2 d2 in vss vss sg13_lv_nmos w=27u l=0.13u ng=3 as=7.83p ad=7.83p ps=60u pd=60u
+XM2 d2 inb vss vss sg13_lv_nmos w=27u l=0.13u ng=3 as=7.83p ad=7.83p ps=60u pd=60u
 XM2C g1 vc d2 vss sg13_lv_nmos w=9.6u l=0.13u ng=1 as=2.78p ad=2.78p ps=19.8u pd=19.8u
 XRL vdd g1 vss rsil w=2u l=180u
 

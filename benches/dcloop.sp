@@ -1,0 +1,21 @@
+* probalun DC loop gain
+.include fixture.sp
+.param iph=0
+Iph vdd in dc {iph}
+Vclk clk_drive 0 0
+Xdut in outp outn iref test_en inj_en tclk vref_t vdd 0 in sensep sensen probalun_open
+
+* differential injection into the integrator's high-impedance inputs
+Vbreakp sensep outp dc 0 ac 0.5
+Vbreakn sensen outn dc 0 ac 0.5 180
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 50 10 1e9
+let loop = -(v(outp) - v(outn)) / (v(sensep) - v(sensen))
+wrdata loop.txt loop
+.endc
+.end

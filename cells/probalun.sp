@@ -1,0 +1,24 @@
+* probalun top level
+.subckt probalun in outp outn iref test_en inj_en tclk vref_t vdd vss
+Xopen in outp outn iref test_en inj_en tclk vref_t vdd vss in outp outn probalun_open
+.ends probalun
+
+* Both local loops are broken out here: inb is the booster gate and sensep/sensen are the DC
+* loop's inputs. The top ties them back, and only the loop-gain testbenches drive them apart.
+.subckt probalun_open in outp outn iref test_en inj_en tclk vref_t vdd vss inb sensep sensen
+Xcore in inb xp xn bp_core bn_core vdd vss rcg_core
+Xbuffer xp xn outp outn bn_buf vdd vss out_buffer
+Xloop sensep sensen in test_en bn_loop bp_loop vdd vss dc_loop
+Xinjector in vref_t tclk inj_en bn_inj bp_inj vdd vss injector
+Xbias iref bp_core bn_core bn_buf bn_loop bp_loop bn_inj bp_inj vdd vss bias_tree
+
+* estimated wire loads
+* in: 300 um of 2 um Metal2 joining M1, M3, the sink and the injector, 0.15 fF/um with fringe
+Cwin in vss 45f
+* xp, xn: 120 um from the load resistor to the follower gate, 0.15 fF/um
+Cwxp xp vss 18f
+Cwxn xn vss 18f
+* outp, outn: 100 um to the output pad or next stage, 0.15 fF/um
+Cwoutp outp vss 15f
+Cwoutn outn vss 15f
+.ends probalun_open
