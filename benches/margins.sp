@@ -13,33 +13,47 @@ Rholdn outn sensen 1G
 Choldn sensen 0 1u
 
 .save v(outp) v(outn)
-.save @n.xdut.xopen.xcore.xm1.nsg13_lv_nmos[vds] @n.xdut.xopen.xcore.xm1.nsg13_lv_nmos[vdss]
-.save @n.xdut.xopen.xcore.xm3.nsg13_lv_nmos[vds] @n.xdut.xopen.xcore.xm3.nsg13_lv_nmos[vdss]
-.save @n.xdut.xopen.xcore.xm3c.nsg13_lv_nmos[vds] @n.xdut.xopen.xcore.xm3c.nsg13_lv_nmos[vdss]
-.save @n.xdut.xopen.xcore.xmb.nsg13_lv_pmos[vds] @n.xdut.xopen.xcore.xmb.nsg13_lv_pmos[vdss]
-.save @n.xdut.xopen.xcore.xmpd.nsg13_lv_nmos[vds] @n.xdut.xopen.xcore.xmpd.nsg13_lv_nmos[vdss]
-.save @n.xdut.xopen.xbuffer.xmfp.nsg13_lv_nmos[vds] @n.xdut.xopen.xbuffer.xmfp.nsg13_lv_nmos[vdss]
-.save @n.xdut.xopen.xbuffer.xmfn.nsg13_lv_nmos[vds] @n.xdut.xopen.xbuffer.xmfn.nsg13_lv_nmos[vdss]
-.save @n.xdut.xopen.xbuffer.xmsp.nsg13_lv_nmos[vds] @n.xdut.xopen.xbuffer.xmsp.nsg13_lv_nmos[vdss]
-.save @n.xdut.xopen.xbuffer.xmsn.nsg13_lv_nmos[vds] @n.xdut.xopen.xbuffer.xmsn.nsg13_lv_nmos[vdss]
+.save @n.xdut.xcore.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss]
+.save @n.xdut.xcore.xm3.nsg13_lv_nmos[vds] @n.xdut.xcore.xm3.nsg13_lv_nmos[vdss]
+.save @n.xdut.xcore.xm3c.nsg13_lv_nmos[vds] @n.xdut.xcore.xm3c.nsg13_lv_nmos[vdss]
+.save @n.xdut.xcore.xmb.nsg13_lv_pmos[vds] @n.xdut.xcore.xmb.nsg13_lv_pmos[vdss]
+.save @n.xdut.xcore.xmpd.nsg13_lv_nmos[vds] @n.xdut.xcore.xmpd.nsg13_lv_nmos[vdss]
+.save @n.xdut.xbuffer.xmfp.nsg13_lv_nmos[vds] @n.xdut.xbuffer.xmfp.nsg13_lv_nmos[vdss]
+.save @n.xdut.xbuffer.xmfn.nsg13_lv_nmos[vds] @n.xdut.xbuffer.xmfn.nsg13_lv_nmos[vdss]
+.save @n.xdut.xbuffer.xmsp.nsg13_lv_nmos[vds] @n.xdut.xbuffer.xmsp.nsg13_lv_nmos[vdss]
+.save @n.xdut.xbuffer.xmsn.nsg13_lv_nmos[vds] @n.xdut.xbuffer.xmsn.nsg13_lv_nmos[vdss]
 
 .control
 set num_threads=1
 tran 2n 6u
 
 * smallest vds - vdsat of each stacked device over the sweep, in mV
-let m1 = @n.xdut.xopen.xcore.xm1.nsg13_lv_nmos[vds] - @n.xdut.xopen.xcore.xm1.nsg13_lv_nmos[vdss]
-let m3 = @n.xdut.xopen.xcore.xm3.nsg13_lv_nmos[vds] - @n.xdut.xopen.xcore.xm3.nsg13_lv_nmos[vdss]
-let m3c = @n.xdut.xopen.xcore.xm3c.nsg13_lv_nmos[vds] - @n.xdut.xopen.xcore.xm3c.nsg13_lv_nmos[vdss]
-let bleed = @n.xdut.xopen.xcore.xmb.nsg13_lv_pmos[vds] - @n.xdut.xopen.xcore.xmb.nsg13_lv_pmos[vdss]
-let pulldown = @n.xdut.xopen.xcore.xmpd.nsg13_lv_nmos[vds] - @n.xdut.xopen.xcore.xmpd.nsg13_lv_nmos[vdss]
-let followp = @n.xdut.xopen.xbuffer.xmfp.nsg13_lv_nmos[vds] - @n.xdut.xopen.xbuffer.xmfp.nsg13_lv_nmos[vdss]
-let follown = @n.xdut.xopen.xbuffer.xmfn.nsg13_lv_nmos[vds] - @n.xdut.xopen.xbuffer.xmfn.nsg13_lv_nmos[vdss]
-let sinkp = @n.xdut.xopen.xbuffer.xmsp.nsg13_lv_nmos[vds] - @n.xdut.xopen.xbuffer.xmsp.nsg13_lv_nmos[vdss]
-let sinkn = @n.xdut.xopen.xbuffer.xmsn.nsg13_lv_nmos[vds] - @n.xdut.xopen.xbuffer.xmsn.nsg13_lv_nmos[vdss]
-foreach name m1 m3 m3c bleed pulldown followp follown sinkp sinkn
-  let worst = 1000 * vecmin($name)
-  echo "margin_$name""_mv = $&worst"
-end
+let m1 = @n.xdut.xcore.xm1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss]
+let m3 = @n.xdut.xcore.xm3.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm3.nsg13_lv_nmos[vdss]
+let m3c = @n.xdut.xcore.xm3c.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm3c.nsg13_lv_nmos[vdss]
+let bleed = @n.xdut.xcore.xmb.nsg13_lv_pmos[vds] - @n.xdut.xcore.xmb.nsg13_lv_pmos[vdss]
+let pulldown = @n.xdut.xcore.xmpd.nsg13_lv_nmos[vds] - @n.xdut.xcore.xmpd.nsg13_lv_nmos[vdss]
+let followp = @n.xdut.xbuffer.xmfp.nsg13_lv_nmos[vds] - @n.xdut.xbuffer.xmfp.nsg13_lv_nmos[vdss]
+let follown = @n.xdut.xbuffer.xmfn.nsg13_lv_nmos[vds] - @n.xdut.xbuffer.xmfn.nsg13_lv_nmos[vdss]
+let sinkp = @n.xdut.xbuffer.xmsp.nsg13_lv_nmos[vds] - @n.xdut.xbuffer.xmsp.nsg13_lv_nmos[vdss]
+let sinkn = @n.xdut.xbuffer.xmsn.nsg13_lv_nmos[vds] - @n.xdut.xbuffer.xmsn.nsg13_lv_nmos[vdss]
+let margin_m1_mv = 1000 * vecmin(m1)
+echo "margin_m1_mv = $&margin_m1_mv"
+let margin_m3_mv = 1000 * vecmin(m3)
+echo "margin_m3_mv = $&margin_m3_mv"
+let margin_m3c_mv = 1000 * vecmin(m3c)
+echo "margin_m3c_mv = $&margin_m3c_mv"
+let margin_bleed_mv = 1000 * vecmin(bleed)
+echo "margin_bleed_mv = $&margin_bleed_mv"
+let margin_pulldown_mv = 1000 * vecmin(pulldown)
+echo "margin_pulldown_mv = $&margin_pulldown_mv"
+let margin_followp_mv = 1000 * vecmin(followp)
+echo "margin_followp_mv = $&margin_followp_mv"
+let margin_follown_mv = 1000 * vecmin(follown)
+echo "margin_follown_mv = $&margin_follown_mv"
+let margin_sinkp_mv = 1000 * vecmin(sinkp)
+echo "margin_sinkp_mv = $&margin_sinkp_mv"
+let margin_sinkn_mv = 1000 * vecmin(sinkn)
+echo "margin_sinkn_mv = $&margin_sinkn_mv"
 .endc
 .end

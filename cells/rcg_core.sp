@@ -32,7 +32,7 @@ XMNR bn_core bn_core vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=
 
 * cascode gate
 XMCP vc bp_core vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.6u pd=8.6u
-XMCB1 vc vc vcb vss sg13_lv_nmos w=1.33u l=0.13u ng=1 as=0.39p ad=0.39p ps=3.2u pd=3.2u
+XMCB1 vc vc vcb vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.6u pd=6.6u
 XMCB2 vcb vcb vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.09p ad=1.09p ps=8.1u pd=8.1u
 
 * replica of the booster node
