@@ -8,7 +8,7 @@ XRD1 vdd xp vss rsil w=2u l=216u
 * booster with its resistor load
 XM2 d2 inb vss vss sg13_lv_nmos w=27u l=0.13u ng=3 as=7.83p ad=7.83p ps=60u pd=60u
 XM2C g1 vc d2 vss sg13_lv_nmos w=9.6u l=0.13u ng=1 as=2.78p ad=2.78p ps=19.8u pd=19.8u
-XRL vdd g1 vss rsil w=2u l=180u
+XRL vdd g1 vss rsil w=2u l=234u
 
 * surplus pull-down on the booster node
 XMPD g1 vpdf spd vss sg13_lv_nmos w=80u l=0.5u ng=8 as=23.2p ad=23.2p ps=176u pd=176u
@@ -20,7 +20,7 @@ XM3C xn vc d3 vss sg13_lv_nmos w=100u l=0.13u ng=10 as=29p ad=29p ps=220u pd=220
 XRD3 vdd xn vss rsil w=2u l=216u
 
 * xn bleed
-XMB xn bpf vdd vdd sg13_lv_pmos w=120u l=0.5u ng=12 as=34.8p ad=34.8p ps=264u pd=264u
+XMB xn bpf vdd vdd sg13_lv_pmos w=98u l=0.5u ng=14 as=28.4p ad=28.4p ps=197u pd=197u
 
 * bleed gate filter
 XMFB bp_core vss bpf vdd sg13_lv_pmos w=0.5u l=20u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
@@ -36,7 +36,7 @@ XMCB1 vc vc vcb vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.6u pd=
 XMCB2 vcb vcb vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.09p ad=1.09p ps=8.1u pd=8.1u
 
 * replica of the booster node
-XRLR vdd h vss rsil w=1u l=900u
+XRLR vdd h vss rsil w=1u l=1170u
 XM1T h h vt2 vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.78p ad=0.78p ps=6u pd=6u
 XM2T vt2 vt2 vss vss sg13_lv_nmos w=2.7u l=0.13u ng=1 as=0.78p ad=0.78p ps=6u pd=6u
 XMPDR h vpd spdr vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u
