@@ -22,7 +22,7 @@ let rt = abs(v(outp) - v(outn))
 wrdata rt.txt rt
 
 * every device's density, for the group shares
-noise v(outp,outn) Iph dec 40 1e5 1e9
+noise v(outp,outn) Iph dec 40 1e5 1e9 1
 setplot noise1
 if abs(op1.vdiff_op) < 0.03
   write noise.raw

@@ -35,14 +35,18 @@ def analyse(frequency, loop, below_unity=False):
     crossover = 10 ** (log_f[index - 1] + share * (log_f[index] - log_f[index - 1]))
     at_crossover = phase[index - 1] + share * (phase[index] - phase[index - 1])
 
-    # Refer the phase to a loop that is negative feedback at the lowest frequency
+    # Wrap the margin into -180 to 180 degrees, so a loop that is positive feedback at its
+    # lowest frequency comes out negative
     reference = 360 * np.round(phase[0] / 360)
-    margin = 180 + (at_crossover - reference)
+    margin = float((180 + at_crossover - reference + 180) % 360 - 180)
 
     # Gain margin where the phase first reaches -180 degrees, if it does
     lagging = np.nonzero(phase - reference <= -180)[0]
-    gain_margin = -float(np.interp(-180, (phase - reference)[lagging[0]::-1][:2][::-1],
-                                   db[lagging[0]::-1][:2][::-1])) if lagging.size and lagging[0] > 0 else None
+    gain_margin = None
+    if lagging.size and lagging[0] > 0:
+        index = lagging[0]
+        share = (phase[index - 1] - reference + 180) / (phase[index - 1] - phase[index])
+        gain_margin = -float(db[index - 1] + share * (db[index] - db[index - 1]))
     return crossover, margin, gain_margin
 
 

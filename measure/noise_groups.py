@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+# Device noise grouped by block, from an ngspice ASCII rawfile
+
+import re
+import sys
+
+import numpy as np
+
+import cli
+
+# Each device lands in the first group whose pattern matches its instance path
+GROUPS = [
+    ("m1", r"xcore\.xm1\."),
+    ("m3", r"xcore\.xm3c?\."),
+    ("rd", r"xcore\.xrd[13]\."),
+    ("bleed", r"xcore\.x(mb|mfb|cfb|mpr)\."),
+    ("cascode", r"xcore\.x(mcp|mcb1|mcb2)\."),
+    ("booster", r"xcore\."),
+    ("sink", r"xloop\.x(sink|rsink)\."),
+    ("loop", r"xloop\."),
+    ("bias", r"xbias\."),
+    ("buffer", r"xbuffer\."),
+    ("injector", r"xinjector\."),
+]
+
+
+def read_raw(path):
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = handle.read().splitlines()
+    except FileNotFoundError:
+        raise cli.MeasureError(f"{path}: file not found") from None
+    except (OSError, UnicodeDecodeError) as exc:
+        raise cli.MeasureError(f"{path}: cannot be read ({exc})") from None
+
+    # Read the header
+    header = {}
+    index = 0
+    while index < len(lines) and not lines[index].startswith("Variables:"):
+        key, _, value = lines[index].partition(":")
+        header[key.strip()] = value.strip()
+        index += 1
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise cli.MeasureError(f"{path}: no rawfile header with variable and point counts") from None
+    if "real" not in header.get("Flags", ""):
+        raise cli.MeasureError(f"{path}: expected real data (a noise1 plot), found flags '{header.get('Flags')}'")
+    names = []
+    for line in lines[index + 1:index + 1 + count]:
+        fields = line.split()
+        if len(fields) < 2:
+            raise cli.MeasureError(f"{path}: garbled variable line '{line}'")
+        names.append(fields[1])
+    start = index + 1 + count
+    if start >= len(lines) or not lines[start].startswith("Values:"):
+        raise cli.MeasureError(f"{path}: no 'Values:' section after {count} variables")
+
+    # Read the values, one point after the other
+    numbers = []
+    for line in lines[start + 1:]:
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            numbers.append(float(fields[-1]))
+        except ValueError:
+            raise cli.MeasureError(f"{path}: value '{fields[-1]}' is not a number") from None
+    if len(numbers) != count * points:
+        raise cli.MeasureError(f"{path}: {len(numbers)} values, {count} x {points} were expected")
+    data = np.array(numbers).reshape(points, count)
+    if not np.isfinite(data).all():
+        raise cli.MeasureError(f"{path}: NaN or infinite value in the data")
+    return dict(zip(names, data.T))
+
+
+def group(vectors):
+    if "frequency" not in vectors or "onoise_spectrum" not in vectors:
+        raise cli.MeasureError("the rawfile holds no frequency or onoise_spectrum vector")
+
+    # Keep device totals only, not their named parts
+    devices = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
+    totals = [name for name in devices
+              if not any(name != other and name.startswith(other + "_") for other in devices)]
+    if not totals:
+        raise cli.MeasureError("the rawfile holds no per-device noise (the .noise line needs its summary argument)")
+
+    power = {name: np.zeros_like(vectors["frequency"]) for name, _ in GROUPS}
+    power["rest"] = np.zeros_like(vectors["frequency"])
+    for name in totals:
+        label = next((label for label, pattern in GROUPS if re.search(pattern, name)), "rest")
+        power[label] += vectors[name] ** 2
+
+    # The groups must account for the whole spectrum
+    whole = vectors["onoise_spectrum"] ** 2
+    summed = sum(power.values())
+    error = np.max(np.abs(summed - whole) / np.maximum(whole, 1e-300))
+    if error > 0.01:
+        raise cli.MeasureError(f"the device densities miss the total by {100 * error:.2g} %")
+    return vectors["frequency"], vectors["onoise_spectrum"], {name: np.sqrt(value) for name, value in power.items()}
+
+
+def main(argv):
+    parser = cli.Parser(prog="noise_groups.py", description="Group device noise densities by block.")
+    parser.add_argument("rawfile")
+    parser.add_argument("output")
+    args = parser.parse_args(argv)
+
+    vectors = read_raw(args.rawfile)
+    frequency, total, groups = group(vectors)
+    cli.progress("noise_groups", f"{args.rawfile}: {frequency.size} points, {len(groups)} groups")
+
+    # Write a wrdata-style table
+    names = ["frequency", "onoise_spectrum", *groups]
+    columns = [frequency, total, *groups.values()]
+    with open(args.output, "w", encoding="ascii") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    return []
+
+
+if __name__ == "__main__":
+    cli.run(main)

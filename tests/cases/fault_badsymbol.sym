@@ -1,0 +1,4 @@
+0
+1
+2
+4

@@ -1,0 +1,68 @@
+# Measurement scripts
+
+The ngspice benches of probalun write their waveforms with `wrdata`, and one Python script per analysis turns a data file into the figures that the limits in `signoff/probalun.limits.toml` judge. Every script reads its file through `wrdata.py`, prints its figures as `name = value` lines on stdout and reports progress on stderr. The scripts need Python 3.11 and numpy.
+
+## Writing the data
+
+Write every file after these settings in the `.control` section:
+
+```
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata out.dat vdiff
+```
+
+ngspice prints 9 significant digits by default, and near a breakpoint late in a transient two time points a few femtoseconds apart then print as the same time. The reader refuses a scale that does not increase, so you should raise the digits with `numdgt`. Assign every expression to a vector with `let` before writing it, because a name such as `v(a) - v(b)` holds spaces and splits the header line. A complex AC vector is written as two columns of the same name (real, then imaginary), and the reader joins them into one complex column.
+
+## Command lines
+
+| Script | Command line | Input |
+|---|---|---|
+| `ac.py` | `python3 measure/ac.py FILE [--vector vdiff] [--mid 10e6]` | AC sweep of the differential transimpedance in V/A |
+| `thd.py` | `python3 measure/thd.py FILE --freq 100e6 [--periods 10] [--vectors vdiff,xp,xn]` | Transient of a steady sine response |
+| `noise.py` | `python3 measure/noise.py FILE --rt OHMS [--start 1e5] [--stop 1e9] [--vector onoise_spectrum] [--groups a,b]` | `.noise` output densities in V/rtHz |
+| `eye.py` | `python3 measure/eye.py FILE --symbols SYMFILE --baud 1e9 --start T0 [--vector vdiff]` | Transient of the PAM4 response |
+| `line.py` | `python3 measure/line.py FILE... --freqs 0,25e6,50e6,100e6 [--vector vdiff] [--skip 1e-6]` | One transient per tester-clock frequency, in the order of `--freqs` |
+| `pam4.py` | `python3 measure/pam4.py prbs7 N [--out SYMFILE]` | None |
+| `pam4.py` | `python3 measure/pam4.py pwl --symbols SYMFILE --baud 1e9 --start T0 --lead 2e-6 --low 0 --high 400e-6 --rise 100e-12 [--name ISIG] [--nodes "0 in"] [--out FILE]` | Symbol file |
+
+A script exits with 0 only when it has computed every figure. On any failure it prints one `error: ...` line on stderr, prints no figure and exits with 1. A negative option value must be joined with `=` (`--start=-1e-9`).
+
+## Figures
+
+| Script | Figure | Unit | Meaning |
+|---|---|---|---|
+| `ac.py` | `rt_db` | dBOhm | Transimpedance at the midband frequency, interpolated in log f |
+| `ac.py` | `bw_mhz` | MHz | First frequency above the midband where the response is 3 dB below it |
+| `ac.py` | `peak_db` | dB | Largest rise above the midband value at or above the midband, 0 if none |
+| `thd.py` | `thd_pct`, `hd2_pct`, `hd3_pct` | % | Distortion of the first vector over harmonics 2 to 9 |
+| `thd.py` | `thd_NAME_pct`, `hd2_NAME_pct`, `hd3_NAME_pct` | % | The same for each further vector |
+| `noise.py` | `irn_ua` | uA rms | Output noise over the band divided by `--rt` |
+| `noise.py` | `share_GROUP_ua` | uA rms | The same for one device-group density column |
+| `eye.py` | `eye_mv` | mV | Smallest of the three eye openings, negative when closed |
+| `eye.py` | `eye_low_mv`, `eye_mid_mv`, `eye_high_mv` | mV | Openings between levels 0 and 1, 1 and 2, 2 and 3 |
+| `eye.py` | `rlm` | | 3 times the smallest level spacing over the outer spacing |
+| `line.py` | `line_err_pct` | % | Largest distance of a mean from the least-squares line, over the step |
+| `line.py` | `step_mv` | mV | Mean at the highest frequency minus the mean at the lowest |
+| `line.py` | `mean_F_mv` | mV | Mean output at F MHz (`mean_25_mv`, a decimal point written as `p`) |
+
+Vector and group names in figure names are lower case, with any run of other characters than letters, digits and underscores replaced by one underscore.
+
+## How the figures are taken
+
+`ac.py` scans only upward from the midband, because the DC loop lowers the gain below it. `thd.py` takes the last whole periods that end at the last sample, resamples them linearly onto 512 points per period and reads the harmonic bins of one FFT. It refuses a record with fewer than 20 samples per period. `noise.py` integrates the squared density with trapezoids between the real sweep points and two end points interpolated linearly. Note that trapezoids on a coarse log sweep overestimate a rising density, so you should sweep at 20 points per decade or more.
+
+`eye.py` samples every symbol at every delay from 0 to 5 UI in steps of 1/64 UI, which covers the latency and the sampling phase together. Only symbols whose latest sample lies in the record are used, and at least 16 are needed. The polarity is taken from the sign of the strongest correlation between samples and symbols, and an inverted output is negated before the eyes are opened. The delay with the largest smallest eye is kept, and the earliest one wins a tie. The RLM uses the four level means at that delay (the IEEE 802.3bj form). The 802.3bs form, min(3 ES1, 3 ES2, 2 - 3 ES1, 2 - 3 ES2), can differ when both inner levels move.
+
+`line.py` averages each record over time, not over samples, because ngspice steps are uneven. For a tester-clock frequency above zero the average covers the whole periods after `--skip` that end at the last sample, and for 0 Hz it covers everything after `--skip`.
+
+## Stimulus files
+
+`pam4.py prbs7` writes one symbol a line. The bits come from x^7 + x^6 + 1 seeded with all ones, each new feedback bit being the output. Two bits make one symbol, first bit as the most significant, in Gray order (00, 01, 11, 10 give 0, 1, 2, 3).
+
+`pam4.py pwl` writes a current source for `.include`. Its first line is a comment holding the command that made it. The source sits at the mean of `--low` and `--high` from time zero, and each symbol edge is centred on its boundary `T0 + k/baud` with the full `--rise` time, so the 50 % crossing falls on the boundary. `--lead` is the least lead-in the DC loop needs, and a `--start` earlier than `--lead` is refused. With the default `--nodes "0 in"` a positive value drives current into node `in`.
+
+## Tests
+
+Run `python3 -m pytest tests` from the repository root. The synthetic inputs in `tests/cases/` are written by `tests/cases/make_cases.py`, and every other data file there comes from the ngspice deck named in its title line. A test rebuilds the synthetic files and, with ngspice-45 installed, reruns every deck, so you must regenerate the cases after you change a generator or a deck.
