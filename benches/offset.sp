@@ -10,5 +10,19 @@ set num_threads=1
 op
 let vos_mv = 1000 * (v(outp) - v(outn))
 echo "vos_mv = $&vos_mv"
+
+* integrator's static current error, the offset times its Gm
+let integrator_gm_us = 1e6 * @n.xdut.xopen.xloop.xpb.nsg13_lv_pmos[gm]
+let integrator_error_na = integrator_gm_us * vos_mv
+echo "integrator_gm_us = $&integrator_gm_us"
+echo "integrator_error_na = $&integrator_error_na"
+
+* standing currents that mismatch moves
+let i1_ua = 1e6 * @n.xdut.xopen.xcore.xm1.nsg13_lv_nmos[ids]
+let i3_ua = 1e6 * @n.xdut.xopen.xcore.xm3.nsg13_lv_nmos[ids]
+let integrator_v = v(xdut.xopen.xloop.vint)
+echo "i1_ua = $&i1_ua"
+echo "i3_ua = $&i3_ua"
+echo "integrator_v = $&integrator_v"
 .endc
 .end

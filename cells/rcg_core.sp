@@ -28,29 +28,33 @@ XCFB bpf vdd cap_cmim w=20u l=20u
 
 * reference diodes
 XMPR bp_core bp_core vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.6u pd=8.6u
-XMNR bn_core bn_core vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.6u pd=8.6u
+XMNR bn_core bn_core vss vss sg13_lv_nmos w=16u l=2u ng=4 as=4.64p ad=4.64p ps=34u pd=34u
 
 * cascode gate
 XMCP vc bp_core vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.6u pd=8.6u
 XMCB1 vc vc vcb vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.6u pd=6.6u
 XMCB2 vcb vcb vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.09p ad=1.09p ps=8.1u pd=8.1u
 
-* replica of the booster node
-XRLR vdd h vss rsil w=1u l=1170u
-XM1T h h vt2 vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.78p ad=0.78p ps=6u pd=6u
-XM2T vt2 vt2 vss vss sg13_lv_nmos w=2.7u l=0.13u ng=1 as=0.78p ad=0.78p ps=6u pd=6u
-XMPDR h vpd spdr vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u
-XRPDR spdr vss vss rsil w=0.5u l=108u
+* common mode of xp and xn
+XRCP xp vss cm vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XRCN xn vss cm vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XCCM cm vss cap_cmim w=20u l=20u
 
-* stack current against its reference
-XM2S ds vt2 vss vss sg13_lv_nmos w=2.7u l=0.13u ng=1 as=0.78p ad=0.78p ps=6u pd=6u
-XMS1 ds ds vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.6u pd=8.6u
-XMS2 vpd ds vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.6u pd=8.6u
-XMSR vpd bn_core vss vss sg13_lv_nmos w=2.88u l=0.5u ng=1 as=0.93p ad=0.93p ps=7u pd=7u
-XCC vpd vss cap_cmim w=30u l=30u
+* reference for the common mode
+XRDR vdd vref vss rsil w=1u l=1080u
+XMNV vref bn_core vss vss sg13_lv_nmos w=60u l=2u ng=15 as=17.4p ad=17.4p ps=121u pd=121u
 
-* pull-down gate filter
-XMFP vpd vdd vpdf vss sg13_lv_nmos w=0.5u l=50u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XCFP vpdf vss cap_cmim w=40u l=40u
+* common-mode servo amplifier
+XMST tail bn_core vss vss sg13_lv_nmos w=1.6u l=2u ng=1 as=0.46p ad=0.46p ps=3.8u pd=3.8u
+XMSA na cm tail vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.6u pd=8.6u
+XMSB nb vref tail vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.6u pd=8.6u
+XMPA na na vdd vdd sg13_lv_pmos w=10u l=1u ng=5 as=2.9p ad=2.9p ps=21u pd=21u
+XMPB nb nb vdd vdd sg13_lv_pmos w=10u l=1u ng=5 as=2.9p ad=2.9p ps=21u pd=21u
+XMPO vpdf nb vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.6u pd=2.6u
+XMPC nc na vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.6u pd=2.6u
+XMNC nc nc vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.6u pd=2.6u
+XMNO vpdf nc vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.6u pd=2.6u
+XCS1 vpdf vss cap_cmim w=40u l=40u
+XCS2 vpdf vss cap_cmim w=40u l=40u
 
 .ends rcg_core
