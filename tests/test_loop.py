@@ -57,14 +57,29 @@ def test_sign_of_the_loop_matters(tmp_path):
     assert loop.analyse(frequency, integrator(frequency, 20e3, 1e12))[1] == pytest.approx(90, abs=0.5)
 
 
-def test_first_fall_through_unity_is_taken_in_both_orders(tmp_path):
-    # One record crosses unity at 10 kHz and again at 1 MHz; the other only at 1 MHz
+def test_worst_of_two_crossings_is_taken_in_both_orders():
+    # One crossing near 10 kHz at -60 degrees and one near 1 MHz at -150 degrees, then swapped
     frequency = np.logspace(2, 8, 601)
-    shape = np.where(frequency < 10e3, 2.0, np.where(frequency < 100e3, 0.5, np.where(frequency < 1e6, 2.0, 0.5)))
-    crossover = loop.analyse(frequency, shape.astype(complex))[0]
-    assert crossover == pytest.approx(10e3, rel=0.03)
-    late = np.where(frequency < 1e6, 2.0, 0.5).astype(complex)
-    assert loop.analyse(frequency, late)[0] == pytest.approx(1e6, rel=0.03)
+    level = np.where(frequency < 10e3, 2.0, np.where(frequency < 100e3, 0.5, np.where(frequency < 1e6, 2.0, 0.5)))
+    early = np.where(frequency < 100e3, -60.0, -150.0)
+    late = np.where(frequency < 100e3, -150.0, -60.0)
+    first = loop.analyse(frequency, level * np.exp(1j * np.radians(early)))
+    assert first[0] == pytest.approx(1e6, rel=0.03) and first[1] == pytest.approx(30, abs=0.5)
+    second = loop.analyse(frequency, level * np.exp(1j * np.radians(late)))
+    assert second[0] == pytest.approx(10e3, rel=0.03) and second[1] == pytest.approx(30, abs=0.5)
+
+
+def test_gain_that_starts_below_unity_and_peaks_above(tmp_path):
+    # A local loop at 0.9 with a resonant bump above unity: its falling crossing sets the margin
+    frequency = np.logspace(5, 11, 601)
+    s = 1j * frequency / 3e8
+    gain = 0.9 / (1 + 0.5 * s + s ** 2)
+    path = write_loop(tmp_path / "loop.dat", frequency, gain)
+    assert "does not start inside the loop" in refused("loop.py", path)
+    figures = measured("loop.py", path, "--below-unity")
+    fall = frequency[np.nonzero(np.abs(gain) >= 1)[0][-1]]
+    assert figures["crossover_hz"] == pytest.approx(fall, rel=0.03)
+    assert 0 < figures["pm_deg"] < 180
 
 
 def test_below_unity_is_accepted_only_when_asked(tmp_path):
