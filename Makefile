@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all signoff test pytest stimulus sim clean
+.PHONY: all signoff test pytest stimulus sim margins clean
 
 all: signoff
 
@@ -40,6 +40,10 @@ BENCH ?= ac
 CORNER ?= tt
 sim:
 	signoff sim signoff/probalun.toml $(BENCH) --corner $(CORNER)
+
+# Print the headroom margins, which no row judges, at the three corners
+margins:
+	for corner in tt ss_cold ff_hot; do signoff sim signoff/probalun.toml margins --corner $$corner; done
 
 clean:
 	rm -rf build

@@ -1,0 +1,123 @@
+# Design notes
+
+Each entry is a failure met while designing probalun, with its cause and the fix. Figures are
+from ngspice runs of the schematic netlists unless the entry says otherwise.
+
+## rcg_core
+
+**M3's current was not set by anything.** With a resistor load on the booster, v_in + Vgs1 + the
+load drop must equal vdd, so the 0.35 V that the two gate voltages lose from ss_cold to ff_hot
+turns into extra current, about 2.8 mA of I1 per volt of surplus with the DC loop closed. Fix:
+an NMOS pull-down at the booster node g1 takes the surplus current, about 20 uA at ss_cold and
+0.8 mA at ff_hot, so the booster and M3 keep theirs.
+
+**The first pull-down control was an open-loop replica, and mismatch defeated it.** A tenth-scale
+replica of the booster node (RL, M1 and M2 diodes, pull-down) drove the main pull-down's gate.
+Across corners I1 held 458 to 469 uA, but over 30 mismatch seeds at tt I1 spread from 290 to
+640 uA (sigma 94 uA). The replica's 2.4 um devices carry about 7 mV of threshold sigma, and the
+core turns 1 mV at v_in into about 15 uA of I3. One seed left the sink's controlled part below
+zero and gave 60 mV of output offset. Fix: a common-mode servo compares the mean of xp and xn
+with a reference made by ten times RD carrying a tenth of the target I1, and drives the
+pull-down. I1 is then set by a resistor ratio and a mirror. Sigma of I1 fell to 14 uA and the
+offset to 4.5 mV (|mean| + 3 sigma).
+
+**The replica's amplifier could not reach the pull-down's off voltage.** An NMOS-input OTA with
+inputs near 1 V cannot pull its output below about 0.5 V, which leaves the pull-down on at
+ss_cold. Fix (kept in the servo): a symmetrical OTA with mirrored output, whose output swings
+from about 0.1 V to vdd - 0.15 V.
+
+**M2 and M3 did not share their current ratio.** With M3 cascoded and M2 not, M2 sat at 0.9 V of
+Vds and M3 at 0.14 V, and DIBL at L = 0.13 um gave I3/I2 = 3.7 against a width ratio of 9.3.
+Fix: M2 got its own cascode, and the cascode gate comes from two stacked diodes at the current
+densities of M2 and M2C, so both drains sit near Vgs2 at every corner.
+
+**The replica's target stack ran out of headroom at ss_cold.** Its PMOS current source had 0.1 V
+of Vsd under a 1.04 V node. This was removed together with the replica.
+
+**Bias noise dominated the input noise.** The replica's high-impedance node drove the pull-down
+gate, and its mirrors gave 0.3 uA each at the input (0.83 uA in total). The bleed mirror of 24
+also multiplies the bp_core diode's noise. Fix: the servo's output carries 4.8 pF, and the bleed
+gate sits behind a triode PMOS and 0.6 pF. The core's share is now 0.45 uA for the booster group
+and 0.11 uA for the bleed, of 0.59 uA in total at tt.
+
+**The follower sinks and the cascode had too little headroom.** In the margins testbench at
+ss_cold, the outn sink kept 2 mV of Vds - Vdsat and M3C kept 22 mV at the 400 uA extreme. Fix:
+wider sinks at 200 uA, wider followers, and a wider top diode in the cascode bias. The smallest
+margin at ss_cold is now 41 mV (outn sink).
+
+**The RCG loop gain never reaches unity at tt.** The local loop gain is A times the follower
+action of M1, about 0.9, so no crossover exists and a phase margin cannot be read off. The loop
+testbench prints 180 degrees and the peak loop gain (the small-gain theorem), and takes the worst
+crossing where the gain does pass unity, as at ss_cold.
+
+## THD (row thd, unmet)
+
+The balun does not cancel M1's distortion for a current-driven input, so the differential HD2
+follows M1's inverse law on v_in and M3's own curvature. xn carries about 7 % HD2 and xp about
+1 %. Three attempts were recorded, all at tt with the open-loop replica bias of the time:
+
+| attempt | change | THD at tt | outcome |
+|---|---|---|---|
+| before | I1 about 460 uA, A = 0.73 | 4.12 % | |
+| 1 | I1 raised to the top of its window (about 510 uA) by a smaller bleed | 3.91 % | kept |
+| 2 | booster gain raised from 0.73 to 0.87 (RL 30 % larger) | 3.84 % | kept |
+| 3 | bleed gate AC-coupled to `in`, making it a complementary PMOS balun device | 4.13 %, bandwidth 737 to 592 MHz | reverted |
+
+The first run of attempt 3 gave 2.83 %, but only because its leaky pseudo-resistor had turned
+the bleed off (I1 = I3 = 570 uA). With a proper triode resistor the bleed's curvature is too
+small to cancel M3's at its moderate inversion. With the common-mode servo the figures are
+3.50 % at tt, 4.19 % at ss_cold and 3.08 % at ff_hot. The row stays open on the pending list.
+A square-law estimate shows that 2 % by current alone needs I1 of 1.2 to 1.6 mA, which the
+ss_cold stack cannot hold.
+
+## dc_loop
+
+**Low first-stage gain at ff_hot.** A W4/L5 mirror put the first-stage output at 0.085 V, with
+its output device in triode and 1.3 mV of systematic offset. Fix: a W2/L10 mirror and a resized
+second stage, 0.56 mV.
+
+**Gm below 3 uS at ff_hot.** A W1/L8 tail gave 2.95 uS. Fix: W1/L7, 3.35 uS.
+
+**Too much loop noise at `in`.** Flicker noise of the L = 0.5 um control mirror, multiplied by 50
+in the sink, gave 0.34 uA for the block. Fix: an L = 2 um mirror and a 30 kOhm rsil in front of
+the 8 pF sink-gate capacitor, 0.27 uA.
+
+**rsil isolation loaded the outputs.** A 10 kOhm rsil at each integrator input added 37 to
+59 fF to the 100 fF output nodes. Fix: long NMOS held on by vdd (130 to 200 kOhm, 4 to 8 fF).
+
+**Control device near triode at ss_cold.** After the mirror moved to L = 2 um, its Vds - Vdsat at
+810 uA of sink current fell to 8 mV. Fix: a wider mirror (W32/W16), 35 mV.
+
+**Whole standing current through the control path.** The control transconductor cannot swing
+enough to carry 0.75 mA from 1.14 V. Fix: the sink has a fixed mirror part of 350 uA and a
+controlled part of 0 to about 590 uA.
+
+## injector
+
+**Dump gate driven to vdd.** The switch current spread from 9 uA at ss_cold to 300 uA at ff_hot,
+because its gate-source voltage is vdd - v_in. Fix: a bootstrapped gate that copies a bias
+diode's gate-source voltage during the dump, so the switch saturates at 120 to 150 uA.
+
+**Series-resistor current limit.** An exponential dump needs about 250 uA of peak to leave 1 %
+in 4.5 ns. Fix: the saturated switch above.
+
+**Switch at L = 0.13 um.** Its current fell 40 % with drain voltage and fingers changed it by
+30 %. Fix: switch and diode both at L = 0.3 um with equal fingers, tracking within 4 %.
+
+**Leakage at ff_hot.** The bootstrap-to-`in` switch leaked 2.8 nA, and longer NMOS leak more in
+this kit. Fix: a minimum-length two-device stack, 1.6 nA at ff_hot and 85 C.
+
+**Clock coupling onto the bootstrap node.** A wider gate-driver PMOS raised the residue to 2.5 %
+at +3 sigma of the diode. Fix: 1 um drivers and a 0.34 pF bootstrap capacitor.
+
+## Testbenches
+
+**Device probes in a loop testbench.** The margins testbench instantiates `probalun_open`
+directly, so its device paths have no `xopen` level. The probes first named `xdut.xopen.*` and
+gave empty vectors.
+
+**Values of an operating point are not visible after an AC analysis.** ngspice keeps them in the
+op plot, so the ac testbench refers to them as `op1.*`.
+
+**Noise groups.** Per-device noise appears only with the summary argument on the `.noise` line,
+and each device also lists its parts (thermal, flicker), which must not be added twice.
