@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan of probalun was reviewed before design work began, and again by reading the plan
-against the specification after the first circuits existed. Each row below is a fault that a
-reviewer showed with a concrete case. The severity says what the fault would have broken, and
+against the specification after the first circuits existed. Each row below is a fault shown
+with a concrete case. The severity says what the fault would have broken, and
 the last column names the testbench or run that now covers it.
 
 .. list-table::
