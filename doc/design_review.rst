@@ -85,12 +85,14 @@ the last column names the testbench or run that now covers it.
        mean of xp and xn with a replica of RD carrying a tenth of I1, so I1 is a ratio of
        iref at every corner and I3 = I1 + Ib3 follows from the DC loop. An open-loop replica
        was tried first and gave 95 uA of I1 sigma under mismatch.
-     - ``offset`` prints I1 and I3 over 30 seeds; every bench at three corners
+     - Row ``standing_current`` (I1 in 410 to 510 uA at every corner, 0 and 300 uA);
+       ``offset`` prints I1 and I3 over 30 seeds
    * - S2
      - The control path could not carry the whole standing current plus 300 uA from 1.14 V.
      - Blocks offset, DC loop
      - The sink has a fixed mirror part of 350 uA and a controlled part of 0 to about 590 uA.
-     - ``offset`` and ``dcloop`` at 0 and 300 uA, at every corner
+     - Row ``loop_range`` (integrator output in 0.1 to 1.0 V at every corner, 0 and
+       300 uA); ``dcloop`` at 0 and 300 uA
    * - S3
      - Rows that the specification requires on the extracted core were judged on the
        schematic, so a layout could lose bandwidth with CI still green.
@@ -103,5 +105,5 @@ the last column names the testbench or run that now covers it.
        clips the xn branch while the line fit still passes.
      - Risks test linearity
      - The step is about 20 to 25 uA at 100 MHz, and the dump current is limited.
-     - ``testmode`` prints M1's smallest current and the xn trough, and writes no record
-       when either leaves the linear range
+     - Rows ``test_dump_m1`` and ``test_dump_xn`` (at most 200 uA and 200 mV at 100 MHz);
+       ``testmode`` also writes no record when a dump leaves that range
