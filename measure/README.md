@@ -21,7 +21,9 @@ ngspice prints 9 significant digits by default, and near a breakpoint late in a 
 |---|---|---|
 | `ac.py` | `python3 measure/ac.py FILE [--vector vdiff] [--mid 10e6]` | AC sweep of the differential transimpedance in V/A |
 | `thd.py` | `python3 measure/thd.py FILE --freq 100e6 [--periods 10] [--vectors vdiff,xp,xn]` | Transient of a steady sine response |
-| `noise.py` | `python3 measure/noise.py FILE --rt OHMS [--start 1e5] [--stop 1e9] [--vector onoise_spectrum] [--groups a,b]` | `.noise` output densities in V/rtHz |
+| `noise.py` | `python3 measure/noise.py FILE (--rt OHMS \| --rt-file FILE) [--start 1e5] [--stop 1e9] [--vector onoise_spectrum] [--groups a,b]` | `.noise` output densities in V/rtHz |
+| `noise_groups.py` | `python3 measure/noise_groups.py RAWFILE OUTFILE` | ASCII rawfile of a `noise1` plot, with per-device densities |
+| `loop.py` | `python3 measure/loop.py FILE [--vector loop] [--below-unity]` | AC sweep of a complex loop gain |
 | `eye.py` | `python3 measure/eye.py FILE --symbols SYMFILE --baud 1e9 --start T0 [--vector vdiff]` | Transient of the PAM4 response |
 | `line.py` | `python3 measure/line.py FILE... --freqs 0,25e6,50e6,100e6 [--vector vdiff] [--skip 1e-6]` | One transient per tester-clock frequency, in the order of `--freqs` |
 | `pam4.py` | `python3 measure/pam4.py prbs7 N [--out SYMFILE]` | None |
