@@ -21,7 +21,8 @@ the last column names the testbench or run that now covers it.
      - Blocks THD
      - No distortion cancelling is claimed. The levers were tried in order and recorded in the
        design notes (M1's current, the booster's curvature, a complementary balun device).
-       THD stays unmet at 3.8 % (tt) and is listed as pending.
+       THD stays unmet on the schematic (``signoff run signoff/probalun.toml``: 3.50 % at tt,
+       4.19 % at ss_cold, 3.08 % at ff_hot) and is listed as pending.
      - ``thd`` at every corner, printing the xp and xn spectra apart; ``margins``
    * - R2
      - At the signal trough M1 and the followers leave saturation. The resistor extremes give
@@ -84,7 +85,8 @@ the last column names the testbench or run that now covers it.
      - A pull-down at the booster node drops the surplus. A common-mode servo compares the
        mean of xp and xn with a replica of RD carrying a tenth of I1, so I1 is a ratio of
        iref at every corner and I3 = I1 + Ib3 follows from the DC loop. An open-loop replica
-       was tried first and gave 95 uA of I1 sigma under mismatch.
+       was tried first and gave 94 uA of I1 sigma over 30 seeds (schematic, ``signoff sim``
+       of the offset testbench at tt).
      - Row ``standing_current`` (I1 in 410 to 510 uA at every corner, 0 and 300 uA);
        ``offset`` prints I1 and I3 over 30 seeds
    * - S2

@@ -41,6 +41,16 @@ def name_list(text):
     return names
 
 
+def read_lines(path):
+    try:
+        with open(path, encoding="ascii") as handle:
+            return handle.read().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: file not found") from None
+    except (OSError, UnicodeDecodeError) as exc:
+        raise MeasureError(f"{path}: cannot be read ({exc})") from None
+
+
 def fail(message):
     print(f"error: {message}", file=sys.stderr, flush=True)
     sys.exit(1)

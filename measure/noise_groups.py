@@ -25,13 +25,7 @@ GROUPS = [
 
 
 def read_raw(path):
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = handle.read().splitlines()
-    except FileNotFoundError:
-        raise cli.MeasureError(f"{path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as exc:
-        raise cli.MeasureError(f"{path}: cannot be read ({exc})") from None
+    lines = cli.read_lines(path)
 
     # Read the header
     header = {}

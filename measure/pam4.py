@@ -28,13 +28,7 @@ def prbs7_symbols(count):
 
 
 def read_symbols(path):
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = handle.read().splitlines()
-    except FileNotFoundError:
-        raise cli.MeasureError(f"{path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as exc:
-        raise cli.MeasureError(f"{path}: cannot be read ({exc})") from None
+    lines = cli.read_lines(path)
 
     symbols = []
     for number, line in enumerate(lines, 1):

@@ -1,7 +1,9 @@
 # Design notes
 
 Each entry is a failure met while designing probalun, with its cause and the fix. Figures are
-from ngspice runs of the schematic netlists unless the entry says otherwise.
+from schematic netlists: `signoff sim signoff/probalun.toml BENCH` runs of the testbench named,
+or the block's own scratch testbench while it was designed, unless the entry says otherwise.
+The final figures are those of `signoff run signoff/probalun.toml` in the README.
 
 ## rcg_core
 
