@@ -50,12 +50,12 @@ xmcd cd cd vdd vdd sg13_lv_pmos w=32u l=2u ng=4 as=9.28p ad=9.28p ps=64.58u pd=6
 xmcm gref cd vdd vdd sg13_lv_pmos w=16u l=2u ng=2 as=4.64p ad=4.64p ps=32.58u pd=32.58u
 
 * fixed sink reference
-* 7 uA, 350 uA in the sink
-xfix gref bp_loop vdd vdd sg13_lv_pmos w=7u l=2u ng=7 as=2.03p ad=2.03p ps=14.58u pd=14.58u
+* 5 uA, 250 uA in the sink, below the 300 uA of M1 where RD is highest (ss, wcs, 85 C)
+xfix gref bp_loop vdd vdd sg13_lv_pmos w=5u l=2u ng=5 as=1.45p ad=1.45p ps=10.58u pd=10.58u
 
 * add the test-mode reference
-* 2 uA more, 450 uA in the sink
-xtst tsrc bp_loop vdd vdd sg13_lv_pmos w=2u l=2u ng=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* 3 uA more, 400 uA in the sink, near M1's 415 to 440 uA at the three corners
+xtst tsrc bp_loop vdd vdd sg13_lv_pmos w=3u l=2u ng=3 as=0.87p ad=0.87p ps=6.58u pd=6.58u
 xtsw gref test_b tsrc vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * sink reference diode

@@ -1,0 +1,55 @@
+* rcg_core bias and common-mode servo
+.subckt core_bias xp xn vg1 vg3 vbn vc bn_core bp_core vdd vss
+* Junction areas on every MOS: as = ad = W*0.29u and ps = pd = 2*(W+0.29u), W the total width.
+
+* line diodes
+* 10 uA from bias_tree on each
+XMNR bn_core bn_core vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMPR bp_core bp_core vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+
+* xp and xn level
+* vt = 0.68 vdd, so the standing drop on RD1 and RD3 is 0.32 vdd whatever RD is
+XRTA vdd vt vss rsil w=0.5u l=2285u
+XRTB vt vss vss rsil w=0.5u l=4857u
+
+* Vgs1 replica for M1's gate DC
+* A 0.6 um finger at M1's current density sits on a 0.2 vdd divider of 8 kOhm, so v_in
+* stays near 0.36 V. The replica's 15 uA lifts vt1 by 0.12 V, which follows rsil.
+XMP1 vg1 bp_core vdd vdd sg13_lv_pmos w=12u l=2u ng=3 as=3.48p ad=3.48p ps=24.58u pd=24.58u
+XM1R vg1 vg1 vt1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.78u pd=1.78u
+XRVA vdd vt1 vss rsil w=0.5u l=2855u
+XRVB vt1 vss vss rsil w=0.5u l=713u
+XCG1 vg1 vss cap_cmim w=20u l=20u
+
+* cascode gate
+XMPC vc bp_core vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.64p ad=4.64p ps=32.58u pd=32.58u
+* a diode at M3C's density over a triode device whose drop is M3's Vds
+XMCD vc vc vcs vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.35p ad=0.35p ps=2.98u pd=2.98u
+XMCT vcs vc vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
+XCVC vc vss cap_cmim w=20u l=20u
+
+* xn bleed gate
+* 40 uA into a tenth of the bleed, filtered against the diode's noise
+XMNB bd bn_core vss vss sg13_lv_nmos w=16u l=2u ng=4 as=4.64p ad=4.64p ps=32.58u pd=32.58u
+XMBD bd bd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+XMBF bd vss vbn vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XCBF vbn vdd cap_cmim w=40u l=40u
+
+* sense the common mode of xp and xn
+XRCP xp vss cm vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XRCN xn vss cm vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XCCM cm vss cap_cmim w=20u l=20u
+
+* common-mode servo
+* symmetrical OTA, 10:1 output mirrors; vg3 rises when the common mode sits above vt
+XMST tail bn_core vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMSA na cm tail vss sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMSB nb vt tail vss sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMPA na na vdd vdd sg13_lv_pmos w=10u l=1u ng=5 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+XMPB nb nb vdd vdd sg13_lv_pmos w=10u l=1u ng=5 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+XMPO vg3 na vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMPM nc nb vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMNC nc nc vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMNO vg3 nc vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XCS1 vg3 vss cap_cmim w=60u l=60u
+.ends core_bias
