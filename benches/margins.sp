@@ -3,7 +3,7 @@
 .param iph=200u
 Iph vdd in dc {iph} pwl(0 {iph} 10n {iph} 2u 0 6u 400u)
 Vclk clk_drive 0 0
-Xdut in outp outn iref test_en inj_en tclk vref_t vdd 0 in sensep sensen probalun_open
+Xdut in outp outn iref test_en inj_en tclk vref_t vdd 0 in sensep sensen vg3 vg3 probalun_open
 
 * The 1000 s time constant keeps the integrator inputs at their 200 uA operating point, so the
 * sink current stays frozen while the photocurrent sweeps from 0 to 400 uA.

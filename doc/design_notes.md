@@ -5,7 +5,39 @@ from schematic netlists: `signoff sim signoff/probalun.toml BENCH` runs of the t
 or the block's own scratch testbench while it was designed, unless the entry says otherwise.
 The final figures are those of `signoff run signoff/probalun.toml` in the README.
 
-## rcg_core
+## rcg_core, revised
+
+The revised core couples M2 and M3 from `in` through 3.5 pF and M1's gate from the booster
+output through 1.4 pF. Long triode devices give each gate its DC: M1's from a Vgs replica at
+M1's current density, M2's and M3's from the common-mode servo. The servo holds the mean of xp
+and xn at 0.68 vdd and the DC loop holds xp = xn, so RD1 and RD3 carry 0.32 vdd and their
+currents track 1/RD. The bias, the replica and the servo are in `core_bias`.
+
+**M3 sat in triode under its cascode.** The cascode gate came from two stacked diodes at the
+densities of M3 and M3C. With M3 in strong inversion this left d3 below M3's vdsat, so xn's gain
+fell and |v(xn)/v(xp)| read 0.23 with 59.1 dBOhm at tt (ac). Fix: one diode over a triode NMOS
+(0.5/1 um) whose drop copies M3's Vds. d3 now sits at 0.25 V against a vdsat of 0.19 V.
+
+**The bleed's output conductance unbalanced the balun.** With RD1 = RD3 the ratio read 0.88 at
+tt. The bleed (80/0.13 um PMOS at 385 uA) adds 0.34 mS across RD3's 1.1 mS. Fix: RD3 is five
+segments of RD1's unit instead of four, so RD3 in parallel with the bleed matches RD1. The ratio
+is now 0.95 to 1.03 at the three corners and 0.93 to 1.06 at the crossings (ac), and 0.94 to
+1.04 over 30 mismatch samples at tt.
+
+**The sink's fixed part was above M1's current at the hot crossings.** With I1 at 0.32 vdd over
+RD1, I1 falls to 290 uA at ss, wcs, 85 C. The 350 uA fixed sink left no control range at 0 uA
+photocurrent, and the DC loop did not settle there. Fix: a 250 uA fixed part and a 400 uA
+test-mode reference (near the 410 to 417 uA of I1 at the three corners). The integrator then
+spans 0.12 V (ff, wcs, 85 C, 0 uA) to 0.89 V (ss, bcs, -20 C, 300 uA) over the crossings.
+
+**I1 spread with a mirrored bias.** The first cut's mirror bias for M3 turned diode mismatch into
+I1 sigma of 14 to 40 uA. With the servo and the replica I1 sigma is 7.7 uA at tt, 9.3 uA at
+ss_cold and 9.1 uA at ff_hot (offset, 30 samples).
+
+## rcg_core, first cut
+
+The first cut had DC-coupled gates on M2 and M3. These entries are kept for its history; the
+revised core below replaced it.
 
 **M3's current was not set by anything.** With a resistor load on the booster, v_in + Vgs1 + the
 load drop must equal vdd, so the 0.35 V that the two gate voltages lose from ss_cold to ff_hot
