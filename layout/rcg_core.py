@@ -210,16 +210,18 @@ d2 = source_drain(m2c, m2c.strips[1:2], low=False)
 vc = gate_bar(m3ca.gates + m2c.gates + m3cb.gates, ROWC_Y)
 
 # d3 and d2c straps between the rows
+d3_straps = []
 for bar_low, bar_high in ((d3a, s3ca), (d3b, s3cb)):
     x1, x2 = max(bar_low[0], bar_high[0]) + 0.3, min(bar_low[2], bar_high[2]) - 0.3
+    d3_straps.append((x1, x2))
     box("metal3", x1, bar_low[1], x2, bar_high[3])
     via_fill("via2", x1 + 0.06, bar_low[1] + 0.06, x2 - 0.06, bar_low[3] - 0.06)
     via_fill("via2", x1 + 0.06, bar_high[1] + 0.06, x2 - 0.06, bar_high[3] - 0.06)
 # The two d3 halves meet on Metal4 over M2's strap.
 D3_BRIDGE = (d3a[1], d3a[3])
 box("metal4", d3a[0] + 0.3, D3_BRIDGE[0], d3b[2] - 0.3, D3_BRIDGE[1])
-for bar in (d3a, d3b):
-    via_fill("via3", bar[0] + 0.36, D3_BRIDGE[0] + 0.06, bar[2] - 0.36, D3_BRIDGE[1] - 0.06)
+for x1, x2 in d3_straps:
+    via_fill("via3", x1 + 0.06, D3_BRIDGE[0] + 0.06, x2 - 0.06, D3_BRIDGE[1] - 0.06)
 box("metal3", AXIS - 0.15, d2c[1], AXIS + 0.15, s2c[3])
 via_fill("via2", AXIS - 0.095, d2c[1] + 0.06, AXIS + 0.095, d2c[3] - 0.06)
 via_fill("via2", AXIS - 0.095, s2c[1] + 0.06, AXIS + 0.095, s2c[3] - 0.06)
@@ -340,6 +342,7 @@ gate_rb3p = small_gate(rb3p, below=True)
 box("metal1", rb3n.strips[1] - 0.08, BIAS_Y, rb3p.strips[0] + 0.08, BIAS_Y + 0.5)
 label("vg3", "metal1", rb3n.strips[1] + 0.2, BIAS_Y, rb3p.strips[0] - 0.2, BIAS_Y + 0.5)
 box("metal1", rb3p.strips[1] - 0.08, g3[1] - 0.04, rb3p.strips[1] + 0.08, BIAS_Y + 0.5)
+box("metal1", rb3p.strips[1] - 0.15, g3[1] - 0.04, rb3p.strips[1] + 0.15, g3[3] + 0.04)
 via_fill("via1", rb3p.strips[1] - 0.095, g3[1], rb3p.strips[1] + 0.095, g3[3])
 box("metal2", g3[0] - 12.0, g3[1] - 0.04, rb3p.strips[1] + 0.2, g3[3] + 0.04)
 box("metal1", gate_rb3p[0], 1.0, gate_rb3p[2], gate_rb3p[3])
@@ -353,7 +356,8 @@ stack(1, 3, G1_X - 0.1, BIAS_Y - 0.1, G1_X + 0.6, BIAS_Y + 0.6)
 box("metal3", G1_X - 0.1, BIAS_Y - 0.1, G1_X + 0.6, g1[3] + 0.04)
 box("metal2", g1[0], g1[1] - 0.04, G1_X + 0.6, g1[3] + 0.04)
 via_fill("via2", G1_X - 0.04, g1[1] - 0.04, G1_X + 0.54, g1[3] + 0.04)
-label("vg1", "metal1", rb1.strips[1] - 0.08, BIAS_Y, rb1.strips[1] + 0.08, BIAS_Y + 0.5)
+box("metal1", rb1.strips[1] - 0.08, BIAS_Y, rb1.strips[1] + 0.08, BIAS_Y + 1.2)
+label("vg1", "metal1", rb1.strips[1] - 0.08, BIAS_Y + 0.5, rb1.strips[1] + 0.08, BIAS_Y + 1.2)
 
 # xn bleed in the n-well above the bias devices
 MB_Y = 6.8
