@@ -3,19 +3,30 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all signoff test pytest stimulus sim margins clean
+# KLayout with the kit's PCells: the klayout Python module of PYTHON_EXE, else the klayout binary
+PDK_ROOT ?= /opt/pdk
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KLAYOUT_RUN = if [ -n "$(PYTHON_EXE)" ] && [ -x "$(PYTHON_EXE)" ]; then \
+	  "$(PYTHON_EXE)" $(1); \
+	elif command -v klayout >/dev/null; then \
+	  klayout -zz -r $(1); \
+	else \
+	  echo "make: neither PYTHON_EXE nor klayout is available to run $(1)" >&2; exit 1; \
+	fi
+
+.PHONY: all signoff test pytest layout layout-plot stimulus sim margins clean
 
 all: signoff
 
 # Run every sign-off configuration and stop on the first that fails
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
 # Run the measurement tests, then every configuration, then print what is open
-test: pytest
+test: layout pytest
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -27,6 +38,17 @@ test: pytest
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# Draw the RCG core from the kit's PCells
+layout: build/gds/rcg_core.gds
+
+build/gds/rcg_core.gds: layout/rcg_core.py
+	@mkdir -p $(@D)
+	@export RCG_CORE_GDS=$@; $(call KLAYOUT_RUN,layout/rcg_core.py)
+
+# Redraw the picture of the core in doc/
+layout-plot: build/gds/rcg_core.gds layout/plot.py
+	@export PLOT_GDS=$< PLOT_PNG=doc/rcg_core_layout.png; $(call KLAYOUT_RUN,layout/plot.py)
 
 # Regenerate the PAM4 stimulus of the pam4 testbench
 stimulus:
