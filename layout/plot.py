@@ -1,6 +1,4 @@
 # rcg_core layout picture
-#
-# Usage: $PYTHON_EXE layout/plot.py [GDS] [PNG]
 
 import os
 import sys

@@ -1,7 +1,4 @@
 # rcg_core layout
-#
-# Run with $PYTHON_EXE layout/rcg_core.py [OUT] or klayout -zz -r layout/rcg_core.py, with
-# KLAYOUT_PATH pointing at the kit's klayout folder so that the SG13_dev PCells load.
 
 import os
 import sys
@@ -11,8 +8,8 @@ import klayout.db as db
 # KLayout's -r runner leaves sys.argv to itself, so the output path may also come from the environment.
 OUT = sys.argv[1] if len(sys.argv) > 1 and sys.argv[1].endswith(".gds") else os.environ.get("RCG_CORE_GDS", "build/gds/rcg_core.gds")
 
-# Kit PCells
-# KLayout's own runner loads SG13_dev at start; a bare Python interpreter must import it.
+# Load the kit's PCells
+# KLayout's own runner loads SG13_dev at start, but a bare Python interpreter must import it.
 if db.Library.library_by_name("SG13_dev", "sg13g2") is None:
     kit = os.environ.get("KLAYOUT_PATH") or os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout")
     technology = db.Technology.create_technology("sg13g2") if not db.Technology.has_technology("sg13g2") else db.Technology.technology_by_name("sg13g2")
@@ -27,7 +24,7 @@ layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 top = layout.create_cell("rcg_core")
 
-# GDS layers
+# Name the GDS layers
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
@@ -62,7 +59,7 @@ def place(pcell, params, x, y, rotation=0):
     return cell
 
 
-# Via arrays
+# Draw via arrays
 def via_fill(via, x1, y1, x2, y2):
     """Fill a box with a via array; the box is where via edges may go."""
     size, space = (0.42, 0.42) if via == "topvia1" else (0.19, 0.29)
@@ -85,7 +82,7 @@ def stack(low, high, x1, y1, x2, y2):
         via_fill(VIAS[level - 1], x1 + margin, y1 + margin, x2 - margin, y2 - margin)
 
 
-# MOS helpers
+# Draw and wire MOS rows
 class Mos:
     """A placed SG13_dev MOS PCell with its diffusion strips and gate fingers in um."""
 
@@ -164,19 +161,19 @@ def dummy_tie(device, outer):
     box("metal1", outer - 0.08, device.y - 1.9, outer + 0.08, device.y)
 
 
-# Floorplan
+# Set the floorplan
 AXIS = 95.0          # the column's centre line; every matched array is symmetric about it
 RIGHT = AXIS + 11.0  # left edge of the bias and bleed devices
 CAP_Y = 4.0
 
-# Coupling capacitors
+# Place the coupling capacitors
 # XCC3 lies at the left edge and XCC1 next to the column, so g1 stays short.
 place("cmim", {"w": "48u", "l": "48u"}, 0.6, CAP_Y + 0.6)
 CC3_RIGHT = 49.2
 place("cmim", {"w": "31u", "l": "31u"}, 51.8, CAP_Y + 0.6)
 CC1_LEFT, CC1_RIGHT = 51.2, 83.4
 
-# Balun row: dummy, M3 half, M2, M3 half, dummy on one diffusion
+# Place the balun row: dummy, M3 half, M2, M3 half, dummy on one diffusion
 ROW3_Y = 3.0
 row3_x = AXIS - 0.15 - 10 * 0.51
 dummy3a = Mos("nmos", 3, 0.13, 1, row3_x, ROW3_Y)
@@ -185,7 +182,7 @@ m2 = Mos("nmos", 6, 0.13, 2, row3_x + 9 * 0.51, ROW3_Y)
 m3b = Mos("nmos", 24, 0.13, 8, row3_x + 11 * 0.51, ROW3_Y)
 dummy3b = Mos("nmos", 3, 0.13, 1, row3_x + 19 * 0.51, ROW3_Y)
 
-# Balun row wiring
+# Wire the balun row
 vss3 = source_drain(m3a, [dummy3a.strips[0]] + m3a.strips[0::2] + m3b.strips[0::2] + [dummy3b.strips[1]], low=True)
 d3a = source_drain(m3a, m3a.strips[1::2], low=False)
 d3b = source_drain(m3b, m3b.strips[1::2], low=False)
@@ -194,7 +191,7 @@ g3 = gate_bar(m3a.gates + m2.gates + m3b.gates, ROW3_Y)
 dummy_tie(dummy3a, dummy3a.strips[0])
 dummy_tie(dummy3b, dummy3b.strips[1])
 
-# Cascode row: M3C half, M2C, M3C half, apart on their own diffusions
+# Place the cascode row: M3C half, M2C, M3C half, each on its own diffusion
 ROWC_Y = 7.5
 width_c = 0.30 + 8 * 0.51
 rowc_x = AXIS - 0.66 - 0.72 - width_c
@@ -209,7 +206,7 @@ xnb = source_drain(m3cb, m3cb.strips[1::2], low=False)
 d2 = source_drain(m2c, m2c.strips[1:2], low=False)
 vc = gate_bar(m3ca.gates + m2c.gates + m3cb.gates, ROWC_Y)
 
-# d3 and d2c straps between the rows
+# Strap d3 and d2c between the rows
 d3_straps = []
 for bar_low, bar_high in ((d3a, s3ca), (d3b, s3cb)):
     x1, x2 = max(bar_low[0], bar_high[0]) + 0.3, min(bar_low[2], bar_high[2]) - 0.3
@@ -226,7 +223,7 @@ box("metal3", AXIS - 0.15, d2c[1], AXIS + 0.15, s2c[3])
 via_fill("via2", AXIS - 0.095, d2c[1] + 0.06, AXIS + 0.095, d2c[3] - 0.06)
 via_fill("via2", AXIS - 0.095, s2c[1] + 0.06, AXIS + 0.095, s2c[3] - 0.06)
 
-# Input row: dummy, M1, dummy, apart on their own diffusions
+# Place the input row: dummy, M1, dummy, each on its own diffusion
 ROW1_Y = 13.6
 width_1 = 0.30 + 6 * 0.51
 m1 = Mos("nmos", 18, 0.13, 6, AXIS - width_1 / 2, ROW1_Y)
@@ -241,17 +238,17 @@ for device in (dummy1a, dummy1b):
     box("metal1", inner - 0.08, device.y - 0.58, inner + 0.08, device.y)
     box("metal1", min(outer, inner) - 0.08, device.y - 0.58, max(outer, inner) + 0.08, device.y - 0.32)
 
-# Substrate ties under each NMOS row pair
+# Tie the substrate under the NMOS rows
 ptap(AXIS - 8.0, 0.5, RIGHT + 19.0, 1.5)
 ptap(AXIS - 8.0, 11.6, AXIS + 4.5, 12.4)
 box("metal1", AXIS - 8.0, 0.55, AXIS - 7.2, 12.35)
 
-# Gate bars onto Metal2
+# Lift the gate bars onto Metal2
 gate_vias(g3)
 gate_vias(g1)
 gate_vias(vc)
 
-# Load resistors
+# Place the load resistors
 # RD3 on the even strips and RD1 on the odd ones, B A B A B A B A B about the axis.
 RES_Y = 20.5
 RES_PITCH = 2.0
@@ -278,7 +275,7 @@ for i in range(9):
     resistor_end(i, bottom_pad, metal3=i % 2 == 1 or i in (7, 8))
     resistor_end(i, top_pad, metal3=i % 2 == 1 or i == 0)
 
-# RD3 chain: vdd, B1 top, B1-B2 bottom, B2-B3 top, B3-B4 bottom, B4-B5 top, B5 bottom is xn
+# Chain RD3: vdd, B1 top, B1-B2 bottom, B2-B3 top, B3-B4 bottom, B4-B5 top, B5 bottom is xn
 LOW_TRACK = (RES_Y - 1.9, RES_Y - 1.3)
 HIGH_TRACK = (top_y + 1.3, top_y + 1.9)
 for i, j, pad, track in ((0, 2, bottom_pad, LOW_TRACK), (4, 6, bottom_pad, LOW_TRACK),
@@ -287,11 +284,11 @@ for i, j, pad, track in ((0, 2, bottom_pad, LOW_TRACK), (4, 6, bottom_pad, LOW_T
         box("metal2", strip_x[k] - 0.3, min(pad[0], track[0]), strip_x[k] + 0.3, max(pad[1], track[1]))
     box("metal2", strip_x[i] - 0.3, track[0], strip_x[j] + 0.3, track[1])
 
-# RD1 chain: vdd, A1 bottom, A1-A2 top, A2-A3 bottom, A3-A4 top, A4 bottom is xp
+# Chain RD1: vdd, A1 bottom, A1-A2 top, A2-A3 bottom, A3-A4 top, A4 bottom is xp
 for i, j, pad in ((1, 3, top_pad), (3, 5, bottom_pad), (5, 7, top_pad)):
     box("metal3", strip_x[i], pad[0], strip_x[j], pad[1])
 
-# Output nets
+# Route the outputs
 # xp runs from A4 to M1's drains, xn from B5 to the cascode drains and the bleed.
 box("metal3", strip_x[7] - 0.5, drain1[1], strip_x[7] + 0.5, bottom_pad[1])
 box("metal3", drain1[0], drain1[1], strip_x[7] + 0.5, drain1[3])
@@ -304,11 +301,11 @@ for bar in (xna, xnb):
     via_fill("via2", x1 + 0.06, bar[1] + 0.06, x2 - 0.06, bar[3] - 0.06)
 box("metal3", xna[0] + 0.3, XN_BAR[0], RIGHT + 8.0, XN_BAR[1])
 
-# Input port strap over M1's sources
+# Strap the input port over M1's sources
 box("metal3", AXIS - 7.0, source1[1], source1[2], source1[3])
 via_fill("via2", source1[0] + 0.06, source1[1] + 0.06, source1[2] - 0.06, source1[3] - 0.06)
 
-# Bias devices at the bottom right
+# Place the bias devices at the bottom right
 BIAS_Y = 3.0
 rb3n = Mos("nmos", 0.5, 8, 1, RIGHT, BIAS_Y)
 rb3p = Mos("pmos", 0.5, 2, 1, RIGHT + 10.0, BIAS_Y)
@@ -331,13 +328,13 @@ def small_gate(device, below):
     return pad
 
 
-# XRB3N: source g3 on the left, drain vg3 on the right, gate vdd above
+# Wire XRB3N: source g3 on the left, drain vg3 on the right, gate vdd above
 gate_rb3n = small_gate(rb3n, below=False)
 box("metal1", rb3n.strips[0] - 0.08, g3[1] - 0.04, rb3n.strips[0] + 0.08, BIAS_Y + 0.5)
 box("metal1", rb3n.strips[0] - 0.25, g3[1] - 0.04, rb3n.strips[0] + 0.08, g3[3] + 0.04)
 via_fill("via1", rb3n.strips[0] - 0.20, g3[1], rb3n.strips[0] + 0.03, g3[3])
 
-# XRB3P: drain vg3 on the left, source g3 on the right, gate vss below
+# Wire XRB3P: drain vg3 on the left, source g3 on the right, gate vss below
 gate_rb3p = small_gate(rb3p, below=True)
 box("metal1", rb3n.strips[1] - 0.08, BIAS_Y, rb3p.strips[0] + 0.08, BIAS_Y + 0.5)
 label("vg3", "metal1", rb3n.strips[1] + 0.2, BIAS_Y, rb3p.strips[0] - 0.2, BIAS_Y + 0.5)
@@ -347,7 +344,7 @@ via_fill("via1", rb3p.strips[1] - 0.095, g3[1], rb3p.strips[1] + 0.095, g3[3])
 box("metal2", g3[0] - 12.0, g3[1] - 0.04, rb3p.strips[1] + 0.2, g3[3] + 0.04)
 box("metal1", gate_rb3p[0], 1.0, gate_rb3p[2], gate_rb3p[3])
 
-# XRB1: source g1 on the left, drain vg1 on the right, gate vss below
+# Wire XRB1: source g1 on the left, drain vg1 on the right, gate vss below
 gate_rb1 = small_gate(rb1, below=True)
 box("metal1", gate_rb1[0], 1.0, gate_rb1[2], gate_rb1[3])
 G1_X = RIGHT + 13.1
@@ -359,7 +356,7 @@ via_fill("via2", G1_X - 0.04, g1[1] - 0.04, G1_X + 0.54, g1[3] + 0.04)
 box("metal1", rb1.strips[1] - 0.08, BIAS_Y, rb1.strips[1] + 0.08, BIAS_Y + 1.2)
 label("vg1", "metal1", rb1.strips[1] - 0.08, BIAS_Y + 0.5, rb1.strips[1] + 0.08, BIAS_Y + 1.2)
 
-# xn bleed in the n-well above the bias devices
+# Place the xn bleed above the bias devices
 MB_Y = 6.8
 mb = Mos("pmos", 80, 0.13, 16, RIGHT, MB_Y)
 vdd_mb = source_drain(mb, mb.strips[0::2], low=True)
@@ -368,7 +365,7 @@ vbn = gate_bar(mb.gates, MB_Y)
 box("metal3", xn_mb[0] + 0.3, xn_mb[1], xn_mb[2] - 0.3, XN_BAR[1])
 via_fill("via2", xn_mb[0] + 0.36, xn_mb[1] + 0.06, xn_mb[2] - 0.36, xn_mb[3] - 0.06)
 
-# N-well and its ties
+# Draw the n-well and its ties
 box("nwell", RIGHT - 0.6, MB_Y - 1.3, RIGHT + 21.0, MB_Y + 5.6)
 box("nwell", RIGHT + 9.5, BIAS_Y - 0.5, RIGHT + 21.0, MB_Y - 1.3)
 ntap(RIGHT + 10.2, vdd_mb[1] - 0.01, RIGHT + 11.4, vdd_mb[3] + 0.01)
@@ -378,34 +375,33 @@ via_fill("via1", RIGHT + 10.36, vdd_mb[1] + 0.1, RIGHT + 11.24, vdd_mb[3] - 0.1)
 box("metal1", RIGHT + 19.2, BIAS_Y - 0.2, RIGHT + 20.4, vdd_mb[3])
 via_fill("via1", RIGHT + 19.3, vdd_mb[1] + 0.1, RIGHT + 20.3, vdd_mb[3] - 0.1)
 
-# XRB3N gate to vdd
+# Tie XRB3N's gate to vdd
 box("metal1", gate_rb3n[0], gate_rb3n[1], RIGHT + 9.2, gate_rb3n[3])
 box("metal1", RIGHT + 8.9, gate_rb3n[1], RIGHT + 9.2, vdd_mb[3])
 via_fill("via1", RIGHT + 8.955, vdd_mb[1] + 0.1, RIGHT + 9.145, vdd_mb[3] - 0.1)
 
-# Supply
-# vdd runs on Metal5 along the top and down the right edge.
+# Distribute vdd on Metal5 along the top and down the right edge
 VDD_BUS = (54.0, 55.4)
 box("metal5", 0.0, VDD_BUS[0], RIGHT + 22.0, VDD_BUS[1])
 box("metal5", RIGHT + 20.6, vdd_mb[1], RIGHT + 22.0, VDD_BUS[1])
 stack(2, 5, RIGHT + 20.6, vdd_mb[1], RIGHT + 22.0, vdd_mb[3])
-# B1's top end
+# Feed B1's top end
 box("metal3", strip_x[0] - 0.5, top_pad[0], strip_x[0] + 0.5, VDD_BUS[1])
 stack(3, 5, strip_x[0] - 0.5, VDD_BUS[0], strip_x[0] + 0.5, VDD_BUS[1])
-# A1's bottom end
+# Feed A1's bottom end
 box("metal3", AXIS - 10.6, bottom_pad[0], strip_x[1] + 0.48, bottom_pad[1])
 box("metal4", AXIS - 10.6, bottom_pad[0], AXIS - 9.6, VDD_BUS[1])
 via_fill("via3", AXIS - 10.54, bottom_pad[0] + 0.06, AXIS - 9.66, bottom_pad[1] - 0.06)
 via_fill("via4", AXIS - 10.54, VDD_BUS[0] + 0.06, AXIS - 9.66, VDD_BUS[1] - 0.06)
 
-# Booster load along the top, vdd at its left end and d2 at its right end
+# Place the booster load along the top, vdd at its left end and d2 at its right end
 RL_Y = 56.6
 place("rsil", {"w": "1u", "l": "130u"}, 131.5, RL_Y, rotation=90)
 rl_left, rl_right = 1.5, 131.5
 stack(1, 5, rl_left - 1.3, VDD_BUS[0], rl_left - 0.07, VDD_BUS[1])
 box("metal1", rl_left - 1.3, VDD_BUS[0], rl_left - 0.07, RL_Y + 1.0)
 
-# d2: M2C drain, the right end of RL and XCC1's top plate
+# Route d2 to M2C's drain, the right end of RL and XCC1's top plate
 D2_BAR = (d2[1], d2[3])
 stack(2, 4, AXIS - 0.15, d2[1], AXIS + 0.15, d2[3])
 box("metal4", CC1_RIGHT + 0.7, D2_BAR[0], rl_right + 1.0, D2_BAR[1])
@@ -417,17 +413,17 @@ via_fill("via4", CC1_RIGHT + 0.76, D2_BAR[0] + 0.06, CC1_RIGHT + 2.84, D2_BAR[1]
 box("topmetal1", CC1_RIGHT - 3.0, middle - 1.3, CC1_RIGHT + 2.9, middle + 1.3)
 via_fill("topvia1", CC1_RIGHT + 1.12, middle - 0.88, CC1_RIGHT + 2.48, middle + 0.88)
 
-# g1 onto XCC1's bottom plate
+# Route g1 onto XCC1's bottom plate
 box("metal5", CC1_RIGHT - 1.0, g1[1] - 0.5, CC1_RIGHT + 1.6, g1[3] + 0.5)
 stack(2, 5, CC1_RIGHT, g1[1] - 0.5, CC1_RIGHT + 1.6, g1[3] + 0.5)
 box("metal2", CC1_RIGHT, g1[1] - 0.04, g1[2], g1[3] + 0.04)
 
-# g3 onto XCC3's bottom plate, under XCC1
+# Route g3 onto XCC3's bottom plate, under XCC1
 box("metal5", CC3_RIGHT - 3.0, 1.6, CC3_RIGHT, CAP_Y + 0.5)
 stack(2, 5, CC3_RIGHT - 3.0, 1.6, CC3_RIGHT - 0.5, 3.4)
 box("metal2", CC3_RIGHT - 3.0, g3[1] - 0.04, g3[0], g3[3] + 0.04)
 
-# Port labels
+# Label the ports
 label("vss", "metal1", AXIS - 8.0, 0.6, AXIS - 7.2, 1.4)
 label("vdd", "metal5", 10.0, VDD_BUS[0], 12.0, VDD_BUS[1])
 label("in", "metal3", AXIS - 7.0, source1[1], AXIS - 5.0, source1[3])
@@ -437,6 +433,7 @@ label("inb", "topmetal1", 20.0, 20.0, 24.0, 24.0)
 label("vc", "metal1", vc[0], vc[1], vc[0] + 0.6, vc[3])
 label("vbn", "metal1", vbn[0], vbn[1], vbn[0] + 0.6, vbn[3])
 
+# Write the GDS
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)
 bbox = top.dbbox()
