@@ -150,15 +150,15 @@ def ntap(x1, y1, x2, y2):
     place("ntap1", {"w": f"{x2 - x1:g}u", "l": f"{y2 - y1:g}u"}, x1, y1)
 
 
-def dummy_tie(device, outer):
-    """Tie a dummy's gate to its outer strip, below the diffusion, and run Metal1 down by 1.3 um."""
+def dummy_tie(device, outer, drop=True):
+    """Tie a dummy's gate to its outer strip below the diffusion, and run that strip down by 1.9 um to a tie."""
     gate = device.gates[0]
     half = device.length / 2
     box("gatpoly", gate - half, device.y - 0.62, gate + half, device.y - 0.18)
     box("gatpoly", gate - 0.15, device.y - 0.62, gate + 0.15, device.y - 0.28)
     box("cont", gate - 0.08, device.y - 0.53, gate + 0.08, device.y - 0.37)
     box("metal1", min(outer - 0.08, gate - 0.13), device.y - 0.58, max(outer + 0.08, gate + 0.13), device.y - 0.32)
-    box("metal1", outer - 0.08, device.y - 1.9, outer + 0.08, device.y)
+    box("metal1", outer - 0.08, device.y - (1.9 if drop else 0.58), outer + 0.08, device.y)
 
 
 # Set the floorplan
@@ -191,13 +191,19 @@ g3 = gate_bar(m3a.gates + m2.gates + m3b.gates, ROW3_Y)
 dummy_tie(dummy3a, dummy3a.strips[0])
 dummy_tie(dummy3b, dummy3b.strips[1])
 
-# Place the cascode row: M3C half, M2C, M3C half, each on its own diffusion
+# Place the cascode row: dummy, M3C half, M2C, M3C half, dummy, each on its own diffusion
 ROWC_Y = 7.5
 width_c = 0.30 + 8 * 0.51
 rowc_x = AXIS - 0.66 - 0.72 - width_c
 m3ca = Mos("nmos", 24, 0.13, 8, rowc_x, ROWC_Y)
 m2c = Mos("nmos", 6, 0.13, 2, AXIS - 0.66, ROWC_Y)
 m3cb = Mos("nmos", 24, 0.13, 8, AXIS + 0.66 + 0.72, ROWC_Y)
+dummyca = Mos("nmos", 3, 0.13, 1, rowc_x - 0.72 - 0.81, ROWC_Y)
+dummycb = Mos("nmos", 3, 0.13, 1, m3cb.right + 0.72, ROWC_Y)
+for device, outer in ((dummyca, dummyca.strips[0]), (dummycb, dummycb.strips[1])):
+    dummy_tie(device, outer, drop=False)
+    for strip in device.strips:
+        box("metal1", strip - 0.08, ROWC_Y + 3.0, strip + 0.08, 12.0)
 s3ca = source_drain(m3ca, m3ca.strips[0::2], low=True)
 s3cb = source_drain(m3cb, m3cb.strips[0::2], low=True)
 s2c = source_drain(m2c, m2c.strips[0::2], low=True)
@@ -240,7 +246,7 @@ for device in (dummy1a, dummy1b):
 
 # Tie the substrate under the NMOS rows
 ptap(AXIS - 8.0, 0.5, RIGHT + 19.0, 1.5)
-ptap(AXIS - 8.0, 11.6, AXIS + 4.5, 12.4)
+ptap(AXIS - 8.0, 11.6, AXIS + 7.6, 12.4)
 box("metal1", AXIS - 8.0, 0.55, AXIS - 7.2, 12.35)
 
 # Lift the gate bars onto Metal2
