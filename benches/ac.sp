@@ -15,19 +15,14 @@ op
 let vdiff_op = v(outp) - v(outn)
 let op_vdiff_mv = 1000 * vdiff_op
 echo "op_vdiff_mv = $&op_vdiff_mv"
-let gm1 = @n.xdut.xopen.xcore.xm1.nsg13_lv_nmos[gm]
-let gmb1 = @n.xdut.xopen.xcore.xm1.nsg13_lv_nmos[gmb]
-let gm3 = @n.xdut.xopen.xcore.xm3.nsg13_lv_nmos[gm]
 
 ac dec 50 1e4 1e10
 let z = v(outp) - v(outn)
 
-* balun balance at midband
+* booster gain and balun ratio at midband
 let booster = abs(v(xdut.xopen.xcore.g1) / v(in))
-let balance = op1.gm3 / (op1.gm1 * (booster + 1) + op1.gmb1)
 let xn_xp = abs(v(xdut.xopen.xn) / v(xdut.xopen.xp))
 meas ac booster_gain find booster at=10e6
-meas ac balun_balance find balance at=10e6
 meas ac xn_xp_ratio find xn_xp at=10e6
 
 * write the response only from a settled operating point

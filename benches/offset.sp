@@ -17,12 +17,12 @@ let integrator_error_na = integrator_gm_us * vos_mv
 echo "integrator_gm_us = $&integrator_gm_us"
 echo "integrator_error_na = $&integrator_error_na"
 
-* standing currents that mismatch moves
-let i1_ua = 1e6 * @n.xdut.xopen.xcore.xm1.nsg13_lv_nmos[ids]
-let i3_ua = 1e6 * @n.xdut.xopen.xcore.xm3.nsg13_lv_nmos[ids]
+* M1's standing current, which mismatch moves
+* The extracted core has renumbered devices, so I1 is read at `in` as the sink current less the
+* photocurrent. The injector's leakage, a few nA, is left in.
+let i1_ua = 1e6 * (@n.xdut.xopen.xloop.xsink.nsg13_lv_nmos[ids] - @iph[current])
 let integrator_v = v(xdut.xopen.xloop.vint)
 echo "i1_ua = $&i1_ua"
-echo "i3_ua = $&i3_ua"
 echo "integrator_v = $&integrator_v"
 .endc
 .end

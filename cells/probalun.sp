@@ -14,12 +14,12 @@ Xloop sensep sensen in test_en bn_loop bp_loop vdd vss dc_loop
 Xinjector in vref_t tclk inj_en bn_inj bp_inj vdd vss injector
 Xbias iref bp_core bn_core bn_buf bn_loop bp_loop bn_inj bp_inj vdd vss bias_tree
 
-* estimated wire loads
-* in: 300 um of 2 um Metal2 joining M1, M3, the sink and the injector, 0.15 fF/um with fringe
-Cwin in vss 45f
-* xp, xn: 120 um from the load resistor to the follower gate, 0.15 fF/um
-Cwxp xp vss 18f
-Cwxn xn vss 18f
+* estimated wire loads outside the drawn core
+* in: 100 um of 2 um Metal2 from the core's edge to the sink and the injector, 0.15 fF/um
+Cwin in vss 15f
+* xp, xn: 50 um from the core's edge to the follower gates and the servo's sense, 0.15 fF/um
+Cwxp xp vss 7.5f
+Cwxn xn vss 7.5f
 * outp, outn: 100 um to the output pad or next stage, 0.15 fF/um
 Cwoutp outp vss 15f
 Cwoutn outn vss 15f

@@ -11,14 +11,14 @@ import cli
 # Each device lands in the first group whose pattern matches its instance path
 GROUPS = [
     ("m1", r"xcore\.xm1\."),
-    ("m3", r"xcore\.xm3c?\."),
-    ("rd", r"xcore\.xrd[13]\."),
-    ("bleed", r"xcore\.x(mb|mfb|cfb|mpr)\."),
-    ("cascode", r"xcore\.x(mcp|mcb1|mcb2)\."),
+    ("m3", r"xcore\.xm3\."),
+    ("rd", r"xcore\.xrd[13][a-e]\."),
+    ("bleed", r"xcore\.xmb\."),
+    ("cascode", r"xcore\.xm3c\."),
     ("booster", r"xcore\."),
     ("sink", r"xloop\.x(sink|rsink)\."),
     ("loop", r"xloop\."),
-    ("bias", r"xbias\."),
+    ("bias", r"x(core)?bias\."),
     ("buffer", r"xbuffer\."),
     ("injector", r"xinjector\."),
 ]
@@ -69,7 +69,51 @@ def read_raw(path):
     return dict(zip(names, data.T))
 
 
-def group(vectors):
+def core_groups(path):
+    """Group the devices of an extracted rcg_core by the nets they join.
+
+    Extraction renumbers the devices, so the schematic names above no longer apply.
+    """
+    rules = []
+    inside = False
+    for line in cli.read_lines(path):
+        fields = line.lower().split()
+        if not fields:
+            continue
+        if fields[0] == ".subckt":
+            inside = len(fields) > 1 and fields[1] == "rcg_core"
+            continue
+        if fields[0] == ".ends":
+            inside = False
+            continue
+        if not inside or not fields[0].startswith("x"):
+            continue
+        model = next((field for field in fields[1:] if "=" not in field and field.startswith(("sg13", "rsil", "cap"))), "")
+        nets = fields[1:fields.index(model)] if model else []
+        if model.startswith("sg13_lv"):
+            drain, gate, source = nets[0], nets[1], nets[2]
+            pair = {drain, source}
+            if gate == "g1":
+                label = "m1"
+            elif gate == "g3":
+                label = "m3" if "d3" in pair else "booster"
+            elif gate == "vc":
+                label = "cascode" if "d3" in pair else "booster"
+            elif gate == "vbn":
+                label = "bleed"
+            else:
+                label = "booster"
+        elif model == "rsil":
+            label = "booster" if "d2" in nets[:2] else "rd"
+        else:
+            label = "booster"
+        rules.append((label, r"xcore\." + re.escape(fields[0]) + r"\."))
+    if not rules:
+        raise cli.MeasureError(f"{path}: no devices of rcg_core found")
+    return rules
+
+
+def group(vectors, groups=GROUPS):
     if "frequency" not in vectors or "onoise_spectrum" not in vectors:
         raise cli.MeasureError("the rawfile holds no frequency or onoise_spectrum vector")
 
@@ -83,7 +127,7 @@ def group(vectors):
     power = {name: np.zeros_like(vectors["frequency"]) for name, _ in GROUPS}
     power["rest"] = np.zeros_like(vectors["frequency"])
     for name in totals:
-        label = next((label for label, pattern in GROUPS if re.search(pattern, name)), "rest")
+        label = next((label for label, pattern in groups if re.search(pattern, name)), "rest")
         power[label] += vectors[name] ** 2
 
     # The groups must account for the whole spectrum
@@ -99,10 +143,15 @@ def main(argv):
     parser = cli.Parser(prog="noise_groups.py", description="Group device noise densities by block.")
     parser.add_argument("rawfile")
     parser.add_argument("output")
+    parser.add_argument("--netlist", help="the run's cell netlist, to group an extracted rcg_core by its nets")
     args = parser.parse_args(argv)
 
     vectors = read_raw(args.rawfile)
-    frequency, total, groups = group(vectors)
+    rules = GROUPS
+    if args.netlist and any(re.search(r"xcore\.x\d+\.", name) for name in vectors):
+        rules = core_groups(args.netlist) + GROUPS
+        cli.progress("noise_groups", f"{args.netlist}: {len(rules) - len(GROUPS)} extracted core devices grouped by their nets")
+    frequency, total, groups = group(vectors, rules)
     cli.progress("noise_groups", f"{args.rawfile}: {frequency.size} points, {len(groups)} groups")
 
     # Write a wrdata-style table
