@@ -10,8 +10,8 @@ XRB1 vg1 vss g1 vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1
 * booster output onto M1's gate
 XCC1 d2 g1 cap_cmim w=31u l=31u
 
-* load resistors, four equal segments each
-* RD = 4 x (7 x 31 + 9) Ohm = 904 Ohm at tt
+* load resistors from one 1 x 31 um unit of 226 Ohm at tt
+* RD1 is four units. RD3 is five, because the bleed's 0.34 mS sits across it.
 XRD1A vdd xp1 vss rsil w=1u l=31u
 XRD1B xp1 xp2 vss rsil w=1u l=31u
 XRD1C xp2 xp3 vss rsil w=1u l=31u

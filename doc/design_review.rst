@@ -4,7 +4,8 @@ Design review
 The plan of probalun was reviewed before design work began, and again by reading the plan
 against the specification after the first circuits existed. Each row below is a fault shown
 with a concrete case. The severity says what the fault would have broken, and
-the last column names the testbench or run that now covers it.
+the last column names the testbench or run that now covers it. Rows C1 to C5 are cases that
+runs of the first cut showed, and rows R11 to R15 come from the review of the revised core.
 
 .. list-table::
    :header-rows: 1
@@ -21,29 +22,31 @@ the last column names the testbench or run that now covers it.
      - Blocks THD
      - No distortion cancelling is claimed. The levers were tried in order and recorded in the
        design notes (M1's current, the booster's curvature, a complementary balun device).
-       THD stays unmet on the schematic (``signoff run signoff/probalun.toml``: 3.50 % at tt,
-       4.19 % at ss_cold, 3.08 % at ff_hot) and is listed as pending.
+       THD stays unmet and is listed as pending. On the revised core it is 4.26 % at tt on the
+       extracted core (``signoff sim signoff/probalun.toml thd``), and its figures at every
+       corner and crossing are in the design notes.
      - ``thd`` at every corner, printing the xp and xn spectra apart; ``margins``
    * - R2
      - At the signal trough M1 and the followers leave saturation. The resistor extremes give
        an outp of 0.17 V at ss_cold.
      - Blocks THD, main
-     - The stacks count the standing drop, I1 sits in a 410 to 510 uA window, the followers
-       run at low current density and their sinks are wide. The CI corners are the kit's
-       pairing, and the resistor extremes are crossing runs.
+     - The stacks count the standing drop, the common-mode servo holds the DC level of xp and
+       xn at 0.68 vdd whatever RD is, the followers run at low current density and their
+       sinks are wide. The resistor extremes are crossing runs.
      - ``margins`` at every corner (every stacked device keeps Vds above Vdsat over 0 to
        400 uA with the sink frozen)
    * - R3
      - M3 cannot reach gm3 = (A+1) gm1 at the planned current without swamping ``in``.
      - Risks bandwidth, transimpedance
-     - I3 is about 0.7 mA with the excess over I1 taken by the xn bleed, and A is near 0.9.
-     - ``ac`` prints gm3 / (gm1 (A+1) + gmb1) and abs(v(xn)/v(xp)) at 10 MHz
+     - I3 is about 0.7 mA with the excess over I1 taken by the xn bleed, and A is near 0.75.
+     - Row ``balun_ratio`` (abs(v(xn)/v(xp)) at 10 MHz in 0.9 to 1.1, every corner and
+       crossing) and ``balun_ratio_mismatch`` (30 seeds at tt)
    * - R4
      - At a cold, low-resistance corner the transimpedance had no margin (59.99 dBOhm).
      - Blocks transimpedance there
-     - The kit's corner pairing keeps rsil within -3 to +2 %. The bcs-cold crossing remains a
-       run to make before the corners close.
-     - ``ac`` at every corner, at 0 and 300 uA
+     - The kit's corner pairing keeps rsil within -3 to +2 %. The crossings run in their own
+       configuration.
+     - ``ac`` at every corner, at 0 and 300 uA; ``signoff/crossings.toml``
    * - R5
      - The integrator's noise reaches ``in`` through the sink's transconductance.
      - Risks noise
@@ -82,26 +85,25 @@ the last column names the testbench or run that now covers it.
      - Nothing set M3's current. With a resistor load the stack v_in + Vgs1 + load drop must
        equal VDD, so at ff_hot the surplus voltage turned into about 1 mA of extra current.
      - Blocks every row away from the tuned corner
-     - A pull-down at the booster node drops the surplus. A common-mode servo compares the
-       mean of xp and xn with a replica of RD carrying a tenth of I1, so I1 is a ratio of
-       iref at every corner and I3 = I1 + Ib3 follows from the DC loop. An open-loop replica
-       was tried first and gave 94 uA of I1 sigma over 30 seeds (schematic, ``signoff sim``
-       of the offset testbench at tt).
-     - Row ``standing_current`` (I1 in 410 to 510 uA at every corner, 0 and 300 uA);
-       ``offset`` prints I1 and I3 over 30 seeds
+     - The booster and balun gates are AC-coupled. M1's gate takes its DC from a replica at
+       M1's current density, and the common-mode servo sets M3's gate DC so that RD1 and RD3
+       carry 0.32 vdd. The booster-node pull-down of the first cut is gone.
+     - Row ``standing_current`` (I1 in 355 to 475 uA at every corner, 0 and 300 uA) and
+       ``standing_current_mismatch`` (30 seeds)
    * - S2
      - The control path could not carry the whole standing current plus 300 uA from 1.14 V.
      - Blocks offset, DC loop
-     - The sink has a fixed mirror part of 350 uA and a controlled part of 0 to about 590 uA.
+     - The sink has a fixed mirror part of 250 uA and a controlled part of 0 to about 600 uA.
      - Row ``loop_range`` (integrator output in 0.1 to 1.0 V at every corner, 0 and
        300 uA); ``dcloop`` at 0 and 300 uA
    * - S3
      - Rows that the specification requires on the extracted core were judged on the
        schematic, so a layout could lose bandwidth with CI still green.
      - Risks every extracted row
-     - The core is not drawn yet. Transimpedance, bandwidth, peaking, THD and noise stay on the
-       pending list until the extracted core replaces the schematic one in these benches.
-     - The pending list; the configuration of the drawn core once it exists
+     - The core is drawn, and every testbench of ``signoff/probalun.toml`` and
+       ``signoff/crossings.toml`` simulates its extracted netlist.
+     - ``signoff/rcg_core.toml`` (DRC, LVS, extraction); the ``layout`` key of rcg_core in
+       both configurations
    * - S4
      - A 60 to 100 uA test step at 100 MHz needs dump peaks above M1's standing current, which
        clips the xn branch while the line fit still passes.
@@ -109,3 +111,64 @@ the last column names the testbench or run that now covers it.
      - The step is about 20 to 25 uA at 100 MHz, and the dump current is limited.
      - Rows ``test_dump_m1`` and ``test_dump_xn`` (at most 200 uA and 200 mV at 100 MHz);
        ``testmode`` also writes no record when a dump leaves that range
+   * - C1
+     - Crossing ss, bcs, -20 C, 1.14 V on the first cut: 59.19 dBOhm with 4.79 % THD (xn HD2
+       9.4 %). M1 and M3 sat in moderate inversion with DC-coupled gates.
+     - Blocked transimpedance there
+     - The revised core (coupled gates, strong inversion, RD3 of five segments). 60.56 dBOhm,
+       1438 MHz on the extracted core.
+     - Row ``transimpedance`` of ``signoff/crossings.toml``
+   * - C2
+     - Crossing ff, wcs, 85 C, 1.14 V on the first cut: 551 MHz, 2.48 % THD.
+     - Blocked bandwidth there
+     - The revised core. 930 MHz, 65.9 dBOhm on the extracted core.
+     - Row ``bandwidth`` of ``signoff/crossings.toml``
+   * - C3
+     - Crossing ss, wcs, 85 C, 1.14 V on the first cut: 587 MHz, 2.32 % THD.
+     - Blocked bandwidth there
+     - The revised core. 944 MHz, 65.9 dBOhm on the extracted core.
+     - Row ``bandwidth`` of ``signoff/crossings.toml``
+   * - C4
+     - The balance formula gm3 / (gm1 (A + 1) + gmb1) left gds1 and the bleed's conductance out.
+       It read 0.76 to 0.81 where the signal ratio was 0.91 to 0.95.
+     - Misled the balun sizing
+     - The balun's condition is judged on the signal, abs(v(xn)/v(xp)) at 10 MHz. The bleed's
+       0.34 mS across RD3 is offset by giving RD3 five segments of RD1's unit.
+     - Rows ``balun_ratio`` (three corners, five crossings) and ``balun_ratio_mismatch``
+   * - C5
+     - Start-up from a supply ramp and the servo's stability were never shown.
+     - Risked a dead or latched part
+     - A start-up testbench ramps the supply from 0 V with iref and the photocurrent on, and
+       the servo's loop gain is measured with the sink's gate held.
+     - Rows ``startup`` and ``servo_stability`` at every corner, 0 and 300 uA
+   * - R11
+     - A mirror-set I3 puts its diode's mismatch, times gm3, on I1 (about 120 uA sigma).
+     - Blocks offset, I1 window
+     - A slow common-mode servo against the vt divider sets M3's gate DC. I1 sigma is 7.7 uA at
+       tt over 30 seeds.
+     - Rows ``offset``, ``standing_current`` and ``standing_current_mismatch`` over 30 seeds
+   * - R12
+     - A fixed I1 cannot serve both rsil crossings.
+     - Blocks transimpedance (cold) or THD and eye (hot)
+     - RD1 and RD3 carry 0.32 vdd, so their currents track 1/RD and xp and xn keep their DC
+       level. The cold crossing reads 60.42 dBOhm, the hot one holds its trough.
+     - The crossing runs (``make crossings``) and the rows of ``signoff/crossings.toml``
+   * - R13
+     - Subthreshold pseudo-resistors leave M3's bias to gate leakage at ss_cold.
+     - Blocks start-up, I1, offset
+     - Long triode devices with a strong gate drive give 52 to 141 kOhm on g3 and 0.11 to
+       0.16 MOhm on g1. The coupling corners sit at 0.3 to 1 MHz, ten times above the DC
+       loop's 25 kHz crossover, and the DC loop's margin is measured with them in place.
+     - ``startup`` at every corner; ``dcloop``
+   * - R14
+     - The current levers collide with the sink's fixed references and the xn pole.
+     - Blocks loop range, test mode, bandwidth
+     - The fixed sink part is 250 uA and the test-mode reference 400 uA, below I1 at its lowest
+       crossing (290 uA) and near I1 at the three corners. The bleed stays at 80 um.
+     - ``loop_range``, ``testmode``, and ``ac`` at every corner and crossing
+   * - R15
+     - An RCG row on the core alone would need ideal stand-ins for the sink and the bias.
+     - Breaks the no-ideal-elements rule
+     - The rcgloop testbench instantiates ``probalun_open`` with the other leaves included by
+       the deck and the sink's gate held.
+     - The rcgloop testbench of ``signoff/rcg_core.toml``
