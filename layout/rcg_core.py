@@ -135,13 +135,6 @@ def gate_bar(gates, y, length=0.13):
     return bar
 
 
-def gate_vias(bar):
-    """Via1 along a Metal1 gate bar onto a Metal2 bar of the same extent."""
-    x1, y1, x2, y2 = bar
-    via_fill("via1", x1 + 0.06, y1 + 0.035, x2 - 0.06, y2 - 0.035)
-    box("metal2", x1, y1 - 0.04, x2, y2 + 0.04)
-
-
 def ptap(x1, y1, x2, y2):
     place("ptap1", {"w": f"{x2 - x1:g}u", "l": f"{y2 - y1:g}u"}, x1, y1)
 
@@ -160,11 +153,49 @@ def dummy_tie(device, outer, drop=True):
     box("metal1", min(outer - 0.08, gate - 0.13), device.y - 0.58, max(outer + 0.08, gate + 0.13), device.y - 0.32)
     box("metal1", outer - 0.08, device.y - (1.9 if drop else 0.58), outer + 0.08, device.y)
 
+def contacted_gates(gates, edge, between, below=True, length=0.13):
+    """Poly bar along the gates at x = gates, beyond the diffusion edge at y = edge.
+
+    Each contact, at an x in between, has its own Metal1 pad and Via1, so strips between
+    the pads can cross the poly bar on Metal1. Return the span of the pads.
+    """
+    def band(near, far):
+        return (edge - far, edge - near) if below else (edge + near, edge + far)
+
+    half = length / 2
+    for gx in gates:
+        box("gatpoly", gx - half, band(0.18, 0.62)[0], gx + half, band(0.18, 0.62)[1])
+    low, high = (gates[0] - 0.15, gates[0] + 0.15) if len(gates) == 1 else (gates[0] - half, gates[-1] + half)
+    box("gatpoly", low, band(0.28, 0.62)[0], high, band(0.28, 0.62)[1])
+    y1, y2 = band(0.30, 0.60)
+    for cx in between:
+        box("cont", cx - 0.08, band(0.37, 0.53)[0], cx + 0.08, band(0.37, 0.53)[1])
+        box("metal1", cx - 0.155, y1, cx + 0.155, y2)
+        box("via1", cx - 0.095, (y1 + y2) / 2 - 0.095, cx + 0.095, (y1 + y2) / 2 + 0.095)
+    return (min(between) - 0.155, y1, max(between) + 0.155, y2)
+
+
+def riser(center, strip_top, y1, y2):
+    """Metal1 from a strip's top end up to a Via1 and Via2 pad between y1 and y2."""
+    box("metal1", center - 0.08, strip_top - 0.1, center + 0.08, y1)
+    for name in ("metal1", "metal2"):
+        box(name, center - 0.2, y1, center + 0.2, y2)
+    via_fill("via1", center - 0.14, y1 + 0.06, center + 0.14, y2 - 0.06)
+    via_fill("via2", center - 0.14, y1 + 0.06, center + 0.14, y2 - 0.06)
+
 
 # Set the floorplan
-AXIS = 95.0          # the column's centre line; every matched array is symmetric about it
-RIGHT = AXIS + 11.0  # left edge of the bias and bleed devices
+AXIS = 96.0          # the column's centre line; every matched array is symmetric about it
+RIGHT = AXIS + 12.5  # left edge of the bias and bleed devices
 CAP_Y = 4.0
+PITCH = 0.51
+GAP = 0.21           # between diffusion islands, so every gate stays on the 0.51 um grid
+FINGER = 3.0
+
+
+def island_width(fingers):
+    return 0.30 + fingers * PITCH
+
 
 # Place the coupling capacitors
 # XCC3 lies at the left edge and XCC1 next to the column, so g1 stays short.
@@ -173,101 +204,141 @@ CC3_RIGHT = 49.2
 place("cmim", {"w": "31u", "l": "31u"}, 51.8, CAP_Y + 0.6)
 CC1_LEFT, CC1_RIGHT = 51.2, 83.4
 
-# Place the balun row: dummy, M3 half, M2, M3 half, dummy on one diffusion
-ROW3_Y = 3.0
-row3_x = AXIS - 0.15 - 10 * 0.51
-dummy3a = Mos("nmos", 3, 0.13, 1, row3_x, ROW3_Y)
-m3a = Mos("nmos", 24, 0.13, 8, row3_x + 0.51, ROW3_Y)
-m2 = Mos("nmos", 6, 0.13, 2, row3_x + 9 * 0.51, ROW3_Y)
-m3b = Mos("nmos", 24, 0.13, 8, row3_x + 11 * 0.51, ROW3_Y)
-dummy3b = Mos("nmos", 3, 0.13, 1, row3_x + 19 * 0.51, ROW3_Y)
+# Set out the device row
+# From each end inwards: M3, M1, M3, M1, M3, M1, then the centre island M3 M2 M3.
+# An M3 island holds two fingers and an M1 island one; the right half mirrors the left.
+SIDE = ["M3", "M1", "M3", "M1", "M3", "M1"]
+FINGERS = {"M3": 2, "M1": 1}
+ROW_Y = 3.0
+centre_x = AXIS - island_width(6) / 2
+left_side = []
+x = centre_x
+for name in reversed(SIDE):
+    x -= GAP + island_width(FINGERS[name])
+    left_side.insert(0, (name, x))
+right_side = [(name, 2 * AXIS - x - island_width(FINGERS[name])) for name, x in reversed(left_side)]
 
-# Wire the balun row
-vss3 = source_drain(m3a, [dummy3a.strips[0]] + m3a.strips[0::2] + m3b.strips[0::2] + [dummy3b.strips[1]], low=True)
-d3a = source_drain(m3a, m3a.strips[1::2], low=False)
-d3b = source_drain(m3b, m3b.strips[1::2], low=False)
-d2c = source_drain(m2, m2.strips[1:2], low=False)
-g3 = gate_bar(m3a.gates + m2.gates + m3b.gates, ROW3_Y)
-dummy_tie(dummy3a, dummy3a.strips[0])
-dummy_tie(dummy3b, dummy3b.strips[1])
+# Place the device row
+islands = []
+for side, half_row in (("left", left_side), ("right", right_side)):
+    for name, x in half_row:
+        islands.append((name, side, Mos("nmos", FINGER * FINGERS[name], 0.13, FINGERS[name], x, ROW_Y)))
+m3_centre_left = Mos("nmos", 6, 0.13, 2, centre_x, ROW_Y)
+m2 = Mos("nmos", 6, 0.13, 2, centre_x + 2 * PITCH, ROW_Y)
+m3_centre_right = Mos("nmos", 6, 0.13, 2, centre_x + 4 * PITCH, ROW_Y)
+m3_islands = [device for name, side, device in islands if name == "M3"]
+m1_islands = [(side, device) for name, side, device in islands if name == "M1"]
+outer_left, outer_right = m3_islands[0], m3_islands[-1]
+dummy_left = Mos("nmos", 3, 0.13, 1, outer_left.x - PITCH, ROW_Y)
+dummy_right = Mos("nmos", 3, 0.13, 1, outer_right.x + 2 * PITCH, ROW_Y)
+row_top = ROW_Y + FINGER
+centre_strips = m3_centre_left.strips + m2.strips[1:] + m3_centre_right.strips[1:]
 
-# Place the cascode row: dummy, M3C half, M2C, M3C half, dummy, each on its own diffusion
-ROWC_Y = 7.5
-width_c = 0.30 + 8 * 0.51
-rowc_x = AXIS - 0.66 - 0.72 - width_c
-m3ca = Mos("nmos", 24, 0.13, 8, rowc_x, ROWC_Y)
+# Drop every vss strip onto the substrate tie below
+PTAP_Y = (0.5, 1.5)
+vss_strips = [strip for device in m3_islands for strip in device.strips[0::2]] + centre_strips[0::2]
+for strip in vss_strips:
+    box("metal1", strip - 0.13, PTAP_Y[0] + 0.1, strip + 0.13, ROW_Y + 0.3)
+dummy_tie(dummy_left, dummy_left.strips[0])
+dummy_tie(dummy_right, dummy_right.strips[1])
+
+# Contact g3 below the row and g1 above it
+g3_pads = [contacted_gates(device.gates, ROW_Y, device.strips[1:2]) for device in m3_islands]
+g3_pads.append(contacted_gates(m3_centre_left.gates + m2.gates + m3_centre_right.gates, ROW_Y, centre_strips[1::2]))
+g3 = (min(pad[0] for pad in g3_pads), g3_pads[0][1], max(pad[2] for pad in g3_pads), g3_pads[0][3])
+g1_pads = [contacted_gates(device.gates, row_top, device.gates, below=False) for side, device in m1_islands]
+g1 = (min(pad[0] for pad in g1_pads), g1_pads[0][1], max(pad[2] for pad in g1_pads), g1_pads[0][3])
+
+# Join M1's sources (in) and drains (xp) on Metal2 and Metal3 along the row
+# M1's source faces the nearer end of the row, so each half mirrors the other.
+IN_TRACK = (ROW_Y + 0.25, ROW_Y + 1.35)
+XP_TRACK = (ROW_Y + 1.65, ROW_Y + 2.75)
+for side, device in m1_islands:
+    source, drain = device.strips if side == "left" else reversed(device.strips)
+    strip_vias(source, *IN_TRACK)
+    strip_vias(drain, *XP_TRACK)
+m1_left = min(device.strips[0] for side, device in m1_islands) - 0.15
+m1_right = max(device.strips[1] for side, device in m1_islands) + 0.15
+for track in (IN_TRACK, XP_TRACK):
+    box("metal2", m1_left, track[0], m1_right, track[1])
+    box("metal3", m1_left, track[0], m1_right, track[1])
+    via_fill("via2", m1_left + 0.06, track[0] + 0.06, m1_right - 0.06, track[1] - 0.06)
+
+# Raise d3 and d2c above the row, clear of the g1 track
+RISER_Y = (row_top + 0.85, row_top + 1.65)
+d3_strips = [device.strips[1] for device in m3_islands]
+for strip in d3_strips + centre_strips[1::2]:
+    riser(strip, row_top, *RISER_Y)
+
+# Place the cascode row
+# Each M3C island sits over its M3 island and M2C over M2; the centre three need their own diffusions.
+ROWC_Y = 8.6
+cascodes = [Mos("nmos", 6, 0.13, 2, device.x, ROWC_Y) for device in m3_islands[:3]]
+cascodes.append(Mos("nmos", 6, 0.13, 2, AXIS - 0.66 - GAP - island_width(2), ROWC_Y))
 m2c = Mos("nmos", 6, 0.13, 2, AXIS - 0.66, ROWC_Y)
-m3cb = Mos("nmos", 24, 0.13, 8, AXIS + 0.66 + 0.72, ROWC_Y)
-dummyca = Mos("nmos", 3, 0.13, 1, rowc_x - 0.72 - 0.81, ROWC_Y)
-dummycb = Mos("nmos", 3, 0.13, 1, m3cb.right + 0.72, ROWC_Y)
-for device, outer in ((dummyca, dummyca.strips[0]), (dummycb, dummycb.strips[1])):
+cascodes.append(Mos("nmos", 6, 0.13, 2, AXIS + 0.66 + GAP, ROWC_Y))
+cascodes += [Mos("nmos", 6, 0.13, 2, device.x, ROWC_Y) for device in m3_islands[3:]]
+dummyc_left = Mos("nmos", 3, 0.13, 1, cascodes[0].x - GAP - island_width(1), ROWC_Y)
+dummyc_right = Mos("nmos", 3, 0.13, 1, cascodes[-1].right + GAP, ROWC_Y)
+rowc_top = ROWC_Y + FINGER
+
+# Tie the cascode dummies down to the row dummies
+# A cascode dummy's inner strip lies exactly over the outer strip of the dummy below.
+for device, outer, inner in ((dummyc_left, dummyc_left.strips[0], dummyc_left.strips[1]),
+                             (dummyc_right, dummyc_right.strips[1], dummyc_right.strips[0])):
     dummy_tie(device, outer, drop=False)
-    for strip in device.strips:
-        box("metal1", strip - 0.08, ROWC_Y + 3.0, strip + 0.08, 12.0)
-s3ca = source_drain(m3ca, m3ca.strips[0::2], low=True)
-s3cb = source_drain(m3cb, m3cb.strips[0::2], low=True)
-s2c = source_drain(m2c, m2c.strips[0::2], low=True)
-xna = source_drain(m3ca, m3ca.strips[1::2], low=False)
-xnb = source_drain(m3cb, m3cb.strips[1::2], low=False)
-d2 = source_drain(m2c, m2c.strips[1:2], low=False)
-vc = gate_bar(m3ca.gates + m2c.gates + m3cb.gates, ROWC_Y)
+    box("metal1", min(outer, inner) - 0.08, ROWC_Y - 0.58, max(outer, inner) + 0.08, ROWC_Y - 0.32)
+    box("metal1", inner - 0.08, row_top - 0.3, inner + 0.08, ROWC_Y)
 
-# Strap d3 and d2c between the rows
-d3_straps = []
-for bar_low, bar_high in ((d3a, s3ca), (d3b, s3cb)):
-    x1, x2 = max(bar_low[0], bar_high[0]) + 0.3, min(bar_low[2], bar_high[2]) - 0.3
-    d3_straps.append((x1, x2))
-    box("metal3", x1, bar_low[1], x2, bar_high[3])
-    via_fill("via2", x1 + 0.06, bar_low[1] + 0.06, x2 - 0.06, bar_low[3] - 0.06)
-    via_fill("via2", x1 + 0.06, bar_high[1] + 0.06, x2 - 0.06, bar_high[3] - 0.06)
-# The two d3 halves meet on Metal4 over M2's strap.
-D3_BRIDGE = (d3a[1], d3a[3])
-box("metal4", d3a[0] + 0.3, D3_BRIDGE[0], d3b[2] - 0.3, D3_BRIDGE[1])
-for x1, x2 in d3_straps:
-    via_fill("via3", x1 + 0.06, D3_BRIDGE[0] + 0.06, x2 - 0.06, D3_BRIDGE[1] - 0.06)
-box("metal3", AXIS - 0.15, d2c[1], AXIS + 0.15, s2c[3])
-via_fill("via2", AXIS - 0.095, d2c[1] + 0.06, AXIS + 0.095, d2c[3] - 0.06)
-via_fill("via2", AXIS - 0.095, s2c[1] + 0.06, AXIS + 0.095, s2c[3] - 0.06)
+# Wire the cascode gates and sources
+vc_pads = [contacted_gates(device.gates, ROWC_Y, device.strips[1:2]) for device in cascodes + [m2c]]
+vc = (min(pad[0] for pad in vc_pads), vc_pads[0][1], max(pad[2] for pad in vc_pads), vc_pads[0][3])
+box("metal2", vc[0], vc[1] - 0.04, vc[2], vc[3] + 0.04)
+below = d3_strips[:3] + centre_strips[1::2] + d3_strips[3:]
+for device, strip in zip(cascodes[:4] + [m2c] + cascodes[4:], below):
+    source_drain(device, device.strips[0::2], low=True)
+    x1, x2 = min(strip - 0.2, device.x + 0.3), max(strip + 0.2, device.right - 0.3)
+    box("metal3", strip - 0.2, RISER_Y[0], strip + 0.2, ROWC_Y + 1.23)
+    box("metal3", x1, ROWC_Y + 0.25, x2, ROWC_Y + 1.23)
+    via_fill("via2", device.x + 0.36, ROWC_Y + 0.31, device.right - 0.36, ROWC_Y + 1.17)
+    if device is not m2c:
+        via_fill("via3", x1 + 0.06, ROWC_Y + 0.31, x2 - 0.06, ROWC_Y + 1.17)
 
-# Place the input row: dummy, M1, dummy, each on its own diffusion
-ROW1_Y = 13.6
-width_1 = 0.30 + 6 * 0.51
-m1 = Mos("nmos", 18, 0.13, 6, AXIS - width_1 / 2, ROW1_Y)
-dummy1a = Mos("nmos", 3, 0.13, 1, m1.x - 0.72 - 0.81, ROW1_Y)
-dummy1b = Mos("nmos", 3, 0.13, 1, m1.right + 0.72, ROW1_Y)
-source1 = source_drain(m1, m1.strips[0::2], low=True)
-drain1 = source_drain(m1, m1.strips[1::2], low=False)
-g1 = gate_bar(m1.gates, ROW1_Y)
-for device in (dummy1a, dummy1b):
-    outer, inner = (device.strips[0], device.strips[1]) if device is dummy1a else (device.strips[1], device.strips[0])
-    dummy_tie(device, outer)
-    box("metal1", inner - 0.08, device.y - 0.58, inner + 0.08, device.y)
-    box("metal1", min(outer, inner) - 0.08, device.y - 0.58, max(outer, inner) + 0.08, device.y - 0.32)
+# Join d3 along the cascode row on Metal4, over M2C's source
+box("metal4", cascodes[0].x + 0.3, ROWC_Y + 0.25, cascodes[-1].right - 0.3, ROWC_Y + 1.23)
 
-# Tie the substrate under the NMOS rows
-ptap(AXIS - 8.0, 0.5, RIGHT + 19.0, 1.5)
-ptap(AXIS - 8.0, 11.6, AXIS + 7.6, 12.4)
-box("metal1", AXIS - 8.0, 0.55, AXIS - 7.2, 12.35)
+# Collect xn on Metal2 and Metal3 along the top of the cascode row
+# d2 leaves M2C's drain on Metal1 under this bar.
+XN_BAR = (rowc_top - 1.23, rowc_top - 0.05)
+for device in cascodes:
+    strip_vias(device.strips[1], rowc_top - 1.23, rowc_top - 0.25)
+xn_left, xn_right = cascodes[0].strips[1] - 0.15, cascodes[-1].strips[1] + 0.15
+box("metal2", xn_left, XN_BAR[0], xn_right, rowc_top - 0.25)
+via_fill("via2", xn_left + 0.06, XN_BAR[0] + 0.06, xn_right - 0.06, rowc_top - 0.31)
 
-# Lift the gate bars onto Metal2
-gate_vias(g3)
-gate_vias(g1)
-gate_vias(vc)
+# Raise d2 above the cascode row
+D2_BAR = (rowc_top + 0.3, rowc_top + 1.1)
+box("metal1", AXIS - 0.08, rowc_top - 0.1, AXIS + 0.08, D2_BAR[0])
+stack(1, 4, AXIS - 0.2, D2_BAR[0], AXIS + 0.2, D2_BAR[1])
+
+# Tie the substrate under the rows
+ptap(dummyc_left.x - 1.0, PTAP_Y[0], RIGHT + 19.0, PTAP_Y[1])
 
 # Place the load resistors
-# RD3 on the even strips and RD1 on the odd ones, B A B A B A B A B about the axis.
+# RD3 on the even strips and RD1 on the odd ones, B A B A B A B A B about the axis,
+# with a dummy strip one pitch beyond each end.
 RES_Y = 20.5
 RES_PITCH = 2.0
 strip_x = [AXIS + RES_PITCH * (i - 4) for i in range(9)]
-for center in strip_x:
+dummy_x = [AXIS - 5 * RES_PITCH, AXIS + 5 * RES_PITCH]
+for center in strip_x + dummy_x:
     place("rsil", {"w": "1u", "l": "31u"}, center - 0.5, RES_Y)
 top_y = RES_Y + 31.0
 bottom_pad = (RES_Y - 0.7, RES_Y - 0.07)
 top_pad = (top_y + 0.07, top_y + 0.7)
 
 
-def resistor_end(i, pad, metal3):
-    center = strip_x[i]
+def resistor_end(center, pad, metal3):
     y1, y2 = pad
     box("metal1", center - 0.48, y1, center + 0.48, y2)
     via_fill("via1", center - 0.42, y1 + 0.06, center + 0.42, y2 - 0.06)
@@ -278,8 +349,15 @@ def resistor_end(i, pad, metal3):
 
 
 for i in range(9):
-    resistor_end(i, bottom_pad, metal3=i % 2 == 1 or i in (7, 8))
-    resistor_end(i, top_pad, metal3=i % 2 == 1 or i == 0)
+    resistor_end(strip_x[i], bottom_pad, metal3=i % 2 == 1 or i in (7, 8))
+    resistor_end(strip_x[i], top_pad, metal3=i % 2 == 1 or i == 0)
+
+# Short each dummy strip along its length and tie it to vdd
+# LVS drops a resistor whose ends share one net, so the dummies stay out of the schematic.
+for center in dummy_x:
+    resistor_end(center, bottom_pad, metal3=False)
+    resistor_end(center, top_pad, metal3=True)
+    box("metal2", center - 0.3, bottom_pad[0], center + 0.3, top_pad[1])
 
 # Chain RD3: vdd, B1 top, B1-B2 bottom, B2-B3 top, B3-B4 bottom, B4-B5 top, B5 bottom is xn
 LOW_TRACK = (RES_Y - 1.9, RES_Y - 1.3)
@@ -295,21 +373,13 @@ for i, j, pad in ((1, 3, top_pad), (3, 5, bottom_pad), (5, 7, top_pad)):
     box("metal3", strip_x[i], pad[0], strip_x[j], pad[1])
 
 # Route the outputs
-# xp runs from A4 to M1's drains, xn from B5 to the cascode drains and the bleed.
-box("metal3", strip_x[7] - 0.5, drain1[1], strip_x[7] + 0.5, bottom_pad[1])
-box("metal3", drain1[0], drain1[1], strip_x[7] + 0.5, drain1[3])
-via_fill("via2", drain1[0] + 0.06, drain1[1] + 0.06, drain1[2] - 0.06, drain1[3] - 0.06)
-XN_BAR = (10.6, 11.5)
+# xp rises on Metal5 from M1's drains to A4, over the cascode row and d2.
+# xn runs from the cascode drains to the bleed and up to B5.
+stack(3, 5, strip_x[7] - 0.5, XP_TRACK[0], strip_x[7] + 0.5, XP_TRACK[1])
+box("metal5", strip_x[7] - 0.5, XP_TRACK[0], strip_x[7] + 0.5, bottom_pad[1])
+stack(3, 5, strip_x[7] - 0.48, bottom_pad[0], strip_x[7] + 0.48, bottom_pad[1])
+box("metal3", xn_left, XN_BAR[0], RIGHT + 8.0, XN_BAR[1])
 box("metal3", strip_x[8] - 0.5, XN_BAR[0], strip_x[8] + 0.5, bottom_pad[1])
-for bar in (xna, xnb):
-    x1, x2 = bar[0] + 0.3, bar[2] - 0.3
-    box("metal3", x1, bar[1], x2, XN_BAR[1])
-    via_fill("via2", x1 + 0.06, bar[1] + 0.06, x2 - 0.06, bar[3] - 0.06)
-box("metal3", xna[0] + 0.3, XN_BAR[0], RIGHT + 8.0, XN_BAR[1])
-
-# Strap the input port over M1's sources
-box("metal3", AXIS - 7.0, source1[1], source1[2], source1[3])
-via_fill("via2", source1[0] + 0.06, source1[1] + 0.06, source1[2] - 0.06, source1[3] - 0.06)
 
 # Place the bias devices at the bottom right
 BIAS_Y = 3.0
@@ -347,7 +417,7 @@ label("vg3", "metal1", rb3n.strips[1] + 0.2, BIAS_Y, rb3p.strips[0] - 0.2, BIAS_
 box("metal1", rb3p.strips[1] - 0.08, g3[1] - 0.04, rb3p.strips[1] + 0.08, BIAS_Y + 0.5)
 box("metal1", rb3p.strips[1] - 0.15, g3[1] - 0.04, rb3p.strips[1] + 0.15, g3[3] + 0.04)
 via_fill("via1", rb3p.strips[1] - 0.095, g3[1], rb3p.strips[1] + 0.095, g3[3])
-box("metal2", g3[0] - 12.0, g3[1] - 0.04, rb3p.strips[1] + 0.2, g3[3] + 0.04)
+box("metal2", g3[0], g3[1] - 0.04, rb3p.strips[1] + 0.2, g3[3] + 0.04)
 box("metal1", gate_rb3p[0], 1.0, gate_rb3p[2], gate_rb3p[3])
 
 # Wire XRB1: source g1 on the left, drain vg1 on the right, gate vss below
@@ -368,7 +438,7 @@ mb = Mos("pmos", 80, 0.13, 16, RIGHT, MB_Y)
 vdd_mb = source_drain(mb, mb.strips[0::2], low=True)
 xn_mb = source_drain(mb, mb.strips[1::2], low=False)
 vbn = gate_bar(mb.gates, MB_Y)
-box("metal3", xn_mb[0] + 0.3, xn_mb[1], xn_mb[2] - 0.3, XN_BAR[1])
+box("metal3", xn_mb[0] + 0.3, XN_BAR[0], xn_mb[2] - 0.3, xn_mb[3])
 via_fill("via2", xn_mb[0] + 0.36, xn_mb[1] + 0.06, xn_mb[2] - 0.36, xn_mb[3] - 0.06)
 
 # Draw the n-well and its ties
@@ -394,6 +464,10 @@ stack(2, 5, RIGHT + 20.6, vdd_mb[1], RIGHT + 22.0, vdd_mb[3])
 # Feed B1's top end
 box("metal3", strip_x[0] - 0.5, top_pad[0], strip_x[0] + 0.5, VDD_BUS[1])
 stack(3, 5, strip_x[0] - 0.5, VDD_BUS[0], strip_x[0] + 0.5, VDD_BUS[1])
+# Feed the dummy strips' top ends
+box("metal2", dummy_x[0], top_pad[0], strip_x[0], top_pad[1])
+box("metal3", dummy_x[1] - 0.5, top_pad[0], dummy_x[1] + 0.5, VDD_BUS[1])
+stack(3, 5, dummy_x[1] - 0.5, VDD_BUS[0], dummy_x[1] + 0.5, VDD_BUS[1])
 # Feed A1's bottom end
 box("metal3", AXIS - 10.6, bottom_pad[0], strip_x[1] + 0.48, bottom_pad[1])
 box("metal4", AXIS - 10.6, bottom_pad[0], AXIS - 9.6, VDD_BUS[1])
@@ -408,8 +482,6 @@ stack(1, 5, rl_left - 1.3, VDD_BUS[0], rl_left - 0.07, VDD_BUS[1])
 box("metal1", rl_left - 1.3, VDD_BUS[0], rl_left - 0.07, RL_Y + 1.0)
 
 # Route d2 to M2C's drain, the right end of RL and XCC1's top plate
-D2_BAR = (d2[1], d2[3])
-stack(2, 4, AXIS - 0.15, d2[1], AXIS + 0.15, d2[3])
 box("metal4", CC1_RIGHT + 0.7, D2_BAR[0], rl_right + 1.0, D2_BAR[1])
 stack(1, 4, rl_right + 0.07, D2_BAR[0], rl_right + 1.0, D2_BAR[1])
 box("metal1", rl_right + 0.07, D2_BAR[0], rl_right + 1.0, RL_Y + 1.0)
@@ -430,13 +502,13 @@ stack(2, 5, CC3_RIGHT - 3.0, 1.6, CC3_RIGHT - 0.5, 3.4)
 box("metal2", CC3_RIGHT - 3.0, g3[1] - 0.04, g3[0], g3[3] + 0.04)
 
 # Label the ports
-label("vss", "metal1", AXIS - 8.0, 0.6, AXIS - 7.2, 1.4)
+label("vss", "metal1", dummyc_left.x - 0.9, 0.6, dummyc_left.x - 0.1, 1.4)
 label("vdd", "metal5", 10.0, VDD_BUS[0], 12.0, VDD_BUS[1])
-label("in", "metal3", AXIS - 7.0, source1[1], AXIS - 5.0, source1[3])
-label("xp", "metal3", strip_x[7] - 0.5, 17.0, strip_x[7] + 0.5, 18.0)
+label("in", "metal3", m1_left, IN_TRACK[0], m1_left + 1.0, IN_TRACK[1])
+label("xp", "metal3", m1_left, XP_TRACK[0], m1_left + 1.0, XP_TRACK[1])
 label("xn", "metal3", strip_x[8] - 0.5, 14.0, strip_x[8] + 0.5, 15.0)
 label("inb", "topmetal1", 20.0, 20.0, 24.0, 24.0)
-label("vc", "metal1", vc[0], vc[1], vc[0] + 0.6, vc[3])
+label("vc", "metal2", vc[0], vc[1] - 0.04, vc[0] + 0.6, vc[3] + 0.04)
 label("vbn", "metal1", vbn[0], vbn[1], vbn[0] + 0.6, vbn[3])
 
 # Write the GDS
