@@ -206,7 +206,7 @@ CC1_LEFT, CC1_RIGHT = 51.2, 83.4
 
 # Set out the device row
 # From each end inwards: M3, M1, M3, M1, M3, M1, then the centre island M3 M2 M3.
-# An M3 island holds two fingers and an M1 island one; the right half mirrors the left.
+# An M3 island holds two fingers and an M1 island one, and the right half mirrors the left.
 SIDE = ["M3", "M1", "M3", "M1", "M3", "M1"]
 FINGERS = {"M3": 2, "M1": 1}
 ROW_Y = 3.0
@@ -249,10 +249,11 @@ g3 = (min(pad[0] for pad in g3_pads), g3_pads[0][1], max(pad[2] for pad in g3_pa
 g1_pads = [contacted_gates(device.gates, row_top, device.gates, below=False) for side, device in m1_islands]
 g1 = (min(pad[0] for pad in g1_pads), g1_pads[0][1], max(pad[2] for pad in g1_pads), g1_pads[0][3])
 
-# Join M1's sources (in) and drains (xp) on Metal2 and Metal3 along the row
+# Join M1's sources (in) and drains (xp) on Metal2 along the row
 # M1's source faces the nearer end of the row, so each half mirrors the other.
-IN_TRACK = (ROW_Y + 0.25, ROW_Y + 1.35)
-XP_TRACK = (ROW_Y + 1.65, ROW_Y + 2.75)
+# The two tracks stay on one level and 0.7 um apart to keep in-to-xp coupling low.
+IN_TRACK = (ROW_Y + 0.25, ROW_Y + 1.15)
+XP_TRACK = (ROW_Y + 1.85, ROW_Y + 2.75)
 for side, device in m1_islands:
     source, drain = device.strips if side == "left" else reversed(device.strips)
     strip_vias(source, *IN_TRACK)
@@ -261,8 +262,6 @@ m1_left = min(device.strips[0] for side, device in m1_islands) - 0.15
 m1_right = max(device.strips[1] for side, device in m1_islands) + 0.15
 for track in (IN_TRACK, XP_TRACK):
     box("metal2", m1_left, track[0], m1_right, track[1])
-    box("metal3", m1_left, track[0], m1_right, track[1])
-    via_fill("via2", m1_left + 0.06, track[0] + 0.06, m1_right - 0.06, track[1] - 0.06)
 
 # Raise d3 and d2c above the row, clear of the g1 track
 RISER_Y = (row_top + 0.85, row_top + 1.65)
@@ -375,7 +374,7 @@ for i, j, pad in ((1, 3, top_pad), (3, 5, bottom_pad), (5, 7, top_pad)):
 # Route the outputs
 # xp rises on Metal5 from M1's drains to A4, over the cascode row and d2.
 # xn runs from the cascode drains to the bleed and up to B5.
-stack(3, 5, strip_x[7] - 0.5, XP_TRACK[0], strip_x[7] + 0.5, XP_TRACK[1])
+stack(2, 5, strip_x[7] - 0.5, XP_TRACK[0], strip_x[7] + 0.5, XP_TRACK[1])
 box("metal5", strip_x[7] - 0.5, XP_TRACK[0], strip_x[7] + 0.5, bottom_pad[1])
 stack(3, 5, strip_x[7] - 0.48, bottom_pad[0], strip_x[7] + 0.48, bottom_pad[1])
 box("metal3", xn_left, XN_BAR[0], RIGHT + 8.0, XN_BAR[1])
@@ -504,8 +503,8 @@ box("metal2", CC3_RIGHT - 3.0, g3[1] - 0.04, g3[0], g3[3] + 0.04)
 # Label the ports
 label("vss", "metal1", dummyc_left.x - 0.9, 0.6, dummyc_left.x - 0.1, 1.4)
 label("vdd", "metal5", 10.0, VDD_BUS[0], 12.0, VDD_BUS[1])
-label("in", "metal3", m1_left, IN_TRACK[0], m1_left + 1.0, IN_TRACK[1])
-label("xp", "metal3", m1_left, XP_TRACK[0], m1_left + 1.0, XP_TRACK[1])
+label("in", "metal2", m1_left, IN_TRACK[0], m1_left + 1.0, IN_TRACK[1])
+label("xp", "metal2", m1_left, XP_TRACK[0], m1_left + 1.0, XP_TRACK[1])
 label("xn", "metal3", strip_x[8] - 0.5, 14.0, strip_x[8] + 0.5, 15.0)
 label("inb", "topmetal1", 20.0, 20.0, 24.0, 24.0)
 label("vc", "metal2", vc[0], vc[1] - 0.04, vc[0] + 0.6, vc[3] + 0.04)
