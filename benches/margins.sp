@@ -17,7 +17,8 @@ Choldn sensen 0 1u
 .save @n.xdut.xcore.xm3.nsg13_lv_nmos[vds] @n.xdut.xcore.xm3.nsg13_lv_nmos[vdss]
 .save @n.xdut.xcore.xm3c.nsg13_lv_nmos[vds] @n.xdut.xcore.xm3c.nsg13_lv_nmos[vdss]
 .save @n.xdut.xcore.xmb.nsg13_lv_pmos[vds] @n.xdut.xcore.xmb.nsg13_lv_pmos[vdss]
-.save @n.xdut.xcore.xmpd.nsg13_lv_nmos[vds] @n.xdut.xcore.xmpd.nsg13_lv_nmos[vdss]
+.save @n.xdut.xcore.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xm2.nsg13_lv_nmos[vdss]
+.save @n.xdut.xcore.xm2c.nsg13_lv_nmos[vds] @n.xdut.xcore.xm2c.nsg13_lv_nmos[vdss]
 .save @n.xdut.xbuffer.xmfp.nsg13_lv_nmos[vds] @n.xdut.xbuffer.xmfp.nsg13_lv_nmos[vdss]
 .save @n.xdut.xbuffer.xmfn.nsg13_lv_nmos[vds] @n.xdut.xbuffer.xmfn.nsg13_lv_nmos[vdss]
 .save @n.xdut.xbuffer.xmsp.nsg13_lv_nmos[vds] @n.xdut.xbuffer.xmsp.nsg13_lv_nmos[vdss]
@@ -32,7 +33,8 @@ let m1 = @n.xdut.xcore.xm1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm1.nsg13_lv_nmos[
 let m3 = @n.xdut.xcore.xm3.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm3.nsg13_lv_nmos[vdss]
 let m3c = @n.xdut.xcore.xm3c.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm3c.nsg13_lv_nmos[vdss]
 let bleed = @n.xdut.xcore.xmb.nsg13_lv_pmos[vds] - @n.xdut.xcore.xmb.nsg13_lv_pmos[vdss]
-let pulldown = @n.xdut.xcore.xmpd.nsg13_lv_nmos[vds] - @n.xdut.xcore.xmpd.nsg13_lv_nmos[vdss]
+let m2 = @n.xdut.xcore.xm2.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm2.nsg13_lv_nmos[vdss]
+let m2c = @n.xdut.xcore.xm2c.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm2c.nsg13_lv_nmos[vdss]
 let followp = @n.xdut.xbuffer.xmfp.nsg13_lv_nmos[vds] - @n.xdut.xbuffer.xmfp.nsg13_lv_nmos[vdss]
 let follown = @n.xdut.xbuffer.xmfn.nsg13_lv_nmos[vds] - @n.xdut.xbuffer.xmfn.nsg13_lv_nmos[vdss]
 let sinkp = @n.xdut.xbuffer.xmsp.nsg13_lv_nmos[vds] - @n.xdut.xbuffer.xmsp.nsg13_lv_nmos[vdss]
@@ -45,8 +47,10 @@ let margin_m3c_mv = 1000 * vecmin(m3c)
 echo "margin_m3c_mv = $&margin_m3c_mv"
 let margin_bleed_mv = 1000 * vecmin(bleed)
 echo "margin_bleed_mv = $&margin_bleed_mv"
-let margin_pulldown_mv = 1000 * vecmin(pulldown)
-echo "margin_pulldown_mv = $&margin_pulldown_mv"
+let margin_m2_mv = 1000 * vecmin(m2)
+echo "margin_m2_mv = $&margin_m2_mv"
+let margin_m2c_mv = 1000 * vecmin(m2c)
+echo "margin_m2c_mv = $&margin_m2c_mv"
 let margin_followp_mv = 1000 * vecmin(followp)
 echo "margin_followp_mv = $&margin_followp_mv"
 let margin_follown_mv = 1000 * vecmin(follown)
