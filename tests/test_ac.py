@@ -7,9 +7,9 @@ import pytest
 
 import ac
 import cli
-from conftest import CASES, measured, refused
+from conftest import CASES, INPUTS, measured, refused
 
-sys.path.insert(0, str(CASES))
+sys.path.insert(0, str(INPUTS))
 import make_cases  # noqa: E402
 
 MID = 10e6

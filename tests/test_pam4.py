@@ -132,13 +132,13 @@ def pwl_arguments(target, **changes):
     return ["pwl"] + [str(item) for pair in options.items() for item in pair]
 
 
-def test_pwl_command_matches_the_committed_file(tmp_path):
+def test_pwl_command_matches_the_case_file(tmp_path):
     target = tmp_path / "pam4_pwl.inc"
     outcome = run_tool("pam4.py", *pwl_arguments(target), cwd=CASES)
     assert outcome.code == 0 and outcome.stdout == ""
     fresh = target.read_text().splitlines()
-    committed = (CASES / "pam4_pwl.inc").read_text().splitlines()
-    assert fresh[1:] == committed[1:]
+    written = (CASES / "pam4_pwl.inc").read_text().splitlines()
+    assert fresh[1:] == written[1:]
 
 
 @pytest.mark.parametrize("change, words", [

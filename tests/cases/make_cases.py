@@ -232,7 +232,7 @@ def make_faults(out):
 
 
 def main():
-    out = Path(sys.argv[1]).resolve() if len(sys.argv) > 1 else HERE
+    out = Path(sys.argv[1]).resolve() if len(sys.argv) > 1 else HERE.parent.parent / "build" / "cases"
     out.mkdir(parents=True, exist_ok=True)
     make_ac(out)
     make_thd(out)

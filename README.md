@@ -106,7 +106,7 @@ make margins    # Vds - Vdsat of every stacked device over the photocurrent rang
 | `cells/` | one hand-written SPICE subcircuit per block, and the top level |
 | `benches/` | plain ngspice testbenches, one per figure, and the shared fixture |
 | `measure/` | Python measurement code that the testbenches call as their post step |
-| `tests/` | pytest tests of the measurement code, with inputs in `tests/cases/` |
+| `tests/` | pytest tests of the measurement code, with the case generator and decks in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review and design notes |
 

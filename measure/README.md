@@ -67,4 +67,4 @@ Vector and group names in figure names are lower case, with any run of other cha
 
 ## Tests
 
-Run `python3 -m pytest tests` from the repository root. The synthetic inputs in `tests/cases/` are written by `tests/cases/make_cases.py`, and every other data file there comes from the ngspice deck named in its title line. A test rebuilds the synthetic files and, with ngspice-45 installed, reruns every deck, so you must regenerate the cases after you change a generator or a deck.
+Run `python3 -m pytest tests` from the repository root. Only the generator `tests/cases/make_cases.py` and the ngspice decks are kept in `tests/cases/`. At the start of a session the tests write every case into `build/cases/`: the generator writes the synthetic records, and then each deck runs once in ngspice-45 and writes the files named in its title line. A missing ngspice fails the session, and no case file is committed.
