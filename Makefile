@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all signoff test pytest stimulus sim margins clean
+.PHONY: all signoff test pytest stimulus sim margins crossings clean
 
 all: signoff
 
@@ -44,6 +44,10 @@ sim:
 # Print the headroom margins, which no row judges, at the three corners
 margins:
 	for corner in tt ss_cold ff_hot; do signoff sim signoff/probalun.toml margins --corner $$corner; done
+
+# Run each block's shortest testbench at the crossing corners and write doc/crossings.md
+crossings:
+	$(PYTHON) measure/crossings.py
 
 clean:
 	rm -rf build

@@ -97,6 +97,7 @@ While you work on one testbench, run it at one corner:
 ```
 signoff sim signoff/probalun.toml thd --corner tt
 make margins    # Vds - Vdsat of every stacked device over the photocurrent range, three corners
+make crossings  # each block's shortest testbench at the five crossing corners, into doc/crossings.md
 ```
 
 ## Layout of the repository
