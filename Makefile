@@ -14,7 +14,7 @@ KLAYOUT_RUN = if [ -n "$(PYTHON_EXE)" ] && [ -x "$(PYTHON_EXE)" ]; then \
 	  echo "make: neither PYTHON_EXE nor klayout is available to run $(1)" >&2; exit 1; \
 	fi
 
-.PHONY: all signoff test pytest layout layout-plot stimulus sim margins clean
+.PHONY: all signoff test pytest layout layout-plot stimulus sim margins crossings clean
 
 all: signoff
 
@@ -66,6 +66,10 @@ sim:
 # Print the headroom margins, which no row judges, at the three corners
 margins:
 	for corner in tt ss_cold ff_hot; do signoff sim signoff/probalun.toml margins --corner $$corner; done
+
+# Run each block's shortest testbench at the crossing corners and write doc/crossings.md
+crossings:
+	$(PYTHON) measure/crossings.py
 
 clean:
 	rm -rf build

@@ -97,6 +97,7 @@ While you work on one testbench, run it at one corner:
 ```
 signoff sim signoff/probalun.toml thd --corner tt
 make margins    # Vds - Vdsat of every stacked device over the photocurrent range, three corners
+make crossings  # each block's shortest testbench at the five crossing corners, into doc/crossings.md
 ```
 
 ## Layout of the repository
@@ -106,7 +107,7 @@ make margins    # Vds - Vdsat of every stacked device over the photocurrent rang
 | `cells/` | one hand-written SPICE subcircuit per block, and the top level |
 | `benches/` | plain ngspice testbenches, one per figure, and the shared fixture |
 | `measure/` | Python measurement code that the testbenches call as their post step |
-| `tests/` | pytest tests of the measurement code, with inputs in `tests/cases/` |
+| `tests/` | pytest tests of the measurement code, with the case generator and decks in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review and design notes |
 
