@@ -63,9 +63,10 @@ CORNER ?= tt
 sim:
 	signoff sim signoff/probalun.toml $(BENCH) --corner $(CORNER)
 
-# Print the headroom margins, which no row judges, at the three corners
+# Print the headroom margins, which no row judges, at the three corners; the testbench reads
+# named devices' vds and vdsat, which only the schematic keeps
 margins:
-	for corner in tt ss_cold ff_hot; do signoff sim signoff/probalun.toml margins --corner $$corner; done
+	for corner in tt ss_cold ff_hot; do signoff sim signoff/probalun.toml margins --corner $$corner --schematic; done
 
 # Run each block's shortest testbench at the crossing corners and write doc/crossings.md
 crossings:

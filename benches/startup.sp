@@ -4,7 +4,8 @@
 Iph vdd in dc {iph}
 Vclk clk_drive 0 0
 Xdut in outp outn iref test_en inj_en tclk vref_t vdd 0 probalun
-.save v(vdd) v(outp) v(outn) @n.xdut.xopen.xcore.xm1.nsg13_lv_nmos[ids]
+* The drawn core's devices are renumbered, so I1 is read as the sink current less the photocurrent
+.save v(vdd) v(outp) v(outn) @n.xdut.xopen.xloop.xsink.nsg13_lv_nmos[ids]
 
 .control
 set num_threads=1
@@ -25,8 +26,8 @@ tran 10n 600u 0 100n
 * distance from the operating point at the end
 let last = length(time) - 1
 let tend = time[last]
-let i1 = @n.xdut.xopen.xcore.xm1.nsg13_lv_nmos[ids]
-let i1_ua = 1e6 * i1[last]
+let isink = @n.xdut.xopen.xloop.xsink.nsg13_lv_nmos[ids]
+let i1_ua = 1e6 * (isink[last] - @iph[dc])
 let dp = abs(v(outp)[last] - op1.outp_op)
 let dn = abs(v(outn)[last] - op1.outn_op)
 let settle_mv = 1000 * dp

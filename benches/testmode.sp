@@ -4,8 +4,10 @@
 Iph vdd in dc {iph}
 Vclk clk_drive 0 pulse(0 {clkon*vdd} 0 100p 100p {0.5/fclk - 100p} {1/fclk})
 Xdut in outp outn iref test_en inj_en tclk vref_t vdd 0 probalun
-.save v(outp) v(outn) v(in) v(vref_t) v(xdut.xopen.xn) v(xdut.xopen.xinjector.inj_top) v(xdut.xopen.xinjector.dump)
-.save @n.xdut.xopen.xcore.xm1.nsg13_lv_nmos[ids]
+.save v(outp) v(outn) v(in) v(vref_t) v(vdd) v(xdut.xopen.xp) v(xdut.xopen.xn) v(xdut.xopen.xinjector.inj_top) v(xdut.xopen.xinjector.dump)
+* The drawn core's devices are renumbered, so M1's current is read from its load: RD1 is found from
+* xp's drop at the start, where I1 equals the sink current, and I1 then follows (vdd - xp) / RD1.
+.save @n.xdut.xopen.xloop.xsink.nsg13_lv_nmos[ids]
 
 .control
 set num_threads=1
@@ -31,7 +33,10 @@ foreach rate 0 25 50 100
 
   * largest dump of M1's current and of xn
   let vdiff = v(outp) - v(outn)
-  let i1 = @n.xdut.xopen.xcore.xm1.nsg13_lv_nmos[ids]
+  let isink = @n.xdut.xopen.xloop.xsink.nsg13_lv_nmos[ids]
+  let drop = v(vdd) - v(xdut.xopen.xp)
+  let rd1 = drop[0] / isink[0]
+  let i1 = drop / rd1
   let xn = v(xdut.xopen.xn)
   let i1_drop_ua = 1e6 * (i1[0] - vecmin(i1))
   let xn_drop_mv = 1000 * (xn[0] - vecmin(xn))

@@ -35,9 +35,11 @@ BLOCKS = [
     Block("DC loop", "offset", ["--samples", "0", "--at", *PHOTOCURRENTS],
           ["vos_mv", "i1_ua", "integrator_v"]),
     Block("DC loop", "dcloop", ["--at", *PHOTOCURRENTS], ["pm_deg", "crossover_hz"]),
+    Block("common-mode servo", "servoloop", ["--at", *PHOTOCURRENTS], ["pm_deg", "crossover_hz"]),
     Block("injector", "leak", [], ["leak_na"], "injector alone"),
     Block("whole-circuit supply", "power", [], ["p_mw"], "0 uA"),
-    Block("headroom", "margins", [],
+    # margins reads vds and vdsat of named devices, which only the schematic keeps
+    Block("headroom", "margins", ["--schematic"],
           ["margin_m1_mv", "margin_m2_mv", "margin_m2c_mv", "margin_m3_mv", "margin_m3c_mv", "margin_bleed_mv",
            "margin_followp_mv", "margin_follown_mv", "margin_sinkp_mv", "margin_sinkn_mv"], "swept 0 to 400 uA"),
 ]
@@ -167,9 +169,11 @@ def write_table(corners, measured, problems):
         "",
         "Each block's shortest testbench was run once at the five crossing corners of "
         f"`{CROSSINGS}`, where the rsil load resistors sit at their extremes. The figures below come "
-        f"from `signoff sim {CONFIG} BENCH --corner CORNER` on the schematic netlists of commit "
-        f"{revision()} (no block is drawn yet). The offset testbench ran with `--samples 0`, so its "
-        "figures carry no mismatch, and every testbench ran at the corner's own supply and temperature.",
+        f"from `signoff sim {CONFIG} BENCH --corner CORNER` at commit {revision()}: the drawn "
+        "rcg_core extracted with its capacitances and every other block as its schematic, except the "
+        "margins testbench, which reads the vds and vdsat of named devices and so ran with "
+        "`--schematic`. The offset testbench ran with `--samples 0`, so its figures carry no mismatch, "
+        "and every testbench ran at the corner's own supply and temperature.",
         "",
         "The limit is the bar of the row in `signoff/` that judges the figure at the CI corners. No "
         "row is checked at the crossings (the power row holds at tt alone), so a figure in bold is a "
