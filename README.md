@@ -11,30 +11,41 @@ on each output.
 ## Block diagram
 
 ```
-          vdd ──┬──────────────┬───────────────┬──────────────┐
-               RD1            RL              RD3          bleed (PMOS)
-                │ xp           │ g1            │ xn ─────────┘
-                M1 (CG) ◄──────┤               M3C (cascode)
-                │          M2 (booster)        M3 (CS balun)
-   photodiode ──┴── in ────────┴── inb         │
-                    │  ▲                        gate = in
-                    │  └── pull-down at g1 ◄── common-mode servo ◄── (xp + xn) / 2
-                    │
-                    ├── sink (fixed mirror part + controlled part) ◄── dc_loop ◄── outp, outn
-                    └── dump switch ◄── injector ◄── tclk, inj_en, vref_t
+  vdd ──┬─────────────────┬───────────────────┬─────────────────┐
+       RD1 (4 rsil units) RL (rsil)          RD3 (5 rsil units) MB bleed (PMOS, gate vbn)
+        │ xp              │ d2                │ xn ─────────────┘
+        │                 ├── XCC1 ──► g1     M3C (cascode, gate vc)
+   g1 ─►M1 (common gate)  M2C (cascode)       │
+        │                 M2 (booster)        M3 (common-source balun)
+        │                 │ gate g3           │ gate g3
+   in ──┴── inb ── XCC3 ──┴─────── g3 ────────┘
+   │ photodiode
+   │        g1's DC ◄── XRB1 (long triode PMOS) ◄── vg1 ◄── core_bias: Vgs1 replica
+   │        g3's DC ◄── XRB3 (long triode pair) ◄── vg3 ◄── core_bias: common-mode servo
+   │                                                         ◄── (xp + xn) / 2 against 0.68 vdd
+   ├── sink (fixed part + controlled part) ◄── dc_loop ◄── outp, outn
+   └── dump switch ◄── injector ◄── tclk, inj_en, vref_t
 
    xp ─► source follower ─► outp (100 fF)        iref (20 uA) ─► bias_tree ─► every block
    xn ─► source follower ─► outn (100 fF)        test_en ─► dc_loop
 ```
 
+M1's gate g1 is driven by the booster's output d2 through XCC1, so the booster M2 and M1 form
+the regulated common gate. M2 and M3 share the gate g3, which XCC3 couples from the input; `inb`
+is the input as the booster and the balun see it, and the top level ties it to `in` (only the RCG
+loop's testbench breaks it there). The DC of g1 and g3 comes from `core_bias` through long triode
+devices, and the common-mode servo holds xp and xn at 0.68 vdd, so the standing drop on RD1 and
+RD3 is 0.32 vdd at every corner and their currents follow 1/RD.
+
 | block | file | contents |
 |---|---|---|
-| `rcg_core` | `cells/rcg_core.sp` | M1, M2 with its cascode and load, M3 with its cascode, RD1 and RD3, the xn bleed, the booster-node pull-down and the common-mode servo that sets I1 |
+| `rcg_core` | `cells/rcg_core.sp` | the drawn cell: M1 with XCC1 and XRB1, the booster M2, M2C and RL, the balun M3 and M3C, XCC3 and the triode pair that feeds g3, RD1 and RD3, the xn bleed MB |
+| `core_bias` | `cells/core_bias.sp` | the Vgs1 replica (vg1), the cascode gate (vc), the bleed's gate (vbn), the common-mode sense of xp and xn and the servo that sets vg3 against a 0.68 vdd target |
 | `out_buffer` | `cells/out_buffer.sp` | two NMOS followers and their sinks |
-| `dc_loop` | `cells/dc_loop.sp` | Gm-C Miller integrator, control transconductor, filtered sink gate, test-mode switches, the sink on `in` |
+| `dc_loop` | `cells/dc_loop.sp` | Gm-C Miller integrator, control transconductor, filtered sink gate, test-mode switches, the sink on `in` (250 uA fixed, 400 uA test reference) |
 | `injector` | `cells/injector.sp` | C_inj (cap_cmim), charge and bootstrapped dump switches, non-overlapping phases |
 | `bias_tree` | `cells/bias_tree.sp` | cascoded mirrors from `iref`, one 10 uA line per consumer |
-| `probalun` | `cells/probalun.sp` | the top level with the estimated wire loads |
+| `probalun` | `cells/probalun.sp` | the top level, and `probalun_open` with the loops broken out to ports and the estimated wire loads outside the drawn core |
 
 ## Ports
 
@@ -78,25 +89,69 @@ schematic meets them. An RCG phase margin of 180 degrees means the local loop ga
 unity at every frequency (its peak is -0.7 dB at tt and -1.8 dB at ff_hot), so the loop has no
 crossover. At ss_cold it crosses unity at 343 MHz with 130 degrees of margin.
 
+## Layout
+
+`layout/rcg_core.py` draws `rcg_core` alone from the kit's PCells (sg13_lv_nmos, sg13_lv_pmos,
+rsil, cap_cmim, ptap1 and ntap1) and writes `build/gds/rcg_core.gds`; `make layout` runs it with
+the klayout module of `$PYTHON_EXE`, or `klayout -zz`. `make layout-plot` redraws
+`doc/rcg_core_layout.png` with `layout/plot.py`. The other blocks are schematics.
+
+![rcg_core layout](doc/rcg_core_layout.png)
+
+| matched pair | how |
+|---|---|
+| M1 and M3 | one device row of 3 um fingers at L = 0.13 um, in islands from each end inwards: M3 (2 fingers), M1 (1), M3, M1, M3, M1, then the centre island M3 (2), M2 (2), M3 (2); the right half mirrors the left about the row's axis, and a dummy finger closes each end. M1's 6 and M3's 16 fingers share one centroid. |
+| M2 and M3 | M2 is two of the same fingers at the centre of the row, between M3's two centre islands, so it tracks M3's current density |
+| M3C and M2C | a cascode row over the device row, each island over the island it cascodes, with dummies tied to the row dummies |
+| RD1 and RD3 | nine equal rsil strips of 1 x 31 um, B A B A B A B A B about the same axis (A = RD1's four, B = RD3's five), with a shorted dummy strip one pitch beyond each end |
+
+A ptap1 strip runs the full length under the device row, every vss strip dropping onto it, and
+ntap1 ties sit by the bleed and the bias PMOS, within the kit's latch-up distance (LU.b, which
+the DRC of `signoff run signoff/rcg_core.toml` checks). Every port is labelled on metal in the
+top cell. in, xp and xn are short, wide tracks: M1's sources and drains are joined on
+Metal2 along the row, 0.7 um apart, and xp rises on Metal5 to its resistor chain.
+
+## Sign-off
+
+`signoff` is the project's sign-off tool, and the project needs it; it is not part of this
+repository. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is on the pending list, `signoff/pending`, which `make test` prints; a
+figure not met stays there with its best value. `SIGNOFF FAIL` or `SIGNOFF ERROR` fails CI.
+
+| configuration | what it judges |
+|---|---|
+| `signoff/probalun.toml` | every row of the specification and the project's rows at tt, ss_cold and ff_hot, with the drawn `rcg_core` extracted (`parasitics = "c"`) and the other blocks as schematics; the planted circuit fault |
+| `signoff/crossings.toml` | transimpedance, bandwidth, peaking and the balun ratio at the five crossing corners, on the extracted core |
+| `signoff/rcg_core.toml` | `rcg_core`'s DRC (the kit's KLayout deck), LVS, area, and the RCG loop's stability on the extracted core inside the whole circuit with the sink's gate held; the planted layout fault |
+
+Two faults are planted in copies of the project: `tests/faults/servo_inputs_crossed.patch`
+crosses the common-mode servo's inputs in `core_bias` and must fail the transimpedance row, and
+`tests/faults/layout_rd3_open.patch` leaves one link of RD3's chain out of the layout script and
+must fail LVS.
+
+The specification also asks for the project's own script measuring two kit rules, the
+substrate-tie distance and the wide-metal spacing. That script is not written: signoff's DRC
+runs the kit's maximal KLayout deck, which holds both, and the project does not repeat a check
+that signoff makes. The rules as that run's DRC log names them are LU.b (substrate-tie
+distance) and M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM1.b (spacing of wide metal).
+
 ## Running it
 
-You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, `signoff`, GNU make and Python 3 with
-numpy, scipy and pytest (`.ci/run` installs the Python packages into `build/venv`).
+You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, `signoff`, KLayout (its Python module
+under `$PYTHON_EXE`, or the `klayout` binary), GNU make and Python 3 with numpy, scipy and pytest
+(`.ci/run` installs the Python packages into `build/venv`).
 
 ```
 make          # run every sign-off configuration in signoff/
-make test     # pytest, then signoff run on every configuration, then print signoff/pending
+make test     # draw the core, pytest, signoff run on every configuration, print signoff/pending
+make layout   # draw rcg_core into build/gds/rcg_core.gds
 ```
-
-`signoff` is the project's sign-off tool and is not part of this repository. Its last line
-decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
-the pending list, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails CI.
 
 While you work on one testbench, run it at one corner:
 
 ```
 signoff sim signoff/probalun.toml thd --corner tt
-make margins    # Vds - Vdsat of every stacked device over the photocurrent range, three corners
+make margins    # Vds - Vdsat of every stacked device over the photocurrent range, three corners (schematic)
 make crossings  # each block's shortest testbench at the five crossing corners, into doc/crossings.md
 ```
 
@@ -107,9 +162,10 @@ make crossings  # each block's shortest testbench at the five crossing corners, 
 | `cells/` | one hand-written SPICE subcircuit per block, and the top level |
 | `benches/` | plain ngspice testbenches, one per figure, and the shared fixture |
 | `measure/` | Python measurement code that the testbenches call as their post step |
-| `tests/` | pytest tests of the measurement code, with the case generator and decks in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `tests/` | pytest tests of the measurement code; `tests/cases/make_cases.py` and the decks there build the cases at test time; `tests/faults/` holds the planted faults |
+| `layout/` | the KLayout script that draws `rcg_core`, and the script of its picture |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `doc/` | design review, design notes, the crossing figures (`make crossings`) and the layout picture |
 
 `benches/pam4_stimulus.sp` and `benches/pam4_prbs7.sym` are generated by `make stimulus`
 (`measure/pam4.py`).

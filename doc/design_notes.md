@@ -99,10 +99,31 @@ follows M1's inverse law on v_in and M3's own curvature. xn carries about 7 % HD
 
 The first run of attempt 3 gave 2.83 %, but only because its leaky pseudo-resistor had turned
 the bleed off (I1 = I3 = 570 uA). With a proper triode resistor the bleed's curvature is too
-small to cancel M3's at its moderate inversion. With the common-mode servo the figures are
-3.50 % at tt, 4.19 % at ss_cold and 3.08 % at ff_hot. The row stays open on the pending list.
-A square-law estimate shows that 2 % by current alone needs I1 of 1.2 to 1.6 mA, which the
-ss_cold stack cannot hold.
+small to cancel M3's at its moderate inversion. The first cut with the common-mode servo gave
+3.50 % at tt, 4.19 % at ss_cold and 3.08 % at ff_hot (schematic).
+
+The revised core drives M3 in strong inversion straight from v_in through XCC3, so xn's HD2 now
+follows M3's square law on v_in as well as M1's inverse law. On the drawn core, extracted, with
+400 uA pp at 100 MHz on 200 uA DC (`signoff sim signoff/probalun.toml thd --corner C` at the
+three corners, and the same testbench in a scratch configuration that includes
+`signoff/crossings.toml` at the crossings):
+
+| corner | THD (%) | HD2 (%) | HD3 (%) | THD of xp (%) | THD of xn (%) |
+|---|---|---|---|---|---|
+| tt | 4.26 | | | | |
+| ss_cold | 3.98 | 3.96 | 0.47 | 0.50 | 8.28 |
+| ff_hot | 4.59 | 4.56 | 0.53 | 0.57 | 9.07 |
+| x_ss_wcs_hot | 6.65 | 6.57 | 1.03 | 1.05 | 13.36 |
+| x_ff_bcs_cold | 2.35 | 2.35 | 0.15 | 0.30 | 5.00 |
+| x_ff_bcs_hot | 5.48 | 5.44 | 0.67 | 0.69 | 10.60 |
+| x_ss_bcs_cold | 3.04 | 3.03 | 0.21 | 0.28 | 6.17 |
+| x_ff_wcs_hot | 6.95 | 6.84 | 1.23 | 1.10 | 13.40 |
+
+(The tt run of the extracted core was made before this table and printed only the total.) xn's
+HD2 dominates everywhere. At the hot wcs crossings RD is 34 % high, I1 falls to 290 uA, and at
+the crest of xn the bleed and M1 reach the edge of saturation (`make crossings`, margins), so the
+distortion doubles there. The row stays open on the pending list. A square-law estimate shows
+that 2 % by current alone needs I1 of 1.2 to 1.6 mA, which the ss_cold stack cannot hold.
 
 ## dc_loop
 
@@ -155,3 +176,16 @@ op plot, so the ac testbench refers to them as `op1.*`.
 
 **Noise groups.** Per-device noise appears only with the summary argument on the `.noise` line,
 and each device also lists its parts (thermal, flicker), which must not be added twice.
+
+**Device names on the drawn core.** The start-up and test-mode testbenches read M1's current as
+`@n.xdut.xopen.xcore.xm1...[ids]`. The extracted core keeps no schematic device names (each finger
+is its own device), so the vector was missing once `rcg_core` had its layout. Fix: start-up reads
+I1 as the sink's current less the photocurrent, test mode reads it from RD1's drop, scaled by the
+drop and the sink current at the start, and margins, which needs vds and vdsat of named devices,
+runs with `--schematic` (`make margins`, `make crossings`).
+
+**A circuit fault in the drawn cell is not seen.** The first planted fault moved XCC1 in
+`cells/rcg_core.sp`. With the core drawn, every testbench simulates its extracted layout, so a
+change to the schematic alone leaves the figures as they were. Fix: the fault crosses the servo's
+inputs in `core_bias`, a schematic block (transimpedance 9 dBOhm at tt with 300 uA, on the drawn
+core, `signoff sim` on a patched copy).
