@@ -32,7 +32,10 @@ runs of the first cut showed, and rows R11 to R15 come from the review of the re
      - Blocks THD, main
      - The stacks count the standing drop, the common-mode servo holds the DC level of xp and
        xn at 0.68 vdd whatever RD is, the followers run at low current density and their
-       sinks are wide. The resistor extremes are crossing runs.
+       sinks are wide. The resistor extremes are crossing runs. At the three corners every
+       margin is above 24 mV (``make margins``, schematic); at the crossings, at the sweep's
+       400 uA extreme, M1, M3, the bleed and the outn follower's sink dip 5 to 51 mV below
+       (``make crossings``), which the pending list carries.
      - ``margins`` at every corner (every stacked device keeps Vds above Vdsat over 0 to
        400 uA with the sink frozen)
    * - R3
