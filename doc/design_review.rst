@@ -22,7 +22,7 @@ runs of the first cut showed, and rows R11 to R15 come from the review of the re
      - Blocks THD
      - No distortion cancelling is claimed. The levers were tried in order and recorded in the
        design notes (M1's current, the booster's curvature, a complementary balun device).
-       THD stays unmet and is listed as pending. On the revised core it is 4.26 % at tt on the
+       THD stays unmet and is listed as pending. On the revised core it is 4.27 % at tt on the
        extracted core (``signoff sim signoff/probalun.toml thd``), and its figures at every
        corner and crossing are in the design notes.
      - ``thd`` at every corner, printing the xp and xn spectra apart; ``margins``

@@ -62,32 +62,57 @@ RD3 is 0.32 vdd at every corner and their currents follow 1/RD.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/probalun.toml` on the schematic netlists
-(no block is drawn yet), at tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, wcs passives) and
-ff_hot (ff, 1.26 V, 85 C, bcs passives). Where a row is taken at 0 and 300 uA DC, the worst of
-the two is given.
+The figures below come from one `signoff run signoff/probalun.toml` (the run of `.ci/run` at
+commit RUNCOMMIT), at tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, wcs passives) and ff_hot
+(ff, 1.26 V, 85 C, bcs passives). Every testbench simulated the drawn `rcg_core` extracted with
+its wiring capacitance, and the other blocks as schematics with estimated wire loads (signoff's
+table calls such a mixed netlist "schematic"). Where a row is taken at 0 and 300 uA DC, the worst
+of the two is given. Offset, I1's spread and the balun ratio's spread are |mean| + 3 sigma (or
+mean +/- 3 sigma) of 30 fixed-seed mismatch samples at tt.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| transimpedance (dBOhm) | >= 60 | 61.78 | 61.50 | 61.58 | met, schematic |
-| bandwidth (MHz) | >= 600 | 742 | 836 | 706 | met, schematic |
-| peaking (dB) | <= 1.5 | 0.46 | 1.22 | 0.26 | met, schematic |
-| THD, 400 uA pp at 100 MHz (%) | <= 2 | 3.50 | 4.19 | 3.08 | unmet, schematic |
-| input noise, 0.1 to 1000 MHz (uA rms) | <= 1.2 | 0.59 | 0.50 | 0.63 | met, schematic |
-| offset, \|mean\| + 3 sigma of 30 seeds (mV) | <= 20 | 4.50 | | | met, schematic |
-| DC loop phase margin (deg) | >= 60 | 77.1 | 75.4 | 78.1 | met, schematic |
-| RCG loop phase margin (deg) | >= 45 | 180 | 130 | 180 | met, schematic |
-| test-mode line error (%) | <= 2 | 0.12 | 0.11 | 0.05 | met, schematic |
-| idle power (mW) | <= 6 | 2.79 | | | met, schematic |
-| PAM4 eye, smallest of three (mV) | >= 60 | 137 | 124 | 139 | met, schematic |
-| injector leakage at 85 C (nA), stretch | <= 5 | 0.37 | 0.04 | 1.71 | met, schematic |
+| transimpedance (dBOhm) | >= 60 | 63.28 | 62.89 | 63.60 | met, extracted |
+| bandwidth (MHz) | >= 600 | 1178 | 1253 | 1110 | met, extracted |
+| peaking (dB) | <= 1.5 | 0 | 0 | 0 | met, extracted |
+| THD, 400 uA pp at 100 MHz (%) | <= 2 | 4.27 | 3.98 | 4.59 | unmet, extracted |
+| input noise, 0.1 to 1000 MHz (uA rms) | <= 1.2 | 0.470 | 0.435 | 0.498 | met, extracted |
+| offset, 30 seeds (mV) | -20 to 20 | -4.01 to 3.83 | | | met, extracted |
+| DC loop phase margin (deg) | >= 60 | 71.6 | 71.0 | 72.5 | met, extracted |
+| RCG loop phase margin (deg) | >= 45 | 180 | 180 | 180 | met, extracted |
+| test-mode line error (%) | <= 2 | 0.26 | 0.27 | 0.17 | met, extracted |
+| idle power (mW) | <= 6 | 2.45 | | | met, extracted |
+| start-up, distance from the operating point (mV) | <= 20 | 2e-6 | 2e-6 | 2e-6 | met, extracted |
+| PAM4 eye, smallest of three (mV) | >= 60 | 175.8 | 168.5 | 181.2 | met, extracted |
+| injector leakage at 85 C (nA), stretch | <= 5 | 0.37 | 0.04 | 1.71 | met, extracted |
+| core area (um2), stretch | | 7594 | | | drawn |
 | model bandwidth error (%) | <= 10 | | | | model not built |
+| PAM4 level-mismatch ratio on the model, stretch | >= 0.95 | | | | model not built |
 
-The specification requires transimpedance, bandwidth, peaking, THD and noise on the extracted
-core. The core is not drawn yet, so these rows stay open in `signoff/pending` even where the
-schematic meets them. An RCG phase margin of 180 degrees means the local loop gain stays below
-unity at every frequency (its peak is -0.7 dB at tt and -1.8 dB at ff_hot), so the loop has no
-crossover. At ss_cold it crosses unity at 343 MHz with 130 degrees of margin.
+The project's own rows hold at the same run:
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| I1, standing current (uA) | 355 to 475 | 415.5 | 409.8 | 416.9 |
+| I1 over 30 seeds (uA) | 355 to 475 | 390.4 to 439.9 | | |
+| I1 at the end of start-up (uA) | 355 to 475 | 415.5 | 409.8 | 416.9 |
+| balun ratio \|v(xn)/v(xp)\| at 10 MHz | 0.9 to 1.1 | 0.993 | 0.953 | 1.036 |
+| balun ratio over 30 seeds | 0.9 to 1.1 | 0.940 to 1.037 | | |
+| common-mode servo phase margin (deg) | >= 60 | 85.9 | 84.2 | 87.1 |
+| integrator output (V) | 0.1 to 1 | 0.43 to 0.81 | 0.52 to 0.89 | 0.33 to 0.72 |
+| largest dump of I1 at 100 MHz (uA) | <= 200 | 150.5 | 176.5 | 136.1 |
+| largest fall of xn at 100 MHz (mV) | <= 200 | 160.9 | 185.3 | 147.8 |
+
+THD misses its limit at every corner and stays on the pending list with the attempts recorded in
+the design notes. An RCG phase margin of 180 degrees means the local loop gain stays below unity
+at every frequency, so the loop has no crossover.
+
+At the five crossing corners (`signoff run signoff/crossings.toml` in the same `.ci/run`,
+extracted core) the transimpedance is 60.44 to 66.02 dBOhm, the bandwidth 909 to 1512 MHz, the
+peaking 0 dB and the balun ratio 0.936 to 1.068. `doc/crossings.md` holds every block's shortest
+testbench at the crossings (`make crossings`), and the design notes give THD there (2.35 to
+6.95 %). `signoff run signoff/rcg_core.toml` passes DRC with no error, LVS, and its RCG row (180
+degrees at the three corners); the area is 7593.6 um2.
 
 ## Layout
 
@@ -124,8 +149,8 @@ figure not met stays there with its best value. `SIGNOFF FAIL` or `SIGNOFF ERROR
 | `signoff/crossings.toml` | transimpedance, bandwidth, peaking and the balun ratio at the five crossing corners, on the extracted core |
 | `signoff/rcg_core.toml` | `rcg_core`'s DRC (the kit's KLayout deck), LVS, area, and the RCG loop's stability on the extracted core inside the whole circuit with the sink's gate held; the planted layout fault |
 
-Two faults are planted in copies of the project: `tests/faults/servo_inputs_crossed.patch`
-crosses the common-mode servo's inputs in `core_bias` and must fail the transimpedance row, and
+Two faults are planted in copies of the project: `tests/faults/loop_sense_on_outp.patch` ties
+both inputs of the DC loop to outp in the top level and must fail the offset row, and
 `tests/faults/layout_rd3_open.patch` leaves one link of RD3's chain out of the layout script and
 must fail LVS.
 

@@ -110,7 +110,7 @@ three corners, and the same testbench in a scratch configuration that includes
 
 | corner | THD (%) | HD2 (%) | HD3 (%) | THD of xp (%) | THD of xn (%) |
 |---|---|---|---|---|---|
-| tt | 4.26 | | | | |
+| tt | 4.27 | 4.24 | 0.53 | 0.54 | 8.65 |
 | ss_cold | 3.98 | 3.96 | 0.47 | 0.50 | 8.28 |
 | ff_hot | 4.59 | 4.56 | 0.53 | 0.57 | 9.07 |
 | x_ss_wcs_hot | 6.65 | 6.57 | 1.03 | 1.05 | 13.36 |
@@ -119,9 +119,8 @@ three corners, and the same testbench in a scratch configuration that includes
 | x_ss_bcs_cold | 3.04 | 3.03 | 0.21 | 0.28 | 6.17 |
 | x_ff_wcs_hot | 6.95 | 6.84 | 1.23 | 1.10 | 13.40 |
 
-(The tt run of the extracted core was made before this table and printed only the total.) xn's
-HD2 dominates everywhere. At the hot wcs crossings RD is 34 % high, I1 falls to 290 uA, and at
-the crest of xn the bleed and M1 reach the edge of saturation (`make crossings`, margins), so the
+xn's HD2 dominates everywhere. At the hot wcs crossings RD is 34 % high, I1 falls to 290 uA, and
+at the crest of xn the bleed and M1 reach the edge of saturation (`make crossings`, margins), so the
 distortion doubles there. The row stays open on the pending list. A square-law estimate shows
 that 2 % by current alone needs I1 of 1.2 to 1.6 mA, which the ss_cold stack cannot hold.
 
@@ -186,6 +185,8 @@ runs with `--schematic` (`make margins`, `make crossings`).
 
 **A circuit fault in the drawn cell is not seen.** The first planted fault moved XCC1 in
 `cells/rcg_core.sp`. With the core drawn, every testbench simulates its extracted layout, so a
-change to the schematic alone leaves the figures as they were. Fix: the fault crosses the servo's
-inputs in `core_bias`, a schematic block (transimpedance 9 dBOhm at tt with 300 uA, on the drawn
-core, `signoff sim` on a patched copy).
+change to the schematic alone leaves the figures as they were. The second crossed the servo's
+inputs in `core_bias`, but at 0 uA the DC loop then did not settle, the ac testbench wrote no
+response, and a run with no value is an error rather than a miss. Fix: the fault ties both DC
+loop inputs to outp in the top level, and the offset row misses with a value at every run
+(333 mV at tt with no photocurrent, 711 mV at 300 uA, one sample).
