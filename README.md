@@ -63,7 +63,7 @@ RD3 is 0.32 vdd at every corner and their currents follow 1/RD.
 ## Results
 
 The figures below come from one `signoff run signoff/probalun.toml` (the run of `.ci/run` at
-commit RUNCOMMIT), at tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, wcs passives) and ff_hot
+commit 5d7fb97), at tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, wcs passives) and ff_hot
 (ff, 1.26 V, 85 C, bcs passives). Every testbench simulated the drawn `rcg_core` extracted with
 its wiring capacitance, and the other blocks as schematics with estimated wire loads (signoff's
 table calls such a mixed netlist "schematic"). Where a row is taken at 0 and 300 uA DC, the worst
