@@ -14,7 +14,7 @@ KLAYOUT_RUN = if [ -n "$(PYTHON_EXE)" ] && [ -x "$(PYTHON_EXE)" ]; then \
 	  echo "make: neither PYTHON_EXE nor klayout is available to run $(1)" >&2; exit 1; \
 	fi
 
-.PHONY: all signoff test pytest layout layout-plot stimulus sim margins crossings clean
+.PHONY: all signoff test pytest layout layout-plot stimulus sim margins crossings plots clean
 
 all: signoff
 
@@ -71,6 +71,12 @@ margins:
 # Run each block's shortest testbench at the crossing corners and write doc/crossings.md
 crossings:
 	$(PYTHON) measure/crossings.py
+
+# Run the datasheet's testbenches and draw its curves into doc/; PLOTS_ARGS=--reuse redraws from
+# the runs kept in build/plots. The three test-mode runs take about 15 minutes each.
+PLOTS_ARGS ?=
+plots: layout
+	$(PYTHON) measure/plots.py $(PLOTS_ARGS)
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ MIN_SAMPLES_PER_PERIOD = 20
 HARMONICS = range(2, 10)
 
 
-def distortion(time, values, frequency, periods):
+def harmonics(time, values, frequency, periods):
     if frequency <= 0:
         raise cli.MeasureError(f"frequency {frequency:g} Hz must be positive")
     if periods < 1:
@@ -39,7 +39,11 @@ def distortion(time, values, frequency, periods):
     fundamental = spectrum[periods]
     if fundamental <= 1e-3 * spectrum.max():
         raise cli.MeasureError(f"no {frequency:g} Hz fundamental in the record")
-    ratio = {order: spectrum[order * periods] / fundamental for order in HARMONICS}
+    return {order: spectrum[order * periods] / fundamental for order in HARMONICS}
+
+
+def distortion(time, values, frequency, periods):
+    ratio = harmonics(time, values, frequency, periods)
     thd = np.sqrt(sum(value ** 2 for value in ratio.values()))
     return {"thd": 100 * thd, "hd2": 100 * ratio[2], "hd3": 100 * ratio[3]}
 

@@ -1,6 +1,6 @@
 # Measurement scripts
 
-The ngspice benches of probalun write their waveforms with `wrdata`, and one Python script per analysis turns a data file into the figures that the limits in `signoff/probalun.limits.toml` judge. Every script reads its file through `wrdata.py`, prints its figures as `name = value` lines on stdout and reports progress on stderr. The scripts need Python 3.11 and numpy.
+The ngspice benches of probalun write their waveforms with `wrdata`, and one Python script per analysis turns a data file into the figures that the limits in `signoff/probalun.limits.toml` judge. Every script reads its file through `wrdata.py`, prints its figures as `name = value` lines on stdout and reports progress on stderr. The scripts need Python 3.11 and numpy, and `plots.py` also needs matplotlib.
 
 ## Writing the data
 
@@ -26,6 +26,7 @@ ngspice prints 9 significant digits by default, and near a breakpoint late in a 
 | `loop.py` | `python3 measure/loop.py FILE [--vector loop] [--below-unity]` | AC sweep of a complex loop gain |
 | `eye.py` | `python3 measure/eye.py FILE --symbols SYMFILE --baud 1e9 --start T0 [--vector vdiff]` | Transient of the PAM4 response |
 | `line.py` | `python3 measure/line.py FILE... --freqs 0,25e6,50e6,100e6 [--vector vdiff] [--skip 1e-6]` | One transient per tester-clock frequency, in the order of `--freqs` |
+| `plots.py` | `python3 measure/plots.py [--reuse] [--jobs 2] [--build build/plots] [--doc doc]` | The runs it starts with `signoff sim`, or those kept in the build folder with `--reuse` |
 | `pam4.py` | `python3 measure/pam4.py prbs7 N [--out SYMFILE]` | None |
 | `pam4.py` | `python3 measure/pam4.py pwl --symbols SYMFILE --baud 1e9 --start T0 --lead 2e-6 --low 0 --high 400e-6 --rise 100e-12 [--name ISIG] [--nodes "0 in"] [--out FILE]` | Symbol file |
 
@@ -58,6 +59,10 @@ Vector and group names in figure names are lower case, with any run of other cha
 `eye.py` samples every symbol at every delay from 0 to 5 UI in steps of 1/64 UI, which covers the latency and the sampling phase together. Only symbols whose latest sample lies in the record are used, and at least 16 are needed. The polarity is taken from the sign of the strongest correlation between samples and symbols, and an inverted output is negated before the eyes are opened. The delay with the largest smallest eye is kept, and the earliest one wins a tie. The RLM uses the four level means at that delay (the IEEE 802.3bj form). The 802.3bs form, min(3 ES1, 3 ES2, 2 - 3 ES1, 2 - 3 ES2), can differ when both inner levels move.
 
 `line.py` averages each record over time, not over samples, because ngspice steps are uneven. For a tester-clock frequency above zero the average covers the whole periods after `--skip` that end at the last sample, and for 0 Hz it covers everything after `--skip`.
+
+## Datasheet curves
+
+`plots.py` (`make plots`) runs `signoff sim signoff/probalun.toml BENCH --corner C --samples 0` for the ac testbench at tt, ss_cold and ff_hot, thd, noise and pam4 at tt and testmode at the three corners, each into its own folder under `build/plots`, and draws `transimpedance.png`, `thd_spectrum.png`, `noise_density.png`, `pam4_eye.png` and `testmode_line.png` into `doc/`. It takes every figure through the functions that the rows use (`ac.analyse`, `thd.harmonics`, `noise.band_power`, `eye.eyes`, `line.window_mean` and `line.fit`), so a plot shows the same numbers as the row. Each run's folder keeps the commit it was made at, and each picture's caption names the command, the netlist and that commit. A run that leaves no `values.csv`, or a file that a figure needs and cannot read, stops the script with an error.
 
 ## Stimulus files
 
