@@ -32,6 +32,15 @@ SOURCES = ("cells", "benches", "layout", "signoff")
 RUNS = [("testmode", corner) for corner in CORNERS] + [("pam4", "tt")] + \
        [("ac", corner) for corner in CORNERS] + [("thd", "tt"), ("noise", "tt")]
 
+# Files each testbench writes for the figures, in every run folder of the bench
+DATA = {
+    "ac": ["ac.txt"],
+    "thd": ["thd.txt"],
+    "noise": ["noise.txt", "rt.txt"],
+    "pam4": ["pam4.txt"],
+    "testmode": ["tm_0.txt", "tm_25.txt", "tm_50.txt", "tm_100.txt"],
+}
+
 NOISE_GROUPS = ("m1", "m3", "booster", "bleed", "rd", "sink", "loop", "bias")
 TESTMODE_RATES = (0.0, 25e6, 50e6, 100e6)
 TESTMODE_SKIP = 300e-9
@@ -64,10 +73,16 @@ def simulate(bench, corner, build, commit):
     arguments = command(bench, corner).split() + ["-j", "1", "--out", str(folder)]
     with open(log, "w", encoding="ascii") as handle:
         result = subprocess.run(arguments, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
-    if not (folder / "spec" / "values.csv").exists():
-        raise cli.MeasureError(f"{command(bench, corner)} left no values.csv (exit {result.returncode}, log {log})")
+
+    # Accept a run by its data, because signoff sim also exits with 1 when a row is missed
+    points = sorted((folder / "spec" / bench).glob(f"{corner}*"))
+    missing = [str(point / name) for point in points for name in DATA[bench] if not (point / name).is_file()]
+    if not points or missing:
+        held = ", ".join(missing) or f"no run folder under {folder / 'spec' / bench}"
+        raise cli.MeasureError(f"{command(bench, corner)} wrote no data ({held}), exit {result.returncode}; "
+                               f"see {log}")
     (folder / "commit").write_text(commit + "\n", encoding="ascii")
-    cli.progress("plots", f"{bench} at {corner} done (exit {result.returncode})")
+    cli.progress("plots", f"{bench} at {corner} done")
 
 
 def collect(build, reuse, jobs):
@@ -136,7 +151,7 @@ def draw_transimpedance(build, doc, commit):
     axes.set_title("Differential transimpedance", fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=6.5, loc="lower left")
-    caption(figure, f"signoff sim {CONFIG} ac --corner tt, ss_cold, ff_hot --samples 0", commit)
+    caption(figure, f"{command('ac', 'C')} at C = tt, ss_cold and ff_hot", commit)
     save(figure, doc / "transimpedance.png")
 
 
@@ -267,8 +282,8 @@ def draw_testmode(build, doc, commit):
     axes.set_title("Test mode: mean output and its least-squares line", fontsize=10)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7, loc="best")
-    caption(figure, f"signoff sim {CONFIG} testmode --corner tt, ss_cold, ff_hot --samples 0, "
-                    f"mean over whole clock periods after {TESTMODE_SKIP * 1e9:.0f} ns", commit)
+    caption(figure, f"{command('testmode', 'C')} at C = tt, ss_cold and ff_hot, mean over whole clock "
+                    f"periods after {TESTMODE_SKIP * 1e9:.0f} ns", commit)
     save(figure, doc / "testmode_line.png")
 
 
