@@ -14,19 +14,19 @@ KLAYOUT_RUN = if [ -n "$(PYTHON_EXE)" ] && [ -x "$(PYTHON_EXE)" ]; then \
 	  echo "make: neither PYTHON_EXE nor klayout is available to run $(1)" >&2; exit 1; \
 	fi
 
-.PHONY: all signoff test pytest layout layout-plot stimulus sim margins crossings clean
+.PHONY: all signoff test pytest layout layout-plot model model-params model-prbs model-linearity stimulus sim margins crossings clean
 
 all: signoff
 
 # Run every sign-off configuration and stop on the first that fails
-signoff: layout
+signoff: layout model
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
 # Run the measurement tests, then every configuration, then print what is open
-test: layout pytest
+test: layout model pytest
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -49,6 +49,25 @@ build/gds/rcg_core.gds: layout/rcg_core.py
 # Redraw the picture of the core in doc/
 layout-plot: build/gds/rcg_core.gds layout/plot.py
 	@export PLOT_GDS=$< PLOT_PNG=doc/rcg_core_layout.png; $(call KLAYOUT_RUN,layout/plot.py)
+
+# Compile the behavioural model
+model: build/model/probalun.osdi
+
+build/model/probalun.osdi: model/probalun.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# Fit the model at one corner, then run its long records there, for example:
+# make model-prbs CORNER=ss_cold
+MODEL_PARAMS = build/signoff/probalun.sim.model/spec/model/$(CORNER)/model_params.json
+model-params: layout model
+	signoff sim signoff/probalun.toml model --corner $(CORNER)
+
+model-prbs: model-params
+	$(PYTHON) measure/model.py prbs --params $(MODEL_PARAMS) --folder build/model/prbs_$(CORNER)
+
+model-linearity: model-params
+	$(PYTHON) measure/model.py linearity --params $(MODEL_PARAMS) --folder build/model/linearity_$(CORNER)
 
 # Regenerate the PAM4 stimulus of the pam4 testbench
 stimulus:

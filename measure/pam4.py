@@ -11,20 +11,36 @@ GRAY = {(0, 0): 0, (0, 1): 1, (1, 1): 2, (1, 0): 3}
 PAIRS_PER_LINE = 4
 
 
-def prbs7(count):
-    # x^7 + x^6 + 1, seed all ones, each new bit is the output
-    state = 0x7F
+def prbs(order, tap, count):
+    # x^order + x^tap + 1, seed all ones, each new bit is the output
+    mask = (1 << order) - 1
+    state = mask
     bits = []
     for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
+        bit = ((state >> (order - 1)) ^ (state >> (tap - 1))) & 1
+        state = ((state << 1) | bit) & mask
         bits.append(bit)
     return bits
 
 
-def prbs7_symbols(count):
-    bits = prbs7(2 * count)
+def prbs7(count):
+    return prbs(7, 6, count)
+
+
+def prbs15(count):
+    return prbs(15, 14, count)
+
+
+def gray_symbols(bits, count):
     return [GRAY[(bits[2 * index], bits[2 * index + 1])] for index in range(count)]
+
+
+def prbs7_symbols(count):
+    return gray_symbols(prbs7(2 * count), count)
+
+
+def prbs15_symbols(count):
+    return gray_symbols(prbs15(2 * count), count)
 
 
 def read_symbols(path):

@@ -42,6 +42,25 @@ def test_prbs7_is_maximal_length():
     assert all(bits[:period] != bits[period:period + 127] for period in range(1, 127))
 
 
+def test_prbs15_recurrence_from_all_ones():
+    sequence = [1] * 15 + pam4.prbs15(400)
+    for index in range(15, len(sequence)):
+        assert sequence[index] == sequence[index - 14] ^ sequence[index - 15]
+
+
+def test_prbs15_is_maximal_length():
+    bits = pam4.prbs15(2 * 32767)
+    assert bits[:32767] == bits[32767:]
+    assert sum(bits[:32767]) == 16384
+    assert bits[:32767] != bits[1:32768]
+
+
+def test_prbs15_symbols_follow_their_bit_pairs():
+    bits = pam4.prbs15(400)
+    table = {(0, 0): 0, (0, 1): 1, (1, 1): 2, (1, 0): 3}
+    assert pam4.prbs15_symbols(200) == [table[pair] for pair in zip(bits[0::2], bits[1::2])]
+
+
 def test_gray_mapping_of_the_first_symbols():
     # Bits 0000 0010 0000 11.. pair up as 00 00 00 10 00 00 11
     assert pam4.prbs7(14) == [0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1, 1]

@@ -27,6 +27,9 @@ ngspice prints 9 significant digits by default, and near a breakpoint late in a 
 | `eye.py` | `python3 measure/eye.py FILE --symbols SYMFILE --baud 1e9 --start T0 [--vector vdiff]` | Transient of the PAM4 response |
 | `line.py` | `python3 measure/line.py FILE... --freqs 0,25e6,50e6,100e6 [--vector vdiff] [--skip 1e-6]` | One transient per tester-clock frequency, in the order of `--freqs` |
 | `pam4.py` | `python3 measure/pam4.py prbs7 N [--out SYMFILE]` | None |
+| `model.py` | `python3 measure/model.py bench [--iph 200e-6]` | The signoff environment of a command bench (`SIGNOFF_DIR`, `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_CORNER`) and `build/model/probalun.osdi` |
+| `model.py` | `python3 measure/model.py prbs --params JSON [--count 32767] [--folder DIR]` | The `model_params.json` of a `model` bench run |
+| `model.py` | `python3 measure/model.py linearity --params JSON [--amplitudes 50e-6,...] [--folder DIR]` | The same |
 | `pam4.py` | `python3 measure/pam4.py pwl --symbols SYMFILE --baud 1e9 --start T0 --lead 2e-6 --low 0 --high 400e-6 --rise 100e-12 [--name ISIG] [--nodes "0 in"] [--out FILE]` | Symbol file |
 
 A script exits with 0 only when it has computed every figure. On any failure it prints one `error: ...` line on stderr, prints no figure and exits with 1. A negative option value must be joined with `=` (`--start=-1e-9`).
@@ -48,6 +51,13 @@ A script exits with 0 only when it has computed every figure. On any failure it 
 | `line.py` | `line_err_pct` | % | Largest distance of a mean from the least-squares line, over the step |
 | `line.py` | `step_mv` | mV | Mean at the highest frequency minus the mean at the lowest |
 | `line.py` | `mean_F_mv` | mV | Mean output at F MHz (`mean_25_mv`, a decimal point written as `p`) |
+| `model.py bench` | `bw_err_pct` | % | \|model - transistors\| / transistors of the -3 dB bandwidth at the same corner |
+| `model.py bench` | `rlm` | | RLM of the model's PAM4 record, on the stimulus of the pam4 testbench |
+| `model.py bench` | `bw_transistor_mhz`, `bw_model_mhz` | MHz | The two bandwidths, so the sign of the error shows |
+| `model.py bench` | `thd_transistor_pct`, `thd_model_pct`, `irn_transistor_ua`, `irn_model_ua` | %, uA rms | The 100 MHz sine's THD and the noise over 100 kHz to 1 GHz, on both |
+| `model.py bench` | `rin_ohm`, `lin_nh`, `cin_ff`, `fcore_mhz`, `a2_per_v`, `a3_per_v2`, `floop_khz`, `ffilter_khz`, `noise_white_pa`, `noise_corner_mhz`, `noise_slope` | | The fitted parameters |
+| `model.py prbs` | `rlm`, `eye_mv`, `eye_low_mv`, `eye_mid_mv`, `eye_high_mv` | , mV | As `eye.py`, on a PRBS15 record of the model |
+| `model.py linearity` | `thd_A_pct`, `hd2_A_pct`, `hd3_A_pct` | % | Distortion of the model at A uA peak-to-peak, 100 MHz |
 
 Vector and group names in figure names are lower case, with any run of other characters than letters, digits and underscores replaced by one underscore.
 
@@ -59,9 +69,25 @@ Vector and group names in figure names are lower case, with any run of other cha
 
 `line.py` averages each record over time, not over samples, because ngspice steps are uneven. For a tester-clock frequency above zero the average covers the whole periods after `--skip` that end at the last sample, and for 0 Hz it covers everything after `--skip`.
 
+## The model bench
+
+`model.py bench` simulates the whole circuit at the corner that signoff gives it, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, with `benches/fixture.sp`: an ac and `.noise` run at 200 uA DC, the DC loop gain of `benches/dcloop.sp`, and a 400 uA peak-to-peak, 100 MHz sine. `modelfit.py` turns these into the parameters of `model/probalun.va`, each from its own block response:
+
+| parameter | taken from |
+|---|---|
+| `rt` | \|v(outp) - v(outn)\| per ampere at 10 MHz |
+| `rin`, `lin`, `cin` | v(in) per ampere, fitted as rin + s lin across cin plus the photodiode, from 10 MHz to its own -3 dB point |
+| `fcore` | -3 dB point of (v(xp) - v(xn)) / v(in) |
+| `a2`, `a3` | the sine's second and third harmonics, each turned back by its share of the fundamental's lag, referred to v(in) through `rin` |
+| `floop`, `ffilter` | the DC loop's crossover and phase margin, as an integrator and one pole |
+| `sw`, `kf`, `af` | the input-referred density from `.noise`, fitted as sw + kf / f^af over 100 kHz to 1 GHz |
+| `vin0`, `vcm` | the operating point of `in` and of the outputs' common mode |
+
+The output follower's own pole is left out of the model on purpose, so the bandwidth comparison also checks that the followers stay out of the band. The script then runs the model in ngspice (`pre_osdi build/model/probalun.osdi`) for its ac response, the same sine and the PAM4 stimulus of the pam4 testbench, and writes the parameters to `$SIGNOFF_DIR/model_params.json` for `make model-prbs` and `make model-linearity`. Any failed simulation or fit exits with 1 and prints no figure.
+
 ## Stimulus files
 
-`pam4.py prbs7` writes one symbol a line. The bits come from x^7 + x^6 + 1 seeded with all ones, each new feedback bit being the output. Two bits make one symbol, first bit as the most significant, in Gray order (00, 01, 11, 10 give 0, 1, 2, 3).
+`pam4.py prbs7` writes one symbol a line. The bits come from x^7 + x^6 + 1 seeded with all ones, each new feedback bit being the output. Two bits make one symbol, first bit as the most significant, in Gray order (00, 01, 11, 10 give 0, 1, 2, 3). `model.py prbs` takes its symbols from `pam4.prbs15_symbols`, the same mapping on x^15 + x^14 + 1.
 
 `pam4.py pwl` writes a current source for `.include`. Its first line is a comment holding the command that made it. The source sits at the mean of `--low` and `--high` from time zero, and each symbol edge is centred on its boundary `T0 + k/baud` with the full `--rise` time, so the 50 % crossing falls on the boundary. `--lead` is the least lead-in the DC loop needs, and a `--start` earlier than `--lead` is refused. With the default `--nodes "0 in"` a positive value drives current into node `in`.
 
