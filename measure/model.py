@@ -58,10 +58,11 @@ def photodiode():
 def stimulus():
     # The stimulus file's first line holds the command that wrote it
     first = cli.read_lines(STIMULUS)[0]
-    found = {key: re.search(rf"--{key} (\S+)", first) for key in ("symbols", "baud", "start")}
+    found = {key: re.search(rf"--{key} (\S+)", first) for key in ("symbols", "baud", "start", "rise")}
     if not all(found.values()) or "pam4.py pwl" not in first:
         raise cli.MeasureError(f"{STIMULUS}: the first line does not name the pam4.py pwl command that wrote it")
-    return ROOT / found["symbols"].group(1), float(found["baud"].group(1)), float(found["start"].group(1))
+    return (ROOT / found["symbols"].group(1), float(found["baud"].group(1)), float(found["start"].group(1)),
+            float(found["rise"].group(1)))
 
 
 def osdi():
@@ -296,11 +297,10 @@ def model_sine(folder, params, iph, amplitude, name="model_sine"):
     return thd.distortion(table.scale, table.real("vdiff"), SINE_FREQUENCY, SINE_PERIODS)
 
 
-def model_pam4(folder, params, stimulus_file, symbols_file, baud, start, count, name="model_pam4", step=5e-12):
+def model_pam4(folder, params, source, symbols_file, baud, start, count, name="model_pam4", step=5e-12):
     stop = start + count / baud
     body = f"tran {step:g} {stop:g} 0 {step:g}\nlet vdiff = v(outp) - v(outn)\nwrdata {name}.txt vdiff\n"
-    ngspice(folder, name, model_deck("probalun model, PAM4", params, f".include \"{stimulus_file}\"", body),
-            [f"{name}.txt"])
+    ngspice(folder, name, model_deck("probalun model, PAM4", params, source, body), [f"{name}.txt"])
     table = wrdata.read(folder / f"{name}.txt")
     return eye.eyes(table.scale, table.real("vdiff"), pam4.read_symbols(symbols_file), baud, start)
 
@@ -331,9 +331,9 @@ def command_bench(args):
     # The model at the same corner
     response = model_ac(folder, params, args.iph)
     distortion = model_sine(folder, params, args.iph, SINE_AMPLITUDE)
-    symbols_file, baud, start = stimulus()
+    symbols_file, baud, start, _ = stimulus()
     count = len(pam4.read_symbols(symbols_file))
-    levels = model_pam4(folder, params, STIMULUS, symbols_file, baud, start, count)
+    levels = model_pam4(folder, params, f".include \"{STIMULUS}\"", symbols_file, baud, start, count)
 
     error = 100 * (response["bw_mhz"] - measured["bw_mhz"]) / measured["bw_mhz"]
     cli.progress("model", f"{corner}: bandwidth {response['bw_mhz']:.5g} MHz on the model against "
@@ -380,21 +380,28 @@ def read_params(path):
 
 def command_prbs(args):
     params = read_params(args.params)
-    folder = Path(args.folder)
+    folder = Path(args.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     osdi()
 
     # Write a PRBS15 pattern around the same mean and swing as the CI stimulus
     symbols_file = folder / "prbs15.sym"
-    stimulus_file = folder / "prbs15_stimulus.sp"
+    points_file = folder / "prbs15_points.txt"
     symbols = pam4.prbs15_symbols(args.count)
     symbols_file.write_text("".join(f"{symbol}\n" for symbol in symbols))
     points = pam4.pwl_points(symbols, args.baud, args.start, args.low, args.high, args.rise)
-    stimulus_file.write_text(pam4.pwl_text("Iph", "vdd in", points, "measure/model.py prbs"))
+    points_file.write_text("".join(f"{moment:.12g} {value:.9g}\n" for moment, value in points))
+
+    # ngspice searches a PWL source from its first point at every step, which takes minutes on
+    # tens of thousands of points, so an XSPICE file source drives the current instead
+    source = (f"Astimulus %v([stimulus]) stimulus_file\n"
+              f".model stimulus_file filesource (file=\"{points_file}\" amploffset=[0] amplscale=[1] "
+              f"timeoffset=0 timescale=1 timerelative=false amplstep=false)\n"
+              f"Rstimulus stimulus 0 1G\nGiph vdd in stimulus 0 1")
     cli.progress("model", f"{args.count} PRBS15 symbols at {args.baud:g} baud, {args.low * 1e6:g} to "
                           f"{args.high * 1e6:g} uA, corner {params.get('corner', '?')}")
 
-    levels = model_pam4(folder, params, stimulus_file, symbols_file, args.baud, args.start, args.count, "prbs",
+    levels = model_pam4(folder, params, source, symbols_file, args.baud, args.start, args.count, "prbs",
                         step=0.01 / args.baud)
     openings = levels["openings"] * 1e3
     return [("symbols", levels["symbols"]), ("rlm", levels["rlm"]), ("eye_mv", openings.min()),
@@ -403,21 +410,29 @@ def command_prbs(args):
 
 def command_linearity(args):
     params = read_params(args.params)
-    folder = Path(args.folder)
+    folder = Path(args.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     osdi()
-    cli.progress("model", f"THD at {SINE_FREQUENCY / 1e6:g} MHz on {params['iph'] * 1e6:g} uA against amplitude, "
-                          f"corner {params.get('corner', '?')}")
+    symbols_file, baud, start, rise = stimulus()
+    symbols = pam4.read_symbols(symbols_file)
+    cli.progress("model", f"THD at {SINE_FREQUENCY / 1e6:g} MHz and PAM4 RLM on {params['iph'] * 1e6:g} uA against "
+                          f"peak-to-peak current, corner {params.get('corner', '?')}")
 
-    # Sweep the sine's peak-to-peak current
+    # Sweep the peak-to-peak current of a sine and of the PAM4 stimulus
     figures = []
     for peak_to_peak in args.amplitudes:
-        result = model_sine(folder, params, params["iph"], peak_to_peak / 2, f"sine_{peak_to_peak * 1e6:g}")
         label = f"{peak_to_peak * 1e6:g}".replace(".", "p")
+        result = model_sine(folder, params, params["iph"], peak_to_peak / 2, f"sine_{label}")
+        low, high = params["iph"] - peak_to_peak / 2, params["iph"] + peak_to_peak / 2
+        points = pam4.pwl_points(symbols, baud, start, low, high, rise)
+        stimulus_file = folder / f"stimulus_{label}.sp"
+        stimulus_file.write_text(pam4.pwl_text("Iph", "vdd in", points, "measure/model.py linearity"))
+        levels = model_pam4(folder, params, f".include \"{stimulus_file}\"", symbols_file, baud, start, len(symbols),
+                            f"pam4_{label}")
         cli.progress("model", f"{peak_to_peak * 1e6:g} uA pp: THD {result['thd']:.4g} %, HD2 {result['hd2']:.4g} %, "
-                              f"HD3 {result['hd3']:.4g} %")
+                              f"HD3 {result['hd3']:.4g} %, RLM {levels['rlm']:.4g}")
         figures += [(f"thd_{label}_pct", result["thd"]), (f"hd2_{label}_pct", result["hd2"]),
-                    (f"hd3_{label}_pct", result["hd3"])]
+                    (f"hd3_{label}_pct", result["hd3"]), (f"rlm_{label}", levels["rlm"])]
     return figures
 
 
@@ -438,7 +453,7 @@ def main(argv):
     prbs.add_argument("--high", type=float, default=400e-6)
     prbs.add_argument("--rise", type=float, default=100e-12)
 
-    linearity = commands.add_parser("linearity", help="THD against amplitude on the model")
+    linearity = commands.add_parser("linearity", help="THD and RLM against amplitude on the model")
     linearity.add_argument("--params", required=True)
     linearity.add_argument("--folder", default="build/model/linearity")
     linearity.add_argument("--amplitudes", type=cli.number_list, default=[50e-6, 100e-6, 200e-6, 300e-6, 400e-6])

@@ -1,6 +1,6 @@
 # The Verilog-A model in ngspice against its own equations
 
-import math
+import json
 
 import numpy as np
 import pytest
@@ -8,7 +8,7 @@ import pytest
 import model
 import modelfit
 import wrdata
-from conftest import refused
+from conftest import measured, refused
 
 PARAMS = {"rt": 1460.0, "rin": 158.0, "lin": 6.2e-9, "cin": 377e-15, "vin0": 0.367, "fcore": 1.22e9,
           "a2": 2.7, "a3": 19.0, "vcm": 0.398, "floop": 28e3, "ffilter": 80e3,
@@ -99,3 +99,23 @@ def test_records_refuse_a_garbled_parameter_file(tmp_path):
     path = tmp_path / "params.json"
     path.write_text('{"rt": "many"}')
     assert "no number for" in refused("model.py", "linearity", "--params", path, "--folder", tmp_path)
+
+
+def write_params(path, params):
+    path.write_text(json.dumps({"corner": "test", "iph": IPH, **params}))
+    return path
+
+
+def test_linear_model_keeps_its_levels(tmp_path):
+    params = write_params(tmp_path / "linear.json", PARAMS | {"a2": 0.0, "a3": 0.0})
+    figures = measured("model.py", "linearity", "--params", params, "--folder", tmp_path, "--amplitudes", "400e-6")
+    assert figures["thd_400_pct"] < 0.05
+    assert figures["rlm_400"] > 0.995
+
+
+def test_model_hd2_follows_a2(tmp_path):
+    # HD2 of u + a2 u^2 at u = rin A is a2 rin A / 2, A the current's amplitude
+    params = write_params(tmp_path / "square.json", PARAMS | {"a3": 0.0})
+    figures = measured("model.py", "linearity", "--params", params, "--folder", tmp_path, "--amplitudes", "200e-6")
+    assert figures["hd2_200_pct"] == pytest.approx(100 * PARAMS["a2"] * PARAMS["rin"] * 100e-6 / 2, rel=0.03)
+    assert figures["rlm_200"] < 0.97
