@@ -86,8 +86,8 @@ mean +/- 3 sigma) of 30 fixed-seed mismatch samples at tt.
 | PAM4 eye, smallest of three (mV) | >= 60 | 175.8 | 168.5 | 181.2 | met, extracted |
 | injector leakage at 85 C (nA), stretch | <= 5 | 0.37 | 0.04 | 1.71 | met, extracted |
 | core area (um2), stretch | | 7594 | | | drawn |
-| model bandwidth error (%) | <= 10 | | | | model not built |
-| PAM4 level-mismatch ratio on the model, stretch | >= 0.95 | | | | model not built |
+| model bandwidth error (%) | <= 10 | 0.96 | 0.74 | 1.37 | met, model against extracted |
+| PAM4 level-mismatch ratio on the model, stretch | >= 0.95 | 0.896 | 0.903 | 0.888 | unmet, model |
 
 The project's own rows hold at the same run:
 
@@ -103,8 +103,13 @@ The project's own rows hold at the same run:
 | largest dump of I1 at 100 MHz (uA) | <= 200 | 150.5 | 176.5 | 136.1 |
 | largest fall of xn at 100 MHz (mV) | <= 200 | 160.9 | 185.3 | 147.8 |
 
+The two model rows come from `signoff sim signoff/probalun.toml model --corner C` at commit
+a8629ef, not from that run. The model takes its parameters from the whole circuit at the same
+corner (extracted core), and the design notes list them.
+
 THD misses its limit at every corner and stays on the pending list with the attempts recorded in
-the design notes. An RCG phase margin of 180 degrees means the local loop gain stays below unity
+the design notes. The RLM on the model misses its stretch limit for the same reason, the
+differential HD2. An RCG phase margin of 180 degrees means the local loop gain stays below unity
 at every frequency, so the loop has no crossover.
 
 At the five crossing corners (`signoff run signoff/crossings.toml` in the same `.ci/run`,
@@ -145,14 +150,15 @@ figure not met stays there with its best value. `SIGNOFF FAIL` or `SIGNOFF ERROR
 
 | configuration | what it judges |
 |---|---|
-| `signoff/probalun.toml` | every row of the specification and the project's rows at tt, ss_cold and ff_hot, with the drawn `rcg_core` extracted (`parasitics = "c"`) and the other blocks as schematics; the planted circuit fault |
+| `signoff/probalun.toml` | every row of the specification and the project's rows at tt, ss_cold and ff_hot, with the drawn `rcg_core` extracted (`parasitics = "c"`) and the other blocks as schematics; the model against the transistors; the two planted circuit faults |
 | `signoff/crossings.toml` | transimpedance, bandwidth, peaking and the balun ratio at the five crossing corners, on the extracted core |
 | `signoff/rcg_core.toml` | `rcg_core`'s DRC (the kit's KLayout deck), LVS, area, and the RCG loop's stability on the extracted core inside the whole circuit with the sink's gate held; the planted layout fault |
 
-Two faults are planted in copies of the project: `tests/faults/loop_sense_on_outp.patch` ties
-both inputs of the DC loop to outp in the top level and must fail the offset row, and
-`tests/faults/layout_rd3_open.patch` leaves one link of RD3's chain out of the layout script and
-must fail LVS.
+Three faults are planted in copies of the project: `tests/faults/loop_sense_on_outp.patch` ties
+both inputs of the DC loop to outp in the top level and must fail the offset row,
+`tests/faults/follower_sink_reference.patch` draws the follower sinks' reference diode four
+fingers wide and must fail the model's bandwidth row, and `tests/faults/layout_rd3_open.patch`
+leaves one link of RD3's chain out of the layout script and must fail LVS.
 
 The specification also asks for the project's own script measuring two kit rules, the
 substrate-tie distance and the wide-metal spacing. That script is not written: signoff's DRC
@@ -162,14 +168,15 @@ distance) and M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM1.b (spacing of wide 
 
 ## Running it
 
-You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, `signoff`, KLayout (its Python module
-under `$PYTHON_EXE`, or the `klayout` binary), GNU make and Python 3 with numpy, scipy and pytest
-(`.ci/run` installs the Python packages into `build/venv`).
+You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, `signoff`, OpenVAF (`openvaf`),
+KLayout (its Python module under `$PYTHON_EXE`, or the `klayout` binary), GNU make and Python 3
+with numpy, scipy and pytest (`.ci/run` installs the Python packages into `build/venv`).
 
 ```
 make          # run every sign-off configuration in signoff/
-make test     # draw the core, pytest, signoff run on every configuration, print signoff/pending
+make test     # draw the core, compile the model, pytest, signoff run on every configuration, print signoff/pending
 make layout   # draw rcg_core into build/gds/rcg_core.gds
+make model    # compile model/probalun.va into build/model/probalun.osdi
 ```
 
 While you work on one testbench, run it at one corner:
@@ -178,6 +185,8 @@ While you work on one testbench, run it at one corner:
 signoff sim signoff/probalun.toml thd --corner tt
 make margins    # Vds - Vdsat of every stacked device over the photocurrent range, three corners (schematic)
 make crossings  # each block's shortest testbench at the five crossing corners, into doc/crossings.md
+make model-prbs CORNER=tt       # fit the model, then a whole PRBS15 period at 1 Gbaud on it
+make model-linearity CORNER=tt  # fit the model, then THD and PAM4 RLM against swing on it
 ```
 
 ## Layout of the repository
@@ -189,6 +198,7 @@ make crossings  # each block's shortest testbench at the five crossing corners, 
 | `measure/` | Python measurement code that the testbenches call as their post step |
 | `tests/` | pytest tests of the measurement code; `tests/cases/make_cases.py` and the decks there build the cases at test time; `tests/faults/` holds the planted faults |
 | `layout/` | the KLayout script that draws `rcg_core`, and the script of its picture |
+| `model/` | the Verilog-A behavioural model of the whole front end |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | design review, design notes, the crossing figures (`make crossings`) and the layout picture |
 

@@ -190,3 +190,149 @@ inputs in `core_bias`, but at 0 uA the DC loop then did not settle, the ac testb
 response, and a run with no value is an error rather than a miss. Fix: the fault ties both DC
 loop inputs to outp in the top level, and the offset row misses with a value at every run
 (333 mV at tt with no photocurrent, 711 mV at 300 uA, one sample).
+
+## Model
+
+`model/probalun.va` is the behavioural model of the whole front end, with the ports `in outp
+outn vdd vss` of the top cell (`vdd` carries no current). `make model` compiles it with OpenVAF
+into `build/model/probalun.osdi`, which a deck loads with `pre_osdi` in its control block. The
+photocurrent enters `in`, where the model holds the input capacitance `cin` (the photodiode's
+200 fF stays in the testbench), the core branch `rin` in series with `lin` about the input's DC
+level `vin0`, and the DC loop's sink. The input voltage goes through the cubic curvature
+(`a2`, `a3`) and the core pole `fcore`, and `rt / rin` scales it onto `outp - outn` about the
+common mode `vcm`. The sink current is the integral of the output with unity-gain frequency
+`floop`, filtered by one pole `ffilter`. The input noise is `sw + kf / f^af` in A^2/Hz.
+
+| parameter | meaning | taken from |
+|---|---|---|
+| `rt` | midband differential transimpedance | \|v(outp) - v(outn)\| per ampere at 10 MHz |
+| `rin`, `lin`, `cin` | input pole pair | v(in) per ampere, fitted from 10 MHz to its own -3 dB point |
+| `fcore` | core pole | -3 dB point of (v(xp) - v(xn)) / v(in) |
+| `a2`, `a3` | curvature per volt and per volt squared of the input | second and third harmonic of a 400 uA pp, 100 MHz sine |
+| `floop`, `ffilter` | DC loop | crossover and phase margin of the `dcloop` loop gain |
+| `sw`, `kf`, `af` | input-referred current noise | `.noise` input density from 100 kHz to 1 GHz |
+| `vin0`, `vcm` | operating point | the operating point of the same run |
+
+Every parameter comes from the whole circuit at the corner being judged, at 200 uA DC, through
+the `model` command bench (`measure/model.py`, `measure/modelfit.py`). The output followers'
+own pole is left out on purpose, so the bandwidth comparison also shows that the followers stay
+out of the band. If the model needs a new block response, add it to `measure/model.py`, because
+signoff shares no results between benches.
+
+### Fitted parameters and the comparison
+
+The figures below come from `signoff sim signoff/probalun.toml model --corner C` at commit
+a8629ef, which simulated the drawn `rcg_core` extracted and the other blocks as schematics.
+Transistor figures are marked as such, and all others are the model's.
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `rt` (Ohm) | 1463 | 1400 | 1520 |
+| `rin` (Ohm) | 158.3 | 147.4 | 171.4 |
+| `lin` (nH) | 6.16 | 5.97 | 6.42 |
+| `cin` (fF) | 376.6 | 384.5 | 368.0 |
+| `fcore` (MHz) | 1222 | 1239 | 1213 |
+| `a2` (1/V) | 2.711 | 2.716 | 2.693 |
+| `a3` (1/V^2) | 19.36 | 19.95 | 16.61 |
+| `floop` (kHz) | 28.39 | 29.52 | 26.36 |
+| `ffilter` (kHz) | 81.5 | 79.7 | 80.0 |
+| white noise (pA/rtHz) | 12.73 | 12.14 | 13.21 |
+| `af`, and the noise corner (MHz) | 1.52, 16.9 | 1.46, 15.6 | 1.51, 19.5 |
+| `vin0`, `vcm` (V) | 0.367, 0.398 | 0.318, 0.283 | 0.395, 0.526 |
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| bandwidth, transistors (MHz) | 1181.4 | 1257.7 | 1114.1 |
+| bandwidth, model (MHz) | 1192.7 | 1267.0 | 1129.3 |
+| `bw_err_pct` (row model_bandwidth, at most 10) | 0.96 | 0.74 | 1.37 |
+| `rlm` (row pam4_rlm, stretch, at least 0.95) | 0.896 | 0.903 | 0.888 |
+| PAM4 eye, model (mV) | 177.5 | 170.8 | 182.5 |
+| THD at 400 uA pp, 100 MHz, transistors (%) | 4.28 | 4.00 | 4.60 |
+| THD at 400 uA pp, 100 MHz, model (%) | 4.21 | 3.94 | 4.53 |
+| input noise, 0.1 to 1000 MHz, transistors (uA rms) | 0.465 | 0.431 | 0.493 |
+| input noise, 0.1 to 1000 MHz, model (uA rms) | 0.467 | 0.424 | 0.497 |
+
+The model bench takes 34 to 38 s of one core at each corner, by the script's own timer. The bandwidth row is met at the three corners. The RLM misses its
+stretch limit, because the differential HD2 of about 4 %, which keeps the THD row open, bends
+the PAM4 levels. The transistors' own PAM4 record at tt (`signoff sim signoff/probalun.toml pam4
+--corner tt --samples 0`, the same stimulus, extracted core) gives an RLM of 0.895 and an eye of
+175.8 mV, against the model's 0.896 and 177.5 mV.
+
+### Long records on the model
+
+`make model-prbs CORNER=C` fits the model at the corner with the same bench and then runs a whole
+period of PRBS15 (32767 symbols, 0 to 400 uA, 1 Gbaud) on it. `make model-linearity CORNER=C`
+sweeps a 100 MHz sine and the PAM4 stimulus of the pam4 testbench from 50 to 400 uA pp on
+200 uA DC. Each takes one to two minutes. The runs below are at commit a8629ef, on the model.
+
+| PRBS15, 32767 symbols | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| smallest eye (mV) | 162.4 | 156.8 | 166.4 |
+| eyes low, mid, high (mV) | 162.4, 177.9, 202.6 | 156.8, 170.9, 192.9 | 166.4, 184.1, 211.3 |
+| RLM | 0.897 | 0.903 | 0.888 |
+
+The long pattern closes the smallest eye by 15 mV against the 300 PRBS7 symbols of CI. With the
+DC loop slowed to 1 Hz (`floop = 1`, `ffilter = 1e3`, tt) the PRBS15 eye is 177.5 mV again, so the
+loss is the loop's baseline wander on the pattern's content near its 28 kHz crossover, not
+intersymbol interference. All three eyes stay above the 60 mV of the row main.
+
+| peak-to-peak (uA) | THD at tt (%) | RLM at tt | THD at ss_cold (%) | RLM at ss_cold | THD at ff_hot (%) | RLM at ff_hot |
+|---|---|---|---|---|---|---|
+| 50 | 0.53 | 0.986 | 0.50 | 0.987 | 0.57 | 0.985 |
+| 100 | 1.06 | 0.972 | 0.99 | 0.974 | 1.14 | 0.970 |
+| 200 | 2.12 | 0.945 | 1.98 | 0.949 | 2.28 | 0.941 |
+| 300 | 3.17 | 0.920 | 2.96 | 0.925 | 3.41 | 0.914 |
+| 400 | 4.21 | 0.896 | 3.94 | 0.903 | 4.53 | 0.888 |
+
+HD2 dominates and grows in proportion to the swing. The THD limit of 2 % is reached near
+190 uA pp at tt, and an RLM of 0.95 near 180 uA pp. Note that the model's curvature is fitted at
+400 uA pp only, so the smaller swings show the model's cubic, not a transistor run.
+
+### Planted fault
+
+`tests/faults/follower_sink_reference.patch` draws the follower sinks' reference diode in
+`out_buffer` with four fingers instead of one, so the followers run at about 50 uA. It was run
+on a patched copy of the tree with `signoff sim signoff/probalun.toml model --corner C`.
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `bw_err_pct` without the patch | 0.96 | 0.74 | 1.37 |
+| `bw_err_pct` with the patch | 25.2 | 26.1 | 23.9 |
+| transistors' bandwidth with the patch (MHz) | 906.6 | 953.4 | 875.6 |
+
+The model's own poles hardly move, because they come from the input and the core, while the
+followers' -3 dB point falls from 3.7 to 1.4 GHz (tt). The bandwidth row itself still passes
+(905 and 909 MHz at 300 and 0 uA on the ac testbench at tt), so only the model row catches the
+fault. The faults check of `signoff run` was not run for this entry, because it reruns every
+row without the patch first, which is the whole sign-off.
+
+### Failures on the way
+
+**A single pole fitted to the complex core response sat too low.** Fitted to (v(xp) - v(xn)) /
+v(in) in magnitude and phase up to 2, 3 or 5 GHz, the pole came out at 1.05, 1.01 or 0.95 GHz
+against a -3 dB point of 1.22 GHz, because the higher poles add phase. The model's bandwidth then
+fell 8, 15 or 24 % below the transistors' (a scratch ac run of the whole circuit at tt, 200 uA,
+extracted core). Fix: `fcore` is the core response's own
+-3 dB point, and only the input pair is fitted in magnitude and phase, from 10 MHz to its own
+-3 dB point (0.96 % at tt).
+
+**A frozen-sink DC sweep cannot give the curvature.** M2 and M3 take the input through XCC3, and
+M1's gate follows the booster through XCC1, with corners at 0.3 to 1 MHz. A slow sweep of the
+photocurrent therefore never drives them as a signal does. Fix: the curvature comes from the
+harmonics of a 100 MHz sine, each turned back by its share of the fundamental's lag.
+
+**A negative cubic gave the loop a second operating point.** A stronger trial of the planted
+fault (the reference diode ten times too wide, followers at 20 uA) gave `a3` = -118 /V^2, and the
+cubic turned back at about 0.05 V of input. The operating point settled on another root of the
+cubic, and the model's midband gain came out 5.5 dB high. Fix: beyond the
+points where its slope halves, the curvature continues as a straight line. Positive `a3`, as at
+the three corners, never reaches such a point.
+
+**A long PWL source was slow.** 32767 symbols as a 49154-point PWL took 640 s in ngspice, which
+searches the segment from the first point at every step. Fix: an XSPICE file source drives the
+current, 31 s for the same record and the same eyes within 0.05 mV.
+
+**A stimulus file took its deck's name.** The first linearity run wrote each PAM4 stimulus under
+the deck's own name, the deck then included itself, and ngspice stopped with a segmentation
+fault. The script reported the failed run and printed no figure. Fix: the stimulus files are
+named `stimulus_A.sp`.

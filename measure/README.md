@@ -1,6 +1,6 @@
 # Measurement scripts
 
-The ngspice benches of probalun write their waveforms with `wrdata`, and one Python script per analysis turns a data file into the figures that the limits in `signoff/probalun.limits.toml` judge. Every script reads its file through `wrdata.py`, prints its figures as `name = value` lines on stdout and reports progress on stderr. The scripts need Python 3.11 and numpy.
+The ngspice benches of probalun write their waveforms with `wrdata`, and one Python script per analysis turns a data file into the figures that the limits in `signoff/probalun.limits.toml` judge. Every script reads its file through `wrdata.py`, prints its figures as `name = value` lines on stdout and reports progress on stderr. The scripts need Python 3.11 and numpy, and `model.py` also scipy.
 
 ## Writing the data
 
@@ -27,10 +27,10 @@ ngspice prints 9 significant digits by default, and near a breakpoint late in a 
 | `eye.py` | `python3 measure/eye.py FILE --symbols SYMFILE --baud 1e9 --start T0 [--vector vdiff]` | Transient of the PAM4 response |
 | `line.py` | `python3 measure/line.py FILE... --freqs 0,25e6,50e6,100e6 [--vector vdiff] [--skip 1e-6]` | One transient per tester-clock frequency, in the order of `--freqs` |
 | `pam4.py` | `python3 measure/pam4.py prbs7 N [--out SYMFILE]` | None |
+| `pam4.py` | `python3 measure/pam4.py pwl --symbols SYMFILE --baud 1e9 --start T0 --lead 2e-6 --low 0 --high 400e-6 --rise 100e-12 [--name ISIG] [--nodes "0 in"] [--out FILE]` | Symbol file |
 | `model.py` | `python3 measure/model.py bench [--iph 200e-6]` | The signoff environment of a command bench (`SIGNOFF_DIR`, `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_CORNER`) and `build/model/probalun.osdi` |
 | `model.py` | `python3 measure/model.py prbs --params JSON [--count 32767] [--folder DIR]` | The `model_params.json` of a `model` bench run |
 | `model.py` | `python3 measure/model.py linearity --params JSON [--amplitudes 50e-6,...] [--folder DIR]` | The same |
-| `pam4.py` | `python3 measure/pam4.py pwl --symbols SYMFILE --baud 1e9 --start T0 --lead 2e-6 --low 0 --high 400e-6 --rise 100e-12 [--name ISIG] [--nodes "0 in"] [--out FILE]` | Symbol file |
 
 A script exits with 0 only when it has computed every figure. On any failure it prints one `error: ...` line on stderr, prints no figure and exits with 1. A negative option value must be joined with `=` (`--start=-1e-9`).
 
@@ -56,8 +56,9 @@ A script exits with 0 only when it has computed every figure. On any failure it 
 | `model.py bench` | `bw_transistor_mhz`, `bw_model_mhz` | MHz | The two bandwidths, so the sign of the error shows |
 | `model.py bench` | `thd_transistor_pct`, `thd_model_pct`, `irn_transistor_ua`, `irn_model_ua` | %, uA rms | The 100 MHz sine's THD and the noise over 100 kHz to 1 GHz, on both |
 | `model.py bench` | `rin_ohm`, `lin_nh`, `cin_ff`, `fcore_mhz`, `a2_per_v`, `a3_per_v2`, `floop_khz`, `ffilter_khz`, `noise_white_pa`, `noise_corner_mhz`, `noise_slope` | | The fitted parameters |
-| `model.py prbs` | `rlm`, `eye_mv`, `eye_low_mv`, `eye_mid_mv`, `eye_high_mv` | , mV | As `eye.py`, on a PRBS15 record of the model |
+| `model.py prbs` | `rlm`, `eye_mv`, `eye_low_mv`, `eye_mid_mv`, `eye_high_mv`, `symbols` | , mV | As `eye.py`, on a PRBS15 record of the model (a whole period, 32767 symbols, by default) |
 | `model.py linearity` | `thd_A_pct`, `hd2_A_pct`, `hd3_A_pct` | % | Distortion of the model at A uA peak-to-peak, 100 MHz |
+| `model.py linearity` | `rlm_A` | | RLM of the model's PAM4 record at A uA peak-to-peak, on the symbols of the pam4 testbench |
 
 Vector and group names in figure names are lower case, with any run of other characters than letters, digits and underscores replaced by one underscore.
 
