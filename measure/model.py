@@ -6,7 +6,6 @@ import math
 import os
 import re
 import subprocess
-import sys
 import time
 from pathlib import Path
 
@@ -23,7 +22,6 @@ import thd
 import wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCE = ROOT / "model" / "probalun.va"
 OSDI = ROOT / "build" / "model" / "probalun.osdi"
 FIXTURE = ROOT / "benches" / "fixture.sp"
 STIMULUS = ROOT / "benches" / "pam4_stimulus.sp"
@@ -128,7 +126,7 @@ TOP = "Xdut in outp outn iref test_en inj_en tclk vref_t vdd 0 probalun"
 OPEN = "Xdut in outp outn iref test_en inj_en tclk vref_t vdd 0 in sensep sensen vg3 vg3 probalun_open"
 BREAK = "\nVbreakp sensep outp dc 0 ac 0.5\nVbreakn sensen outn dc 0 ac 0.5 180"
 
-AC_BODY = f"""\
+AC_BODY = """\
 op
 let op_in = v(in)
 let op_cm = (v(outp) + v(outn)) / 2
@@ -156,6 +154,7 @@ wrdata loop.txt loop
 """
 
 SINE_STOP = SINE_DELAY + (SINE_PERIODS + 1.5) / SINE_FREQUENCY
+
 SINE_BODY = f"""\
 option method=gear
 tran 10p {SINE_STOP:g} 0 10p
@@ -289,9 +288,8 @@ def model_ac(folder, params, iph):
 
 
 def model_sine(folder, params, iph, amplitude, name="model_sine"):
-    stop = SINE_DELAY + (SINE_PERIODS + 1.5) / SINE_FREQUENCY
     source = f"Iph vdd in dc {iph:g} sin({iph:g} {amplitude:g} {SINE_FREQUENCY:g} {SINE_DELAY:g})"
-    body = f"tran 10p {stop:g} 0 10p\nlet vdiff = v(outp) - v(outn)\nwrdata {name}.txt vdiff\n"
+    body = f"tran 10p {SINE_STOP:g} 0 10p\nlet vdiff = v(outp) - v(outn)\nwrdata {name}.txt vdiff\n"
     ngspice(folder, name, model_deck("probalun model, large sine", params, source, body), [f"{name}.txt"])
     table = wrdata.read(folder / f"{name}.txt")
     return thd.distortion(table.scale, table.real("vdiff"), SINE_FREQUENCY, SINE_PERIODS)
@@ -344,7 +342,7 @@ def command_bench(args):
         ("rlm", levels["rlm"]),
         ("bw_transistor_mhz", measured["bw_mhz"]),
         ("bw_model_mhz", response["bw_mhz"]),
-        ("rt_db", 20 * math.log10(params["rt"])),
+        ("rt_transistor_db", 20 * math.log10(params["rt"])),
         ("rt_model_db", response["rt_db"]),
         ("eye_model_mv", 1e3 * levels["openings"].min()),
         ("thd_transistor_pct", measured["thd_pct"]),

@@ -252,7 +252,8 @@ Transistor figures are marked as such, and all others are the model's.
 | input noise, 0.1 to 1000 MHz, transistors (uA rms) | 0.465 | 0.431 | 0.493 |
 | input noise, 0.1 to 1000 MHz, model (uA rms) | 0.467 | 0.424 | 0.497 |
 
-The model bench takes 34 to 38 s of one core at each corner, by the script's own timer. The bandwidth row is met at the three corners. The RLM misses its
+The model bench takes 34 to 38 s of one core at each corner by the script's own timer, and a
+whole `signoff sim` of it at tt took 52 s. The bandwidth row is met at the three corners. The RLM misses its
 stretch limit, because the differential HD2 of about 4 %, which keeps the THD row open, bends
 the PAM4 levels. The transistors' own PAM4 record at tt (`signoff sim signoff/probalun.toml pam4
 --corner tt --samples 0`, the same stimulus, extracted core) gives an RLM of 0.895 and an eye of

@@ -55,6 +55,7 @@ A script exits with 0 only when it has computed every figure. On any failure it 
 | `model.py bench` | `rlm` | | RLM of the model's PAM4 record, on the stimulus of the pam4 testbench |
 | `model.py bench` | `bw_transistor_mhz`, `bw_model_mhz` | MHz | The two bandwidths, so the sign of the error shows |
 | `model.py bench` | `thd_transistor_pct`, `thd_model_pct`, `irn_transistor_ua`, `irn_model_ua` | %, uA rms | The 100 MHz sine's THD and the noise over 100 kHz to 1 GHz, on both |
+| `model.py bench` | `rt_transistor_db`, `rt_model_db`, `eye_model_mv` | dBOhm, mV | Midband transimpedance on both, and the model's smallest PAM4 eye |
 | `model.py bench` | `rin_ohm`, `lin_nh`, `cin_ff`, `fcore_mhz`, `a2_per_v`, `a3_per_v2`, `floop_khz`, `ffilter_khz`, `noise_white_pa`, `noise_corner_mhz`, `noise_slope` | | The fitted parameters |
 | `model.py prbs` | `rlm`, `eye_mv`, `eye_low_mv`, `eye_mid_mv`, `eye_high_mv`, `symbols` | , mV | As `eye.py`, on a PRBS15 record of the model (a whole period, 32767 symbols, by default) |
 | `model.py linearity` | `thd_A_pct`, `hd2_A_pct`, `hd3_A_pct` | % | Distortion of the model at A uA peak-to-peak, 100 MHz |
