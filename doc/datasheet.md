@@ -59,7 +59,8 @@ on the core is tagged "extracted". The worst figure over the three corners is gi
 corner where it occurred. Where a row is taken at 0 and 300 uA DC, the worst of the two is given.
 The offset is untrimmed, and it and the other spreads are taken over 30 fixed-seed mismatch
 samples at tt. To repeat one figure, run its testbench at one corner, for example `signoff sim
-signoff/probalun.toml ac --corner ss_cold`.
+signoff/probalun.toml ac --corner ss_cold`. The two model rows come from `signoff sim
+signoff/probalun.toml model --corner C` at commit a8629ef, with the same circuits and layout.
 
 | row | limit | worst figure | tag | testbench | status |
 |---|---|---|---|---|---|
@@ -76,8 +77,8 @@ signoff/probalun.toml ac --corner ss_cold`.
 | start-up, distance from the operating point | <= 20 mV | 2e-6 mV (every corner) | extracted | `startup` | met |
 | PAM4 eye at 1 Gbaud, smallest of three, at tt | >= 60 mV | 175.8 mV (tt) | extracted | `pam4` | met |
 | PAM4 eye at 1 Gbaud, smallest of three | >= 60 mV | 168.5 mV (ss_cold) | extracted | `pam4` | met |
-| model bandwidth error against the transistors | <= 10 % | model not built yet | model | none yet | open |
-| PAM4 level-mismatch ratio on the model (stretch) | >= 0.95 | model not built yet | model | none yet | open |
+| model bandwidth error against the transistors | <= 10 % | 1.37 % (ff_hot) | model against extracted | `model` | met |
+| PAM4 level-mismatch ratio on the model (stretch) | >= 0.95 | 0.888 (ff_hot) | model | `model` | **not met** (0.888 to 0.903) |
 | injector leakage at 85 C (stretch) | <= 5 nA | 1.71 nA (ff_hot) | extracted | `leak` | met |
 | core area (stretch) | none | 7594 um2 | drawn layout | `signoff/rcg_core.toml` | reported |
 
