@@ -63,7 +63,7 @@ RD3 is 0.32 vdd at every corner and their currents follow 1/RD.
 ## Results
 
 The figures below come from one `signoff run signoff/probalun.toml` (the run of `.ci/run` at
-commit 5d7fb97), at tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, wcs passives) and ff_hot
+commit 466d250), at tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, wcs passives) and ff_hot
 (ff, 1.26 V, 85 C, bcs passives). Every testbench simulated the drawn `rcg_core` extracted with
 its wiring capacitance, and the other blocks as schematics with estimated wire loads (signoff's
 table calls such a mixed netlist "schematic"). Where a row is taken at 0 and 300 uA DC, the worst
@@ -103,8 +103,8 @@ The project's own rows hold at the same run:
 | largest dump of I1 at 100 MHz (uA) | <= 200 | 150.5 | 176.5 | 136.1 |
 | largest fall of xn at 100 MHz (mV) | <= 200 | 160.9 | 185.3 | 147.8 |
 
-The two model rows come from `signoff sim signoff/probalun.toml model --corner C` at commit
-a8629ef, not from that run. The model takes its parameters from the whole circuit at the same
+The two model rows come from the same run, where the model bench fits the model at each corner.
+The model takes its parameters from the whole circuit at the same
 corner (extracted core), and the design notes list them.
 
 THD misses its limit at every corner and stays on the pending list with the attempts recorded in

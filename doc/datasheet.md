@@ -51,7 +51,7 @@ slowest loop, needs about 290 us at ss_cold with 300 uA.
 
 ## Performance
 
-The figures come from the last `signoff run signoff/probalun.toml` of `.ci/run` (commit 5d7fb97),
+The figures come from the last `signoff run signoff/probalun.toml` of `.ci/run` (commit 466d250),
 at tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, wcs passives) and ff_hot (ff, 1.26 V, 85 C, bcs
 passives). In that run every testbench simulated the drawn `rcg_core` extracted with its wiring
 capacitance, and the other blocks as schematics with estimated wire loads, so every row that rests
@@ -59,8 +59,7 @@ on the core is tagged "extracted". The worst figure over the three corners is gi
 corner where it occurred. Where a row is taken at 0 and 300 uA DC, the worst of the two is given.
 The offset is untrimmed, and it and the other spreads are taken over 30 fixed-seed mismatch
 samples at tt. To repeat one figure, run its testbench at one corner, for example `signoff sim
-signoff/probalun.toml ac --corner ss_cold`. The two model rows come from `signoff sim
-signoff/probalun.toml model --corner C` at commit a8629ef, with the same circuits and layout.
+signoff/probalun.toml ac --corner ss_cold`.
 
 | row | limit | worst figure | tag | testbench | status |
 |---|---|---|---|---|---|
@@ -121,7 +120,7 @@ below the edge of saturation at one crossing. The page "Crossing corners" lists 
 
 Each curve below was drawn by `make plots` (`measure/plots.py`) from its own `signoff sim
 signoff/probalun.toml BENCH --corner C --samples 0` runs at commit cfeca84, whose circuits,
-testbenches and layout are those of the Performance run. The drawn `rcg_core` is extracted and the
+testbenches and layout are those of the Performance run at commit 466d250. The drawn `rcg_core` is extracted and the
 other blocks are schematics, and every picture's caption names its command. The figures printed on
 the curves match the table above at the same corner.
 
