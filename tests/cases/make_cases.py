@@ -209,6 +209,29 @@ def make_line(out):
     write_wrdata(out / "line_short.dat", ["time", "vdiff"], [time, values])
 
 
+# Step settling
+
+SETTLE_STEP_AT = 1e-6
+SETTLE_END = 80e-6
+SETTLE_TAUS = {"vrise": 4e-6, "vfall": 4e-6, "vlate": 30e-6, "vflat": 4e-6}
+SETTLE_STEPS = {"vrise": 0.03, "vfall": -0.03, "vlate": 0.03, "vflat": 0.0}
+
+
+def make_settle(out):
+    # Uneven steps, finer just after the step like an ngspice record
+    rng = np.random.default_rng(5)
+    coarse = np.cumsum(20e-9 * rng.uniform(0.5, 1.5, int(SETTLE_END / 20e-9)))
+    fine = SETTLE_STEP_AT + np.cumsum(1e-9 * rng.uniform(0.5, 1.5, 2000))
+    time = np.unique(np.concatenate([[0.0, SETTLE_STEP_AT, SETTLE_END], coarse[coarse < SETTLE_END], fine]))
+    after = np.clip(time - SETTLE_STEP_AT, 0.0, None)
+    columns = [0.1 + SETTLE_STEPS[name] * (1 - np.exp(-after / SETTLE_TAUS[name])) for name in SETTLE_TAUS]
+    write_wrdata(out / "settle_steps.dat", ["time"] + list(SETTLE_TAUS), [time] + columns)
+
+    # White density of 10 nV/rtHz from 1 Hz, for the averaging errors
+    frequency = np.logspace(0, 10, 10 * 20 + 1)
+    write_wrdata(out / "averaging_white.dat", ["frequency", "onoise_spectrum"], [frequency, 10e-9 * np.ones_like(frequency)])
+
+
 # Broken files
 
 def make_faults(out):
@@ -239,6 +262,7 @@ def main():
     make_noise(out)
     make_eye(out)
     make_line(out)
+    make_settle(out)
     make_faults(out)
 
 

@@ -26,6 +26,9 @@ ngspice prints 9 significant digits by default, and near a breakpoint late in a 
 | `loop.py` | `python3 measure/loop.py FILE [--vector loop] [--below-unity]` | AC sweep of a complex loop gain |
 | `eye.py` | `python3 measure/eye.py FILE --symbols SYMFILE --baud 1e9 --start T0 [--vector vdiff]` | Transient of the PAM4 response |
 | `line.py` | `python3 measure/line.py FILE... --freqs 0,25e6,50e6,100e6 [--vector vdiff] [--skip 1e-6]` | One transient per tester-clock frequency, in the order of `--freqs` |
+| `settle.py` | `python3 measure/settle.py FILE --band 40e-6 [--vector vdiff] [--start 0] [--window 300e-9,700e-9] [--name NAME]` | Transient of a step response that ends settled |
+| `averaging.py` | `python3 measure/averaging.py noise FILE --durations 1e-6,1e-5 [--vector onoise_spectrum]` | `.noise` output density in V/rtHz |
+| `averaging.py` | `python3 measure/averaging.py ripple FILE --freq 25e6 [--skip 300e-9] [--vector vdiff]` | Transient at one tester-clock frequency |
 | `pam4.py` | `python3 measure/pam4.py prbs7 N [--out SYMFILE]` | None |
 | `pam4.py` | `python3 measure/pam4.py pwl --symbols SYMFILE --baud 1e9 --start T0 --lead 2e-6 --low 0 --high 400e-6 --rise 100e-12 [--name ISIG] [--nodes "0 in"] [--out FILE]` | Symbol file |
 
@@ -48,6 +51,11 @@ A script exits with 0 only when it has computed every figure. On any failure it 
 | `line.py` | `line_err_pct` | % | Largest distance of a mean from the least-squares line, over the step |
 | `line.py` | `step_mv` | mV | Mean at the highest frequency minus the mean at the lowest |
 | `line.py` | `mean_F_mv` | mV | Mean output at F MHz (`mean_25_mv`, a decimal point written as `p`) |
+| `settle.py` | `settle_us` | us | Time from `--start` after which the vector stays within `--band` of its last value |
+| `settle.py` | `initial_mv`, `final_mv`, `step_mv` | mV | Value at `--start`, last value, and their difference |
+| `settle.py` | `window_share` | | Mean over the window (after `--start`) less the initial value, over the step |
+| `averaging.py` | `sigma_uv_Tus` | uV | Standard deviation of a mean over T microseconds (`sigma_uv_10us`) |
+| `averaging.py` | `ripple_area_mv_ns` | mV ns | Peak-to-peak of the running integral of the ripple over one clock period |
 
 Vector and group names in figure names are lower case, with any run of other characters than letters, digits and underscores replaced by one underscore.
 
@@ -58,6 +66,10 @@ Vector and group names in figure names are lower case, with any run of other cha
 `eye.py` samples every symbol at every delay from 0 to 5 UI in steps of 1/64 UI, which covers the latency and the sampling phase together. Only symbols whose latest sample lies in the record are used, and at least 16 are needed. The polarity is taken from the sign of the strongest correlation between samples and symbols, and an inverted output is negated before the eyes are opened. The delay with the largest smallest eye is kept, and the earliest one wins a tie. The RLM uses the four level means at that delay (the IEEE 802.3bj form). The 802.3bs form, min(3 ES1, 3 ES2, 2 - 3 ES1, 2 - 3 ES2), can differ when both inner levels move.
 
 `line.py` averages each record over time, not over samples, because ngspice steps are uneven. For a tester-clock frequency above zero the average covers the whole periods after `--skip` that end at the last sample, and for 0 Hz it covers everything after `--skip`.
+
+`settle.py` finds the last sample outside the band about the last value and interpolates the crossing back into the band. It refuses a record that settles in its last tenth, because the last value may not be final there. With `--name` every figure takes the name as a prefix (`power_settle_us`).
+
+`averaging.py noise` weights the squared density with sinc^2(f T), the response of a mean over T, on a fine grid interpolated in log-log between the sweep points. Beyond 20 / T only the average of the weight, 1 / (2 (pi f T)^2), is used. Noise below the sweep's first frequency is left out. `averaging.py ripple` integrates the ripple about its mean over the last whole clock period. A mean over a window that is not a whole number of periods misses part of one period, so its error is at most this figure divided by the window.
 
 ## Stimulus files
 
