@@ -4,7 +4,7 @@
 Iph vdd in dc {iph}
 Vclk clk_drive 0 pulse(0 {clkon*vdd} 0 100p 100p {0.5/fclk - 100p} {1/fclk})
 Xdut in outp outn iref test_en inj_en tclk vref_t vdd 0 probalun
-.save v(outp) v(outn) v(in) v(vref_t) v(vdd) v(xdut.xopen.xp) v(xdut.xopen.xn) v(xdut.xopen.xinjector.inj_top) v(xdut.xopen.xinjector.dump)
+.save v(outp) v(outn) v(in) v(vref_t) v(vdd) i(vvref) i(vdd) v(xdut.xopen.xp) v(xdut.xopen.xn) v(xdut.xopen.xinjector.inj_top) v(xdut.xopen.xinjector.dump)
 * The drawn core's devices are renumbered, so M1's current is read from its load: RD1 is found from
 * xp's drop at the start, where I1 equals the sink current, and I1 then follows (vdd - xp) / RD1.
 .save @n.xdut.xopen.xloop.xsink.nsg13_lv_nmos[ids]
@@ -42,6 +42,20 @@ foreach rate 0 25 50 100
   let xn_drop_mv = 1000 * (xn[0] - vecmin(xn))
   echo "i1_drop_ua_$rate = $&i1_drop_ua"
   echo "xn_drop_mv_$rate = $&xn_drop_mv"
+
+  * pin currents and output levels over the window that line.py averages
+  meas tran vref_avg_$rate avg i(vvref) from=300n to=700n
+  meas tran vdd_avg_$rate avg i(vdd) from=300n to=700n
+  meas tran outp_avg_$rate avg v(outp) from=300n to=700n
+  meas tran outn_avg_$rate avg v(outn) from=300n to=700n
+  let ivref_ua = -1e6 * vref_avg_$rate
+  let idd_ma = -1e3 * vdd_avg_$rate
+  let outp_mv = 1000 * outp_avg_$rate
+  let outn_mv = 1000 * outn_avg_$rate
+  echo "ivref_ua_$rate = $&ivref_ua"
+  echo "idd_ma_$rate = $&idd_ma"
+  echo "outp_mv_$rate = $&outp_mv"
+  echo "outn_mv_$rate = $&outn_mv"
 
   * charge left on the injector at the last dump
   if $rate gt 0
