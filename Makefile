@@ -14,7 +14,7 @@ KLAYOUT_RUN = if [ -n "$(PYTHON_EXE)" ] && [ -x "$(PYTHON_EXE)" ]; then \
 	  echo "make: neither PYTHON_EXE nor klayout is available to run $(1)" >&2; exit 1; \
 	fi
 
-.PHONY: all signoff test pytest layout layout-plot stimulus sim margins crossings clean
+.PHONY: all signoff test pytest layout layout-plot stimulus sim margins crossings tester-figures clean
 
 all: signoff
 
@@ -71,6 +71,13 @@ margins:
 # Run each block's shortest testbench at the crossing corners and write doc/crossings.md
 crossings:
 	$(PYTHON) measure/crossings.py
+
+# Run the test-mode jobs of the tester procedure, about four hours on two cores, and write
+# doc/tester_figures.md; TESTER_JOBS picks some jobs, and the report reads every job's log
+TESTER_JOBS ?=
+tester-figures: layout
+	$(PYTHON) measure/tester_figures.py run $(TESTER_JOBS)
+	$(PYTHON) measure/tester_figures.py report
 
 clean:
 	rm -rf build
