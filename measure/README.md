@@ -27,6 +27,9 @@ ngspice prints 9 significant digits by default, and near a breakpoint late in a 
 | `eye.py` | `python3 measure/eye.py FILE --symbols SYMFILE --baud 1e9 --start T0 [--vector vdiff]` | Transient of the PAM4 response |
 | `line.py` | `python3 measure/line.py FILE... --freqs 0,25e6,50e6,100e6 [--vector vdiff] [--skip 1e-6]` | One transient per tester-clock frequency, in the order of `--freqs` |
 | `plots.py` | `python3 measure/plots.py [--reuse] [--jobs 2] [--build build/plots] [--doc doc]` | The runs it starts with `signoff sim`, or those kept in the build folder with `--reuse` |
+| `settle.py` | `python3 measure/settle.py FILE --band 40e-6 [--vector vdiff] [--start 0] [--window 300e-9,700e-9] [--name NAME]` | Transient of a step response that ends settled |
+| `averaging.py` | `python3 measure/averaging.py noise FILE --durations 1e-6,1e-5 [--vector onoise_spectrum]` | `.noise` output density in V/rtHz |
+| `averaging.py` | `python3 measure/averaging.py ripple FILE --freq 25e6 [--skip 300e-9] [--vector vdiff]` | Transient at one tester-clock frequency |
 | `pam4.py` | `python3 measure/pam4.py prbs7 N [--out SYMFILE]` | None |
 | `pam4.py` | `python3 measure/pam4.py pwl --symbols SYMFILE --baud 1e9 --start T0 --lead 2e-6 --low 0 --high 400e-6 --rise 100e-12 [--name ISIG] [--nodes "0 in"] [--out FILE]` | Symbol file |
 | `model.py` | `python3 measure/model.py bench [--iph 200e-6]` | The signoff environment of a command bench (`SIGNOFF_DIR`, `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_CORNER`) and `build/model/probalun.osdi` |
@@ -61,6 +64,11 @@ A script exits with 0 only when it has computed every figure. On any failure it 
 | `model.py prbs` | `rlm`, `eye_mv`, `eye_low_mv`, `eye_mid_mv`, `eye_high_mv`, `symbols` | , mV | As `eye.py`, on a PRBS15 record of the model (a whole period, 32767 symbols, by default) |
 | `model.py linearity` | `thd_A_pct`, `hd2_A_pct`, `hd3_A_pct` | % | Distortion of the model at A uA peak-to-peak, 100 MHz |
 | `model.py linearity` | `rlm_A` | | RLM of the model's PAM4 record at A uA peak-to-peak, on the symbols of the pam4 testbench |
+| `settle.py` | `settle_us` | us | Time from `--start` after which the vector stays within `--band` of its last value |
+| `settle.py` | `initial_mv`, `final_mv`, `step_mv` | mV | Value at `--start`, last value, and their difference |
+| `settle.py` | `window_share` | | Mean over the window (after `--start`) less the initial value, over the step |
+| `averaging.py` | `sigma_uv_Tus` | uV | Standard deviation of a mean over T microseconds (`sigma_uv_10us`) |
+| `averaging.py` | `ripple_area_mv_ns` | mV ns | Peak-to-peak of the running integral of the ripple over one clock period |
 
 Vector and group names in figure names are lower case, with any run of other characters than letters, digits and underscores replaced by one underscore.
 
@@ -91,6 +99,9 @@ Vector and group names in figure names are lower case, with any run of other cha
 | `vin0`, `vcm` | the operating point of `in` and of the outputs' common mode |
 
 The output follower's own pole is left out of the model on purpose, so the bandwidth comparison also checks that the followers stay out of the band. The script then runs the model in ngspice (`pre_osdi build/model/probalun.osdi`) for its ac response, the same sine and the PAM4 stimulus of the pam4 testbench, and writes the parameters to `$SIGNOFF_DIR/model_params.json` for `make model-prbs` and `make model-linearity`. Any failed simulation or fit exits with 1 and prints no figure.
+`settle.py` finds the last sample outside the band about the last value and interpolates the crossing back into the band. It refuses a record that settles in its last tenth, because the last value may not be final there. With `--name` every figure takes the name as a prefix (`power_settle_us`).
+
+`averaging.py noise` weights the squared density with sinc^2(f T), the response of a mean over T, on a fine grid interpolated in log-log between the sweep points. Beyond 20 / T only the average of the weight, 1 / (2 (pi f T)^2), is used. Noise below the sweep's first frequency is left out. `averaging.py ripple` integrates the ripple about its mean over the last whole clock period. A mean over a window that is not a whole number of periods misses part of one period, so its error is at most this figure divided by the window.
 
 ## Stimulus files
 
