@@ -1,0 +1,197 @@
+# Test-mode tester procedure
+
+In test mode probalun checks its own signal path without light. When test_en is asserted, the
+DC loop's integrator is parked and the input sink runs from a fixed 400 uA mirror bias, so M1
+carries the sink current less whatever current enters `in`. When inj_en is asserted as well,
+each tester-clock cycle charges the injector's capacitor C_inj (a 17 x 17 um cap_cmim of about
+0.44 pF) to vref_t and then dumps it into `in` through a current-limited switch. The injector's
+mean current is C_inj (vref_t - v_in) f, about 28 uA at 100 MHz at tt. The mean differential
+output therefore rises by the test-mode DC transimpedance (about 1.6 kOhm) times that current,
+and it lies on a straight line against the clock rate.
+
+You check four things: that the mean output at clock off, 25, 50 and 100 MHz lies on a line
+within the specification's 2 % of the 0-to-100 MHz step, that each step from clock off lies in
+its window, that the clock-off output and the single-ended levels lie in theirs, and that the
+vref_t and supply currents are those of a working part.
+
+Every figure below names the run that made it. The corner runs simulate the drawn rcg_core
+extracted with its wiring capacitance and every other block as its schematic ("extracted"
+below). The mismatch samples and the failing parts ran on the schematic. All runs and their
+commands are listed under Runs at the end. `make tester-figures` repeats them.
+
+## Pin states
+
+The testmode testbench and its shared fixture drive the pins as follows, and your tester should
+match them.
+
+| pin | state | source impedance |
+|---|---|---|
+| `vdd`, `vss` | 1.2 V (the part is specified from 1.14 to 1.26 V), 0 V | supply |
+| `iref` | 20 uA into the pin, from a source referred to vdd | 10 MOhm across the source |
+| `test_en` | vdd (asserted) | 1 kOhm |
+| `inj_en` | vdd (asserted) | 1 kOhm |
+| `vref_t` | 1.0 V | 50 Ohm |
+| `tclk` | 0 V to vdd, 50 % duty, 100 ps rise and fall times; held at 0 V for "clock off" | 50 Ohm |
+| `in` | the photodiode (200 fF to vdd in the testbench), dark | |
+| `outp`, `outn` | 100 fF load each; read them with a high-impedance differential voltmeter | |
+
+Hold tclk low, not high, for the clock-off state. A low clock leaves C_inj charged to vref_t
+with the dump switch open, which is the state that the testbench's clock-off record and every
+figure below use.
+
+## Sequence
+
+1. With tclk held at 0 V, apply iref, vref_t, test_en and inj_en as listed, then ramp the
+   supply. Wait at least 200 us. If the part is already powered in normal mode (for other
+   tests), assert test_en instead and wait at least 30 us.
+2. Read the clock-off values: the differential output, outp and outn, the vref_t pin current and
+   the supply current.
+3. Read the step at 25 MHz as 16 cycles of the following: clock off, wait 30 us, average the
+   differential output for 30 us; clock at 25 MHz, wait 30 us, average for 30 us. The step is
+   the mean of the 16 differences (on less off). Read the vref_t pin current with the clock on.
+4. Repeat step 3 at 50 and at 100 MHz.
+5. Hold tclk low and release test_en and inj_en.
+
+The clock-off mean V0 is the mean of every clock-off average, and the mean at rate f is
+V0 plus the step at f. The whole sequence takes about 6 ms after the supply has settled.
+
+## Timing
+
+The mean output does not settle in one time constant, so each wait was taken from a settling
+run at every corner (`tester_step`, `tester_power` and `tester_enable`, extracted), as the time
+after which the differential output stays within 0.04 mV of its final value. That band is one
+twentieth of the 2 % criterion on the smallest settled step.
+
+| event | tt | ss_cold | ff_hot | wait used |
+|---|---|---|---|---|
+| supply ramp (10 us) with the test pins asserted | 126 us | 171 us | 131 us | 200 us |
+| test_en asserted from normal mode | 22.0 us | 25.2 us | 17.9 us | 30 us |
+| input-current step of 28 uA (clock off to 100 MHz) | 24.1 us | 28.5 us | 21.7 us | 30 us |
+
+A change of clock rate settles in three parts. The fast part follows the output bandwidth and
+the dump at each clock edge and is over within about 150 ns. The balun's half of the step then
+fades, because M2's and M3's gate is coupled from `in` through XCC3 (3.5 pF) and takes its DC
+from the common-mode servo through 50 to 140 kOhm, and M1's gate through XCC1 (1.4 pF) and
+0.11 to 0.16 MOhm. These corners lie at 0.3 to 1 MHz. The common-mode servo then restores it,
+because it holds the mean of xp and xn at 0.68 vdd, so xn must move by as much as xp. The
+servo's crossover is 37.2 kHz at tt, 34.1 kHz at ss_cold and 36.4 kHz at ff_hot
+(`signoff sim build/tester/tester.toml servoloop`, extracted), a time constant of 4.3 to
+4.7 us, and the 0.04 mV band is reached after five to six of them.
+
+Note that the testmode testbench averages from 300 to 700 ns after the clock starts, in the
+middle of this dip. Its window sees 0.853 of the settled step at tt, 0.807 at ss_cold and 0.889
+at ff_hot (`tester_step`, extracted). The expected readings below are settled ones. Each was
+computed as the testbench's clock-off mean plus its step divided by the window share of the same
+corner or sample. The line error in percent of the step is the same for the testbench's means
+and for the settled ones, because every step is scaled by the same factor. A long run at
+100 MHz on the schematic, which would check the correction directly, was started but did not
+finish, so the correction rests on the settling runs alone.
+
+Each reading is averaged for 30 us, for two reasons. The output carries one dump pulse per
+clock period, and an average over a window that is not a whole number of periods errs by at
+most the ripple's integral over one period divided by the window. From the testbench's records
+that keeps the error under 0.04 mV after 9.0 to 11.6 us at any rate. A 30 us window is also a
+whole number of periods at 25, 50 and 100 MHz. The second reason is noise.
+
+With the DC loop parked nothing holds down the low-frequency noise of the sink and its mirrors,
+and the differential output carries about 3.5 uV/rtHz at 1 kHz and 0.6 uV/rtHz at 100 kHz with
+the clock off (`tester_noise`, `.noise` at tt). ngspice has no periodic noise analysis, so this
+is an estimate from `.noise` with the clock held off. The noise is flicker noise, so a longer
+average hardly helps (one off-on pair read for 30 us gives 258 to 266 uV rms on the step at the
+three corners, and for 1 ms still 185 to 194 uV). Repeating the off-on pair does help, because
+each difference rejects the noise below its own rate: 16 cycles give 60 to 61 uV rms. The
+largest residual of the line fit carries 0.838 times the noise of one step, so with 16 cycles
+three sigma of the line error is 0.33 % of the settled step at tt and 0.41 % at ff_hot, where
+the step is smallest. One pair per rate would give 1.4 to 1.7 %, too close to the criterion.
+
+## Expected readings
+
+| reading | tt | ss_cold | ff_hot | window |
+|---|---|---|---|---|
+| differential output, clock off (mV) | 39.49 | 57.84 | 15.53 | 15.5 to 57.8 |
+| differential output, 25 MHz (mV) | 51.07 | 72.74 | 25.07 | 25.1 to 72.7 |
+| differential output, 50 MHz (mV) | 62.61 | 87.59 | 34.58 | 34.6 to 87.6 |
+| differential output, 100 MHz (mV) | 85.34 | 116.83 | 53.42 | 53.4 to 116.8 |
+| step, clock off to 100 MHz (mV) | 45.85 | 58.99 | 37.88 | 37.9 to 59.0 |
+| line error (% of the step) | 0.258 | 0.274 | 0.173 | at most 2 |
+| outp, clock off (mV) | 417.7 | 310.4 | 534.2 | 310 to 534 |
+| outn, clock off (mV) | 378.2 | 252.6 | 518.6 | 253 to 519 |
+| vref_t current, 100 MHz (uA) | 28.1 | 33.0 | 24.5 | 24.5 to 33.0 |
+| supply current, clock off (mA) | 2.043 | 1.903 | 2.166 | 1.90 to 2.17 |
+
+The settled means are the testbench's means with each step divided by the window share of the
+same corner (0.853, 0.807 and 0.889).
+
+The expected value is the tt corner's (extracted), and each window spans the three corners. The
+mismatch runs in test mode (fixed-seed samples at tt on the schematic) were started but did not
+finish, so these windows carry no mismatch spread yet. They must be widened by 3 sigma of
+mismatch on each side before they reject parts. As a guide, the offset row of the normal mode
+gives 3 sigma of 3.8 to 4.0 mV with the DC loop closed (30 seeds, extracted core), and I1
+spreads by 7.7 uA sigma; with the loop parked the clock-off output takes that I1 spread times
+about 2 RD1, some 14 mV sigma, which is an estimate, not a run. The line criterion needs no
+widening, because it compares a part with itself.
+
+The clock-off mean is wide because, with the DC loop parked, it is the difference between M1's
+own standing current (set by the common-mode servo's 0.32 vdd across RD1) and the fixed 400 uA
+of the sink, times about 2 RD1. Both sides spread with mismatch. The steps depend on C_inj, on
+vref_t - v_in and on RD1 and the followers' gain, so they are much tighter. The vref_t pin
+current with the clock off is the leakage of the idle injector, a few tens of pA at tt, and the
+supply current includes the 20 uA of iref.
+
+## Line fit
+
+Fit a least-squares line to the four means against the clock rate (clock off is 0 MHz), and
+take the largest distance of a mean from the line as a share of the step from clock off to
+100 MHz. The specification's limit is 2 %.
+
+As an example, the testmode testbench at tt (`signoff sim signoff/probalun.toml testmode
+--corner tt`, extracted) gives these window means:
+
+| clock | mean (mV) | line (mV) | residual (mV) |
+|---|---|---|---|
+| off | 39.487 | 39.560 | -0.073 |
+| 25 MHz | 49.364 | 49.334 | 0.030 |
+| 50 MHz | 59.209 | 59.108 | 0.101 |
+| 100 MHz | 78.599 | 78.656 | -0.058 |
+
+The line is 39.560 mV plus 0.39096 mV/MHz, the step is 39.111 mV, and the largest residual is
+0.101 mV at 50 MHz, so the line error is 0.258 %. The settled means of the same run are 39.49,
+51.07, 62.61 and 85.35 mV, with a step of 45.86 mV and the same line error. The line errors at
+ss_cold and ff_hot are 0.274 % and 0.173 %.
+
+## Failing parts
+
+These failing parts were simulated at tt on the schematic, each a patch on a scratch copy of
+one cell (`signoff sim build/tester/fault_NAME.toml testmode --corner tt --schematic --samples
+0`). The means are the testbench's window means, not settled ones, so compare them with the
+same run without a fault: 39.49, 49.36, 59.21 and 78.60 mV, a step of 39.11 mV, 0.26 % line
+error and 37 pA of vref_t current with the clock off.
+
+| failing part | readings | caught by |
+|---|---|---|
+| dump switch leaking (1 MOhm across it) | 40.46, 49.90, 59.73, 79.09 mV, step 38.63 mV, line error 0.36 %; vref_t current 0.63 uA with the clock off | the vref_t current with the clock off |
+| dump switch stuck on (its gate at vdd) | 580.3 mV with the clock off, then 500.7, 501.2 and 502.2 mV; outn at 0 V; line error 41 %; vref_t current 224 uA with the clock off | every window and the line |
+| dump switch at a quarter of its width | 39.48, 48.95, 57.89, 62.93 mV, step 23.4 mV, line error 17.7 %; 38 % of the charge left on C_inj at 100 MHz | the step window and the line |
+| injector dead (inj_en held low) | the testbench stops with an error, because its residue measure needs a dump; the readings stay at the clock-off value | the step window |
+| outn follower's source open | the run did not finish | not simulated |
+
+A dump switch that leaks keeps the line straight and moves each reading by less than 1 mV, so
+only the vref_t current with the clock off shows it. Read that current on every part.
+
+## Runs
+
+| run | command | netlist |
+|---|---|---|
+| corner means | `signoff sim signoff/probalun.toml testmode --corner C` for C = tt, ss_cold, ff_hot | extracted |
+| settling and noise | `signoff sim build/tester/tester.toml tester_step tester_power tester_enable tester_noise --corner C --samples 0` | extracted |
+| servo crossover | `signoff sim build/tester/tester.toml servoloop --corner tt,ss_cold,ff_hot --samples 0` | extracted |
+| mismatch (started, not finished) | `signoff sim build/tester/tester.toml testmode tester_step --corner tt --schematic --samples N -j 2` | schematic |
+| long record (started, not finished) | `signoff sim build/tester/tester.toml tester_long --corner tt --schematic` | schematic |
+| failing parts | `signoff sim build/tester/fault_NAME.toml testmode --corner tt --schematic --samples 0` | schematic |
+
+`make tester-figures` writes the scratch configurations under `build/tester/` from
+`signoff/probalun.toml` and the locked limits, runs every job (about four hours on two cores) and
+writes `doc/tester_figures.md` with the commit they were made at. `TESTER_JOBS` picks jobs. The
+figures above were read from the logs of those runs at commit daab302 (the corner means, the
+settling and noise runs, and three of the failing parts), whose circuits are those of the
+README's results.
