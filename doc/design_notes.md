@@ -337,3 +337,14 @@ current, 31 s for the same record and the same eyes within 0.05 mV.
 the deck's own name, the deck then included itself, and ngspice stopped with a segmentation
 fault. The script reported the failed run and printed no figure. Fix: the stimulus files are
 named `stimulus_A.sp`.
+
+**The test-mode window sees an unsettled step.** The testmode testbench averages from 300 to
+700 ns after the clock starts, while the balun's half of a step fades through the 0.3 to 1 MHz
+coupling corners and the common-mode servo restores it over about 25 us (`tester_step`,
+extracted). The window holds 0.853 of the settled step at tt, 0.807 at ss_cold and 0.889 at
+ff_hot. The line error is unchanged, because every step is scaled alike, so the row stands; the
+tester procedure gives settled readings, each step divided by its corner's share.
+
+**A dead injector voids the test-mode run.** With inj_en held low the testbench's residue measure
+finds no dump and ngspice stops with an error, so such a part reads as a failed run, not as a
+line that misses.
