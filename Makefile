@@ -96,11 +96,12 @@ crossings:
 PLOTS_ARGS ?=
 plots: layout
 	$(PYTHON) measure/plots.py $(PLOTS_ARGS)
-# Run the test-mode jobs of the tester procedure, about four hours on two cores, and write
+# Run the test-mode jobs of the tester procedure, about two hours on eight cores, and write
 # doc/tester_figures.md; TESTER_JOBS picks some jobs, and the report reads every job's log
 TESTER_JOBS ?=
+TESTER_CORES ?= 8
 tester-figures: layout
-	$(PYTHON) measure/tester_figures.py run $(TESTER_JOBS)
+	$(PYTHON) measure/tester_figures.py run --cores $(TESTER_CORES) $(TESTER_JOBS)
 	$(PYTHON) measure/tester_figures.py report
 
 clean:

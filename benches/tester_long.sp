@@ -1,4 +1,4 @@
-* probalun test-mode long record at 100 MHz
+* probalun test-mode long record at the tester clock fclk (100 MHz unless --at sets it)
 .include fixture.sp
 .param test=1 inj=1 fclk=100e6
 Iph vdd in dc 0
@@ -23,12 +23,15 @@ echo "off_mv = $&off_mv"
 tran 10p 30u 0 50p
 let vdiff = v(outp) - v(outn)
 meas tran early avg vdiff from=300n to=700n
+meas tran mid avg vdiff from=16u to=20u
 meas tran late avg vdiff from=26u to=30u
 meas tran charge avg i(vvref) from=26u to=30u
 let early_mv = 1000 * early
+let mid_mv = 1000 * mid
 let late_mv = 1000 * late
 let late_ivref_ua = -1e6 * charge
 echo "early_mv = $&early_mv"
+echo "mid_mv = $&mid_mv"
 echo "late_mv = $&late_mv"
 echo "late_ivref_ua = $&late_ivref_ua"
 .endc

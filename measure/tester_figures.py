@@ -27,7 +27,7 @@ LIMITS = Path("signoff/probalun.limits.toml")
 OUTPUT = Path("doc/tester_figures.md")
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 RATES = [0, 25, 50, 100]
-SAMPLES = 10
+SAMPLES = 20
 BAND_MV = 0.04
 DURATIONS = [1e-6, 10e-6, 30e-6, 100e-6, 1e-3]
 CHOP_SETTLE = 30e-6
@@ -148,7 +148,7 @@ def write_config(path, schematic=None, layout=True):
         post = post.format(band=f"{BAND_MV * 1e-3:g}", durations=durations, settle=f"{CHOP_SETTLE:g}",
                            cycles=",".join(str(cycles) for cycles in CHOP_CYCLES))
         lines += toml_table("[[bench]]", {"name": name, "deck": deck, "post": post})
-    lines += toml_table("[[bench]]", {"name": LONG_BENCH[0], "deck": LONG_BENCH[1], "minutes": 120})
+    lines += toml_table("[[bench]]", {"name": LONG_BENCH[0], "deck": LONG_BENCH[1], "minutes": 240})
 
     # Rows that only make signoff draw the mismatch samples; their bounds judge nothing here
     for figure in SAMPLED:
@@ -196,8 +196,12 @@ def jobs(fault_configs):
                                       "-j", "1"]))
     listed.append(Job("schematic_tt", sim + [PROJECT, "testmode", "--corner", "tt", "--schematic", "-j", "1"]))
     listed.append(Job("long_tt", sim + [CONFIG, LONG_BENCH[0], "--corner", "tt", "--schematic", "-j", "1"]))
+    for corner in CORNERS:
+        for rate in RATES[1:]:
+            listed.append(Job(f"long_{corner}_{rate}", sim + [CONFIG, LONG_BENCH[0], "--corner", corner, "--samples",
+                                                            "0", "--at", f"fclk={rate}e6", "-j", "1"]))
     listed.append(Job("mismatch", sim + [CONFIG, "testmode", "tester_step", "--corner", "tt", "--schematic",
-                                         "--samples", str(SAMPLES), "-j", "2"], cores=2))
+                                         "--samples", str(SAMPLES), "-j", "6"], cores=6))
     for fault in FAULTS:
         config = fault_configs.get(fault.name, CONFIG)
         listed.append(Job(f"fault_{fault.name}", sim + [config, "testmode", "--corner", "tt", "--schematic",
@@ -214,7 +218,8 @@ def run(selected, cores):
     failures = 0
     while waiting or running:
         busy = sum(job.cores for job, _, _ in running)
-        while waiting and busy + waiting[0].cores <= cores:
+        # A job wider than the machine starts alone
+        while waiting and (busy + waiting[0].cores <= cores or not running):
             job = waiting.pop(0)
             progress(f"start {job.name}: {' '.join(job.command)}")
             handle = open(ROOT / job.log, "w")
@@ -293,10 +298,57 @@ def require(figures, names, where):
     return [figures[name] for name in names]
 
 
-def settled_means(figures, share):
-    # The window of the testbench sees share of each settled step, the same for every rate
+def long_records(corner):
+    # Every finished long record of one corner under build/tester, whichever job ran it; a run that
+    # hit the time limit has no figures in its log and is passed over
+    found = {}
+    sources = {}
+    for run_folder in sorted((ROOT / SCRATCH).glob(f"*/spec/{LONG_BENCH[0]}/{corner}_fclk_*")):
+        clock = re.fullmatch(rf"{corner}_fclk_([0-9.eE+]+)", run_folder.name)
+        if clock is None:
+            continue
+        rate = round(float(clock.group(1)) / 1e6)
+        path = run_folder / "run.log"
+        figures = {}
+        if path.is_file():
+            for match in FIGURE.finditer(path.read_text()):
+                figures[match.group(1)] = float(match.group(2))
+        if not all(name in figures for name in ("off_mv", "early_mv", "mid_mv", "late_mv")):
+            continue
+        if rate in found and abs(found[rate]["late_mv"] - figures["late_mv"]) > 0.01:
+            raise SystemExit(f"tester_figures: two long records at {corner}, {rate} MHz disagree "
+                             f"({found[rate]['late_mv']:.4f} against {figures['late_mv']:.4f} mV)")
+        found.setdefault(rate, figures)
+        sources.setdefault(rate, str(run_folder.relative_to(ROOT)))
+    missing = [rate for rate in RATES[1:] if rate not in found]
+    if missing:
+        raise SystemExit(f"tester_figures: no finished long record at {corner}, "
+                         f"{', '.join(map(str, missing))} MHz; run the jobs long_{corner}_RATE")
+    return found, sources
+
+
+def settled_means(records, where):
+    # The clock-off level is an operating point; each rate's settled level is its record's last 4 us
+    zero = None
+    means = {}
+    for rate in RATES[1:]:
+        off, late = require(records[rate], ["off_mv", "late_mv"], f"{where} at {rate} MHz")
+        zero = off if zero is None else zero
+        if abs(off - zero) > 0.01:
+            raise SystemExit(f"tester_figures: the clock-off levels of {where} differ ({off:.4f} against {zero:.4f} mV)")
+        means[rate] = late
+    means[0] = zero
+    return means
+
+
+def scaled_means(figures, share, factors):
+    # A sample's window steps, each divided by the sample's own DC share and multiplied by the
+    # tt corner's ratio of the pulsed settled step to the DC-settled one at that rate
     zero = figures["mean_0_mv"]
-    return {rate: zero + (figures[f"mean_{rate}_mv"] - zero) / share for rate in RATES}
+    means = {0: zero}
+    for rate in RATES[1:]:
+        means[rate] = zero + (figures[f"mean_{rate}_mv"] - zero) / share * factors[rate]
+    return means
 
 
 def ripple_time(name, corner):
@@ -352,22 +404,32 @@ def report():
                              f"point ({zero:.4f} against {start:.4f} mV), so their mismatch is not the same draw")
         paired.append((drawn[index], share))
 
-    # Settled readings of each corner and each sample
+    # Settled readings of each corner from its long records
     readings = {}
+    records = {}
+    sources = {}
     for corner in CORNERS:
         figures = corner_figures[corner]
         require(figures, [f"mean_{rate}_mv" for rate in RATES], f"testmode at {corner}")
-        means = settled_means(figures, settle_figures[corner]["window_share"])
+        records[corner], sources[corner] = long_records(corner)
+        means = settled_means(records[corner], f"tester_long at {corner}")
         readings[corner] = reading_set(figures, means)
-    sampled = []
-    for figures, share in paired:
-        sampled.append(reading_set(figures, settled_means(figures, share)))
+
+    # The samples have window means and a DC step only. The DC share moves with mismatch, so each
+    # sample takes its own, and the pulsed input's extra settled step is the tt corner's DC share over
+    # its pulsed share (the testbench's window step against the long record's settled one)
+    tt = corner_figures["tt"]
+    factors = {rate: (readings["tt"][f"mean_{rate}"] - readings["tt"]["mean_0"])
+               / (tt[f"mean_{rate}_mv"] - tt["mean_0_mv"]) * settle_figures["tt"]["window_share"]
+               for rate in RATES[1:]}
+    sampled = [reading_set(figures, scaled_means(figures, share, factors)) for figures, share in paired]
 
     servo_figures = {corner: nominal("servo", "servoloop", corner)[0] for corner in CORNERS}
     minutes["servo"] = nominal("servo", "servoloop", "tt")[1]
+    minutes["long_tt"] = nominal("long_tt", "tester_long", "tt")[1]
     lines = table_lines(readings, sampled, corner_figures, settle_figures, servo_figures, schematic, minutes,
-                        len(paired))
-    lines += long_lines(schematic, settle_figures["tt"])
+                        len(paired), factors, sources)
+    lines += long_lines(schematic, settle_figures, corner_figures, records, paired)
     lines += fault_lines(schematic)
     (ROOT / OUTPUT).write_text("\n".join(lines) + "\n")
     progress(f"wrote {OUTPUT}")
@@ -418,13 +480,16 @@ def cli_name(text):
     return re.sub(r"\W+", "_", text.replace(".", "p")).strip("_").lower()
 
 
-def table_lines(readings, sampled, corner_figures, settle_figures, servo_figures, schematic, minutes, count):
+def table_lines(readings, sampled, corner_figures, settle_figures, servo_figures, schematic, minutes, count,
+                factors, sources):
     lines = [
         "<!-- generated by measure/tester_figures.py (make tester-figures); do not edit -->",
         "# Test-mode figures",
         "",
-        f"These figures were made at commit {revision()} by `make tester-figures`, which writes the scratch "
-        f"configuration `{CONFIG}` and runs every job below. Corner figures come from the drawn rcg_core "
+        f"This report was written at commit {revision()} from the run folders under `{SCRATCH}` that "
+        f"`make tester-figures` leaves; it writes the scratch configuration `{CONFIG}` and runs every job below. "
+        "A run made at an earlier commit is read as it is, so the commit of each run is the one it was made at, "
+        "which the tester procedure's Runs section names. Corner figures come from the drawn rcg_core "
         "extracted with its capacitances and every other block as its schematic. The mismatch samples ran "
         "on the schematic at tt.",
         "",
@@ -442,7 +507,16 @@ def table_lines(readings, sampled, corner_figures, settle_figures, servo_figures
     lines.append(f"| schematic_tt | `signoff sim {PROJECT} testmode --corner tt --schematic` | schematic | "
                  f"{minutes['schematic_tt']:.1f} |")
     lines.append(f"| mismatch | `signoff sim {CONFIG} testmode tester_step --corner tt --schematic --samples {SAMPLES} "
-                 f"-j 2` | schematic | {minutes['mismatch']:.1f} |")
+                 f"-j 6` | schematic | {minutes['mismatch']:.1f} |")
+    lines.append(f"| long_tt | `signoff sim {CONFIG} tester_long --corner tt --schematic` | schematic | "
+                 f"{minutes['long_tt']:.1f} |")
+    lines.append("")
+    lines += ["The long records at each corner and rate are `signoff sim build/tester/tester.toml tester_long --corner "
+              "C --samples 0 --at fclk=F` on the extracted core; each figure below was read from the run folder "
+              "listed here, whichever job left it.", "", "| corner | clock (MHz) | run folder |", "|---|---|---|"]
+    for corner in CORNERS:
+        for rate in RATES[1:]:
+            lines.append(f"| {corner} | {rate} | `{sources[corner][rate]}` |")
     lines.append("")
 
     # Testbench window means
@@ -498,10 +572,14 @@ def table_lines(readings, sampled, corner_figures, settle_figures, servo_figures
 
     # Settled readings with their tolerances
     lines += ["## Expected readings", "",
-              "Settled readings are the testbench means with each step divided by the corner's window share "
-              "(each sample's own share for the mismatch samples). The tolerance runs from the lowest corner "
-              "less 3 sigma of mismatch to the highest corner plus 3 sigma: the corner spread and the mismatch "
-              f"spread are added linearly. Sigma is taken over {count} samples.", "",
+              "A corner's settled reading at a clock rate is the mean of its long record over 26 to 30 us, and "
+              "its clock-off reading the record's operating point. A mismatch sample has the testbench's window "
+              "means and a DC step only, so each of its window steps is divided by its own DC share and "
+              "multiplied by the tt corner's DC share over its pulsed share at that rate ("
+              + ", ".join(f"{factors[rate]:.4f} at {rate} MHz" for rate in RATES[1:]) + "). "
+              "The tolerance runs from the lowest corner less 3 sigma of mismatch to the highest corner plus "
+              "3 sigma: the corner spread and the mismatch spread are added linearly. Sigma is taken over "
+              f"{count} samples.", "",
               "| reading | unit | " + " | ".join(CORNERS) + " | sample mean | sigma | low | high |",
               "|---|---|" + "---|" * (len(CORNERS) + 4)]
     for key in readings["tt"]:
@@ -515,20 +593,63 @@ def table_lines(readings, sampled, corner_figures, settle_figures, servo_figures
         high = max(values) + 3 * sigma
         lines.append(f"| {text} | {unit} | " + " | ".join(f"{value:.4g}" for value in values)
                      + f" | {float(spread.mean()):.4g} | {sigma:.3g} | {low:.4g} | {high:.4g} |")
+    return lines + [""]
+
+
+def long_lines(schematic, settle_figures, corner_figures, records, paired):
+    figures, minutes = nominal("long_tt", "tester_long", "tt")
+    early, late, off = require(figures, ["early_mv", "late_mv", "off_mv"], "tester_long at tt")
+    share = settle_figures["tt"]["window_share"]
+    predicted = off + (early - off) / share
+    lines = ["## Long records", "",
+             "The tester waits 30 us after each change of clock, so its readings are settled ones. The long "
+             "records run the tester clock for 30 us from clock off and average the differential output over "
+             "300 to 700 ns (early, the testbench's window), 16 to 20 us (mid) and 26 to 30 us (late). The "
+             "pulsed share is the early step as a part of the late one; the DC share is the same for a step of "
+             "a DC input current (`tester_step`), which the testbench's window was first corrected with.", "",
+             "| corner | clock (MHz) | off (mV) | early (mV) | mid (mV) | late (mV) | late less mid (mV) | "
+             "pulsed share | DC share | vref_t (uA) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        for rate in RATES[1:]:
+            record = records[corner][rate]
+            off_c, early_c, mid_c, late_c = require(record, ["off_mv", "early_mv", "mid_mv", "late_mv"],
+                                                    f"tester_long at {corner}, {rate} MHz")
+            lines.append(f"| {corner} | {rate} | {off_c:.3f} | {early_c:.3f} | {mid_c:.3f} | {late_c:.3f} | "
+                         f"{late_c - mid_c:.3f} | {(early_c - off_c) / (late_c - off_c):.4f} | "
+                         f"{settle_figures[corner]['window_share']:.4f} | {record.get('late_ivref_ua', math.nan):.3f} |")
+    # The DC step's record runs to 100 us and shows what is left after the late window
+    lines += ["", "The DC step's record (`tester_step`, 100 us) gives the part of the step still to come after the late "
+              "window, as a multiple of the late window less the mid one: "]
+    remainders = []
+    for corner in CORNERS:
+        path = ROOT / SCRATCH / f"settle_{corner}" / "spec" / "tester_step" / corner / "step.txt"
+        table = wrdata.read(str(path))
+        values = table.real("vdiff") * 1e3
+        mid_dc, late_dc, reading_dc, final_dc = (window(table.scale, values, begin, end) for begin, end in
+                                                 ((16e-6, 20e-6), (26e-6, 30e-6), (30e-6, 60e-6), (90e-6, 100e-6)))
+        multiple = (final_dc - late_dc) / (late_dc - mid_dc)
+        worst = max(abs(records[corner][rate]["late_mv"] - records[corner][rate]["mid_mv"]) for rate in RATES[1:])
+        remainders.append(f"{multiple:.3f} at {corner} (the tester's 30 to 60 us mean lies "
+                          f"{final_dc - reading_dc:.4f} mV short of the end), so, if a pulsed record's tail has the "
+                          f"same shape, at most {multiple * worst:.4f} mV for the long records")
+    lines[-1] += "; ".join(remainders) + "."
+    lines += ["", f"`signoff sim {CONFIG} tester_long --corner tt --schematic` ({minutes:.1f} minutes) ran the same "
+              "record on the schematic at 100 MHz before the mid window was added, and gives "
+              f"{off:.3f} mV with the clock off, {early:.3f} mV early and {late:.3f} mV late (pulsed share "
+              f"{(early - off) / (late - off):.4f}); the DC share would have predicted {predicted:.3f} mV late. "
+              f"The testbench's `mean_100_mv` on the schematic is {schematic['mean_100_mv']:.3f} mV.", ""]
+    shares = np.array([share for _, share in paired])
+    lines += [f"Over the {len(paired)} mismatch samples the DC share spreads from {shares.min():.4f} to "
+              f"{shares.max():.4f} (sigma {np.std(shares, ddof=1):.4f}).", ""]
     return lines
 
 
-def long_lines(schematic, settle):
-    figures, minutes = nominal("long_tt", "tester_long", "tt")
-    early, late, off = require(figures, ["early_mv", "late_mv", "off_mv"], "tester_long at tt")
-    predicted = off + (early - off) / settle["window_share"]
-    return ["## Long record", "",
-            f"`signoff sim {CONFIG} tester_long --corner tt --schematic` ({minutes:.1f} minutes) runs the tester "
-            "clock at 100 MHz for 30 us on the schematic. Its mean over 300 to 700 ns is "
-            f"{early:.3f} mV (the testbench's `mean_100_mv` on the schematic is {schematic['mean_100_mv']:.3f} mV), "
-            f"and over 26 to 30 us it is {late:.3f} mV, against {predicted:.3f} mV predicted from the early mean and "
-            f"the window share at tt ({settle['window_share']:.4f}). The vref_t pin carries "
-            f"{figures.get('late_ivref_ua', math.nan):.3f} uA there.", ""]
+def window(time, values, begin, end):
+    inside = (time >= begin) & (time <= end)
+    if inside.sum() < 2:
+        raise SystemExit(f"tester_figures: the record holds no samples from {begin:g} to {end:g} s")
+    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
 def fault_lines(schematic):
@@ -585,7 +706,7 @@ def main():
     parser = argparse.ArgumentParser(description="Run the test-mode jobs and write doc/tester_figures.md.")
     parser.add_argument("action", choices=["run", "report", "all"])
     parser.add_argument("jobs", nargs="*", help="run only these jobs")
-    parser.add_argument("--cores", type=int, default=2)
+    parser.add_argument("--cores", type=int, default=8)
     arguments = parser.parse_args()
 
     # Write the scratch configurations

@@ -193,8 +193,8 @@ make tester-figures  # the test-mode runs behind the tester procedure, into doc/
 
 `doc/tester_procedure.md` is the production tester's procedure for test mode: pin states, waits
 and averaging, expected readings with their tolerances, the line fit and what failing parts
-read. `make tester-figures` runs its jobs (about four hours on two cores, `TESTER_JOBS=...` for
-some) with the Python of `build/venv` on `PATH`, from scratch configurations that
+read. `make tester-figures` runs its jobs (about three hours on eight cores, `TESTER_JOBS=...`
+for some) with the Python of `build/venv` on `PATH`, from scratch configurations that
 `measure/tester_figures.py` writes under `build/tester/`.
 
 ## Layout of the repository
