@@ -170,7 +170,9 @@ the clock off is not zero (39.5 mV at tt, 15.5 mV at ff_hot and 57.8 mV at ss_co
 every corner, and the step is 33.7 to 47.6 mV. A dump pulls M1's current down by at most 176.5 uA
 and xn by at most 185.3 mV (ss_cold), inside the range of a 400 uA pp signal. Data: `testmode` at
 tt, ss_cold and ff_hot, each record 700 ns long and averaged over whole clock periods after its
-first 300 ns.
+first 300 ns. These window means are not settled: a tester waits 30 us after each change of clock,
+and the tester procedure gives the settled readings from 30 us records at each rate and corner,
+with their mismatch spread.
 
 ## What the balun cancels for a photodiode
 

@@ -343,8 +343,29 @@ named `stimulus_A.sp`.
 coupling corners and the common-mode servo restores it over about 25 us (`tester_step`,
 extracted). The window holds 0.853 of the settled step at tt, 0.807 at ss_cold and 0.889 at
 ff_hot. The line error is unchanged, because every step is scaled alike, so the row stands; the
-tester procedure gives settled readings, each step divided by its corner's share.
+tester procedure first gave settled readings as each step divided by its corner's share.
 
 **A dead injector voids the test-mode run.** With inj_en held low the testbench's residue measure
 finds no dump and ngspice stops with an error, so such a part reads as a failed run, not as a
 line that misses.
+
+**The DC step's share under-corrects the injector's step.** The settled readings were first the
+testbench's window steps divided by the share that a DC current step shows in the same window.
+Long records of the injector itself (`tester_long`, 30 us at 25, 50 and 100 MHz, extracted) settle
+higher: the window holds 0.806 to 0.807, 0.709 to 0.721 and 0.866 to 0.868 of the pulsed step at tt, ss_cold and ff_hot, against a DC
+share of 0.853, 0.807 and 0.889, so the corrected steps were 2.4 to 12.2 % short. The vref_t current,
+and so the mean input current, is the same early and late (28.1 uA at tt), so the dump pulses
+themselves add a slow part that a DC current does not. Fix: the expected readings are the long
+records' means over 26 to 30 us; mismatch samples, which have window means only, take their own
+DC share times the tt corner's ratio of the two shares.
+
+**The clock-off output spreads more than estimated.** The first procedure estimated 14 mV sigma
+for the clock-off output from I1's spread in normal mode. Twenty fixed-seed samples in test mode
+(schematic, tt) give 19.5 mV, and the DC share itself moves from 0.797 to 0.878 with the
+operating point. Fix: the windows take the sampled sigma.
+
+**The 100 MHz long records hit the 120-minute limit.** The first extracted long records ran three
+rates to a job under signoff's `minutes = 120`; the 25 and 50 MHz records finished, the 100 MHz
+ones at all three corners did not, because a 30 us record at a 50 ps step limit with 3000 clock
+edges takes about 86 minutes of one core on the extracted core. Fix: the scratch
+configuration gives `tester_long` 240 minutes, and each rate is its own job.

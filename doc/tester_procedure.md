@@ -17,7 +17,8 @@ vref_t and supply currents are those of a working part.
 Every figure below names the run that made it. The corner runs simulate the drawn rcg_core
 extracted with its wiring capacitance and every other block as its schematic ("extracted"
 below). The mismatch samples and the failing parts ran on the schematic. All runs and their
-commands are listed under Runs at the end. `make tester-figures` repeats them.
+commands are listed under Runs at the end. `make tester-figures` repeats them and writes every
+figure into `doc/tester_figures.md`, which this procedure quotes.
 
 ## Pin states
 
@@ -78,14 +79,29 @@ servo's crossover is 37.2 kHz at tt, 34.1 kHz at ss_cold and 36.4 kHz at ff_hot
 (`signoff sim build/tester/tester.toml servoloop`, extracted), a time constant of 4.3 to
 4.7 us, and the 0.04 mV band is reached after five to six of them.
 
-Note that the testmode testbench averages from 300 to 700 ns after the clock starts, in the
-middle of this dip. Its window sees 0.853 of the settled step at tt, 0.807 at ss_cold and 0.889
-at ff_hot (`tester_step`, extracted). The expected readings below are settled ones. Each was
-computed as the testbench's clock-off mean plus its step divided by the window share of the same
-corner or sample. The line error in percent of the step is the same for the testbench's means
-and for the settled ones, because every step is scaled by the same factor. A long run at
-100 MHz on the schematic, which would check the correction directly, was started but did not
-finish, so the correction rests on the settling runs alone.
+The testmode testbench averages from 300 to 700 ns after the clock starts, in the middle of this
+dip, so its means are not what a tester reads after 30 us. The expected readings below are
+settled ones, from long records: the tester clock runs for 30 us from clock off at each rate and
+corner (`tester_long`, extracted), and the reading is the mean over 26 to 30 us. Between the mean
+over 16 to 20 us and that over 26 to 30 us the output still moves by 0.02 to 1.02 mV, most at
+ss_cold and 100 MHz. On a DC step's record, which runs to 100 us, the part still to come after the
+26 to 30 us window is 0.09 to 0.11 times that last move, which would put the long records within
+0.01 to 0.11 mV of their settled values. The ss_cold record at 100 MHz, though, moves by 1.5 % of
+its step between the two windows where the DC step at ss_cold moves by 0.9 %, so its tail is
+slower than the DC step's and its remainder may be larger than 0.11 mV; the 30 us wait is the
+DC step's, and a pulsed record longer than 30 us at ss_cold was not run. If 1 mV were still to
+come at 100 MHz, and at the lower rates in proportion to their last moves (0.13 and 0.34 mV), the
+line error at ss_cold would rise from 0.096 % to 0.21 %, well inside the 2 % criterion (a
+calculation on the long records' means, not a run).
+
+The testbench's window sees 0.853 of a settled DC input-current step at tt, 0.807 at ss_cold and
+0.889 at ff_hot (`tester_step`, extracted), but only 0.806 to 0.807 at tt, 0.709 to 0.721 at
+ss_cold and 0.866 to 0.868 at ff_hot of the settled step of the pulsed injector (the long
+records). The dump pulses add a slow part to the step that a DC current of the same mean does
+not, so dividing the testbench's steps by the DC share, as the first version of this procedure
+did, left the settled steps 2.4 to 12.2 % short. The line error of the settled means is 0.267 %
+at tt, 0.096 % at ss_cold and 0.187 % at ff_hot, against 0.258, 0.274 and 0.173 % on the
+testbench's window means.
 
 Each reading is averaged for 30 us, for two reasons. The output carries one dump pulse per
 clock period, and an average over a window that is not a whole number of periods errs by at
@@ -101,42 +117,55 @@ average hardly helps (one off-on pair read for 30 us gives 258 to 266 uV rms on 
 three corners, and for 1 ms still 185 to 194 uV). Repeating the off-on pair does help, because
 each difference rejects the noise below its own rate: 16 cycles give 60 to 61 uV rms. The
 largest residual of the line fit carries 0.838 times the noise of one step, so with 16 cycles
-three sigma of the line error is 0.33 % of the settled step at tt and 0.41 % at ff_hot, where
-the step is smallest. One pair per rate would give 1.4 to 1.7 %, too close to the criterion.
+three sigma of the line error is 0.31 % of the settled step at tt and 0.40 % at ff_hot, where
+the step is smallest. One pair per rate would give 1.3 to 1.7 %, too close to the criterion.
 
 ## Expected readings
 
-| reading | tt | ss_cold | ff_hot | window |
-|---|---|---|---|---|
-| differential output, clock off (mV) | 39.49 | 57.84 | 15.53 | 15.5 to 57.8 |
-| differential output, 25 MHz (mV) | 51.07 | 72.74 | 25.07 | 25.1 to 72.7 |
-| differential output, 50 MHz (mV) | 62.61 | 87.59 | 34.58 | 34.6 to 87.6 |
-| differential output, 100 MHz (mV) | 85.34 | 116.83 | 53.42 | 53.4 to 116.8 |
-| step, clock off to 100 MHz (mV) | 45.85 | 58.99 | 37.88 | 37.9 to 59.0 |
-| line error (% of the step) | 0.258 | 0.274 | 0.173 | at most 2 |
-| outp, clock off (mV) | 417.7 | 310.4 | 534.2 | 310 to 534 |
-| outn, clock off (mV) | 378.2 | 252.6 | 518.6 | 253 to 519 |
-| vref_t current, 100 MHz (uA) | 28.1 | 33.0 | 24.5 | 24.5 to 33.0 |
-| supply current, clock off (mA) | 2.043 | 1.903 | 2.166 | 1.90 to 2.17 |
+| reading | tt | ss_cold | ff_hot | sigma (mismatch) | window |
+|---|---|---|---|---|---|
+| differential output, clock off (mV) | 39.49 | 57.84 | 15.53 | 19.5 | -42.95 to 116.3 |
+| differential output, clock 25 MHz (mV) | 51.74 | 74.51 | 25.33 | 20 | -34.73 to 134.6 |
+| differential output, clock 50 MHz (mV) | 63.94 | 91.32 | 35.07 | 20.5 | -26.55 to 152.9 |
+| differential output, clock 100 MHz (mV) | 87.96 | 125.0 | 54.37 | 21.6 | -10.37 to 189.7 |
+| step from clock off to 25 MHz (mV) | 12.26 | 16.68 | 9.79 | 0.58 | 8.05 to 18.42 |
+| step from clock off to 50 MHz (mV) | 24.45 | 33.48 | 19.54 | 1.16 | 16.07 to 36.95 |
+| step from clock off to 100 MHz (mV) | 48.48 | 67.16 | 38.83 | 2.3 | 31.94 to 74.05 |
+| line error (% of the step) | 0.267 | 0.096 | 0.187 | 0.018 | at most 2 |
+| vref_t current, clock off (pA) | 36.6 | 8.49 | 153 | 0.344 | 7.46 to 154; read against 10 nA |
+| vref_t current, clock 25 MHz (uA) | 7.06 | 8.29 | 6.15 | 0.0999 | 5.85 to 8.59 |
+| vref_t current, clock 50 MHz (uA) | 14.10 | 16.56 | 12.29 | 0.2 | 11.69 to 17.16 |
+| vref_t current, clock 100 MHz (uA) | 28.10 | 33.00 | 24.49 | 0.4 | 23.29 to 34.20 |
+| outp, clock off (mV) | 417.7 | 310.4 | 534.2 | 4.89 | 295.8 to 548.8 |
+| outn, clock off (mV) | 378.2 | 252.6 | 518.6 | 15.7 | 205.4 to 565.8 |
+| supply current, clock off (mA) | 2.043 | 1.903 | 2.166 | 0.0393 | 1.786 to 2.283 |
+| supply current, clock 100 MHz (mA) | 2.063 | 1.928 | 2.186 | 0.0402 | 1.807 to 2.306 |
 
-The settled means are the testbench's means with each step divided by the window share of the
-same corner (0.853, 0.807 and 0.889).
+The corner columns are settled readings of the extracted core: the clock-off value is the long
+record's operating point, and each rate's value the long record's mean over 26 to 30 us. Sigma is
+that of 20 fixed-seed mismatch samples at tt on the schematic (`mismatch`). Those samples ran the
+testmode testbench and the DC step, not long records, so each sample's steps are its window steps
+divided by its own DC share and multiplied by the tt corner's DC share over its pulsed share
+(1.058 at 25 and 50 MHz, 1.057 at 100 MHz). Each window runs from the lowest corner less 3 sigma to the highest corner plus
+3 sigma: the corner and mismatch spreads are added linearly, which is wider than a joint
+simulation of both would give.
 
-The expected value is the tt corner's (extracted), and each window spans the three corners. The
-mismatch runs in test mode (fixed-seed samples at tt on the schematic) were started but did not
-finish, so these windows carry no mismatch spread yet. They must be widened by 3 sigma of
-mismatch on each side before they reject parts. As a guide, the offset row of the normal mode
-gives 3 sigma of 3.8 to 4.0 mV with the DC loop closed (30 seeds, extracted core), and I1
-spreads by 7.7 uA sigma; with the loop parked the clock-off output takes that I1 spread times
-about 2 RD1, some 14 mV sigma, which is an estimate, not a run. The line criterion needs no
-widening, because it compares a part with itself.
+The clock-off output spreads more with mismatch than across the corners, 19.5 mV sigma
+(20 samples, 22.7 to 85.8 mV). With the DC loop parked it is the difference between M1's own
+standing current, set by the common-mode servo's 0.32 vdd across RD1, and the fixed 400 uA of
+the sink, times about 2 RD1, and both sides spread with mismatch; the estimate of 14 mV sigma in
+the first version of this procedure was low. The clock-off window therefore only rejects gross
+faults. The steps depend on C_inj, on vref_t - v_in and on RD1 and the followers' gain, so they
+are much tighter (0.58, 1.16 and 2.30 mV sigma), but the slow part of the step also moves with the
+operating point: over the samples the DC share runs from 0.797 to 0.878, and the samples with the
+largest clock-off output have the largest DC steps. The line criterion needs no window,
+because it compares a part with itself; its spread over the samples is 0.018 % sigma.
 
-The clock-off mean is wide because, with the DC loop parked, it is the difference between M1's
-own standing current (set by the common-mode servo's 0.32 vdd across RD1) and the fixed 400 uA
-of the sink, times about 2 RD1. Both sides spread with mismatch. The steps depend on C_inj, on
-vref_t - v_in and on RD1 and the followers' gain, so they are much tighter. The vref_t pin
-current with the clock off is the leakage of the idle injector, a few tens of pA at tt, and the
-supply current includes the 20 uA of iref.
+The vref_t pin current with the clock off is the leakage of the idle injector, 8.5 pA at ss_cold
+to 153 pA at ff_hot; the window printed for it is the simulated spread, and a tester that cannot
+resolve tens of pA should read it against an upper limit instead: 10 nA, 65 times the largest
+simulated value and 1/60 of a leaking dump switch's current (see failing parts). The supply
+current includes the 20 uA of iref.
 
 ## Line fit
 
@@ -155,9 +184,9 @@ As an example, the testmode testbench at tt (`signoff sim signoff/probalun.toml 
 | 100 MHz | 78.599 | 78.656 | -0.058 |
 
 The line is 39.560 mV plus 0.39096 mV/MHz, the step is 39.111 mV, and the largest residual is
-0.101 mV at 50 MHz, so the line error is 0.258 %. The settled means of the same run are 39.49,
-51.07, 62.61 and 85.35 mV, with a step of 45.86 mV and the same line error. The line errors at
-ss_cold and ff_hot are 0.274 % and 0.173 %.
+0.101 mV at 50 MHz, so the line error is 0.258 %. The line errors at ss_cold and ff_hot are
+0.274 % and 0.173 %. The settled readings at tt (long records) are 39.49, 51.74, 63.94 and 87.96 mV, a step of 48.48 mV,, and their line
+error is 0.267 %.
 
 ## Failing parts
 
@@ -173,10 +202,12 @@ error and 37 pA of vref_t current with the clock off.
 | dump switch stuck on (its gate at vdd) | 580.3 mV with the clock off, then 500.7, 501.2 and 502.2 mV; outn at 0 V; line error 41 %; vref_t current 224 uA with the clock off | every window and the line |
 | dump switch at a quarter of its width | 39.48, 48.95, 57.89, 62.93 mV, step 23.4 mV, line error 17.7 %; 38 % of the charge left on C_inj at 100 MHz | the step window and the line |
 | injector dead (inj_en held low) | the testbench stops with an error, because its residue measure needs a dump; the readings stay at the clock-off value | the step window |
-| outn follower's source open | the run did not finish | not simulated |
+| outn follower's source open | outn at 0 V, so the differential output is outp: 417.7 mV with the clock off, then 422.6, 427.6 and 437.4 mV, step 19.7 mV, line error 0.10 % | the clock-off window, the outn level and the step window |
 
 A dump switch that leaks keeps the line straight and moves each reading by less than 1 mV, so
-only the vref_t current with the clock off shows it. Read that current on every part.
+only the vref_t current with the clock off shows it. Read that current on every part. An open outn
+follower also keeps the line straight, since outp alone still follows the input, but it lifts the
+clock-off reading to about 418 mV, far above its window, and halves the step.
 
 ## Runs
 
@@ -185,13 +216,19 @@ only the vref_t current with the clock off shows it. Read that current on every 
 | corner means | `signoff sim signoff/probalun.toml testmode --corner C` for C = tt, ss_cold, ff_hot | extracted |
 | settling and noise | `signoff sim build/tester/tester.toml tester_step tester_power tester_enable tester_noise --corner C --samples 0` | extracted |
 | servo crossover | `signoff sim build/tester/tester.toml servoloop --corner tt,ss_cold,ff_hot --samples 0` | extracted |
-| mismatch (started, not finished) | `signoff sim build/tester/tester.toml testmode tester_step --corner tt --schematic --samples N -j 2` | schematic |
-| long record (started, not finished) | `signoff sim build/tester/tester.toml tester_long --corner tt --schematic` | schematic |
+| mismatch | `signoff sim build/tester/tester.toml testmode tester_step --corner tt --schematic --samples 20 -j 6` | schematic |
+| long records | `signoff sim build/tester/tester.toml tester_long --corner C --samples 0 --at fclk=F` for F = 25, 50 and 100 MHz | extracted |
+| long record, schematic | `signoff sim build/tester/tester.toml tester_long --corner tt --schematic` (100 MHz) | schematic |
 | failing parts | `signoff sim build/tester/fault_NAME.toml testmode --corner tt --schematic --samples 0` | schematic |
 
 `make tester-figures` writes the scratch configurations under `build/tester/` from
-`signoff/probalun.toml` and the locked limits, runs every job (about four hours on two cores) and
-writes `doc/tester_figures.md` with the commit they were made at. `TESTER_JOBS` picks jobs. The
-figures above were read from the logs of those runs at commit daab302 (the corner means, the
-settling and noise runs, and three of the failing parts), whose circuits are those of the
-README's results.
+`signoff/probalun.toml` and the locked limits, runs every job (about three hours on eight cores,
+the 100 MHz long records taking the longest) and writes `doc/tester_figures.md`. `TESTER_JOBS`
+picks jobs. The figures above are those of `doc/tester_figures.md` as committed, which names the
+commit its runs were made at and the run folder of every long record. The corner means, settling, servo, schematic,
+schematic long-record and failing-part runs were made at commit daab302; the mismatch samples and
+the extracted long records at commit 51c5c58 with the `tester_long` testbench of this version,
+which adds the 16 to 20 us window. No cell and no other testbench changed between those commits.
+The first extracted long records ran under signoff's 120-minute limit, and the 100 MHz ones hit
+it at all three corners, so the 100 MHz figures come from reruns under a 240-minute limit; the run
+folders in `doc/tester_figures.md` say which run each figure came from.
