@@ -6,8 +6,8 @@ carries the sink current less whatever current enters `in`. When inj_en is asser
 each tester-clock cycle charges the injector's capacitor C_inj (a 17 x 17 um cap_cmim of about
 0.44 pF) to vref_t and then dumps it into `in` through a current-limited switch. The injector's
 mean current is C_inj (vref_t - v_in) f, about 28 uA at 100 MHz at tt. The mean differential
-output therefore rises by the test-mode DC transimpedance (about 1.6 kOhm) times that current,
-and it lies on a straight line against the clock rate.
+output therefore rises by the test-mode transimpedance times that current (once settled, 48.5 mV
+for 28.1 uA at tt, about 1.7 kOhm), and it lies on a straight line against the clock rate.
 
 You check four things: that the mean output at clock off, 25, 50 and 100 MHz lies on a line
 within the specification's 2 % of the 0-to-100 MHz step, that each step from clock off lies in
@@ -173,20 +173,20 @@ Fit a least-squares line to the four means against the clock rate (clock off is 
 take the largest distance of a mean from the line as a share of the step from clock off to
 100 MHz. The specification's limit is 2 %.
 
-As an example, the testmode testbench at tt (`signoff sim signoff/probalun.toml testmode
---corner tt`, extracted) gives these window means:
+As an example, the settled readings at tt (the long records, extracted) are:
 
-| clock | mean (mV) | line (mV) | residual (mV) |
+| clock | reading (mV) | line (mV) | residual (mV) |
 |---|---|---|---|
-| off | 39.487 | 39.560 | -0.073 |
-| 25 MHz | 49.364 | 49.334 | 0.030 |
-| 50 MHz | 59.209 | 59.108 | 0.101 |
-| 100 MHz | 78.599 | 78.656 | -0.058 |
+| off | 39.487 | 39.585 | -0.098 |
+| 25 MHz | 51.743 | 51.698 | 0.045 |
+| 50 MHz | 63.941 | 63.812 | 0.129 |
+| 100 MHz | 87.963 | 88.039 | -0.076 |
 
-The line is 39.560 mV plus 0.39096 mV/MHz, the step is 39.111 mV, and the largest residual is
-0.101 mV at 50 MHz, so the line error is 0.258 %. The line errors at ss_cold and ff_hot are
-0.274 % and 0.173 %. The settled readings at tt (long records) are 39.49, 51.74, 63.94 and 87.96 mV, a step of 48.48 mV,, and their line
-error is 0.267 %.
+The line is 39.585 mV plus 0.48454 mV/MHz, the step is 48.476 mV, and the largest residual is
+0.129 mV at 50 MHz, so the line error is 0.266 %; `doc/tester_figures.md` prints 0.267 % from
+the unrounded means. At ss_cold and ff_hot the settled line errors are 0.096 % and 0.187 %. The
+testmode testbench's own window means (`signoff sim signoff/probalun.toml testmode --corner C`,
+extracted), which row test_linearity judges, give 0.258 %, 0.274 % and 0.173 %.
 
 ## Failing parts
 
