@@ -17,6 +17,7 @@ import numpy as np
 import averaging
 import cli
 import line
+import settle
 import wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -186,12 +187,12 @@ def write_faults():
 
 def jobs(fault_configs):
     sim = ["signoff", "sim"]
-    settle = list(SETTLE_BENCHES)
+    settle_benches = list(SETTLE_BENCHES)
     listed = []
     for corner in CORNERS:
         listed.append(Job(f"testmode_{corner}", sim + [PROJECT, "testmode", "--corner", corner, "-j", "1"]))
     for corner in CORNERS:
-        listed.append(Job(f"settle_{corner}", sim + [CONFIG, *settle, "--corner", corner, "--samples", "0", "-j", "1"]))
+        listed.append(Job(f"settle_{corner}", sim + [CONFIG, *settle_benches, "--corner", corner, "--samples", "0", "-j", "1"]))
     listed.append(Job("servo", sim + [CONFIG, "servoloop", "--corner", ",".join(CORNERS), "--samples", "0",
                                       "-j", "1"]))
     listed.append(Job("schematic_tt", sim + [PROJECT, "testmode", "--corner", "tt", "--schematic", "-j", "1"]))
@@ -343,7 +344,7 @@ def settled_means(records, where):
 
 def scaled_means(figures, share, factors):
     # A sample's window steps, each divided by the sample's own DC share and multiplied by the
-    # tt corner's ratio of the pulsed settled step to the DC-settled one at that rate
+    # tt corner's DC share over its pulsed share at that rate
     zero = figures["mean_0_mv"]
     means = {0: zero}
     for rate in RATES[1:]:
@@ -382,11 +383,11 @@ def report():
     minutes = {}
     for corner in CORNERS:
         corner_figures[corner], minutes[f"testmode_{corner}"] = nominal(f"testmode_{corner}", "testmode", corner)
-        settle = {}
+        corner_settle = {}
         for bench in SETTLE_BENCHES:
             figures, minutes[f"settle_{corner}"] = nominal(f"settle_{corner}", bench, corner)
-            settle.update(figures)
-        settle_figures[corner] = settle
+            corner_settle.update(figures)
+        settle_figures[corner] = corner_settle
     schematic, minutes["schematic_tt"] = nominal("schematic_tt", "testmode", "tt")
     drawn, minutes["mismatch"] = samples("mismatch", "testmode")
     steps, _ = samples("mismatch", "tester_step")
@@ -429,7 +430,7 @@ def report():
     minutes["long_tt"] = nominal("long_tt", "tester_long", "tt")[1]
     lines = table_lines(readings, sampled, corner_figures, settle_figures, servo_figures, schematic, minutes,
                         len(paired), factors, sources)
-    lines += long_lines(schematic, settle_figures, corner_figures, records, paired)
+    lines += long_lines(schematic, settle_figures, records, paired)
     lines += fault_lines(schematic)
     (ROOT / OUTPUT).write_text("\n".join(lines) + "\n")
     progress(f"wrote {OUTPUT}")
@@ -596,7 +597,7 @@ def table_lines(readings, sampled, corner_figures, settle_figures, servo_figures
     return lines + [""]
 
 
-def long_lines(schematic, settle_figures, corner_figures, records, paired):
+def long_lines(schematic, settle_figures, records, paired):
     figures, minutes = nominal("long_tt", "tester_long", "tt")
     early, late, off = require(figures, ["early_mv", "late_mv", "off_mv"], "tester_long at tt")
     share = settle_figures["tt"]["window_share"]
@@ -626,7 +627,7 @@ def long_lines(schematic, settle_figures, corner_figures, records, paired):
         path = ROOT / SCRATCH / f"settle_{corner}" / "spec" / "tester_step" / corner / "step.txt"
         table = wrdata.read(str(path))
         values = table.real("vdiff") * 1e3
-        mid_dc, late_dc, reading_dc, final_dc = (window(table.scale, values, begin, end) for begin, end in
+        mid_dc, late_dc, reading_dc, final_dc = (settle.window_mean(table.scale, values, begin, end) for begin, end in
                                                  ((16e-6, 20e-6), (26e-6, 30e-6), (30e-6, 60e-6), (90e-6, 100e-6)))
         multiple = (final_dc - late_dc) / (late_dc - mid_dc)
         worst = max(abs(records[corner][rate]["late_mv"] - records[corner][rate]["mid_mv"]) for rate in RATES[1:])
@@ -643,13 +644,6 @@ def long_lines(schematic, settle_figures, corner_figures, records, paired):
     lines += [f"Over the {len(paired)} mismatch samples the DC share spreads from {shares.min():.4f} to "
               f"{shares.max():.4f} (sigma {np.std(shares, ddof=1):.4f}).", ""]
     return lines
-
-
-def window(time, values, begin, end):
-    inside = (time >= begin) & (time <= end)
-    if inside.sum() < 2:
-        raise SystemExit(f"tester_figures: the record holds no samples from {begin:g} to {end:g} s")
-    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
 def fault_lines(schematic):
