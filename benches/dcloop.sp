@@ -3,7 +3,7 @@
 .param iph=0
 Iph vdd in dc {iph}
 Vclk clk_drive 0 0
-Xdut in outp outn iref test_en inj_en tclk vref_t vdd 0 in sensep sensen vg3 vg3 probalun_open
+Xdut in outp outn iref test_en inj_en tclk vref_t vdd 0 in sensep sensen vg3 vg3 refg refg probalun_open
 
 * differential injection into the integrator's high-impedance inputs
 Vbreakp sensep outp dc 0 ac 0.5

@@ -3,7 +3,7 @@
 .param iph=200u
 Iph vdd in dc {iph} pwl(0 {iph} 10n {iph} 2u 0 6u 400u)
 Vclk clk_drive 0 0
-Xdut in outp outn iref test_en inj_en tclk vref_t vdd 0 in sensep sensen vg3 vg3 probalun_open
+Xdut in outp outn iref test_en inj_en tclk vref_t vdd 0 in sensep sensen vg3 vg3 refg refg probalun_open
 
 * The 1000 s time constant keeps the integrator inputs at their 200 uA operating point, so the
 * sink current stays frozen while the photocurrent sweeps from 0 to 400 uA.
@@ -16,7 +16,7 @@ Choldn sensen 0 1u
 .save @n.xdut.xcore.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss]
 .save @n.xdut.xcore.xm3.nsg13_lv_nmos[vds] @n.xdut.xcore.xm3.nsg13_lv_nmos[vdss]
 .save @n.xdut.xcore.xm3c.nsg13_lv_nmos[vds] @n.xdut.xcore.xm3c.nsg13_lv_nmos[vdss]
-.save @n.xdut.xcore.xmb.nsg13_lv_pmos[vds] @n.xdut.xcore.xmb.nsg13_lv_pmos[vdss]
+.save @n.xdut.xcore.xmp.nsg13_lv_pmos[vds] @n.xdut.xcore.xmp.nsg13_lv_pmos[vdss]
 .save @n.xdut.xcore.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xm2.nsg13_lv_nmos[vdss]
 .save @n.xdut.xcore.xm2c.nsg13_lv_nmos[vds] @n.xdut.xcore.xm2c.nsg13_lv_nmos[vdss]
 .save @n.xdut.xbuffer.xmfp.nsg13_lv_nmos[vds] @n.xdut.xbuffer.xmfp.nsg13_lv_nmos[vdss]
@@ -32,7 +32,7 @@ tran 2n 6u
 let m1 = @n.xdut.xcore.xm1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss]
 let m3 = @n.xdut.xcore.xm3.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm3.nsg13_lv_nmos[vdss]
 let m3c = @n.xdut.xcore.xm3c.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm3c.nsg13_lv_nmos[vdss]
-let bleed = @n.xdut.xcore.xmb.nsg13_lv_pmos[vds] - @n.xdut.xcore.xmb.nsg13_lv_pmos[vdss]
+let mp = @n.xdut.xcore.xmp.nsg13_lv_pmos[vds] - @n.xdut.xcore.xmp.nsg13_lv_pmos[vdss]
 let m2 = @n.xdut.xcore.xm2.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm2.nsg13_lv_nmos[vdss]
 let m2c = @n.xdut.xcore.xm2c.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm2c.nsg13_lv_nmos[vdss]
 let followp = @n.xdut.xbuffer.xmfp.nsg13_lv_nmos[vds] - @n.xdut.xbuffer.xmfp.nsg13_lv_nmos[vdss]
@@ -45,8 +45,8 @@ let margin_m3_mv = 1000 * vecmin(m3)
 echo "margin_m3_mv = $&margin_m3_mv"
 let margin_m3c_mv = 1000 * vecmin(m3c)
 echo "margin_m3c_mv = $&margin_m3c_mv"
-let margin_bleed_mv = 1000 * vecmin(bleed)
-echo "margin_bleed_mv = $&margin_bleed_mv"
+let margin_mp_mv = 1000 * vecmin(mp)
+echo "margin_mp_mv = $&margin_mp_mv"
 let margin_m2_mv = 1000 * vecmin(m2)
 echo "margin_m2_mv = $&margin_m2_mv"
 let margin_m2c_mv = 1000 * vecmin(m2c)

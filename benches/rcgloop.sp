@@ -9,7 +9,7 @@
 .param iph=0
 Iph vdd in dc {iph}
 Vclk clk_drive 0 0
-Xdut in outp outn iref test_en inj_en tclk vref_t vdd 0 inb sensep sensen vg3 vg3 probalun_open
+Xdut in outp outn iref test_en inj_en tclk vref_t vdd 0 inb sensep sensen vg3 vg3 refg refg probalun_open
 
 * The 1000 s time constant holds the integrator inputs, so the sink's gate stays at its
 * operating point and only the RCG loop acts in the ac analysis.

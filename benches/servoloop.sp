@@ -4,7 +4,7 @@
 .param vac=1 iac=0
 Iph vdd in dc {iph}
 Vclk clk_drive 0 0
-Xdut in outp outn iref test_en inj_en tclk vref_t vdd 0 in sensep sensen servo vg3 probalun_open
+Xdut in outp outn iref test_en inj_en tclk vref_t vdd 0 in sensep sensen servo vg3 refg refg probalun_open
 
 * hold the integrator inputs
 Rholdp outp sensep 1G

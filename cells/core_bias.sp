@@ -1,5 +1,5 @@
 * rcg_core bias and common-mode servo
-.subckt core_bias xp xn vg1 vg3 vbn vc bn_core bp_core vdd vss
+.subckt core_bias xp xn vg1 vg2 vgp vg3 vc refo refg bn_core bp_core vdd vss
 * Junction areas on every MOS: as = ad = W*0.29u and ps = pd = 2*(W+0.29u), W the total width.
 
 * line diodes
@@ -23,17 +23,36 @@ XCG1 vg1 vss cap_cmim w=20u l=20u
 
 * cascode gate
 XMPC vc bp_core vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.64p ad=4.64p ps=32.58u pd=32.58u
-* a diode at M3C's density over a triode device whose drop is M3's Vds
-XMCD vc vc vcs vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.35p ad=0.35p ps=2.98u pd=2.98u
-XMCT vcs vc vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
+* a diode at M3C's density over a triode device whose drop sets the fold level
+XMCD vc vc vcs vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.7p ad=0.7p ps=5.38u pd=5.38u
+XMCT vcs vc vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
 XCVC vc vss cap_cmim w=20u l=20u
 
-* xn bleed gate
-* 40 uA into a tenth of the bleed, filtered against the diode's noise
-XMNB bd bn_core vss vss sg13_lv_nmos w=16u l=2u ng=4 as=4.64p ad=4.64p ps=32.58u pd=32.58u
-XMBD bd bd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMBF bd vss vbn vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XCBF vbn vdd cap_cmim w=40u l=40u
+* rsil-referred reference
+* The OTA holds 0.32 vdd across RRF, so iref_r = 0.32 vdd / RRF follows RD as I1 does.
+XRRF vdd nr vss rsil w=0.5u l=1300u
+XMRT rtail bn_core vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMRA ra nr rtail vss sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMRB refo vt rtail vss sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMRPA ra ra vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMRPB refo ra vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+* long and narrow, so refg sits above the OTA's tail at ff_hot
+XMRX nr refg vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* dominant pole of the reference loop and filter of the copies
+XCRG refg vss cap_cmim w=40u l=40u
+
+* PMOS balun bias
+* two copies into a PMOS diode at the balun device's density, a mirror of 18
+XMRX2 vgp refg vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMRX3 vgp refg vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMPD vgp vgp vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=1 as=1.22p ad=1.22p ps=8.98u pd=8.98u
+XCGP vgp vdd cap_cmim w=20u l=20u
+
+* booster bias
+* a PMOS copy of the balun bias into a diode at M2's density
+XMP2 vg2 vgp vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.58u pd=3.58u
+XM2R vg2 vg2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XCG2 vg2 vss cap_cmim w=20u l=20u
 
 * sense the common mode of xp and xn
 XRCP xp vss cm vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u

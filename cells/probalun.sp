@@ -1,14 +1,15 @@
 * probalun top level
 .subckt probalun in outp outn iref test_en inj_en tclk vref_t vdd vss
-Xopen in outp outn iref test_en inj_en tclk vref_t vdd vss in outp outn vg3 vg3 probalun_open
+Xopen in outp outn iref test_en inj_en tclk vref_t vdd vss in outp outn vg3 vg3 refg refg probalun_open
 .ends probalun
 
 * The loops are broken out here: inb is the booster and balun gate input, sensep/sensen are
-* the DC loop's inputs, and servo/vg3 are the common-mode servo's output and the balun gate
-* bias. The top ties them back, and only the loop-gain testbenches drive them apart.
-.subckt probalun_open in outp outn iref test_en inj_en tclk vref_t vdd vss inb sensep sensen servo vg3
-Xcore in inb xp xn vg1 vg3 vbn vc vdd vss rcg_core
-Xcorebias xp xn vg1 servo vbn vc bn_core bp_core vdd vss core_bias
+* the DC loop's inputs, servo/vg3 are the common-mode servo's output and the fold sink's gate
+* bias, and refo/refg are the rsil-referred reference's amplifier output and its mirror gate.
+* The top ties them back, and only the loop-gain testbenches drive them apart.
+.subckt probalun_open in outp outn iref test_en inj_en tclk vref_t vdd vss inb sensep sensen servo vg3 refo refg
+Xcore in inb xp xn vg1 vg2 vgp vg3 vc vdd vss rcg_core
+Xcorebias xp xn vg1 vg2 vgp servo vc refo refg bn_core bp_core vdd vss core_bias
 Xbuffer xp xn outp outn bn_buf vdd vss out_buffer
 Xloop sensep sensen in test_en bn_loop bp_loop vdd vss dc_loop
 Xinjector in vref_t tclk inj_en bn_inj bp_inj vdd vss injector

@@ -1,17 +1,16 @@
 * balun RCG core
-.subckt rcg_core in inb xp xn vg1 vg3 vbn vc vdd vss
-* M1, M2 and M3 are built from one 3 um finger at L = 0.13 um, so the drawn rows interleave.
+.subckt rcg_core in inb xp xn vg1 vg2 vgp vg3 vc vdd vss
+* M1 and M2 are built from one 3 um finger at L = 0.13 um, so the drawn row interleaves them.
 
 * common-gate input device
-* strong inversion, about 24 uA/um and gm/Id 9 at I1 = 440 uA
+* strong inversion, about 24 uA/um and gm/Id 9 at I1 = 415 uA
 XM1 xp g1 in vss sg13_lv_nmos w=18u l=0.13u ng=6 as=2.61p ad=2.61p ps=24.87u pd=24.87u
 * gate DC from the Vgs1 replica, 0.11 to 0.16 MOhm, corner 0.7 to 1 MHz
 XRB1 vg1 vss g1 vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 * booster output onto M1's gate
 XCC1 d2 g1 cap_cmim w=31u l=31u
 
-* load resistors from one 1 x 31 um unit of 226 Ohm at tt
-* RD1 is four units. RD3 is five, because the bleed's 0.34 mS sits across it.
+* load resistors, four units of 1 x 31 um each, 226 Ohm at tt
 XRD1A vdd xp1 vss rsil w=1u l=31u
 XRD1B xp1 xp2 vss rsil w=1u l=31u
 XRD1C xp2 xp3 vss rsil w=1u l=31u
@@ -19,27 +18,33 @@ XRD1D xp3 xp vss rsil w=1u l=31u
 XRD3A vdd xn1 vss rsil w=1u l=31u
 XRD3B xn1 xn2 vss rsil w=1u l=31u
 XRD3C xn2 xn3 vss rsil w=1u l=31u
-XRD3D xn3 xn4 vss rsil w=1u l=31u
-XRD3E xn4 xn vss rsil w=1u l=31u
+XRD3D xn3 xn vss rsil w=1u l=31u
 
-* booster, two fingers of the balun device
-* I2 = I3 / 8 about 105 uA; A = gm2 RL about 1
-XM2 d2c g3 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=0.87p ad=0.87p ps=8.58u pd=8.58u
+* booster
+* I2 about 120 uA from its density replica; A = gm2 RL about 1
+XM2 d2c g2 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=0.87p ad=0.87p ps=8.58u pd=8.58u
 XM2C d2 vc d2c vss sg13_lv_nmos w=6u l=0.13u ng=2 as=0.87p ad=0.87p ps=8.58u pd=8.58u
 XRL vdd d2 vss rsil w=1u l=130u
+* bottom plate on the gate; 1 pF against M2's gate and a 0.3 to 1 MHz corner
+XCC2 inb g2 cap_cmim w=26u l=26u
+XRB2 vg2 vdd g2 vss sg13_lv_nmos w=0.5u l=16u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
-* balun device and its cascode
-* gm3 = (A + 1) gm1 + gmb1, gm/Id about 11 at I3 = 850 uA
-XM3 d3 g3 vss vss sg13_lv_nmos w=48u l=0.13u ng=16 as=6.96p ad=6.96p ps=66.32u pd=66.32u
-XM3C xn vc d3 vss sg13_lv_nmos w=48u l=0.13u ng=16 as=6.96p ad=6.96p ps=66.32u pd=66.32u
+* PMOS balun device into the fold
+* gm_p = (A + 1) gm1 at 13 uA/um, where its HD2 on v_in mirrors M1's
+XMP fold gp vdd vdd sg13_lv_pmos w=60u l=0.13u ng=20 as=8.7p ad=8.7p ps=120.6u pd=120.6u
+* bottom plate on the gate; passes 0.96 of v_in against the PMOS gate
+XCCP inb gp cap_cmim w=48u l=48u
+* gate DC from its rsil-referred replica, corner 0.3 to 1 MHz
+XRBPN vgp vdd gp vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XRBPP vgp vss gp vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
-* M2 and M3 gates, coupled from the input
-* gate DC from the common-mode servo through 50 to 140 kOhm, corner 0.3 to 0.9 MHz
-XCC3 inb g3 cap_cmim w=48u l=48u
+* fold sink and cascode
+* The sink carries Ip plus RD3's current, about 1.1 mA. L = 1 um at Vov 0.25 V keeps its
+* channel noise, which reaches xn uncancelled, low, and its Vdsat under the fold level.
+XM3 fold g3 vss vss sg13_lv_nmos w=80u l=1u ng=16 as=11.6p ad=11.6p ps=161u pd=161u
+XM3C xn vc fold vss sg13_lv_nmos w=48u l=0.13u ng=16 as=6.96p ad=6.96p ps=66.32u pd=66.32u
+* gate DC from the common-mode servo through 50 to 140 kOhm, held by the capacitor
 XRB3N vg3 vdd g3 vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XRB3P vg3 vss g3 vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-
-* xn bleed
-* carries I3 less the RD3 current, about 420 uA
-XMB xn vbn vdd vdd sg13_lv_pmos w=80u l=0.13u ng=16 as=11.6p ad=11.6p ps=105.8u pd=105.8u
+XCG3 g3 vss cap_cmim w=30u l=30u
 .ends rcg_core

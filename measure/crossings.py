@@ -40,7 +40,7 @@ BLOCKS = [
     Block("whole-circuit supply", "power", [], ["p_mw"], "0 uA"),
     # margins reads vds and vdsat of named devices, which only the schematic keeps
     Block("headroom", "margins", ["--schematic"],
-          ["margin_m1_mv", "margin_m2_mv", "margin_m2c_mv", "margin_m3_mv", "margin_m3c_mv", "margin_bleed_mv",
+          ["margin_m1_mv", "margin_m2_mv", "margin_m2c_mv", "margin_mp_mv", "margin_m3_mv", "margin_m3c_mv",
            "margin_followp_mv", "margin_follown_mv", "margin_sinkp_mv", "margin_sinkn_mv"], "swept 0 to 400 uA"),
 ]
 

@@ -123,7 +123,7 @@ def transistor_deck(title, iph, source, instance, body):
 
 
 TOP = "Xdut in outp outn iref test_en inj_en tclk vref_t vdd 0 probalun"
-OPEN = "Xdut in outp outn iref test_en inj_en tclk vref_t vdd 0 in sensep sensen vg3 vg3 probalun_open"
+OPEN = "Xdut in outp outn iref test_en inj_en tclk vref_t vdd 0 in sensep sensen vg3 vg3 refg refg probalun_open"
 BREAK = "\nVbreakp sensep outp dc 0 ac 0.5\nVbreakn sensen outn dc 0 ac 0.5 180"
 
 AC_BODY = """\

@@ -11,9 +11,9 @@ import cli
 # Each device lands in the first group whose pattern matches its instance path
 GROUPS = [
     ("m1", r"xcore\.xm1\."),
-    ("m3", r"xcore\.xm3\."),
-    ("rd", r"xcore\.xrd[13][a-e]\."),
-    ("bleed", r"xcore\.xmb\."),
+    ("pmos", r"xcore\.x(mp|rbp[np])\."),
+    ("fold_sink", r"xcore\.x(m3|rb3[np])\."),
+    ("rd", r"xcore\.xrd[13][a-d]\."),
     ("cascode", r"xcore\.xm3c\."),
     ("booster", r"xcore\."),
     ("sink", r"xloop\.x(sink|rsink)\."),
@@ -95,12 +95,12 @@ def core_groups(path):
             pair = {drain, source}
             if gate == "g1":
                 label = "m1"
-            elif gate == "g3":
-                label = "m3" if "d3" in pair else "booster"
+            elif gate == "gp" or "gp" in pair:
+                label = "pmos"
+            elif gate == "g3" or "g3" in pair:
+                label = "fold_sink"
             elif gate == "vc":
-                label = "cascode" if "d3" in pair else "booster"
-            elif gate == "vbn":
-                label = "bleed"
+                label = "cascode" if "fold" in pair else "booster"
             else:
                 label = "booster"
         elif model == "rsil":

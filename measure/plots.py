@@ -41,7 +41,7 @@ DATA = {
     "testmode": ["tm_0.txt", "tm_25.txt", "tm_50.txt", "tm_100.txt"],
 }
 
-NOISE_GROUPS = ("m1", "m3", "booster", "bleed", "rd", "sink", "loop", "bias")
+NOISE_GROUPS = ("m1", "pmos", "fold_sink", "booster", "rd", "sink", "loop", "bias")
 TESTMODE_RATES = (0.0, 25e6, 50e6, 100e6)
 TESTMODE_SKIP = 300e-9
 PAM4_BAUD = 1e9

@@ -27,7 +27,7 @@ def test_devices_land_in_their_groups(tmp_path):
     assert np.allclose(groups["booster"], vectors["onoise_r.xcore.xm2.r1"])
     assert np.allclose(groups["sink"], vectors["onoise_r.xloop.xsink.r1"])
     assert np.allclose(groups["rest"], vectors["onoise_rload"])
-    assert not groups["m3"].any() and not groups["loop"].any()
+    assert not groups["fold_sink"].any() and not groups["loop"].any()
 
 
 def test_named_parts_are_not_counted_twice(tmp_path):
