@@ -14,7 +14,7 @@ KLAYOUT_RUN = if [ -n "$(PYTHON_EXE)" ] && [ -x "$(PYTHON_EXE)" ]; then \
 	  echo "make: neither PYTHON_EXE nor klayout is available to run $(1)" >&2; exit 1; \
 	fi
 
-.PHONY: all signoff test pytest layout layout-plot model model-params model-prbs model-linearity stimulus sim margins crossings plots tester-figures clean
+.PHONY: all signoff test pytest layout layout-plot model model-params model-prbs model-linearity stimulus sim margins null-probe crossings plots tester-figures clean
 
 all: signoff
 
@@ -86,6 +86,11 @@ sim:
 # named devices' vds and vdsat, which only the schematic keeps
 margins:
 	for corner in tt ss_cold ff_hot; do signoff sim signoff/probalun.toml margins --corner $$corner --schematic; done
+
+# Step the PMOS balun device's bias through the null of the second harmonic at one corner:
+# tt, ss_cold, ff_hot, sf or fs, for example make null-probe CORNER=sf
+null-probe:
+	$(PYTHON) measure/null_probe.py run --corner $(CORNER)
 
 # Run each block's shortest testbench at the crossing corners and write doc/crossings.md
 crossings:

@@ -24,6 +24,21 @@ layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 top = layout.create_cell("rcg_core")
 
+# Set the device sizes
+FINGER = 3.0                     # M1, M2, M2C, M3C and XMP fingers, L = 0.13 um
+M1_FINGERS = 6
+M2_FINGERS = 2                   # drawn as one finger on each side of M1
+M3C_FINGERS = 16
+MP_FINGERS = 20
+M3_FINGERS, M3_FINGER, M3_LENGTH = 16, 5.0, 1.0
+BIAS_WIDTH = 0.5
+RB1_LENGTH, RB2_LENGTH = 4.0, 16.0
+RB3N_LENGTH, RB3P_LENGTH = 8.0, 2.0
+RBPN_LENGTH, RBPP_LENGTH = 2.0, 1.0
+RD_UNIT = 31.0                   # each of RD1's and RD3's four 1 um wide rsil strips
+RL_LENGTH = 130.0
+CCP_SIDE, CC1_SIDE, CC2_SIDE, CG3_SIDE = 48.0, 31.0, 26.0, 30.0
+
 # Name the GDS layers
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
@@ -82,6 +97,13 @@ def stack(low, high, x1, y1, x2, y2):
         via_fill(VIAS[level - 1], x1 + margin, y1 + margin, x2 - margin, y2 - margin)
 
 
+def top_plate_pad(x1, y1, x2, y2, low=2):
+    """Metal stack up to a Metal5 pad, with TopVia1 and TopMetal1 over it."""
+    stack(low, 5, x1, y1, x2, y2)
+    box("topmetal1", x1, y1, x2, y2)
+    via_fill("topvia1", x1 + 0.42, y1 + 0.42, x2 - 0.42, y2 - 0.42)
+
+
 # Draw and wire MOS rows
 class Mos:
     """A placed SG13_dev MOS PCell with its diffusion strips and gate fingers in um."""
@@ -90,10 +112,15 @@ class Mos:
         place(kind, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": str(fingers)}, x, y)
         self.x, self.y, self.length = x, y, length
         self.height = width / fingers
+        self.top = y + self.height
         pitch = length + 0.38
         self.strips = [x + 0.15 + k * pitch for k in range(fingers + 1)]
         self.gates = [x + 0.34 + length / 2 + k * pitch for k in range(fingers)]
         self.right = x + 0.30 + fingers * pitch
+
+
+def island_width(fingers, length=0.13):
+    return 0.30 + fingers * (length + 0.38)
 
 
 def strip_vias(center, y1, y2):
@@ -106,33 +133,75 @@ def strip_vias(center, y1, y2):
         box("via1", center - 0.095, vy - 0.095, center + 0.095, vy + 0.095)
 
 
-def source_drain(device, strips, low, metal_bar=True):
+def source_drain(device, strips, low):
     """Tie the given strips on Metal2, low half of the finger or high half; return the bar."""
-    y1, y2 = (device.y + 0.25, device.y + 1.23) if low else (device.y + device.height - 1.23, device.y + device.height - 0.25)
+    y1, y2 = (device.y + 0.25, device.y + 1.23) if low else (device.top - 1.23, device.top - 0.25)
     for center in strips:
         strip_vias(center, y1, y2)
     bar = (min(strips) - 0.15, y1, max(strips) + 0.15, y2)
-    if metal_bar:
-        box("metal2", *bar)
+    box("metal2", *bar)
     return bar
 
 
-def gate_bar(gates, y, length=0.13):
-    """Poly bar joining the gate fingers at x = gates below the diffusion at y; return its Metal1 bar.
+def contacted_gates(device, contacts, below=True):
+    """Poly bar along the device's gates beyond its diffusion, below or above it.
 
-    The contacts sit between fingers, so the bar ends flush with the outer fingers and a dummy's
-    own gate pad can sit one pitch away.
+    Each contact, at an x in contacts, has its own Metal1 pad and Via1, so strips between
+    the pads can cross the poly bar on Metal1. Return the span of the pads.
     """
-    half = length / 2
-    for gx in gates:
-        box("gatpoly", gx - half, y - 0.62, gx + half, y - 0.18)
-    box("gatpoly", gates[0] - half, y - 0.62, gates[-1] + half, y - 0.28)
-    middles = [(a + b) / 2 for a, b in zip(gates, gates[1:])]
-    for cx in middles:
-        box("cont", cx - 0.08, y - 0.53, cx + 0.08, y - 0.37)
-    bar = (middles[0] - 0.13, y - 0.58, middles[-1] + 0.13, y - 0.32)
+    edge = device.y if below else device.top
+
+    def band(near, far):
+        return (edge - far, edge - near) if below else (edge + near, edge + far)
+
+    half = device.length / 2
+    for gx in device.gates:
+        box("gatpoly", gx - half, band(0.18, 0.62)[0], gx + half, band(0.18, 0.62)[1])
+    low = min(device.gates[0] - half, min(contacts) - 0.15)
+    high = max(device.gates[-1] + half, max(contacts) + 0.15)
+    box("gatpoly", low, band(0.28, 0.62)[0], high, band(0.28, 0.62)[1])
+    y1, y2 = band(0.30, 0.60)
+    for cx in contacts:
+        box("cont", cx - 0.08, band(0.37, 0.53)[0], cx + 0.08, band(0.37, 0.53)[1])
+        box("metal1", cx - 0.155, y1, cx + 0.155, y2)
+        box("via1", cx - 0.095, (y1 + y2) / 2 - 0.095, cx + 0.095, (y1 + y2) / 2 + 0.095)
+    return (min(contacts) - 0.155, y1, max(contacts) + 0.155, y2)
+
+
+def dummy_tie(device, below=True):
+    """Tie a one-finger dummy's gate and both strips together beyond its diffusion; return the bar."""
+    gate = device.gates[0]
+    edge = device.y if below else device.top
+    sign = -1 if below else 1
+    box("gatpoly", gate - device.length / 2, edge + sign * 0.18, gate + device.length / 2, edge + sign * 0.62)
+    box("gatpoly", gate - 0.15, edge + sign * 0.28, gate + 0.15, edge + sign * 0.62)
+    box("cont", gate - 0.08, edge + sign * 0.37, gate + 0.08, edge + sign * 0.53)
+    for strip in device.strips:
+        box("metal1", strip - 0.08, edge, strip + 0.08, edge + sign * 0.58)
+    bar = (device.strips[0] - 0.08, edge + sign * 0.32, device.strips[1] + 0.08, edge + sign * 0.58)
     box("metal1", *bar)
     return bar
+
+
+def small_gate(device, below):
+    """Contacted poly pad at the middle of a long gate; return its Metal1 pad."""
+    center = device.gates[0]
+    if below:
+        box("gatpoly", center - 0.3, device.y - 0.5, center + 0.3, device.y)
+        box("cont", center - 0.08, device.y - 0.43, center + 0.08, device.y - 0.27)
+        pad = (center - 0.3, device.y - 0.48, center + 0.3, device.y - 0.22)
+    else:
+        box("gatpoly", center - 0.3, device.top, center + 0.3, device.top + 0.5)
+        box("cont", center - 0.08, device.top + 0.27, center + 0.08, device.top + 0.43)
+        pad = (center - 0.3, device.top + 0.22, center + 0.3, device.top + 0.48)
+    box("metal1", *pad)
+    return pad
+
+
+def strip_via(center, y):
+    """One Via1 on a strip of a 0.5 um bias device, with Metal1 wide enough around it."""
+    box("metal1", center - 0.105, y - 0.15, center + 0.105, y + 0.15)
+    box("via1", center - 0.095, y - 0.095, center + 0.095, y + 0.095)
 
 
 def ptap(x1, y1, x2, y2):
@@ -143,196 +212,200 @@ def ntap(x1, y1, x2, y2):
     place("ntap1", {"w": f"{x2 - x1:g}u", "l": f"{y2 - y1:g}u"}, x1, y1)
 
 
-def dummy_tie(device, outer, drop=True):
-    """Tie a dummy's gate to its outer strip below the diffusion, and run that strip down by 1.9 um to a tie."""
-    gate = device.gates[0]
-    half = device.length / 2
-    box("gatpoly", gate - half, device.y - 0.62, gate + half, device.y - 0.18)
-    box("gatpoly", gate - 0.15, device.y - 0.62, gate + 0.15, device.y - 0.28)
-    box("cont", gate - 0.08, device.y - 0.53, gate + 0.08, device.y - 0.37)
-    box("metal1", min(outer - 0.08, gate - 0.13), device.y - 0.58, max(outer + 0.08, gate + 0.13), device.y - 0.32)
-    box("metal1", outer - 0.08, device.y - (1.9 if drop else 0.58), outer + 0.08, device.y)
-
-def contacted_gates(gates, edge, between, below=True, length=0.13):
-    """Poly bar along the gates at x = gates, beyond the diffusion edge at y = edge.
-
-    Each contact, at an x in between, has its own Metal1 pad and Via1, so strips between
-    the pads can cross the poly bar on Metal1. Return the span of the pads.
-    """
-    def band(near, far):
-        return (edge - far, edge - near) if below else (edge + near, edge + far)
-
-    half = length / 2
-    for gx in gates:
-        box("gatpoly", gx - half, band(0.18, 0.62)[0], gx + half, band(0.18, 0.62)[1])
-    low, high = (gates[0] - 0.15, gates[0] + 0.15) if len(gates) == 1 else (gates[0] - half, gates[-1] + half)
-    box("gatpoly", low, band(0.28, 0.62)[0], high, band(0.28, 0.62)[1])
-    y1, y2 = band(0.30, 0.60)
-    for cx in between:
-        box("cont", cx - 0.08, band(0.37, 0.53)[0], cx + 0.08, band(0.37, 0.53)[1])
-        box("metal1", cx - 0.155, y1, cx + 0.155, y2)
-        box("via1", cx - 0.095, (y1 + y2) / 2 - 0.095, cx + 0.095, (y1 + y2) / 2 + 0.095)
-    return (min(between) - 0.155, y1, max(between) + 0.155, y2)
-
-
-def riser(center, strip_top, y1, y2):
-    """Metal1 from a strip's top end up to a Via1 and Via2 pad between y1 and y2."""
-    box("metal1", center - 0.08, strip_top - 0.1, center + 0.08, y1)
-    for name in ("metal1", "metal2"):
-        box(name, center - 0.2, y1, center + 0.2, y2)
-    via_fill("via1", center - 0.14, y1 + 0.06, center + 0.14, y2 - 0.06)
-    via_fill("via2", center - 0.14, y1 + 0.06, center + 0.14, y2 - 0.06)
+def mim(side, x, y):
+    """Place a cap_cmim with its MIM at (x, y); return the MIM box. TopMetal1 is the first terminal."""
+    place("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, x, y)
+    return (x, y, x + side, y + side)
 
 
 # Set the floorplan
-AXIS = 96.0          # the column's centre line; every matched array is symmetric about it
-RIGHT = AXIS + 12.5  # left edge of the bias and bleed devices
-CAP_Y = 4.0
-PITCH = 0.51
 GAP = 0.21           # between diffusion islands, so every gate stays on the 0.51 um grid
-FINGER = 3.0
+CAP_Y = 0.6          # lower edge of every MIM; the bottom channel runs under the caps
+DEVICE_X = 86.0      # left edge of the fold sink
+VSS_LINE = (0.2, 0.6)
+G3_LINE = (1.0, 1.4)
+BIAS_P_Y = 2.2
+BIAS_N_Y = 4.2
+PTAP_Y = (5.3, 6.3)
+ROW_Y = 7.9
+ROWC_Y = ROW_Y + M3_FINGER + 1.6
+RES_Y = 23.5
+VDD_BUS = (60.7, 62.1)
+RL_Y = 62.8
 
+# Place XCG3 at the far left and XCCP next to the PMOS
+cg3 = mim(CG3_SIDE, 0.6, CAP_Y)
+ccp = mim(CCP_SIDE, cg3[2] + 4.5, CAP_Y)
 
-def island_width(fingers):
-    return 0.30 + fingers * PITCH
+# Place the fold sink, with g3 below and fold on Metal2 along its upper half
+m3 = Mos("nmos", M3_FINGERS * M3_FINGER, M3_LENGTH, M3_FINGERS, DEVICE_X, ROW_Y)
+g3_pads = contacted_gates(m3, m3.strips[1::2])
+g3_bar = (g3_pads[0], g3_pads[1] - 0.04, g3_pads[2], g3_pads[3] + 0.04)
+box("metal2", *g3_bar)
+fold_m3 = source_drain(m3, m3.strips[1::2], low=False)
 
-
-# Place the coupling capacitors
-# XCC3 lies at the left edge and XCC1 next to the column, so g1 stays short.
-place("cmim", {"w": "48u", "l": "48u"}, 0.6, CAP_Y + 0.6)
-CC3_RIGHT = 49.2
-place("cmim", {"w": "31u", "l": "31u"}, 51.8, CAP_Y + 0.6)
-CC1_LEFT, CC1_RIGHT = 51.2, 83.4
-
-# Set out the device row
-# From each end inwards: M3, M1, M3, M1, M3, M1, then the centre island M3 M2 M3.
-# An M3 island holds two fingers and an M1 island one, and the right half mirrors the left.
-SIDE = ["M3", "M1", "M3", "M1", "M3", "M1"]
-FINGERS = {"M3": 2, "M1": 1}
-ROW_Y = 3.0
-centre_x = AXIS - island_width(6) / 2
-left_side = []
-x = centre_x
-for name in reversed(SIDE):
-    x -= GAP + island_width(FINGERS[name])
-    left_side.insert(0, (name, x))
-right_side = [(name, 2 * AXIS - x - island_width(FINGERS[name])) for name, x in reversed(left_side)]
-
-# Place the device row
-islands = []
-for side, half_row in (("left", left_side), ("right", right_side)):
-    for name, x in half_row:
-        islands.append((name, side, Mos("nmos", FINGER * FINGERS[name], 0.13, FINGERS[name], x, ROW_Y)))
-m3_centre_left = Mos("nmos", 6, 0.13, 2, centre_x, ROW_Y)
-m2 = Mos("nmos", 6, 0.13, 2, centre_x + 2 * PITCH, ROW_Y)
-m3_centre_right = Mos("nmos", 6, 0.13, 2, centre_x + 4 * PITCH, ROW_Y)
-m3_islands = [device for name, side, device in islands if name == "M3"]
-m1_islands = [(side, device) for name, side, device in islands if name == "M1"]
-outer_left, outer_right = m3_islands[0], m3_islands[-1]
-dummy_left = Mos("nmos", 3, 0.13, 1, outer_left.x - PITCH, ROW_Y)
-dummy_right = Mos("nmos", 3, 0.13, 1, outer_right.x + 2 * PITCH, ROW_Y)
-row_top = ROW_Y + FINGER
-centre_strips = m3_centre_left.strips + m2.strips[1:] + m3_centre_right.strips[1:]
+# Set out the NMOS row: dummy, M2, M1, M2, dummy
+# Each M2 half's inner strip is d2c and its outer strip vss, so the row mirrors about M1's centre.
+row_x = m3.right + 1.0
+dummy_left = Mos("nmos", FINGER, 0.13, 1, row_x, ROW_Y)
+m2_left = Mos("nmos", FINGER, 0.13, 1, dummy_left.right + GAP, ROW_Y)
+m1 = Mos("nmos", M1_FINGERS * FINGER, 0.13, M1_FINGERS, m2_left.right + GAP, ROW_Y)
+m2_right = Mos("nmos", FINGER, 0.13, 1, m1.right + GAP, ROW_Y)
+dummy_right = Mos("nmos", FINGER, 0.13, 1, m2_right.right + GAP, ROW_Y)
+CHANNEL_X = dummy_right.right + 1.0
+m2_halves = ((m2_left, m2_left.strips[0], m2_left.strips[1]), (m2_right, m2_right.strips[1], m2_right.strips[0]))
 
 # Drop every vss strip onto the substrate tie below
-PTAP_Y = (0.5, 1.5)
-vss_strips = [strip for device in m3_islands for strip in device.strips[0::2]] + centre_strips[0::2]
+vss_strips = m3.strips[0::2] + [outer for device, outer, inner in m2_halves]
 for strip in vss_strips:
     box("metal1", strip - 0.13, PTAP_Y[0] + 0.1, strip + 0.13, ROW_Y + 0.3)
-dummy_tie(dummy_left, dummy_left.strips[0])
-dummy_tie(dummy_right, dummy_right.strips[1])
+for device in (dummy_left, dummy_right):
+    dummy_tie(device)
+    box("metal1", device.strips[0] - 0.08, PTAP_Y[0] + 0.1, device.strips[1] + 0.08, ROW_Y - 0.32)
+ptap(DEVICE_X - 0.4, PTAP_Y[0], dummy_right.right + 0.5, PTAP_Y[1])
 
-# Contact g3 below the row and g1 above it
-g3_pads = [contacted_gates(device.gates, ROW_Y, device.strips[1:2]) for device in m3_islands]
-g3_pads.append(contacted_gates(m3_centre_left.gates + m2.gates + m3_centre_right.gates, ROW_Y, centre_strips[1::2]))
-g3 = (min(pad[0] for pad in g3_pads), g3_pads[0][1], max(pad[2] for pad in g3_pads), g3_pads[0][3])
-g1_pads = [contacted_gates(device.gates, row_top, device.gates, below=False) for side, device in m1_islands]
-g1 = (min(pad[0] for pad in g1_pads), g1_pads[0][1], max(pad[2] for pad in g1_pads), g1_pads[0][3])
+# Place XCC1 and XCC2 beyond the routing channel, by M1 and M2
+cc1 = mim(CC1_SIDE, CHANNEL_X + 5.2, CAP_Y)
+cc2 = mim(CC2_SIDE, cc1[0], cc1[3] + 1.8)
 
-# Join M1's sources (in) and drains (xp) on Metal2 along the row
-# M1's source faces the nearer end of the row, so each half mirrors the other.
-# The two tracks stay on one level and 0.7 um apart to keep in-to-xp coupling low.
-IN_TRACK = (ROW_Y + 0.25, ROW_Y + 1.15)
-XP_TRACK = (ROW_Y + 1.85, ROW_Y + 2.75)
-for side, device in m1_islands:
-    source, drain = device.strips if side == "left" else reversed(device.strips)
-    strip_vias(source, *IN_TRACK)
-    strip_vias(drain, *XP_TRACK)
-m1_left = min(device.strips[0] for side, device in m1_islands) - 0.15
-m1_right = max(device.strips[1] for side, device in m1_islands) + 0.15
-for track in (IN_TRACK, XP_TRACK):
-    box("metal2", m1_left, track[0], m1_right, track[1])
+# Contact g2 below the row and g1 above it
+g2_pads = [contacted_gates(device, [inner]) for device, outer, inner in m2_halves]
+g2_bar = (g2_pads[0][0], g2_pads[0][1] - 0.04, g2_pads[1][2], g2_pads[0][3] + 0.04)
+box("metal2", *g2_bar)
+g1_pads = contacted_gates(m1, m1.gates, below=False)
+g1_bar = (g1_pads[0], g1_pads[1] - 0.04, g1_pads[2], g1_pads[3] + 0.04)
+box("metal2", *g1_bar)
 
-# Raise d3 and d2c above the row, clear of the g1 track
-RISER_Y = (row_top + 0.85, row_top + 1.65)
-d3_strips = [device.strips[1] for device in m3_islands]
-for strip in d3_strips + centre_strips[1::2]:
-    riser(strip, row_top, *RISER_Y)
+# Join M1's sources (in) low and drains (xp) high on Metal2
+in_bar = source_drain(m1, m1.strips[0::2], low=True)
+xp_bar = source_drain(m1, m1.strips[1::2], low=False)
 
-# Place the cascode row
-# Each M3C island sits over its M3 island and M2C over M2; the centre three need their own diffusions.
-ROWC_Y = 8.6
-cascodes = [Mos("nmos", 6, 0.13, 2, device.x, ROWC_Y) for device in m3_islands[:3]]
-cascodes.append(Mos("nmos", 6, 0.13, 2, AXIS - 0.66 - GAP - island_width(2), ROWC_Y))
-m2c = Mos("nmos", 6, 0.13, 2, AXIS - 0.66, ROWC_Y)
-cascodes.append(Mos("nmos", 6, 0.13, 2, AXIS + 0.66 + GAP, ROWC_Y))
-cascodes += [Mos("nmos", 6, 0.13, 2, device.x, ROWC_Y) for device in m3_islands[3:]]
-dummyc_left = Mos("nmos", 3, 0.13, 1, cascodes[0].x - GAP - island_width(1), ROWC_Y)
-dummyc_right = Mos("nmos", 3, 0.13, 1, cascodes[-1].right + GAP, ROWC_Y)
-rowc_top = ROWC_Y + FINGER
+# Place the cascode row: M2C over each M2 half and M3C over the fold sink's right end
+m2c_halves = []
+for device, outer, inner in m2_halves:
+    cascode = Mos("nmos", FINGER, 0.13, 1, device.x, ROWC_Y)
+    m2c_halves.append((cascode, outer, inner))
+    box("metal1", inner - 0.105, device.top, inner + 0.105, ROWC_Y)
+d2c_y = (g1_bar[3] + 0.8, g1_bar[3] + 1.2)
+for device, outer, inner in m2_halves:
+    via_fill("via1", inner - 0.1, d2c_y[0] + 0.05, inner + 0.1, d2c_y[1] - 0.05)
+box("metal2", m2_halves[0][2] - 0.2, d2c_y[0], m2_halves[1][2] + 0.2, d2c_y[1])
+m3c = Mos("nmos", M3C_FINGERS * FINGER, 0.13, M3C_FINGERS, m3.right - island_width(M3C_FINGERS), ROWC_Y)
 
-# Tie the cascode dummies down to the row dummies
-# A cascode dummy's inner strip lies exactly over the outer strip of the dummy below.
-for device, outer, inner in ((dummyc_left, dummyc_left.strips[0], dummyc_left.strips[1]),
-                             (dummyc_right, dummyc_right.strips[1], dummyc_right.strips[0])):
-    dummy_tie(device, outer, drop=False)
-    box("metal1", min(outer, inner) - 0.08, ROWC_Y - 0.58, max(outer, inner) + 0.08, ROWC_Y - 0.32)
-    box("metal1", inner - 0.08, row_top - 0.3, inner + 0.08, ROWC_Y)
+# Wire the cascode gates on one vc bar below the row
+vc_pads = [contacted_gates(m3c, m3c.strips[1::2])]
+vc_pads += [contacted_gates(cascode, [outer]) for cascode, outer, inner in m2c_halves]
+vc_bar = (vc_pads[0][0], vc_pads[0][1] - 0.04, vc_pads[-1][2], vc_pads[0][3] + 0.04)
+box("metal2", *vc_bar)
 
-# Wire the cascode gates and sources
-vc_pads = [contacted_gates(device.gates, ROWC_Y, device.strips[1:2]) for device in cascodes + [m2c]]
-vc = (min(pad[0] for pad in vc_pads), vc_pads[0][1], max(pad[2] for pad in vc_pads), vc_pads[0][3])
-box("metal2", vc[0], vc[1] - 0.04, vc[2], vc[3] + 0.04)
-below = d3_strips[:3] + centre_strips[1::2] + d3_strips[3:]
-for device, strip in zip(cascodes[:4] + [m2c] + cascodes[4:], below):
-    source_drain(device, device.strips[0::2], low=True)
-    x1, x2 = min(strip - 0.2, device.x + 0.3), max(strip + 0.2, device.right - 0.3)
-    box("metal3", strip - 0.2, RISER_Y[0], strip + 0.2, ROWC_Y + 1.23)
-    box("metal3", x1, ROWC_Y + 0.25, x2, ROWC_Y + 1.23)
-    via_fill("via2", device.x + 0.36, ROWC_Y + 0.31, device.right - 0.36, ROWC_Y + 1.17)
-    if device is not m2c:
-        via_fill("via3", x1 + 0.06, ROWC_Y + 0.31, x2 - 0.06, ROWC_Y + 1.17)
+# Join fold on M3C's low half and xn on its high half
+fold_m3c = source_drain(m3c, m3c.strips[0::2], low=True)
+xn_bar = source_drain(m3c, m3c.strips[1::2], low=False)
 
-# Join d3 along the cascode row on Metal4, over M2C's source
-box("metal4", cascodes[0].x + 0.3, ROWC_Y + 0.25, cascodes[-1].right - 0.3, ROWC_Y + 1.23)
+# Raise d2 from M2C's outer strips onto a Metal2 bar above the row
+D2_BAR = (ROWC_Y + FINGER + 0.3, ROWC_Y + FINGER + 1.1)
+for cascode, outer, inner in m2c_halves:
+    box("metal1", outer - 0.105, cascode.top, outer + 0.105, D2_BAR[1])
+    via_fill("via1", outer - 0.1, D2_BAR[0] + 0.05, outer + 0.1, D2_BAR[1] - 0.05)
+box("metal2", m2c_halves[0][1] - 0.3, D2_BAR[0], CHANNEL_X + 3.8, D2_BAR[1])
 
-# Collect xn on Metal2 and Metal3 along the top of the cascode row
-# d2 leaves M2C's drain on Metal1 under this bar.
-XN_BAR = (rowc_top - 1.23, rowc_top - 0.05)
-for device in cascodes:
-    strip_vias(device.strips[1], rowc_top - 1.23, rowc_top - 0.25)
-xn_left, xn_right = cascodes[0].strips[1] - 0.15, cascodes[-1].strips[1] + 0.15
-box("metal2", xn_left, XN_BAR[0], xn_right, rowc_top - 0.25)
-via_fill("via2", xn_left + 0.06, XN_BAR[0] + 0.06, xn_right - 0.06, rowc_top - 0.31)
+# Place the PMOS balun device in its own n-well, a dummy finger at each end
+MP_BLOCK = island_width(MP_FINGERS) + 2 * (island_width(1) + GAP)
+mp_x = m3c.x - 0.72 - MP_BLOCK
+dummy_mp_left = Mos("pmos", FINGER, 0.13, 1, mp_x, ROWC_Y)
+mp = Mos("pmos", MP_FINGERS * FINGER, 0.13, MP_FINGERS, dummy_mp_left.right + GAP, ROWC_Y)
+dummy_mp_right = Mos("pmos", FINGER, 0.13, 1, mp.right + GAP, ROWC_Y)
+fold_mp = source_drain(mp, mp.strips[1::2], low=True)
+vdd_mp = source_drain(mp, mp.strips[0::2] + dummy_mp_left.strips + dummy_mp_right.strips, low=False)
+gp_pads = contacted_gates(mp, mp.gates, below=False)
+gp_bar = (gp_pads[0], gp_pads[1] - 0.04, gp_pads[2], gp_pads[3] + 0.04)
+box("metal2", *gp_bar)
 
-# Raise d2 above the cascode row
-D2_BAR = (rowc_top + 0.3, rowc_top + 1.1)
-box("metal1", AXIS - 0.08, rowc_top - 0.1, AXIS + 0.08, D2_BAR[0])
-stack(1, 4, AXIS - 0.2, D2_BAR[0], AXIS + 0.2, D2_BAR[1])
+# Tie the dummies' gates up to the n-well tie above the gate bar
+NTAP_MP_Y = (mp.top + 1.2, mp.top + 2.2)
+for device, outer in ((dummy_mp_left, dummy_mp_left.strips[0]), (dummy_mp_right, dummy_mp_right.strips[1])):
+    dummy_tie(device, below=False)
+    box("metal1", outer - 0.08, device.top, outer + 0.08, NTAP_MP_Y[0] + 0.1)
+ntap(dummy_mp_left.x, NTAP_MP_Y[0], dummy_mp_right.right, NTAP_MP_Y[1])
+box("nwell", mp_x - 0.31, ROWC_Y - 0.31, dummy_mp_right.right + 0.31, NTAP_MP_Y[1] + 0.24)
 
-# Tie the substrate under the rows
-ptap(dummyc_left.x - 1.0, PTAP_Y[0], RIGHT + 19.0, PTAP_Y[1])
+# Join fold on Metal3 across the sink's drains, M3C's sources and XMP's drains
+box("metal3", m3.x + 0.3, fold_m3[1], m3.right - 0.3, fold_m3c[3])
+for bar in (fold_m3, fold_m3c, fold_mp):
+    via_fill("via2", bar[0] + 0.36, bar[1] + 0.06, bar[2] - 0.36, bar[3] - 0.06)
+
+# Place the bias devices below the substrate tie
+# The NMOS have their gates on vdd and the PMOS on vss; each PMOS sits under its partner.
+rbpn = Mos("nmos", BIAS_WIDTH, RBPN_LENGTH, 1, DEVICE_X, BIAS_N_Y)
+rb3n = Mos("nmos", BIAS_WIDTH, RB3N_LENGTH, 1, rbpn.right + 0.8, BIAS_N_Y)
+rb2 = Mos("nmos", BIAS_WIDTH, RB2_LENGTH, 1, rb3n.right + 0.8, BIAS_N_Y)
+rbpp = Mos("pmos", BIAS_WIDTH, RBPP_LENGTH, 1, rbpn.x, BIAS_P_Y)
+rb3p = Mos("pmos", BIAS_WIDTH, RB3P_LENGTH, 1, rb3n.x, BIAS_P_Y)
+rb1 = Mos("pmos", BIAS_WIDTH, RB1_LENGTH, 1, rb2.right - island_width(1, RB1_LENGTH), BIAS_P_Y)
+NTAP_BIAS_X = rb2.x + 1.5
+ntap(NTAP_BIAS_X, BIAS_P_Y - 0.2, NTAP_BIAS_X + 1.0, BIAS_P_Y + 0.8)
+box("nwell", rbpp.x - 0.31, BIAS_P_Y - 0.44, rb1.right + 0.31, BIAS_P_Y + 1.04)
+
+# Tie the PMOS gates down to vss and the NMOS gates onto a vdd bar
+for device in (rbpp, rb3p, rb1):
+    pad = small_gate(device, below=True)
+    box("metal1", pad[0] + 0.17, VSS_LINE[0], pad[2] - 0.17, pad[3])
+VDD_BIAS = (BIAS_N_Y - 0.6, BIAS_N_Y - 0.2)
+for device in (rbpn, rb3n, rb2):
+    pad = small_gate(device, below=True)
+    via_fill("via1", pad[0], pad[1], pad[2], pad[3])
+box("metal2", rbpn.gates[0] - 0.3, VDD_BIAS[0], rb2.gates[0] + 0.3, VDD_BIAS[1])
+box("metal1", NTAP_BIAS_X + 0.35, BIAS_P_Y + 0.5, NTAP_BIAS_X + 0.65, VDD_BIAS[1])
+via_fill("via1", NTAP_BIAS_X + 0.35, VDD_BIAS[0], NTAP_BIAS_X + 0.65, VDD_BIAS[1])
+
+# Join each pair's sources straight up and its drains with a jog
+JOG = (BIAS_P_Y + 0.8, BIAS_P_Y + 1.06)
+for low, high in ((rbpp, rbpn), (rb3p, rb3n)):
+    box("metal1", low.strips[0] - 0.08, low.y, low.strips[0] + 0.08, high.y)
+    box("metal1", low.strips[1] - 0.08, low.y, low.strips[1] + 0.08, JOG[1])
+    box("metal1", low.strips[1] - 0.08, JOG[0], high.strips[1] + 0.08, JOG[1])
+    box("metal1", high.strips[1] - 0.08, JOG[0], high.strips[1] + 0.08, high.y)
+
+# Route g3 up to the sink's gate bar and along the bottom channel
+g3_x = rb3n.strips[0]
+strip_via(g3_x, BIAS_N_Y + 0.25)
+box("metal2", g3_x - 0.15, BIAS_N_Y + 0.1, g3_x + 0.15, g3_bar[3])
+strip_via(g3_x, BIAS_P_Y + 0.25)
+box("metal2", g3_x - 0.15, G3_LINE[0], g3_x + 0.15, BIAS_P_Y + 0.4)
+G3_PAD_X = cg3[2] + 1.3
+box("metal2", G3_PAD_X, G3_LINE[0], g3_x + 0.15, G3_LINE[1])
+box("metal2", G3_PAD_X, G3_LINE[0], G3_PAD_X + 0.4, 2.2)
+top_plate_pad(G3_PAD_X, 2.0, G3_PAD_X + 1.8, 3.8)
+box("topmetal1", cg3[2] - 1.0, 2.0, G3_PAD_X + 1.8, 3.8)
+
+# Route g2 up to M2's gate bar
+g2_x = rb2.strips[1]
+strip_via(g2_x, BIAS_N_Y + 0.25)
+box("metal2", g2_x - 0.15, BIAS_N_Y + 0.1, g2_x + 0.15, g2_bar[3])
+
+# Run vss along the bottom channel to XCG3's lower plate and up to the substrate tie
+VSS_X = rb2.right + 0.9
+box("metal1", cg3[2] - 0.05, VSS_LINE[0], VSS_X + 0.4, VSS_LINE[1])
+box("metal1", VSS_X, VSS_LINE[0], VSS_X + 0.4, PTAP_Y[0] + 0.5)
+stack(1, 5, cg3[2] - 0.05, VSS_LINE[0] - 0.15, cg3[2] + 0.55, VSS_LINE[1] + 0.15)
+
+# Route gp from both bias devices and XMP's gate onto XCCP's lower plate
+ccp_edge = ccp[2] + 0.6
+box("metal1", ccp_edge - 0.6, JOG[0] - 0.1, rbpp.strips[0] + 0.08, JOG[1] + 0.1)
+stack(1, 5, ccp_edge - 0.6, JOG[0] - 0.1, ccp_edge + 0.6, JOG[1] + 0.3)
+box("metal2", ccp_edge - 0.6, gp_bar[1], gp_bar[2], gp_bar[3])
+stack(2, 5, ccp_edge - 0.6, gp_bar[1] - 0.3, ccp_edge + 0.6, gp_bar[3] + 0.3)
 
 # Place the load resistors
-# RD3 on the even strips and RD1 on the odd ones, B A B A B A B A B about the axis,
-# with a dummy strip one pitch beyond each end.
-RES_Y = 20.5
+# RD1 (A) and RD3 (B) alternate A B A B A B A B about AXIS, with a shorted dummy strip one
+# pitch beyond each end. Both chains start from vdd at the outer strips and end at the bottom.
+AXIS = (m1.x + m1.right) / 2 - 5.0
 RES_PITCH = 2.0
-strip_x = [AXIS + RES_PITCH * (i - 4) for i in range(9)]
-dummy_x = [AXIS - 5 * RES_PITCH, AXIS + 5 * RES_PITCH]
+strip_x = [AXIS + RES_PITCH * (k - 3.5) for k in range(8)]
+dummy_x = [AXIS - 4.5 * RES_PITCH, AXIS + 4.5 * RES_PITCH]
 for center in strip_x + dummy_x:
-    place("rsil", {"w": "1u", "l": "31u"}, center - 0.5, RES_Y)
-top_y = RES_Y + 31.0
+    place("rsil", {"w": "1u", "l": f"{RD_UNIT:g}u"}, center - 0.5, RES_Y)
+top_y = RES_Y + RD_UNIT
 bottom_pad = (RES_Y - 0.7, RES_Y - 0.07)
 top_pad = (top_y + 0.07, top_y + 0.7)
 
@@ -347,168 +420,103 @@ def resistor_end(center, pad, metal3):
         box("metal3", center - 0.48, y1, center + 0.48, y2)
 
 
-for i in range(9):
-    resistor_end(strip_x[i], bottom_pad, metal3=i % 2 == 1 or i in (7, 8))
-    resistor_end(strip_x[i], top_pad, metal3=i % 2 == 1 or i == 0)
+A_STRIPS, B_STRIPS = [0, 2, 4, 6], [7, 5, 3, 1]
+for k in range(8):
+    resistor_end(strip_x[k], bottom_pad, metal3=k not in (3, 5))
+    resistor_end(strip_x[k], top_pad, metal3=k in A_STRIPS)
 
-# Short each dummy strip along its length and tie it to vdd
+# Short each dummy strip along its length
 # LVS drops a resistor whose ends share one net, so the dummies stay out of the schematic.
 for center in dummy_x:
-    resistor_end(center, bottom_pad, metal3=False)
-    resistor_end(center, top_pad, metal3=True)
+    resistor_end(center, bottom_pad, metal3=True)
+    resistor_end(center, top_pad, metal3=False)
     box("metal2", center - 0.3, bottom_pad[0], center + 0.3, top_pad[1])
 
-# Chain RD3: vdd, B1 top, B1-B2 bottom, B2-B3 top, B3-B4 bottom, B4-B5 top, B5 bottom is xn
-LOW_TRACK = (RES_Y - 1.9, RES_Y - 1.3)
-HIGH_TRACK = (top_y + 1.3, top_y + 1.9)
-for i, j, pad, track in ((0, 2, bottom_pad, LOW_TRACK), (4, 6, bottom_pad, LOW_TRACK),
-                         (2, 4, top_pad, HIGH_TRACK), (6, 8, top_pad, HIGH_TRACK)):
-    for k in (i, j):
-        box("metal2", strip_x[k] - 0.3, min(pad[0], track[0]), strip_x[k] + 0.3, max(pad[1], track[1]))
-    box("metal2", strip_x[i] - 0.3, track[0], strip_x[j] + 0.3, track[1])
-
-# Chain RD1: vdd, A1 bottom, A1-A2 top, A2-A3 bottom, A3-A4 top, A4 bottom is xp
-for i, j, pad in ((1, 3, top_pad), (3, 5, bottom_pad), (5, 7, top_pad)):
+# Chain RD1 on Metal3 at the pads: A1 top to A2, A2 bottom to A3, A3 top to A4
+for i, j, pad in ((0, 2, top_pad), (2, 4, bottom_pad), (4, 6, top_pad)):
     box("metal3", strip_x[i], pad[0], strip_x[j], pad[1])
 
-# Route the outputs
-# xp rises on Metal5 from M1's drains to A4, over the cascode row and d2.
-# xn runs from the cascode drains to the bleed and up to B5.
-stack(2, 5, strip_x[7] - 0.5, XP_TRACK[0], strip_x[7] + 0.5, XP_TRACK[1])
-box("metal5", strip_x[7] - 0.5, XP_TRACK[0], strip_x[7] + 0.5, bottom_pad[1])
-stack(3, 5, strip_x[7] - 0.48, bottom_pad[0], strip_x[7] + 0.48, bottom_pad[1])
-box("metal3", xn_left, XN_BAR[0], RIGHT + 8.0, XN_BAR[1])
-box("metal3", strip_x[8] - 0.5, XN_BAR[0], strip_x[8] + 0.5, bottom_pad[1])
+# Chain RD3 on Metal2 tracks beyond the pads: B1 top to B2, B2 bottom to B3, B3 top to B4
+LOW_TRACK = (RES_Y - 1.9, RES_Y - 1.3)
+HIGH_TRACK = (top_y + 1.3, top_y + 1.9)
+for i, j, pad, track in ((7, 5, top_pad, HIGH_TRACK), (5, 3, bottom_pad, LOW_TRACK), (3, 1, top_pad, HIGH_TRACK)):
+    for k in (i, j):
+        box("metal2", strip_x[k] - 0.3, min(pad[0], track[0]), strip_x[k] + 0.3, max(pad[1], track[1]))
+    box("metal2", strip_x[j] - 0.3, track[0], strip_x[i] + 0.3, track[1])
 
-# Place the bias devices at the bottom right
-BIAS_Y = 3.0
-rb3n = Mos("nmos", 0.5, 8, 1, RIGHT, BIAS_Y)
-rb3p = Mos("pmos", 0.5, 2, 1, RIGHT + 10.0, BIAS_Y)
-rb1 = Mos("pmos", 0.5, 4, 1, RIGHT + 14.0, BIAS_Y)
+# Feed vdd to A1, B1 and the dummies from a Metal4 bar under the array
+VDD_BAR = (RES_Y - 3.1, RES_Y - 2.3)
+VDD_X = dummy_x[0] - 1.5
+box("metal4", VDD_X, VDD_BAR[0], dummy_x[1] + 0.48, VDD_BAR[1])
+for left, right in ((dummy_x[0], strip_x[0]), (strip_x[7], dummy_x[1])):
+    box("metal4", VDD_X if left == dummy_x[0] else left - 0.48, VDD_BAR[0], right + 0.48, bottom_pad[1])
+    for center in (left, right):
+        via_fill("via3", center - 0.42, bottom_pad[0] + 0.06, center + 0.42, bottom_pad[1] - 0.06)
 
+# Drop xn from B4 and xp from A4 on Metal3
+xn_x, xp_x = strip_x[1], strip_x[6]
+box("metal3", xn_x - 0.5, xn_bar[1], xn_x + 0.5, bottom_pad[1])
+via_fill("via2", xn_x - 0.44, xn_bar[1] + 0.06, xn_x + 0.44, xn_bar[3] - 0.06)
+box("metal3", xp_x - 0.5, xp_bar[1], xp_x + 0.5, bottom_pad[1])
+via_fill("via2", xp_x - 0.44, xp_bar[1] + 0.06, xp_x + 0.44, xp_bar[3] - 0.06)
 
-def small_gate(device, below):
-    """Contacted poly pad at the middle of a long gate; return its Metal1 pad."""
-    center = (device.gates[0])
-    if below:
-        box("gatpoly", center - 0.3, device.y - 0.5, center + 0.3, device.y)
-        box("cont", center - 0.08, device.y - 0.43, center + 0.08, device.y - 0.27)
-        pad = (center - 0.3, device.y - 0.48, center + 0.3, device.y - 0.22)
-    else:
-        top_edge = device.y + device.height
-        box("gatpoly", center - 0.3, top_edge, center + 0.3, top_edge + 0.5)
-        box("cont", center - 0.08, top_edge + 0.27, center + 0.08, top_edge + 0.43)
-        pad = (center - 0.3, top_edge + 0.22, center + 0.3, top_edge + 0.48)
-    box("metal1", *pad)
-    return pad
+# Run vdd down the left of the array on Metal4, to XMP's n-well tie and the bias devices
+box("metal4", VDD_X, VDD_BIAS[0], VDD_X + 1.0, VDD_BUS[1])
+stack(1, 4, VDD_X, NTAP_MP_Y[0] + 0.1, VDD_X + 1.0, NTAP_MP_Y[1] - 0.1)
+stack(2, 4, VDD_X, VDD_BIAS[0], VDD_X + 1.0, VDD_BIAS[1])
+box("metal5", 0.0, VDD_BUS[0], cc2[2] + 0.6, VDD_BUS[1])
+via_fill("via4", VDD_X + 0.06, VDD_BUS[0] + 0.06, VDD_X + 0.94, VDD_BUS[1] - 0.06)
 
+# Route g1 from M1's gate bar onto XCC1's lower plate and down to XRB1
+G1_X = CHANNEL_X + 1.2
+box("metal2", g1_bar[0], g1_bar[1], cc1[0], g1_bar[3])
+stack(2, 5, G1_X, g1_bar[1] - 0.3, cc1[0] + 0.2, g1_bar[3] + 0.3)
+box("metal3", G1_X, rb1.y, G1_X + 0.4, g1_bar[3])
+strip_via(rb1.strips[1], BIAS_P_Y + 0.25)
+box("metal2", rb1.strips[1] - 0.15, BIAS_P_Y + 0.06, G1_X + 0.4, BIAS_P_Y + 0.44)
+via_fill("via2", G1_X, BIAS_P_Y + 0.06, G1_X + 0.4, BIAS_P_Y + 0.44)
 
-# Wire XRB3N: source g3 on the left, drain vg3 on the right, gate vdd above
-gate_rb3n = small_gate(rb3n, below=False)
-box("metal1", rb3n.strips[0] - 0.08, g3[1] - 0.04, rb3n.strips[0] + 0.08, BIAS_Y + 0.5)
-box("metal1", rb3n.strips[0] - 0.25, g3[1] - 0.04, rb3n.strips[0] + 0.08, g3[3] + 0.04)
-via_fill("via1", rb3n.strips[0] - 0.20, g3[1], rb3n.strips[0] + 0.03, g3[3])
+# Route g2 from M2's gate bar up the channel onto XCC2's lower plate
+G2_X = CHANNEL_X + 0.4
+box("metal2", g2_bar[0], g2_bar[1], G2_X + 0.4, g2_bar[3])
+via_fill("via2", G2_X, g2_bar[1], G2_X + 0.4, g2_bar[3])
+box("metal3", G2_X, g2_bar[1], G2_X + 0.4, cc2[1] + 0.4)
+stack(3, 5, G2_X, cc2[1] - 0.2, cc2[0] + 0.2, cc2[1] + 0.6)
 
-# Wire XRB3P: drain vg3 on the left, source g3 on the right, gate vss below
-gate_rb3p = small_gate(rb3p, below=True)
-box("metal1", rb3n.strips[1] - 0.08, BIAS_Y, rb3p.strips[0] + 0.08, BIAS_Y + 0.5)
-label("vg3", "metal1", rb3n.strips[1] + 0.2, BIAS_Y, rb3p.strips[0] - 0.2, BIAS_Y + 0.5)
-box("metal1", rb3p.strips[1] - 0.08, g3[1] - 0.04, rb3p.strips[1] + 0.08, BIAS_Y + 0.5)
-box("metal1", rb3p.strips[1] - 0.15, g3[1] - 0.04, rb3p.strips[1] + 0.15, g3[3] + 0.04)
-via_fill("via1", rb3p.strips[1] - 0.095, g3[1], rb3p.strips[1] + 0.095, g3[3])
-box("metal2", g3[0], g3[1] - 0.04, rb3p.strips[1] + 0.2, g3[3] + 0.04)
-box("metal1", gate_rb3p[0], 1.0, gate_rb3p[2], gate_rb3p[3])
-
-# Wire XRB1: source g1 on the left, drain vg1 on the right, gate vss below
-gate_rb1 = small_gate(rb1, below=True)
-box("metal1", gate_rb1[0], 1.0, gate_rb1[2], gate_rb1[3])
-G1_X = RIGHT + 13.1
-box("metal1", G1_X, BIAS_Y, rb1.strips[0] + 0.08, BIAS_Y + 0.5)
-stack(1, 3, G1_X - 0.1, BIAS_Y - 0.1, G1_X + 0.6, BIAS_Y + 0.6)
-box("metal3", G1_X - 0.1, BIAS_Y - 0.1, G1_X + 0.6, g1[3] + 0.04)
-box("metal2", g1[0], g1[1] - 0.04, G1_X + 0.6, g1[3] + 0.04)
-via_fill("via2", G1_X - 0.04, g1[1] - 0.04, G1_X + 0.54, g1[3] + 0.04)
-box("metal1", rb1.strips[1] - 0.08, BIAS_Y, rb1.strips[1] + 0.08, BIAS_Y + 1.2)
-label("vg1", "metal1", rb1.strips[1] - 0.08, BIAS_Y + 0.5, rb1.strips[1] + 0.08, BIAS_Y + 1.2)
-
-# Place the xn bleed above the bias devices
-MB_Y = 6.8
-mb = Mos("pmos", 80, 0.13, 16, RIGHT, MB_Y)
-vdd_mb = source_drain(mb, mb.strips[0::2], low=True)
-xn_mb = source_drain(mb, mb.strips[1::2], low=False)
-vbn = gate_bar(mb.gates, MB_Y)
-box("metal3", xn_mb[0] + 0.3, XN_BAR[0], xn_mb[2] - 0.3, xn_mb[3])
-via_fill("via2", xn_mb[0] + 0.36, xn_mb[1] + 0.06, xn_mb[2] - 0.36, xn_mb[3] - 0.06)
-
-# Draw the n-well and its ties
-box("nwell", RIGHT - 0.6, MB_Y - 1.3, RIGHT + 21.0, MB_Y + 5.6)
-box("nwell", RIGHT + 9.5, BIAS_Y - 0.5, RIGHT + 21.0, MB_Y - 1.3)
-ntap(RIGHT + 10.2, vdd_mb[1] - 0.01, RIGHT + 11.4, vdd_mb[3] + 0.01)
-ntap(RIGHT + 19.2, BIAS_Y - 0.2, RIGHT + 20.4, BIAS_Y + 1.0)
-box("metal2", vdd_mb[0], vdd_mb[1], RIGHT + 22.0, vdd_mb[3])
-via_fill("via1", RIGHT + 10.36, vdd_mb[1] + 0.1, RIGHT + 11.24, vdd_mb[3] - 0.1)
-box("metal1", RIGHT + 19.2, BIAS_Y - 0.2, RIGHT + 20.4, vdd_mb[3])
-via_fill("via1", RIGHT + 19.3, vdd_mb[1] + 0.1, RIGHT + 20.3, vdd_mb[3] - 0.1)
-
-# Tie XRB3N's gate to vdd
-box("metal1", gate_rb3n[0], gate_rb3n[1], RIGHT + 9.2, gate_rb3n[3])
-box("metal1", RIGHT + 8.9, gate_rb3n[1], RIGHT + 9.2, vdd_mb[3])
-via_fill("via1", RIGHT + 8.955, vdd_mb[1] + 0.1, RIGHT + 9.145, vdd_mb[3] - 0.1)
-
-# Distribute vdd on Metal5 along the top and down the right edge
-VDD_BUS = (54.0, 55.4)
-box("metal5", 0.0, VDD_BUS[0], RIGHT + 22.0, VDD_BUS[1])
-box("metal5", RIGHT + 20.6, vdd_mb[1], RIGHT + 22.0, VDD_BUS[1])
-stack(2, 5, RIGHT + 20.6, vdd_mb[1], RIGHT + 22.0, vdd_mb[3])
-# Feed B1's top end
-box("metal3", strip_x[0] - 0.5, top_pad[0], strip_x[0] + 0.5, VDD_BUS[1])
-stack(3, 5, strip_x[0] - 0.5, VDD_BUS[0], strip_x[0] + 0.5, VDD_BUS[1])
-# Feed the dummy strips' top ends
-box("metal2", dummy_x[0], top_pad[0], strip_x[0], top_pad[1])
-box("metal3", dummy_x[1] - 0.5, top_pad[0], dummy_x[1] + 0.5, VDD_BUS[1])
-stack(3, 5, dummy_x[1] - 0.5, VDD_BUS[0], dummy_x[1] + 0.5, VDD_BUS[1])
-# Feed A1's bottom end
-box("metal3", AXIS - 10.6, bottom_pad[0], strip_x[1] + 0.48, bottom_pad[1])
-box("metal4", AXIS - 10.6, bottom_pad[0], AXIS - 9.6, VDD_BUS[1])
-via_fill("via3", AXIS - 10.54, bottom_pad[0] + 0.06, AXIS - 9.66, bottom_pad[1] - 0.06)
-via_fill("via4", AXIS - 10.54, VDD_BUS[0] + 0.06, AXIS - 9.66, VDD_BUS[1] - 0.06)
+# Route d2 from the bar over M2C onto XCC1's upper plate
+D2_PAD_X = CHANNEL_X + 2.0
+top_plate_pad(D2_PAD_X, D2_BAR[0], D2_PAD_X + 1.8, D2_BAR[0] + 1.8)
+box("topmetal1", D2_PAD_X, D2_BAR[0], cc1[0] + 1.0, D2_BAR[0] + 1.8)
 
 # Place the booster load along the top, vdd at its left end and d2 at its right end
-RL_Y = 56.6
-place("rsil", {"w": "1u", "l": "130u"}, 131.5, RL_Y, rotation=90)
-rl_left, rl_right = 1.5, 131.5
+rl_right = cc1[2] - 1.5
+rl_left = rl_right - RL_LENGTH
+place("rsil", {"w": "1u", "l": f"{RL_LENGTH:g}u"}, rl_right, RL_Y, rotation=90)
 stack(1, 5, rl_left - 1.3, VDD_BUS[0], rl_left - 0.07, VDD_BUS[1])
 box("metal1", rl_left - 1.3, VDD_BUS[0], rl_left - 0.07, RL_Y + 1.0)
+box("metal1", rl_right + 0.07, VDD_BUS[0], rl_right + 1.9, RL_Y + 1.0)
+top_plate_pad(rl_right + 0.07, VDD_BUS[0], rl_right + 1.9, VDD_BUS[1] + 0.4, low=1)
+box("topmetal1", rl_right - 0.2, cc1[3] - 1.0, rl_right + 1.9, VDD_BUS[1] + 0.4)
 
-# Route d2 to M2C's drain, the right end of RL and XCC1's top plate
-box("metal4", CC1_RIGHT + 0.7, D2_BAR[0], rl_right + 1.0, D2_BAR[1])
-stack(1, 4, rl_right + 0.07, D2_BAR[0], rl_right + 1.0, D2_BAR[1])
-box("metal1", rl_right + 0.07, D2_BAR[0], rl_right + 1.0, RL_Y + 1.0)
-middle = (D2_BAR[0] + D2_BAR[1]) / 2
-box("metal5", CC1_RIGHT + 0.7, middle - 1.3, CC1_RIGHT + 2.9, middle + 1.3)
-via_fill("via4", CC1_RIGHT + 0.76, D2_BAR[0] + 0.06, CC1_RIGHT + 2.84, D2_BAR[1] - 0.06)
-box("topmetal1", CC1_RIGHT - 3.0, middle - 1.3, CC1_RIGHT + 2.9, middle + 1.3)
-via_fill("topvia1", CC1_RIGHT + 1.12, middle - 0.88, CC1_RIGHT + 2.48, middle + 0.88)
-
-# Route g1 onto XCC1's bottom plate
-box("metal5", CC1_RIGHT - 1.0, g1[1] - 0.5, CC1_RIGHT + 1.6, g1[3] + 0.5)
-stack(2, 5, CC1_RIGHT, g1[1] - 0.5, CC1_RIGHT + 1.6, g1[3] + 0.5)
-box("metal2", CC1_RIGHT, g1[1] - 0.04, g1[2], g1[3] + 0.04)
-
-# Route g3 onto XCC3's bottom plate, under XCC1
-box("metal5", CC3_RIGHT - 3.0, 1.6, CC3_RIGHT, CAP_Y + 0.5)
-stack(2, 5, CC3_RIGHT - 3.0, 1.6, CC3_RIGHT - 0.5, 3.4)
-box("metal2", CC3_RIGHT - 3.0, g3[1] - 0.04, g3[0], g3[3] + 0.04)
+# Join inb across the column, from XCCP's upper plate to XCC2's
+INB_STRAP = (cc2[1] + 10.0, cc2[1] + 12.5)
+box("topmetal1", ccp[2] - 1.0, INB_STRAP[0], cc2[0] + 1.0, INB_STRAP[1])
 
 # Label the ports
-label("vss", "metal1", dummyc_left.x - 0.9, 0.6, dummyc_left.x - 0.1, 1.4)
+label("vss", "metal1", VSS_X, 1.0, VSS_X + 0.4, 2.0)
 label("vdd", "metal5", 10.0, VDD_BUS[0], 12.0, VDD_BUS[1])
-label("in", "metal2", m1_left, IN_TRACK[0], m1_left + 1.0, IN_TRACK[1])
-label("xp", "metal2", m1_left, XP_TRACK[0], m1_left + 1.0, XP_TRACK[1])
-label("xn", "metal3", strip_x[8] - 0.5, 14.0, strip_x[8] + 0.5, 15.0)
-label("inb", "topmetal1", 20.0, 20.0, 24.0, 24.0)
-label("vc", "metal2", vc[0], vc[1] - 0.04, vc[0] + 0.6, vc[3] + 0.04)
-label("vbn", "metal1", vbn[0], vbn[1], vbn[0] + 0.6, vbn[3])
+label("in", "metal2", in_bar[0], in_bar[1], in_bar[0] + 1.0, in_bar[3])
+box("topmetal1", ccp[0] + 20.0, ccp[1] + 20.0, ccp[0] + 24.0, ccp[1] + 24.0)
+label("inb", "topmetal1", ccp[0] + 20.0, ccp[1] + 20.0, ccp[0] + 24.0, ccp[1] + 24.0)
+label("xp", "metal3", xp_x - 0.5, RES_Y - 6.0, xp_x + 0.5, RES_Y - 5.0)
+label("xn", "metal3", xn_x - 0.5, RES_Y - 6.0, xn_x + 0.5, RES_Y - 5.0)
+label("vc", "metal2", vc_bar[0], vc_bar[1], vc_bar[0] + 0.6, vc_bar[3])
+for device in (rb1, rb2):
+    box("metal1", device.strips[0] - 0.08, device.y, device.strips[0] + 0.08, device.top)
+label("vg1", "metal1", rb1.strips[0] - 0.08, rb1.y, rb1.strips[0] + 0.08, rb1.top)
+label("vg2", "metal1", rb2.strips[0] - 0.08, rb2.y, rb2.strips[0] + 0.08, rb2.top)
+label("vg3", "metal1", rb3n.strips[1] - 0.08, JOG[1], rb3n.strips[1] + 0.08, rb3n.y)
+label("vgp", "metal1", rbpn.strips[1] - 0.08, JOG[1], rbpn.strips[1] + 0.08, rbpn.y)
 
 # Write the GDS
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
