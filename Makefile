@@ -14,7 +14,7 @@ KLAYOUT_RUN = if [ -n "$(PYTHON_EXE)" ] && [ -x "$(PYTHON_EXE)" ]; then \
 	  echo "make: neither PYTHON_EXE nor klayout is available to run $(1)" >&2; exit 1; \
 	fi
 
-.PHONY: all signoff test pytest layout layout-plot model model-params model-prbs model-linearity stimulus sim margins null-probe crossings plots tester-figures clean
+.PHONY: all signoff test pytest layout layout-plot model model-params model-prbs model-linearity stimulus sim margins null-probe crossings plots tester-figures tester-exit clean
 
 all: signoff
 
@@ -108,6 +108,28 @@ TESTER_CORES ?= 8
 tester-figures: layout
 	$(PYTHON) measure/tester_figures.py run --cores $(TESTER_CORES) $(TESTER_JOBS)
 	$(PYTHON) measure/tester_figures.py report
+
+# Run the recovery from test mode at the three corners at once, one ngspice thread each, into
+# build/tester_exit/; EXIT_SCHEMATIC= runs it on the extracted core instead of the schematic
+EXIT_SCHEMATIC ?= --schematic
+EXIT_CONFIG = build/tester_exit/tester_exit.toml
+EXIT_CORNERS = tt ss_cold ff_hot
+EXIT_RECORDS = $(foreach stay,20 60 1000 6000,$$SIGNOFF_DIR/exit_$(stay).txt)
+tester-exit: $(if $(EXIT_SCHEMATIC),,layout)
+	@mkdir -p $(dir $(EXIT_CONFIG))
+	@printf '%s\n' '# scratch configuration written by make tester-exit' 'include = "signoff/probalun.toml"' '' \
+	  '[[bench]]' 'name = "tester_exit"' 'deck = "benches/tester_exit.sp"' \
+	  'post = "python3 measure/recovery.py $(EXIT_RECORDS) --bands 1e-3,2e-3"' > $(EXIT_CONFIG)
+	@echo "== commit $$(git rev-parse --short HEAD)"; git status --short cells benches signoff
+	@pids=""; \
+	for corner in $(EXIT_CORNERS); do \
+	  echo "== signoff sim $(EXIT_CONFIG) tester_exit --corner $$corner $(EXIT_SCHEMATIC) -j 1"; \
+	  signoff sim $(EXIT_CONFIG) tester_exit --corner $$corner $(EXIT_SCHEMATIC) -j 1 \
+	    --out build/tester_exit/$$corner > build/tester_exit/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(EXIT_CORNERS); do cat build/tester_exit/$$corner.log; done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-* probalun recovery from test mode, writes exit_20.txt exit_60.txt
+* probalun recovery from test mode
 .include fixture.sp
 .param iph=200u
 Iph vdd in dc {iph}
@@ -23,11 +23,11 @@ let vfull = @vdd[dc]
 set supply = "$&vfull"
 let healthy = (abs(normal_mv) lt 20) & (integrator_v gt 0.1) & (integrator_v lt 1.0)
 
-* Each stay starts again from the normal-mode operating point, so the two records do not
-* share a history. Numbers that must outlive a plot are kept in variables, because every
-* tran opens a new plot and leaves the vectors of the last one behind.
+* Stays of 20 us, 60 us, 1 ms and the 6 ms of a whole tester sequence, each from the
+* normal-mode operating point and recorded for 400 us after the release. Numbers that must
+* outlive a plot are kept in variables, because every tran opens a new plot.
 if healthy
-  foreach stay 1000 3000 6000
+  foreach stay 20 60 1000 6000
     let release_start = 1e-6 + $stay * 1e-6
     let release_end = release_start + 1e-9
     let tstop = release_start + 400e-6

@@ -23,7 +23,7 @@ XCG1 vg1 vss cap_cmim w=20u l=20u
 
 * cascode gate
 XMPC vc bp_core vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.64p ad=4.64p ps=32.58u pd=32.58u
-* a diode at M3C's density over a triode device whose drop sets the fold level
+* a diode at M3C's density over a triode device whose drop sets the fold level, about 0.4 V
 XMCD vc vc vcs vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.7p ad=0.7p ps=5.38u pd=5.38u
 XMCT vcs vc vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
 XCVC vc vss cap_cmim w=20u l=20u
@@ -42,7 +42,7 @@ XMRX nr refg vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4
 XCRG refg vss cap_cmim w=40u l=40u
 
 * PMOS balun bias
-* two copies into a PMOS diode at the balun device's density, a mirror of 18
+* two copies into a PMOS diode at the balun device's density, a mirror of about 15
 XMRX2 vgp refg vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMRX3 vgp refg vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMPD vgp vgp vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.31p ad=1.31p ps=9.58u pd=9.58u
@@ -50,7 +50,7 @@ XCGP vgp vdd cap_cmim w=20u l=20u
 
 * booster bias
 * a PMOS copy of the balun bias into a diode at M2's density
-XMP2 vg2 vgp vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.58u pd=3.58u
+XMP2 vg2 vgp vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.23p ad=0.23p ps=2.18u pd=2.18u
 XM2R vg2 vg2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XCG2 vg2 vss cap_cmim w=20u l=20u
 

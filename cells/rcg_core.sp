@@ -21,26 +21,28 @@ XRD3C xn2 xn3 vss rsil w=1u l=31u
 XRD3D xn3 xn vss rsil w=1u l=31u
 
 * booster
-* I2 about 120 uA from its density replica; A = gm2 RL about 1
+* I2 about 70 uA from its density replica, A = gm2 RL about 0.5
 XM2 d2c g2 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=0.87p ad=0.87p ps=8.58u pd=8.58u
 XM2C d2 vc d2c vss sg13_lv_nmos w=6u l=0.13u ng=2 as=0.87p ad=0.87p ps=8.58u pd=8.58u
 XRL vdd d2 vss rsil w=1u l=130u
-* bottom plate on the gate; 1 pF against M2's gate and a 0.3 to 1 MHz corner
+* bottom plate on the gate; 1 pF against M2's gate, corner 0.4 to 0.9 MHz
 XCC2 inb g2 cap_cmim w=26u l=26u
 XRB2 vg2 vdd g2 vss sg13_lv_nmos w=0.5u l=16u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * PMOS balun device into the fold
-* gm_p = (A + 1) gm1 at 13 uA/um, where its HD2 on v_in mirrors M1's
+* gm_p = (A + 1) gm1 at 11 uA/um and gm/Id 10, where its current's curvature on v_in
+* mirrors M1's: the centre of the five corners' nulls (make null-probe)
 XMP fold gp vdd vdd sg13_lv_pmos w=60u l=0.13u ng=20 as=8.7p ad=8.7p ps=120.6u pd=120.6u
-* bottom plate on the gate; passes 0.96 of v_in against the PMOS gate
+* bottom plate on the gate; passes 0.95 to 0.97 of v_in against the PMOS gate
 XCCP inb gp cap_cmim w=48u l=48u
-* gate DC from its rsil-referred replica, corner 0.3 to 1 MHz
+* gate DC from its rsil-referred replica, corner 1.3 to 1.6 MHz
 XRBPN vgp vdd gp vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XRBPP vgp vss gp vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * fold sink and cascode
-* The sink carries Ip plus RD3's current, about 1.1 mA. L = 1 um at Vov 0.25 V keeps its
-* channel noise, which reaches xn uncancelled, low, and its Vdsat under the fold level.
+* The sink carries Ip plus RD3's current, about 1.1 mA. L = 1 um at a Vov of about 0.25 V
+* keeps its channel noise, which reaches xn uncancelled, low, and its Vdsat under the fold
+* level of 0.33 V (ss_cold) to 0.50 V (ff_hot).
 XM3 fold g3 vss vss sg13_lv_nmos w=80u l=1u ng=16 as=11.6p ad=11.6p ps=161u pd=161u
 XM3C xn vc fold vss sg13_lv_nmos w=48u l=0.13u ng=16 as=6.96p ad=6.96p ps=66.32u pd=66.32u
 * gate DC from the common-mode servo through 50 to 140 kOhm, held by the capacitor

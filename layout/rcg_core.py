@@ -213,15 +213,19 @@ def ntap(x1, y1, x2, y2):
 
 
 def mim(side, x, y):
-    """Place a cap_cmim with its MIM at (x, y); return the MIM box. TopMetal1 is the first terminal."""
-    place("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, x, y)
-    return (x, y, x + side, y + side)
+    """Place a cap_cmim with its MIM at (x, y); return the MIM box and its TopMetal1 plate.
+
+    TopMetal1 is the schematic's first terminal. The PCell sets the plate's inset by its
+    TopVia1 grid, so it is read back rather than assumed.
+    """
+    cell = place("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, x, y)
+    plate = cell.dbbox_per_layer(layer("topmetal1")).moved(x, y)
+    return (x, y, x + side, y + side), (plate.left, plate.bottom, plate.right, plate.top)
 
 
 # Set the floorplan
 GAP = 0.21           # between diffusion islands, so every gate stays on the 0.51 um grid
 CAP_Y = 0.6          # lower edge of every MIM; the bottom channel runs under the caps
-DEVICE_X = 86.0      # left edge of the fold sink
 VSS_LINE = (0.2, 0.6)
 G3_LINE = (1.0, 1.4)
 BIAS_P_Y = 2.2
@@ -234,8 +238,9 @@ VDD_BUS = (60.7, 62.1)
 RL_Y = 62.8
 
 # Place XCG3 at the far left and XCCP next to the PMOS
-cg3 = mim(CG3_SIDE, 0.6, CAP_Y)
-ccp = mim(CCP_SIDE, cg3[2] + 4.5, CAP_Y)
+cg3, cg3_plate = mim(CG3_SIDE, 0.6, CAP_Y)
+ccp, ccp_plate = mim(CCP_SIDE, cg3[2] + 4.7, CAP_Y)
+DEVICE_X = ccp[2] + 2.9
 
 # Place the fold sink, with g3 below and fold on Metal2 along its upper half
 m3 = Mos("nmos", M3_FINGERS * M3_FINGER, M3_LENGTH, M3_FINGERS, DEVICE_X, ROW_Y)
@@ -265,8 +270,8 @@ for device in (dummy_left, dummy_right):
 ptap(DEVICE_X - 0.4, PTAP_Y[0], dummy_right.right + 0.5, PTAP_Y[1])
 
 # Place XCC1 and XCC2 beyond the routing channel, by M1 and M2
-cc1 = mim(CC1_SIDE, CHANNEL_X + 5.2, CAP_Y)
-cc2 = mim(CC2_SIDE, cc1[0], cc1[3] + 1.8)
+cc1, cc1_plate = mim(CC1_SIDE, CHANNEL_X + 5.2, CAP_Y)
+cc2, cc2_plate = mim(CC2_SIDE, cc1[0], cc1[3] + 1.8)
 
 # Contact g2 below the row and g1 above it
 g2_pads = [contacted_gates(device, [inner]) for device, outer, inner in m2_halves]
@@ -343,8 +348,8 @@ rbpp = Mos("pmos", BIAS_WIDTH, RBPP_LENGTH, 1, rbpn.x, BIAS_P_Y)
 rb3p = Mos("pmos", BIAS_WIDTH, RB3P_LENGTH, 1, rb3n.x, BIAS_P_Y)
 rb1 = Mos("pmos", BIAS_WIDTH, RB1_LENGTH, 1, rb2.right - island_width(1, RB1_LENGTH), BIAS_P_Y)
 NTAP_BIAS_X = rb2.x + 1.5
-ntap(NTAP_BIAS_X, BIAS_P_Y - 0.2, NTAP_BIAS_X + 1.0, BIAS_P_Y + 0.8)
-box("nwell", rbpp.x - 0.31, BIAS_P_Y - 0.44, rb1.right + 0.31, BIAS_P_Y + 1.04)
+ntap(NTAP_BIAS_X, BIAS_P_Y - 0.35, NTAP_BIAS_X + 1.0, BIAS_P_Y + 0.65)
+box("nwell", rbpp.x - 0.31, BIAS_P_Y - 0.59, rb1.right + 0.31, BIAS_P_Y + 0.89)
 
 # Tie the PMOS gates down to vss and the NMOS gates onto a vdd bar
 for device in (rbpp, rb3p, rb1):
@@ -376,7 +381,7 @@ G3_PAD_X = cg3[2] + 1.3
 box("metal2", G3_PAD_X, G3_LINE[0], g3_x + 0.15, G3_LINE[1])
 box("metal2", G3_PAD_X, G3_LINE[0], G3_PAD_X + 0.4, 2.2)
 top_plate_pad(G3_PAD_X, 2.0, G3_PAD_X + 1.8, 3.8)
-box("topmetal1", cg3[2] - 1.0, 2.0, G3_PAD_X + 1.8, 3.8)
+box("topmetal1", cg3_plate[2] - 1.0, 2.0, G3_PAD_X + 1.8, 3.8)
 
 # Route g2 up to M2's gate bar
 g2_x = rb2.strips[1]
@@ -486,7 +491,7 @@ stack(3, 5, G2_X, cc2[1] - 0.2, cc2[0] + 0.2, cc2[1] + 0.6)
 # Route d2 from the bar over M2C onto XCC1's upper plate
 D2_PAD_X = CHANNEL_X + 2.0
 top_plate_pad(D2_PAD_X, D2_BAR[0], D2_PAD_X + 1.8, D2_BAR[0] + 1.8)
-box("topmetal1", D2_PAD_X, D2_BAR[0], cc1[0] + 1.0, D2_BAR[0] + 1.8)
+box("topmetal1", D2_PAD_X, D2_BAR[0], cc1_plate[0] + 1.0, D2_BAR[0] + 1.8)
 
 # Place the booster load along the top, vdd at its left end and d2 at its right end
 rl_right = cc1[2] - 1.5
@@ -496,11 +501,11 @@ stack(1, 5, rl_left - 1.3, VDD_BUS[0], rl_left - 0.07, VDD_BUS[1])
 box("metal1", rl_left - 1.3, VDD_BUS[0], rl_left - 0.07, RL_Y + 1.0)
 box("metal1", rl_right + 0.07, VDD_BUS[0], rl_right + 1.9, RL_Y + 1.0)
 top_plate_pad(rl_right + 0.07, VDD_BUS[0], rl_right + 1.9, VDD_BUS[1] + 0.4, low=1)
-box("topmetal1", rl_right - 0.2, cc1[3] - 1.0, rl_right + 1.9, VDD_BUS[1] + 0.4)
+box("topmetal1", cc1_plate[2] - 2.0, cc1_plate[3] - 1.0, cc1_plate[2], VDD_BUS[1] + 0.4)
 
 # Join inb across the column, from XCCP's upper plate to XCC2's
 INB_STRAP = (cc2[1] + 10.0, cc2[1] + 12.5)
-box("topmetal1", ccp[2] - 1.0, INB_STRAP[0], cc2[0] + 1.0, INB_STRAP[1])
+box("topmetal1", ccp_plate[2] - 1.0, INB_STRAP[0], cc2_plate[0] + 1.0, INB_STRAP[1])
 
 # Label the ports
 label("vss", "metal1", VSS_X, 1.0, VSS_X + 0.4, 2.0)
@@ -512,7 +517,7 @@ label("xp", "metal3", xp_x - 0.5, RES_Y - 6.0, xp_x + 0.5, RES_Y - 5.0)
 label("xn", "metal3", xn_x - 0.5, RES_Y - 6.0, xn_x + 0.5, RES_Y - 5.0)
 label("vc", "metal2", vc_bar[0], vc_bar[1], vc_bar[0] + 0.6, vc_bar[3])
 for device in (rb1, rb2):
-    box("metal1", device.strips[0] - 0.08, device.y, device.strips[0] + 0.08, device.top)
+    box("metal1", device.strips[0] - 0.13, device.y, device.strips[0] + 0.13, device.top)
 label("vg1", "metal1", rb1.strips[0] - 0.08, rb1.y, rb1.strips[0] + 0.08, rb1.top)
 label("vg2", "metal1", rb2.strips[0] - 0.08, rb2.y, rb2.strips[0] + 0.08, rb2.top)
 label("vg3", "metal1", rb3n.strips[1] - 0.08, JOG[1], rb3n.strips[1] + 0.08, rb3n.y)
