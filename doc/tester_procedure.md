@@ -16,9 +16,10 @@ vref_t and supply currents are those of a working part.
 
 Every figure below names the run that made it. The corner runs simulate the drawn rcg_core
 extracted with its wiring capacitance and every other block as its schematic ("extracted"
-below). The mismatch samples and the failing parts ran on the schematic. All runs and their
-commands are listed under Runs at the end. `make tester-figures` repeats them and writes every
-figure into `doc/tester_figures.md`, which this procedure quotes.
+below). The mismatch samples, the failing parts and the recovery from test mode ran on the
+schematic. All runs and their commands are listed under Runs at the end. `make tester-figures`
+repeats all but the recovery and writes their figures into `doc/tester_figures.md`, which this
+procedure quotes.
 
 ## Pin states
 
@@ -51,7 +52,8 @@ figure below use.
    differential output for 30 us; clock at 25 MHz, wait 30 us, average for 30 us. The step is
    the mean of the 16 differences (on less off). Read the vref_t pin current with the clock on.
 4. Repeat step 3 at 50 and at 100 MHz.
-5. Hold tclk low and release test_en and inj_en.
+5. Hold tclk low and release test_en and inj_en. Wait at least 250 us before any normal-mode
+   test.
 
 The clock-off mean V0 is the mean of every clock-off average, and the mean at rate f is
 V0 plus the step at f. The whole sequence takes about 6 ms after the supply has settled.
@@ -119,6 +121,42 @@ each difference rejects the noise below its own rate: 16 cycles give 60 to 61 uV
 largest residual of the line fit carries 0.838 times the noise of one step, so with 16 cycles
 three sigma of the line error is 0.31 % of the settled step at tt and 0.40 % at ff_hot, where
 the step is smallest. One pair per rate would give 1.3 to 1.7 %, too close to the criterion.
+
+## Leaving test mode
+
+When test_en is released, the sink leaves the fixed 400 uA and the DC loop takes it back with
+its integrator starting from vss. The differential output first moves further from its
+normal-mode value for a few microseconds, then falls through that value into a dip and settles
+back. The recovery was simulated with 200 uA of DC photocurrent (`tester_exit`, on the
+schematic). The part starts settled in normal mode, test_en is asserted through its 1 kOhm and
+held for a stay of 20 us, 60 us, 1 ms or 6 ms (a whole sequence), and then released. inj_en and
+tclk are held low throughout. The injector cannot dump while tclk is low, so the state of
+inj_en does not matter here.
+
+| corner | stay | peak (mV) | peak after (us) | dip (mV) | dip after (us) | within 1 mV after (us) | within 2 mV after (us) |
+|---|---|---|---|---|---|---|---|
+| tt | 20 us | 602.0 | 4.9 | -36.0 | 50.5 | 75.6 | 63.1 |
+| tt | 60 us | 632.6 | 1.5 | -87.2 | 56.9 | 87.1 | 84.3 |
+| tt | 6 ms | 633.7 | 1.5 | -271.7 | 87.6 | 136.0 | 133.6 |
+| ss_cold | 20 us | 527.0 | 1.7 | -112.9 | 68.7 | 101.1 | 98.5 |
+| ss_cold | 60 us | 527.5 | 1.7 | -195.1 | 90.5 | 134.8 | 132.4 |
+| ss_cold | 6 ms | 527.6 | 1.7 | -220.8 | 127.9 | 190.5 | 188.0 |
+| ff_hot | 20 us | 498.2 | 7.4 | -8.7 | 46.1 | 58.3 | 56.4 |
+| ff_hot | 60 us | 516.0 | 7.0 | -8.8 | 46.2 | 58.4 | 56.5 |
+| ff_hot | 6 ms | 516.2 | 6.9 | -8.8 | 46.2 | 58.4 | 56.5 |
+
+Peak and dip are the highest and lowest differential output after the release, and every time
+is counted from the release. The settling times are those after which the output stays within
+1 mV, or 2 mV, of its normal-mode value (0.28 mV at tt, 0.20 mV at ss_cold and 0.50 mV at
+ff_hot). The 2 mV band is a tenth of the offset row's 20 mV limit. It is reached 1.9 to 12.4 us
+sooner, so the 1 mV band sets the wait.
+
+The dip deepens the longer the part stays in test mode. A 1 ms stay gives the same figures as
+6 ms to within 0.03 mV and 0.01 us at every corner, so a longer sequence needs no longer wait.
+After 20 and 60 us the dip is deepest at ss_cold, but after 1 ms or more it is deepest at tt.
+Settling is slowest at ss_cold for every stay, 190.5 us after the 6 ms of a sequence, and the
+250 us of step 5 covers that with about 30 % to spare. These runs used 200 uA only, and other
+photocurrents were not simulated.
 
 ## Expected readings
 
@@ -220,6 +258,7 @@ clock-off reading to about 418 mV, far above its window, and halves the step.
 | long records | `signoff sim build/tester/tester.toml tester_long --corner C --samples 0 --at fclk=F` for F = 25, 50 and 100 MHz | extracted |
 | long record, schematic | `signoff sim build/tester/tester.toml tester_long --corner tt --schematic` (100 MHz) | schematic |
 | failing parts | `signoff sim build/tester/fault_NAME.toml testmode --corner tt --schematic --samples 0` | schematic |
+| leaving test mode | `make tester-exit`, which runs `signoff sim build/tester_exit/tester_exit.toml tester_exit --corner C --schematic -j 1` for C = tt, ss_cold, ff_hot | schematic |
 
 `make tester-figures` writes the scratch configurations under `build/tester/` from
 `signoff/probalun.toml` and the locked limits, runs every job (about three hours on eight cores,
@@ -232,3 +271,10 @@ which adds the 16 to 20 us window. No cell and no other testbench changed betwee
 The first extracted long records ran under signoff's 120-minute limit, and the 100 MHz ones hit
 it at all three corners, so the 100 MHz figures come from reruns under a 240-minute limit; the run
 folders in `doc/tester_figures.md` say which run each figure came from.
+
+The figures under Leaving test mode are not in `doc/tester_figures.md`. They come from
+`make tester-exit` at commit c8471f0, with no local changes in `cells/` or `benches/`, and ran on
+the schematic because the drawn core was being redrawn at the time. `make tester-exit` writes
+`build/tester_exit/tester_exit.toml`, which includes `signoff/probalun.toml` and adds the
+`tester_exit` testbench, and runs the three corners at once in about 3 minutes.
+`EXIT_SCHEMATIC=` runs them on the extracted core.
