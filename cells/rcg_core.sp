@@ -21,7 +21,7 @@ XRD3C xn2 xn3 vss rsil w=1u l=31u
 XRD3D xn3 xn vss rsil w=1u l=31u
 
 * booster
-* I2 about 70 uA from its density replica, A = gm2 RL about 0.5
+* I2 about 50 uA from its density replica, A = gm2 RL about 0.5
 XM2 d2c g2 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=0.87p ad=0.87p ps=8.58u pd=8.58u
 XM2C d2 vc d2c vss sg13_lv_nmos w=6u l=0.13u ng=2 as=0.87p ad=0.87p ps=8.58u pd=8.58u
 XRL vdd d2 vss rsil w=1u l=130u
