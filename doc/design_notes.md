@@ -5,6 +5,74 @@ from schematic netlists: `signoff sim signoff/probalun.toml BENCH` runs of the t
 or the block's own scratch testbench while it was designed, unless the entry says otherwise.
 The final figures are those of `signoff run signoff/probalun.toml` in the README.
 
+## rcg_core, folded balun
+
+The balun device is a PMOS (XMP, 60 um at L = 0.13 um) whose gate XCCP couples from `in`, so
+its current falls when v_in rises, as M1's does. Its drain feeds the fold node, the source of
+the cascode M3C, and M3C carries the signal up to xn. M3 stays under the fold as a DC sink of
+about 1.06 mA (Ip plus RD3's current), its gate held by the common-mode servo and a capacitor to
+vss. The booster M2 has its own coupling capacitor XCC2 and its own bias. RD3 equals RD1 (four
+units each), and the xn bleed is gone. Ip and I2 come from a reference current of 0.32 vdd over
+an rsil resistor (`core_bias`), mirrored, so Ip / I1 is a device ratio at every corner and
+crossing.
+
+Before the fold, M1's inverse law on v_in and the NMOS balun's forward law bent xn the same way,
+and xn's HD2 of about 8.7 % set a differential THD of 4.27 % at tt on the extracted core. The
+PMOS's law on v_in has the sign of M1's, so at one current density its curvature cancels M1's
+instead of adding to it.
+
+### The null
+
+`make null-probe CORNER=C` runs `benches/null_probe.sp` on the schematic with the DC loop and the
+common-mode servo frozen at their 200 uA operating point. A 10 MHz sine sweeps the photocurrent
+over 0 to 400 uA, which is slow against the core's 1 GHz poles and fast against the 0.3 to
+1.6 MHz coupling corners. `measure/null_probe.py` fits xp, xn and xp - xn with a cubic in the
+photocurrent and prints the signed HD2 and HD3 of a full-scale sine, while the width of the
+PMOS's replica diode XMPD is stepped from 0.8 to 1.45 times its drawn 4.65 um (a wider replica
+lowers the PMOS's current density at the same reference current). The runs below are at commit
+bcd9396 (schematic).
+
+| corner | density at the null (uA/um) | replica scale at the null | differential HD2 at the drawn replica (%) | xn/xp at the drawn replica |
+|---|---|---|---|---|
+| tt | 11.04 | 0.97 | -0.068 | 0.995 |
+| ss_cold | 11.00 | 0.88 | -0.247 | 0.967 |
+| ff_hot | 10.95 | 1.08 | +0.143 | 1.015 |
+| sf | 11.60 | 0.94 | -0.121 | 1.001 |
+| fs | 10.77 | 0.97 | -0.067 | 0.976 |
+
+The null sits at 10.8 to 11.6 uA/um (gm/Id about 10) at every corner, in strong inversion, and
+the replica scale that reaches it spans 0.88 to 1.08. The drawn replica is at 1.0, within 2 % of
+the centre of that spread. xp's own HD2 is -0.11 to -0.14 % on this probe. The differential HD3 is
+0.20 to 0.23 % at the drawn replica and moves little with the density (0.14 to 0.29 % over the
+steps).
+
+### Failures on the way
+
+**M3 sat in triode under the fold.** The first fold put the fold node at 0.27 V with M3 at
+60 um and L = 1 um carrying 1.32 mA, and M3 read -49 mV of vds - vdsat at tt (scratch operating
+point). Fix: M3 at 80 um, and the triode device under the cascode bias's diode at L = 2 um, which
+lifts the fold to 0.33 V at ss_cold and 0.50 V at ff_hot. M3 keeps 108 mV and M3C 313 mV at
+ss_cold over the margins sweep (schematic).
+
+**The balun ratio read 0.75.** With the booster at 120 uA, A = gm2 RL was about 0.9 and
+G = gm1 (A + 1) outgrew the PMOS's gm at 910 uA (scratch ac, tt). The PMOS's own output
+conductance at L = 0.13 um also takes about 15 % of its signal current away from M3C. Fix: the
+booster's replica current was cut, so A is about 0.5, and |v(xn)/v(xp)| at 10 MHz is 0.94 to
+0.98 at the three corners (ac, schematic).
+
+**The first PMOS density was past the null.** At 16 uA/um (910 uA in 54 um) xn's HD2 was
++1.4 % on the probe and the supply 3.2 mW. The probe put the null near 11 uA/um, so the PMOS
+became 60 um and its replica wider, Ip fell to 640 uA at tt and the supply to 2.88 mW (power,
+schematic).
+
+**The probe's operating point did not converge at ss_cold.** Holding the DC loop's inputs and the
+servo's output through 1 GOhm, as the margins testbench does, left Newton's method, gmin
+stepping and source stepping all failing, and ngspice fell back to a transient operating point
+with M1 off. Fix: 1 MOhm with 1 mF, the same 1000 s hold.
+
+**The first probe runs shared one folder.** Five corners started at once under one scratch
+configuration overwrote each other's records. Fix: one configuration per corner.
+
 ## rcg_core, revised
 
 The revised core couples M2 and M3 from `in` through 3.5 pF and M1's gate from the booster
@@ -84,7 +152,7 @@ action of M1, about 0.9, so no crossover exists and a phase margin cannot be rea
 testbench prints 180 degrees and the peak loop gain (the small-gain theorem), and takes the worst
 crossing where the gain does pass unity, as at ss_cold.
 
-## THD (row thd, unmet)
+## THD before the fold
 
 The balun does not cancel M1's distortion for a current-driven input, so the differential HD2
 follows M1's inverse law on v_in and M3's own curvature. xn carries about 7 % HD2 and xp about
