@@ -5,7 +5,8 @@ The plan of probalun was reviewed before design work began, and again by reading
 against the specification after the first circuits existed. Each row below is a fault shown
 with a concrete case. The severity says what the fault would have broken, and
 the last column names the testbench or run that now covers it. Rows C1 to C5 are cases that
-runs of the first cut showed, and rows R11 to R15 come from the review of the revised core.
+runs of the first cut showed, rows R11 to R15 come from the review of the revised core, and rows
+R16 to R21 from the review of the folded balun.
 
 .. list-table::
    :header-rows: 1
@@ -18,14 +19,15 @@ runs of the first cut showed, and rows R11 to R15 come from the review of the re
      - Covered by
    * - R1
      - With a current-driven input the balun does not cancel M1's distortion. At 400 uA pp on
-       200 uA DC the square law predicts about 4.9 % differential HD2 at I1 = 450 uA.
+       200 uA DC the square law predicts about 4.9 % differential HD2 at I1 = 450 uA, and the
+       revised core read 4.27 % THD at tt on the extracted core.
      - Blocks THD
-     - No distortion cancelling is claimed. The levers were tried in order and recorded in the
-       design notes (M1's current, the booster's curvature, a complementary balun device).
-       THD stays unmet and is listed as pending. On the revised core it is 4.27 % at tt on the
-       extracted core (``signoff sim signoff/probalun.toml thd``), and its figures at every
-       corner and crossing are in the design notes.
-     - ``thd`` at every corner, printing the xp and xn spectra apart; ``margins``
+     - The balun device is a PMOS whose gate is coupled from ``in``, folded into M3C's source.
+       Its current falls as v_in rises, as M1's does, so at one current density its curvature
+       cancels M1's on xn. The density was set at the centre of the nulls that the null probe
+       finds at five corners.
+     - ``thd`` at every corner, printing the xp and xn spectra apart; ``make null-probe`` at
+       tt, ss_cold, ff_hot, sf and fs; ``margins``
    * - R2
      - At the signal trough M1 and the followers leave saturation. The resistor extremes give
        an outp of 0.17 V at ss_cold.
@@ -42,6 +44,7 @@ runs of the first cut showed, and rows R11 to R15 come from the review of the re
      - M3 cannot reach gm3 = (A+1) gm1 at the planned current without swamping ``in``.
      - Risks bandwidth, transimpedance
      - I3 is about 0.7 mA with the excess over I1 taken by the xn bleed, and A is near 0.75.
+       The folded PMOS balun (R1) has since replaced M3 and the bleed.
      - Row ``balun_ratio`` (abs(v(xn)/v(xp)) at 10 MHz in 0.9 to 1.1, every corner and
        crossing) and ``balun_ratio_mismatch`` (30 seeds at tt)
    * - R4
@@ -136,7 +139,8 @@ runs of the first cut showed, and rows R11 to R15 come from the review of the re
        It read 0.76 to 0.81 where the signal ratio was 0.91 to 0.95.
      - Misled the balun sizing
      - The balun's condition is judged on the signal, abs(v(xn)/v(xp)) at 10 MHz. The bleed's
-       0.34 mS across RD3 is offset by giving RD3 five segments of RD1's unit.
+       0.34 mS across RD3 was offset by giving RD3 five segments of RD1's unit. With the
+       folded balun RD3 equals RD1 again.
      - Rows ``balun_ratio`` (three corners, five crossings) and ``balun_ratio_mismatch``
    * - C5
      - Start-up from a supply ramp and the servo's stability were never shown.
@@ -167,7 +171,8 @@ runs of the first cut showed, and rows R11 to R15 come from the review of the re
      - The current levers collide with the sink's fixed references and the xn pole.
      - Blocks loop range, test mode, bandwidth
      - The fixed sink part is 250 uA and the test-mode reference 400 uA, below I1 at its lowest
-       crossing (290 uA) and near I1 at the three corners. The bleed stays at 80 um.
+       crossing (290 uA) and near I1 at the three corners. The bleed stayed at 80 um until the
+       folded balun (R1) removed it.
      - ``loop_range``, ``testmode``, and ``ac`` at every corner and crossing
    * - R15
      - An RCG row on the core alone would need ideal stand-ins for the sink and the bias.
@@ -175,3 +180,46 @@ runs of the first cut showed, and rows R11 to R15 come from the review of the re
      - The rcgloop testbench instantiates ``probalun_open`` with the other leaves included by
        the deck and the sink's gate held.
      - The rcgloop testbench of ``signoff/rcg_core.toml``
+   * - R16
+     - A balun current mirrored from iref stays near 415 uA while I1 = 0.32 vdd / RD1 falls to
+       285 uA at the hot wcs crossing, so gm1 falls against a fixed gm_p and the null moves.
+     - Breaks the null and the balun ratio at the crossings
+     - An amplifier holds 0.32 vdd across an rsil resistor in ``core_bias``, and its current,
+       mirrored, sets the PMOS's and the booster's bias. Ip / I1 is then a device ratio.
+     - Row ``balun_ratio`` of ``signoff/crossings.toml``; THD at the crossings in the design
+       notes; row ``reference_stability`` for the amplifier's loop
+   * - R17
+     - The null rests on an N-to-P ratio of gm/Id, which the sf and fs corners move.
+     - Risks THD at sf and fs
+     - The null probe runs at tt, ss_cold, ff_hot, sf and fs, and the PMOS's replica sits at the
+       centre of the five nulls.
+     - ``make null-probe`` at the five corners; ``thd`` on the schematic at sf and fs (design
+       notes)
+   * - R18
+     - The coupling capacitor divides against the PMOS's gate capacitance, and a bottom plate on
+       ``in`` would add to the input's capacitance.
+     - Risks bandwidth and the null
+     - XCCP is 48 x 48 um with its bottom plate on the gate, and passes 0.95 to 0.97 of v_in at
+       10 MHz; the PMOS is sized for what it passes.
+     - ``balun_ratio`` and ``ac`` at every corner and crossing
+   * - R19
+     - The fold sink's channel noise reaches xn uncancelled.
+     - Budget error, noise
+     - The fold sink is 80 um at L = 1 um, and the noise testbench names the fold sink and the
+       PMOS as groups of their own.
+     - ``noise`` at every corner, printing ``share_fold_sink_ua`` and ``share_pmos_ua``
+   * - R20
+     - At 1.14 V and 400 uA of photocurrent the fold node and M3C lose headroom, and at start-up
+       the PMOS could lift the fold node until M3C cuts off.
+     - Risks THD and main at ss_cold and the crossings
+     - The cascode bias sets the fold at 0.33 V (ss_cold) to 0.50 V (ff_hot), between the fold
+       sink's and M3C's saturation edges. The PMOS's bias starts from the same reference as
+       the rest, so the fold sink and the PMOS come up together.
+     - ``margins`` (the PMOS, the fold sink and M3C over 0 to 400 uA); ``startup`` at 0 and
+       300 uA from a supply ramp; ``make crossings``
+   * - R21
+     - The balun's coupling corner inside the DC loop's band would put a doublet in the loop.
+     - Risks the DC loop's stability, main and the PAM4 level ratio
+     - The corners of the coupled gates sit at 0.4 to 1.6 MHz at the three corners, more than
+       ten times the DC loop's 24 to 26 kHz crossover.
+     - ``dcloop`` at 0 and 300 uA, ``pam4`` and the model's ``pam4_rlm``
