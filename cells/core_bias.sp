@@ -49,9 +49,12 @@ XMPD vgp vgp vdd vdd sg13_lv_pmos w=4.65u l=0.13u ng=1 as=1.35p ad=1.35p ps=9.88
 XCGP vgp vdd cap_cmim w=20u l=20u
 
 * booster bias
-* a PMOS copy of the balun bias into a diode at M2's density
-XMP2 vg2 vgp vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.98u pd=1.98u
-XM2R vg2 vg2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* A long copy of the reference, mirrored 5:4 by long PMOS, feeds a diode of one M2 finger. The
+* chain is long because I2 sets A, and so the balun ratio.
+XMRX4 bq refg vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMBQ bq bq vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMBQ2 vg2 bq vdd vdd sg13_lv_pmos w=5u l=2u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u
+XM2R vg2 vg2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
 XCG2 vg2 vss cap_cmim w=20u l=20u
 
 * sense the common mode of xp and xn
