@@ -25,9 +25,8 @@ layout.technology_name = "sg13g2"
 top = layout.create_cell("rcg_core")
 
 # Set the device sizes
-FINGER = 3.0                     # M1, M2, M2C, M3C and XMP fingers, L = 0.13 um
+FINGER = 3.0                     # M1, M2, M2C, M3C and XMP, all at L = 0.13 um
 M1_FINGERS = 6
-M2_FINGERS = 2                   # drawn as one finger on each side of M1
 M3C_FINGERS = 16
 MP_FINGERS = 20
 M3_FINGERS, M3_FINGER, M3_LENGTH = 16, 5.0, 1.0
@@ -225,7 +224,7 @@ def mim(side, x, y):
 
 # Set the floorplan
 GAP = 0.21           # between diffusion islands, so every gate stays on the 0.51 um grid
-CAP_Y = 0.6          # lower edge of every MIM; the bottom channel runs under the caps
+CAP_Y = 0.6          # lower edge of every MIM; vss and g3 run under the caps
 VSS_LINE = (0.2, 0.6)
 G3_LINE = (1.0, 1.4)
 BIAS_P_Y = 2.2
@@ -242,7 +241,7 @@ cg3, cg3_plate = mim(CG3_SIDE, 0.6, CAP_Y)
 ccp, ccp_plate = mim(CCP_SIDE, cg3[2] + 4.7, CAP_Y)
 DEVICE_X = ccp[2] + 2.9
 
-# Place the fold sink, with g3 below and fold on Metal2 along its upper half
+# Place the fold sink, g3 below and fold on its upper half
 m3 = Mos("nmos", M3_FINGERS * M3_FINGER, M3_LENGTH, M3_FINGERS, DEVICE_X, ROW_Y)
 g3_pads = contacted_gates(m3, m3.strips[1::2])
 g3_bar = (g3_pads[0], g3_pads[1] - 0.04, g3_pads[2], g3_pads[3] + 0.04)
@@ -250,7 +249,8 @@ box("metal2", *g3_bar)
 fold_m3 = source_drain(m3, m3.strips[1::2], low=False)
 
 # Set out the NMOS row: dummy, M2, M1, M2, dummy
-# Each M2 half's inner strip is d2c and its outer strip vss, so the row mirrors about M1's centre.
+# M2 is split into one finger on each side of M1, inner strip d2c and outer strip vss,
+# so the row mirrors about M1's centre.
 row_x = m3.right + 1.0
 dummy_left = Mos("nmos", FINGER, 0.13, 1, row_x, ROW_Y)
 m2_left = Mos("nmos", FINGER, 0.13, 1, dummy_left.right + GAP, ROW_Y)
@@ -260,7 +260,7 @@ dummy_right = Mos("nmos", FINGER, 0.13, 1, m2_right.right + GAP, ROW_Y)
 CHANNEL_X = dummy_right.right + 1.0
 m2_halves = ((m2_left, m2_left.strips[0], m2_left.strips[1]), (m2_right, m2_right.strips[1], m2_right.strips[0]))
 
-# Drop every vss strip onto the substrate tie below
+# Drop the vss strips onto the substrate tie
 vss_strips = m3.strips[0::2] + [outer for device, outer, inner in m2_halves]
 for strip in vss_strips:
     box("metal1", strip - 0.13, PTAP_Y[0] + 0.1, strip + 0.13, ROW_Y + 0.3)
@@ -269,11 +269,11 @@ for device in (dummy_left, dummy_right):
     box("metal1", device.strips[0] - 0.08, PTAP_Y[0] + 0.1, device.strips[1] + 0.08, ROW_Y - 0.32)
 ptap(DEVICE_X - 0.4, PTAP_Y[0], dummy_right.right + 0.5, PTAP_Y[1])
 
-# Place XCC1 and XCC2 beyond the routing channel, by M1 and M2
+# Place XCC1 and XCC2 beyond the channel
 cc1, cc1_plate = mim(CC1_SIDE, CHANNEL_X + 5.2, CAP_Y)
 cc2, cc2_plate = mim(CC2_SIDE, cc1[0], cc1[3] + 1.8)
 
-# Contact g2 below the row and g1 above it
+# Contact g2 below and g1 above
 g2_pads = [contacted_gates(device, [inner]) for device, outer, inner in m2_halves]
 g2_bar = (g2_pads[0][0], g2_pads[0][1] - 0.04, g2_pads[1][2], g2_pads[0][3] + 0.04)
 box("metal2", *g2_bar)
@@ -281,40 +281,44 @@ g1_pads = contacted_gates(m1, m1.gates, below=False)
 g1_bar = (g1_pads[0], g1_pads[1] - 0.04, g1_pads[2], g1_pads[3] + 0.04)
 box("metal2", *g1_bar)
 
-# Join M1's sources (in) low and drains (xp) high on Metal2
+# Join in and xp along M1
 in_bar = source_drain(m1, m1.strips[0::2], low=True)
 xp_bar = source_drain(m1, m1.strips[1::2], low=False)
 
-# Place the cascode row: M2C over each M2 half and M3C over the fold sink's right end
+# Place the cascode row
+# Each M2C half sits over its M2 half and takes d2c straight up its inner strip.
+# M3C sits over the fold sink's right end.
 m2c_halves = []
 for device, outer, inner in m2_halves:
     cascode = Mos("nmos", FINGER, 0.13, 1, device.x, ROWC_Y)
     m2c_halves.append((cascode, outer, inner))
     box("metal1", inner - 0.105, device.top, inner + 0.105, ROWC_Y)
-d2c_y = (g1_bar[3] + 0.8, g1_bar[3] + 1.2)
-for device, outer, inner in m2_halves:
-    via_fill("via1", inner - 0.1, d2c_y[0] + 0.05, inner + 0.1, d2c_y[1] - 0.05)
-box("metal2", m2_halves[0][2] - 0.2, d2c_y[0], m2_halves[1][2] + 0.2, d2c_y[1])
 m3c = Mos("nmos", M3C_FINGERS * FINGER, 0.13, M3C_FINGERS, m3.right - island_width(M3C_FINGERS), ROWC_Y)
 
-# Wire the cascode gates on one vc bar below the row
+# Join the two d2c halves over M1
+D2C_BAR = (g1_bar[3] + 0.8, g1_bar[3] + 1.2)
+for device, outer, inner in m2_halves:
+    via_fill("via1", inner - 0.1, D2C_BAR[0] + 0.05, inner + 0.1, D2C_BAR[1] - 0.05)
+box("metal2", m2_halves[0][2] - 0.2, D2C_BAR[0], m2_halves[1][2] + 0.2, D2C_BAR[1])
+
+# Wire the cascode gates onto vc
 vc_pads = [contacted_gates(m3c, m3c.strips[1::2])]
 vc_pads += [contacted_gates(cascode, [outer]) for cascode, outer, inner in m2c_halves]
 vc_bar = (vc_pads[0][0], vc_pads[0][1] - 0.04, vc_pads[-1][2], vc_pads[0][3] + 0.04)
 box("metal2", *vc_bar)
 
-# Join fold on M3C's low half and xn on its high half
+# Join fold and xn along M3C
 fold_m3c = source_drain(m3c, m3c.strips[0::2], low=True)
 xn_bar = source_drain(m3c, m3c.strips[1::2], low=False)
 
-# Raise d2 from M2C's outer strips onto a Metal2 bar above the row
+# Raise d2 above the cascode row
 D2_BAR = (ROWC_Y + FINGER + 0.3, ROWC_Y + FINGER + 1.1)
 for cascode, outer, inner in m2c_halves:
     box("metal1", outer - 0.105, cascode.top, outer + 0.105, D2_BAR[1])
     via_fill("via1", outer - 0.1, D2_BAR[0] + 0.05, outer + 0.1, D2_BAR[1] - 0.05)
 box("metal2", m2c_halves[0][1] - 0.3, D2_BAR[0], CHANNEL_X + 3.8, D2_BAR[1])
 
-# Place the PMOS balun device in its own n-well, a dummy finger at each end
+# Place XMP in its own n-well
 MP_BLOCK = island_width(MP_FINGERS) + 2 * (island_width(1) + GAP)
 mp_x = m3c.x - 0.72 - MP_BLOCK
 dummy_mp_left = Mos("pmos", FINGER, 0.13, 1, mp_x, ROWC_Y)
@@ -326,7 +330,7 @@ gp_pads = contacted_gates(mp, mp.gates, below=False)
 gp_bar = (gp_pads[0], gp_pads[1] - 0.04, gp_pads[2], gp_pads[3] + 0.04)
 box("metal2", *gp_bar)
 
-# Tie the dummies' gates up to the n-well tie above the gate bar
+# Tie the dummies to the n-well tie
 NTAP_MP_Y = (mp.top + 1.2, mp.top + 2.2)
 for device, outer in ((dummy_mp_left, dummy_mp_left.strips[0]), (dummy_mp_right, dummy_mp_right.strips[1])):
     dummy_tie(device, below=False)
@@ -334,13 +338,13 @@ for device, outer in ((dummy_mp_left, dummy_mp_left.strips[0]), (dummy_mp_right,
 ntap(dummy_mp_left.x, NTAP_MP_Y[0], dummy_mp_right.right, NTAP_MP_Y[1])
 box("nwell", mp_x - 0.31, ROWC_Y - 0.31, dummy_mp_right.right + 0.31, NTAP_MP_Y[1] + 0.24)
 
-# Join fold on Metal3 across the sink's drains, M3C's sources and XMP's drains
+# Join fold on Metal3
 box("metal3", m3.x + 0.3, fold_m3[1], m3.right - 0.3, fold_m3c[3])
 for bar in (fold_m3, fold_m3c, fold_mp):
     via_fill("via2", bar[0] + 0.36, bar[1] + 0.06, bar[2] - 0.36, bar[3] - 0.06)
 
 # Place the bias devices below the substrate tie
-# The NMOS have their gates on vdd and the PMOS on vss; each PMOS sits under its partner.
+# Each PMOS sits under the NMOS it pairs with, and XRB1 under XRB2's far end.
 rbpn = Mos("nmos", BIAS_WIDTH, RBPN_LENGTH, 1, DEVICE_X, BIAS_N_Y)
 rb3n = Mos("nmos", BIAS_WIDTH, RB3N_LENGTH, 1, rbpn.right + 0.8, BIAS_N_Y)
 rb2 = Mos("nmos", BIAS_WIDTH, RB2_LENGTH, 1, rb3n.right + 0.8, BIAS_N_Y)
@@ -351,7 +355,7 @@ NTAP_BIAS_X = rb2.x + 1.5
 ntap(NTAP_BIAS_X, BIAS_P_Y - 0.35, NTAP_BIAS_X + 1.0, BIAS_P_Y + 0.65)
 box("nwell", rbpp.x - 0.31, BIAS_P_Y - 0.59, rb1.right + 0.31, BIAS_P_Y + 0.89)
 
-# Tie the PMOS gates down to vss and the NMOS gates onto a vdd bar
+# Tie the PMOS gates to vss and the NMOS gates to vdd
 for device in (rbpp, rb3p, rb1):
     pad = small_gate(device, below=True)
     box("metal1", pad[0] + 0.17, VSS_LINE[0], pad[2] - 0.17, pad[3])
@@ -363,7 +367,7 @@ box("metal2", rbpn.gates[0] - 0.3, VDD_BIAS[0], rb2.gates[0] + 0.3, VDD_BIAS[1])
 box("metal1", NTAP_BIAS_X + 0.35, BIAS_P_Y + 0.5, NTAP_BIAS_X + 0.65, VDD_BIAS[1])
 via_fill("via1", NTAP_BIAS_X + 0.35, VDD_BIAS[0], NTAP_BIAS_X + 0.65, VDD_BIAS[1])
 
-# Join each pair's sources straight up and its drains with a jog
+# Join the pairs
 JOG = (BIAS_P_Y + 0.8, BIAS_P_Y + 1.06)
 for low, high in ((rbpp, rbpn), (rb3p, rb3n)):
     box("metal1", low.strips[0] - 0.08, low.y, low.strips[0] + 0.08, high.y)
@@ -371,7 +375,7 @@ for low, high in ((rbpp, rbpn), (rb3p, rb3n)):
     box("metal1", low.strips[1] - 0.08, JOG[0], high.strips[1] + 0.08, JOG[1])
     box("metal1", high.strips[1] - 0.08, JOG[0], high.strips[1] + 0.08, high.y)
 
-# Route g3 up to the sink's gate bar and along the bottom channel
+# Route g3 to the sink and XCG3
 g3_x = rb3n.strips[0]
 strip_via(g3_x, BIAS_N_Y + 0.25)
 box("metal2", g3_x - 0.15, BIAS_N_Y + 0.1, g3_x + 0.15, g3_bar[3])
@@ -383,18 +387,18 @@ box("metal2", G3_PAD_X, G3_LINE[0], G3_PAD_X + 0.4, 2.2)
 top_plate_pad(G3_PAD_X, 2.0, G3_PAD_X + 1.8, 3.8)
 box("topmetal1", cg3_plate[2] - 1.0, 2.0, G3_PAD_X + 1.8, 3.8)
 
-# Route g2 up to M2's gate bar
+# Route g2 to M2
 g2_x = rb2.strips[1]
 strip_via(g2_x, BIAS_N_Y + 0.25)
 box("metal2", g2_x - 0.15, BIAS_N_Y + 0.1, g2_x + 0.15, g2_bar[3])
 
-# Run vss along the bottom channel to XCG3's lower plate and up to the substrate tie
+# Run vss to XCG3 and the substrate tie
 VSS_X = rb2.right + 0.9
 box("metal1", cg3[2] - 0.05, VSS_LINE[0], VSS_X + 0.4, VSS_LINE[1])
 box("metal1", VSS_X, VSS_LINE[0], VSS_X + 0.4, PTAP_Y[0] + 0.5)
 stack(1, 5, cg3[2] - 0.05, VSS_LINE[0] - 0.15, cg3[2] + 0.55, VSS_LINE[1] + 0.15)
 
-# Route gp from both bias devices and XMP's gate onto XCCP's lower plate
+# Route gp onto XCCP's lower plate
 ccp_edge = ccp[2] + 0.6
 box("metal1", ccp_edge - 0.6, JOG[0] - 0.1, rbpp.strips[0] + 0.08, JOG[1] + 0.1)
 stack(1, 5, ccp_edge - 0.6, JOG[0] - 0.1, ccp_edge + 0.6, JOG[1] + 0.3)
@@ -402,8 +406,9 @@ box("metal2", ccp_edge - 0.6, gp_bar[1], gp_bar[2], gp_bar[3])
 stack(2, 5, ccp_edge - 0.6, gp_bar[1] - 0.3, ccp_edge + 0.6, gp_bar[3] + 0.3)
 
 # Place the load resistors
-# RD1 (A) and RD3 (B) alternate A B A B A B A B about AXIS, with a shorted dummy strip one
-# pitch beyond each end. Both chains start from vdd at the outer strips and end at the bottom.
+# RD1 (A) and RD3 (B) run B A A B B A A B about AXIS, which puts both centroids on it, with
+# a shorted dummy strip one pitch beyond each end. AXIS puts xp's end (A4) over M1 and xn's
+# end (B4) over M3C.
 AXIS = (m1.x + m1.right) / 2 - 5.0
 RES_PITCH = 2.0
 strip_x = [AXIS + RES_PITCH * (k - 3.5) for k in range(8)]
@@ -425,10 +430,16 @@ def resistor_end(center, pad, metal3):
         box("metal3", center - 0.48, y1, center + 0.48, y2)
 
 
-A_STRIPS, B_STRIPS = [0, 2, 4, 6], [7, 5, 3, 1]
+# List the strips from vdd to xp and to xn
+RD1_STRIPS = (1, 2, 5, 6)
+RD3_STRIPS = (7, 4, 3, 0)
+
+# Draw the strip ends
+# Keep Metal3 off RD3's upper ends and off B2's and B3's lower ends, because RD1's link from
+# A2 to A3 crosses the latter.
 for k in range(8):
-    resistor_end(strip_x[k], bottom_pad, metal3=k not in (3, 5))
-    resistor_end(strip_x[k], top_pad, metal3=k in A_STRIPS)
+    resistor_end(strip_x[k], bottom_pad, metal3=k not in (3, 4))
+    resistor_end(strip_x[k], top_pad, metal3=k in RD1_STRIPS)
 
 # Short each dummy strip along its length
 # LVS drops a resistor whose ends share one net, so the dummies stay out of the schematic.
@@ -437,42 +448,46 @@ for center in dummy_x:
     resistor_end(center, top_pad, metal3=False)
     box("metal2", center - 0.3, bottom_pad[0], center + 0.3, top_pad[1])
 
-# Chain RD1 on Metal3 at the pads: A1 top to A2, A2 bottom to A3, A3 top to A4
-for i, j, pad in ((0, 2, top_pad), (2, 4, bottom_pad), (4, 6, top_pad)):
+# Chain RD1 on Metal3, XRD1A at A1 to XRD1D at A4
+for i, j, pad in ((1, 2, top_pad), (2, 5, bottom_pad), (5, 6, top_pad)):
     box("metal3", strip_x[i], pad[0], strip_x[j], pad[1])
 
-# Chain RD3 on Metal2 tracks beyond the pads: B1 top to B2, B2 bottom to B3, B3 top to B4
+# Chain RD3 on Metal2 tracks, XRD3A at B1 to XRD3D at B4
 LOW_TRACK = (RES_Y - 1.9, RES_Y - 1.3)
 HIGH_TRACK = (top_y + 1.3, top_y + 1.9)
-for i, j, pad, track in ((7, 5, top_pad, HIGH_TRACK), (5, 3, bottom_pad, LOW_TRACK), (3, 1, top_pad, HIGH_TRACK)):
+for i, j, pad, track in ((7, 4, top_pad, HIGH_TRACK),
+                         (4, 3, bottom_pad, LOW_TRACK),
+                         (3, 0, top_pad, HIGH_TRACK)):
     for k in (i, j):
         box("metal2", strip_x[k] - 0.3, min(pad[0], track[0]), strip_x[k] + 0.3, max(pad[1], track[1]))
     box("metal2", strip_x[j] - 0.3, track[0], strip_x[i] + 0.3, track[1])
 
-# Feed vdd to A1, B1 and the dummies from a Metal4 bar under the array
+# Feed vdd to A1, B1 and the dummies
 VDD_BAR = (RES_Y - 3.1, RES_Y - 2.3)
 VDD_X = dummy_x[0] - 1.5
 box("metal4", VDD_X, VDD_BAR[0], dummy_x[1] + 0.48, VDD_BAR[1])
-for left, right in ((dummy_x[0], strip_x[0]), (strip_x[7], dummy_x[1])):
-    box("metal4", VDD_X if left == dummy_x[0] else left - 0.48, VDD_BAR[0], right + 0.48, bottom_pad[1])
-    for center in (left, right):
-        via_fill("via3", center - 0.42, bottom_pad[0] + 0.06, center + 0.42, bottom_pad[1] - 0.06)
+for center in dummy_x + [strip_x[RD1_STRIPS[0]], strip_x[RD3_STRIPS[0]]]:
+    box("metal4", center - 0.48, VDD_BAR[0], center + 0.48, bottom_pad[1])
+    via_fill("via3", center - 0.42, bottom_pad[0] + 0.06, center + 0.42, bottom_pad[1] - 0.06)
 
-# Drop xn from B4 and xp from A4 on Metal3
-xn_x, xp_x = strip_x[1], strip_x[6]
+# Widen the left dummy's feed onto the vdd run, because the 0.02 um notch between them breaks M4.b
+box("metal4", VDD_X, VDD_BAR[0], dummy_x[0], bottom_pad[1])
+
+# Drop xn and xp on Metal3
+xn_x, xp_x = strip_x[RD3_STRIPS[-1]], strip_x[RD1_STRIPS[-1]]
 box("metal3", xn_x - 0.5, xn_bar[1], xn_x + 0.5, bottom_pad[1])
 via_fill("via2", xn_x - 0.44, xn_bar[1] + 0.06, xn_x + 0.44, xn_bar[3] - 0.06)
 box("metal3", xp_x - 0.5, xp_bar[1], xp_x + 0.5, bottom_pad[1])
 via_fill("via2", xp_x - 0.44, xp_bar[1] + 0.06, xp_x + 0.44, xp_bar[3] - 0.06)
 
-# Run vdd down the left of the array on Metal4, to XMP's n-well tie and the bias devices
+# Run vdd down past the array to the n-well ties
 box("metal4", VDD_X, VDD_BIAS[0], VDD_X + 1.0, VDD_BUS[1])
 stack(1, 4, VDD_X, NTAP_MP_Y[0] + 0.1, VDD_X + 1.0, NTAP_MP_Y[1] - 0.1)
 stack(2, 4, VDD_X, VDD_BIAS[0], VDD_X + 1.0, VDD_BIAS[1])
 box("metal5", 0.0, VDD_BUS[0], cc2[2] + 0.6, VDD_BUS[1])
 via_fill("via4", VDD_X + 0.06, VDD_BUS[0] + 0.06, VDD_X + 0.94, VDD_BUS[1] - 0.06)
 
-# Route g1 from M1's gate bar onto XCC1's lower plate and down to XRB1
+# Route g1 to XCC1 and XRB1
 G1_X = CHANNEL_X + 1.2
 box("metal2", g1_bar[0], g1_bar[1], cc1[0], g1_bar[3])
 stack(2, 5, G1_X, g1_bar[1] - 0.3, cc1[0] + 0.2, g1_bar[3] + 0.3)
@@ -481,19 +496,19 @@ strip_via(rb1.strips[1], BIAS_P_Y + 0.25)
 box("metal2", rb1.strips[1] - 0.15, BIAS_P_Y + 0.06, G1_X + 0.4, BIAS_P_Y + 0.44)
 via_fill("via2", G1_X, BIAS_P_Y + 0.06, G1_X + 0.4, BIAS_P_Y + 0.44)
 
-# Route g2 from M2's gate bar up the channel onto XCC2's lower plate
+# Route g2 up the channel to XCC2
 G2_X = CHANNEL_X + 0.4
 box("metal2", g2_bar[0], g2_bar[1], G2_X + 0.4, g2_bar[3])
 via_fill("via2", G2_X, g2_bar[1], G2_X + 0.4, g2_bar[3])
 box("metal3", G2_X, g2_bar[1], G2_X + 0.4, cc2[1] + 0.4)
 stack(3, 5, G2_X, cc2[1] - 0.2, cc2[0] + 0.2, cc2[1] + 0.6)
 
-# Route d2 from the bar over M2C onto XCC1's upper plate
+# Route d2 onto XCC1's upper plate
 D2_PAD_X = CHANNEL_X + 2.0
 top_plate_pad(D2_PAD_X, D2_BAR[0], D2_PAD_X + 1.8, D2_BAR[0] + 1.8)
 box("topmetal1", D2_PAD_X, D2_BAR[0], cc1_plate[0] + 1.0, D2_BAR[0] + 1.8)
 
-# Place the booster load along the top, vdd at its left end and d2 at its right end
+# Place the booster load along the top
 rl_right = cc1[2] - 1.5
 rl_left = rl_right - RL_LENGTH
 place("rsil", {"w": "1u", "l": f"{RL_LENGTH:g}u"}, rl_right, RL_Y, rotation=90)
@@ -503,7 +518,7 @@ box("metal1", rl_right + 0.07, VDD_BUS[0], rl_right + 1.9, RL_Y + 1.0)
 top_plate_pad(rl_right + 0.07, VDD_BUS[0], rl_right + 1.9, VDD_BUS[1] + 0.4, low=1)
 box("topmetal1", cc1_plate[2] - 2.0, cc1_plate[3] - 1.0, cc1_plate[2], VDD_BUS[1] + 0.4)
 
-# Join inb across the column, from XCCP's upper plate to XCC2's
+# Join XCCP and XCC2 on inb
 INB_STRAP = (cc2[1] + 10.0, cc2[1] + 12.5)
 box("topmetal1", ccp_plate[2] - 1.0, INB_STRAP[0], cc2_plate[0] + 1.0, INB_STRAP[1])
 
