@@ -2,6 +2,7 @@
 # Block testbenches at the crossing corners
 
 import argparse
+import concurrent.futures
 import json
 import math
 import re
@@ -32,6 +33,7 @@ class Block:
 # The shortest testbench of each block; ac's own rows in crossings.toml set its photocurrents
 BLOCKS = [
     Block("core and buffer", "ac", [], ["rt_db", "bw_mhz", "peak_db", "xn_xp_ratio"]),
+    Block("core linearity", "thd", [], ["thd_pct", "thd_xp_pct", "thd_xn_pct"], "400 uA pp at 100 MHz on 200 uA"),
     Block("DC loop", "offset", ["--samples", "0", "--at", *PHOTOCURRENTS],
           ["vos_mv", "i1_ua", "integrator_v"]),
     Block("DC loop", "dcloop", ["--at", *PHOTOCURRENTS], ["pm_deg", "crossover_hz"]),
@@ -100,7 +102,8 @@ def condition(pairs):
 
 
 def simulate(block, corner):
-    command = ["signoff", "sim", str(CONFIG), block.bench, "--corner", corner, *block.options]
+    folder = SCRATCH / "runs" / f"{block.bench}_{corner}"
+    command = ["signoff", "sim", str(CONFIG), block.bench, "--corner", corner, *block.options, "--out", str(folder)]
     progress(" ".join(command))
     completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
     results = {}
@@ -228,7 +231,11 @@ def write_table(corners, measured, problems):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", action="append", help="run only these crossing corners")
+    parser.add_argument("--jobs", type=int, default=4, help="signoff sim runs at once")
     arguments = parser.parse_args()
+    if arguments.jobs < 1:
+        progress(f"error: --jobs {arguments.jobs} must be at least 1")
+        return 1
 
     corners = [corner["name"] for corner in read_toml(CROSSINGS)["corner"]]
     if arguments.corner:
@@ -242,16 +249,17 @@ def main():
     write_config()
     progress(f"wrote {CONFIG}")
 
-    # Run every block at every corner
+    # Run every block at every corner, each run in its own folder
     measured = {}
     problems = []
-    for block in BLOCKS:
-        for corner in corners:
-            results, failed = simulate(block, corner)
-            measured[(block.bench, corner)] = results
-            problems.extend(failed)
-            for failure in failed:
-                progress(f"error: {failure}")
+    cases = [(block, corner) for block in BLOCKS for corner in corners]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        outcomes = list(pool.map(lambda case: simulate(*case), cases))
+    for (block, corner), (results, failed) in zip(cases, outcomes):
+        measured[(block.bench, corner)] = results
+        problems.extend(failed)
+        for failure in failed:
+            progress(f"error: {failure}")
 
     # Write the table
     misses = write_table(corners, measured, problems)
