@@ -2,27 +2,31 @@
 
 probalun is a linear, DC-coupled transimpedance front end for a PAM4 optical receiver on IHP
 SG13G2 at 1.2 V. A 200 fF photodiode drives a noise-cancelling balun RCG input stage: M1 is a
-common-gate device with a common-source booster, and the common-source balun device M3 turns
-the input voltage into the opposite current, so the output is differential. A Miller-compensated
-Gm-C loop cancels the DC photocurrent through an NMOS sink at the input, and a switched-capacitor
-injector lets a production tester drive the input without light. Source followers drive 100 fF
-on each output.
+common-gate device with a common-source booster, and the PMOS balun device MP turns the input
+voltage into the opposite current, folded through the cascode M3C onto xn, so the output is
+differential. MP's current falls as v_in rises, as M1's does, so at its chosen current density
+its curvature cancels M1's instead of adding to it. A Miller-compensated Gm-C loop cancels the DC
+photocurrent through an NMOS sink at the input, and a switched-capacitor injector lets a
+production tester drive the input without light. Source followers drive 100 fF on each output.
 
 ## Block diagram
 
 ```
-  vdd ──┬─────────────────┬───────────────────┬─────────────────┐
-       RD1 (4 rsil units) RL (rsil)          RD3 (5 rsil units) MB bleed (PMOS, gate vbn)
-        │ xp              │ d2                │ xn ─────────────┘
-        │                 ├── XCC1 ──► g1     M3C (cascode, gate vc)
-   g1 ─►M1 (common gate)  M2C (cascode)       │
-        │                 M2 (booster)        M3 (common-source balun)
-        │                 │ gate g3           │ gate g3
-   in ──┴── inb ── XCC3 ──┴─────── g3 ────────┘
+  vdd ──┬──────────────────┬────────────────────┬───────────────────────┐
+       RD1 (4 rsil units)  RL (rsil)           RD3 (4 rsil units)      MP (PMOS balun)
+        │ xp               │ d2                 │ xn                    │ gate gp
+        │                  ├── XCC1 ──► g1      M3C (cascode, gate vc)  │
+   g1 ─►M1 (common gate)   M2C (cascode)        │ fold ─────────────────┘
+        │                  M2 (booster)         M3 (fold sink, gate g3 held)
+        │                  │ gate g2
+   in ──┴── inb ── XCC2 ───┘
+   │         └──── XCCP ──► gp
    │ photodiode
    │        g1's DC ◄── XRB1 (long triode PMOS) ◄── vg1 ◄── core_bias: Vgs1 replica
-   │        g3's DC ◄── XRB3 (long triode pair) ◄── vg3 ◄── core_bias: common-mode servo
-   │                                                         ◄── (xp + xn) / 2 against 0.68 vdd
+   │        g2's DC ◄── XRB2 (long triode NMOS) ◄── vg2 ◄── core_bias: M2 replica ◄─┐
+   │        gp's DC ◄── XRBPN, XRBPP (triode pair) ◄── vgp ◄── core_bias: MP replica ◄┤ 0.32 vdd / R
+   │        g3's DC ◄── XRB3N, XRB3P (triode pair) ◄── vg3 ◄── core_bias: common-mode servo
+   │                                                            ◄── (xp + xn) / 2 against 0.68 vdd
    ├── sink (fixed part + controlled part) ◄── dc_loop ◄── outp, outn
    └── dump switch ◄── injector ◄── tclk, inj_en, vref_t
 
@@ -31,16 +35,19 @@ on each output.
 ```
 
 M1's gate g1 is driven by the booster's output d2 through XCC1, so the booster M2 and M1 form
-the regulated common gate. M2 and M3 share the gate g3, which XCC3 couples from the input; `inb`
-is the input as the booster and the balun see it, and the top level ties it to `in` (only the RCG
-loop's testbench breaks it there). The DC of g1 and g3 comes from `core_bias` through long triode
-devices, and the common-mode servo holds xp and xn at 0.68 vdd, so the standing drop on RD1 and
-RD3 is 0.32 vdd at every corner and their currents follow 1/RD.
+the regulated common gate. M2's gate g2 and MP's gate gp are coupled from the input by XCC2 and
+XCCP, each with its bottom plate on the gate; `inb` is the input as the booster and the balun see
+it, and the top level ties it to `in` (only the RCG loop's testbench breaks it there). MP's drain
+feeds the fold node, the source of M3C, and M3 sinks the fold's DC, so M3C carries RD3's current
+and MP's signal to xn. The common-mode servo sets M3's gate and holds xp and xn at 0.68 vdd, so
+the standing drop on RD1 and RD3 is 0.32 vdd at every corner and their currents follow 1/RD. An
+amplifier in `core_bias` holds the same 0.32 vdd across an rsil resistor, and that current,
+mirrored, biases MP and M2, so MP's current follows I1 across the rsil corners.
 
 | block | file | contents |
 |---|---|---|
-| `rcg_core` | `cells/rcg_core.sp` | the drawn cell: M1 with XCC1 and XRB1, the booster M2, M2C and RL, the balun M3 and M3C, XCC3 and the triode pair that feeds g3, RD1 and RD3, the xn bleed MB |
-| `core_bias` | `cells/core_bias.sp` | the Vgs1 replica (vg1), the cascode gate (vc), the bleed's gate (vbn), the common-mode sense of xp and xn and the servo that sets vg3 against a 0.68 vdd target |
+| `rcg_core` | `cells/rcg_core.sp` | the drawn cell: M1 with XCC1 and XRB1, the booster M2, M2C and RL with XCC2 and XRB2, the PMOS balun MP with XCCP and its triode pair, the fold sink M3 with its triode pair and XCG3, the cascode M3C, RD1 and RD3 |
+| `core_bias` | `cells/core_bias.sp` | the Vgs1 replica (vg1), the cascode gate (vc) that sets the fold level, the rsil-referred reference and the replicas of MP (vgp) and M2 (vg2), the common-mode sense of xp and xn and the servo that sets vg3 against a 0.68 vdd target |
 | `out_buffer` | `cells/out_buffer.sp` | two NMOS followers and their sinks |
 | `dc_loop` | `cells/dc_loop.sp` | Gm-C Miller integrator, control transconductor, filtered sink gate, test-mode switches, the sink on `in` (250 uA fixed, 400 uA test reference) |
 | `injector` | `cells/injector.sp` | C_inj (cap_cmim), charge and bootstrapped dump switches, non-overlapping phases |
@@ -62,62 +69,63 @@ RD3 is 0.32 vdd at every corner and their currents follow 1/RD.
 
 ## Results
 
-The figures below come from one `signoff run signoff/probalun.toml` (the run of `.ci/run` at
-commit 466d250), at tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, wcs passives) and ff_hot
-(ff, 1.26 V, 85 C, bcs passives). Every testbench simulated the drawn `rcg_core` extracted with
-its wiring capacitance, and the other blocks as schematics with estimated wire loads (signoff's
-table calls such a mixed netlist "schematic"). Where a row is taken at 0 and 300 uA DC, the worst
-of the two is given. Offset, I1's spread and the balun ratio's spread are |mean| + 3 sigma (or
-mean +/- 3 sigma) of 30 fixed-seed mismatch samples at tt.
+The figures below come from one `signoff run signoff/probalun.toml` at commit COMMIT_RUN, at tt
+(1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, wcs passives) and ff_hot (ff, 1.26 V, 85 C, bcs
+passives). Every testbench simulated the drawn `rcg_core` extracted with its wiring capacitance,
+and the other blocks as schematics with estimated wire loads (signoff's table calls such a mixed
+netlist "schematic"). Where a row is taken at 0 and 300 uA DC, the worst of the two is given.
+Offset, I1's spread and the balun ratio's spread are |mean| + 3 sigma (or mean +/- 3 sigma) of 30
+fixed-seed mismatch samples at tt.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| transimpedance (dBOhm) | >= 60 | 63.28 | 62.89 | 63.60 | met, extracted |
-| bandwidth (MHz) | >= 600 | 1178 | 1253 | 1110 | met, extracted |
-| peaking (dB) | <= 1.5 | 0 | 0 | 0 | met, extracted |
-| THD, 400 uA pp at 100 MHz (%) | <= 2 | 4.27 | 3.98 | 4.59 | unmet, extracted |
-| input noise, 0.1 to 1000 MHz (uA rms) | <= 1.2 | 0.470 | 0.435 | 0.498 | met, extracted |
-| offset, 30 seeds (mV) | -20 to 20 | -4.01 to 3.83 | | | met, extracted |
-| DC loop phase margin (deg) | >= 60 | 71.6 | 71.0 | 72.5 | met, extracted |
+| transimpedance (dBOhm) | >= 60 | 63.17 | 62.80 | 63.48 | met, extracted |
+| bandwidth (MHz) | >= 600 | 1184 | 1268 | 1122 | met, extracted |
+| peaking (dB) | <= 1.5 | 0.001 | 0.002 | 0.006 | met, extracted |
+| THD, 400 uA pp at 100 MHz (%) | <= 2 | 0.387 | 0.421 | 0.419 | met, extracted |
+| input noise, 0.1 to 1000 MHz (uA rms) | <= 1.2 | 0.497 | 0.475 | 0.521 | met, extracted |
+| offset, 30 seeds (mV) | -20 to 20 | -3.33 to 3.54 | | | met, extracted |
+| DC loop phase margin (deg) | >= 60 | 62.3 | 62.1 | 62.6 | met, extracted |
 | RCG loop phase margin (deg) | >= 45 | 180 | 180 | 180 | met, extracted |
-| test-mode line error (%) | <= 2 | 0.26 | 0.27 | 0.17 | met, extracted |
-| idle power (mW) | <= 6 | 2.45 | | | met, extracted |
-| start-up, distance from the operating point (mV) | <= 20 | 2e-6 | 2e-6 | 2e-6 | met, extracted |
-| PAM4 eye, smallest of three (mV) | >= 60 | 175.8 | 168.5 | 181.2 | met, extracted |
+| test-mode line error (%) | <= 2 | 0.056 | 0.063 | 0.047 | met, extracted |
+| idle power (mW) | <= 6 | 2.89 | | | met, extracted |
+| start-up, distance from the operating point (mV) | <= 20 | 3e-6 | 3e-6 | 3e-6 | met, extracted |
+| PAM4 eye, smallest of three (mV) | >= 60 | 186.4 | 179.6 | 189.5 | met, extracted |
 | injector leakage at 85 C (nA), stretch | <= 5 | 0.37 | 0.04 | 1.71 | met, extracted |
-| core area (um2), stretch | | 7594 | | | drawn |
-| model bandwidth error (%) | <= 10 | 0.96 | 0.74 | 1.37 | met, model against extracted |
-| PAM4 level-mismatch ratio on the model, stretch | >= 0.95 | 0.896 | 0.903 | 0.888 | unmet, model |
+| core area (um2), stretch | | 9905 | | | drawn |
+| model bandwidth error (%) | <= 10 | 4.36 | 5.30 | 3.42 | met, model against extracted |
+| PAM4 level-mismatch ratio on the model, stretch | >= 0.95 | 0.997 | 0.994 | 0.997 | met, model |
 
 The project's own rows hold at the same run:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| I1, standing current (uA) | 355 to 475 | 415.5 | 409.8 | 416.9 |
-| I1 over 30 seeds (uA) | 355 to 475 | 390.4 to 439.9 | | |
-| I1 at the end of start-up (uA) | 355 to 475 | 415.5 | 409.8 | 416.9 |
-| balun ratio \|v(xn)/v(xp)\| at 10 MHz | 0.9 to 1.1 | 0.993 | 0.953 | 1.036 |
-| balun ratio over 30 seeds | 0.9 to 1.1 | 0.940 to 1.037 | | |
-| common-mode servo phase margin (deg) | >= 60 | 85.9 | 84.2 | 87.1 |
+| I1, standing current (uA) | 355 to 475 | 417.2 | 412.4 | 416.0 |
+| I1 over 30 seeds (uA) | 355 to 475 | 393.6 to 435.6 | | |
+| I1 at the end of start-up (uA) | 355 to 475 | 417.2 | 412.4 | 416.0 |
+| balun ratio \|v(xn)/v(xp)\| at 10 MHz | 0.9 to 1.1 | 0.989 | 0.953 | 1.030 |
+| balun ratio over 30 seeds | 0.9 to 1.1 | 0.910 to 1.060 | | |
+| common-mode servo phase margin (deg) | >= 60 | 87.7 | 86.4 | 89.1 |
+| reference amplifier phase margin (deg) | >= 60 | 88.9 | 88.6 | 90.7 |
 | integrator output (V) | 0.1 to 1 | 0.43 to 0.81 | 0.52 to 0.89 | 0.33 to 0.72 |
-| largest dump of I1 at 100 MHz (uA) | <= 200 | 150.5 | 176.5 | 136.1 |
-| largest fall of xn at 100 MHz (mV) | <= 200 | 160.9 | 185.3 | 147.8 |
+| largest dump of I1 at 100 MHz (uA) | <= 200 | 147.9 | 173.3 | 134.1 |
+| largest fall of xn at 100 MHz (mV) | <= 200 | 136.9 | 152.8 | 128.3 |
 
-The two model rows come from the same run, where the model bench fits the model at each corner.
-The model takes its parameters from the whole circuit at the same
-corner (extracted core), and the design notes list them.
+The two model rows come from the same run, where the model bench fits the model at each corner
+from the whole circuit at the same corner (extracted core); the design notes list the parameters.
 
-THD misses its limit at every corner and stays on the pending list with the attempts recorded in
-the design notes. The RLM on the model misses its stretch limit for the same reason, the
-differential HD2. An RCG phase margin of 180 degrees means the local loop gain stays below unity
-at every frequency, so the loop has no crossover.
+Beyond the specification's limits, the design aims at THD of at most 1 %, power of at most 3 mW,
+noise of at most 0.6 uA and a bandwidth of at least 900 MHz, and the run above meets all four at
+the three corners. At the hot crossings with wcs passives the bandwidth falls to 865 MHz and the
+THD rises to 1.09 %, still within the specification's limits.
+An RCG phase margin of 180 degrees means the local loop gain stays below unity at every
+frequency, so the loop has no crossover.
 
-At the five crossing corners (`signoff run signoff/crossings.toml` in the same `.ci/run`,
-extracted core) the transimpedance is 60.44 to 66.02 dBOhm, the bandwidth 909 to 1512 MHz, the
-peaking 0 dB and the balun ratio 0.936 to 1.068. `doc/crossings.md` holds every block's shortest
-testbench at the crossings (`make crossings`), and the design notes give THD there (2.35 to
-6.95 %). `signoff run signoff/rcg_core.toml` passes DRC with no error, LVS, and its RCG row (180
-degrees at the three corners); the area is 7593.6 um2.
+At the five crossing corners (`signoff run signoff/crossings.toml`, extracted core) the
+transimpedance is 60.30 to 65.90 dBOhm, the bandwidth 865 to 1591 MHz, the peaking at most 0.03 dB and the
+balun ratio 0.945 to 1.038. `doc/crossings.md` holds every block's shortest testbench at the crossings,
+THD among them (`make crossings`): 0.22 to 1.09 %. `signoff run signoff/rcg_core.toml` passes DRC with
+no error, LVS, and its RCG row (180 degrees at the three corners); the area is 9905.4 um2.
 
 ## Layout
 
@@ -128,18 +136,19 @@ the klayout module of `$PYTHON_EXE`, or `klayout -zz`. `make layout-plot` redraw
 
 ![rcg_core layout](doc/rcg_core_layout.png)
 
-| matched pair | how |
+| matched group | how |
 |---|---|
-| M1 and M3 | one device row of 3 um fingers at L = 0.13 um, in islands from each end inwards: M3 (2 fingers), M1 (1), M3, M1, M3, M1, then the centre island M3 (2), M2 (2), M3 (2); the right half mirrors the left about the row's axis, and a dummy finger closes each end. M1's 6 and M3's 16 fingers share one centroid. |
-| M2 and M3 | M2 is two of the same fingers at the centre of the row, between M3's two centre islands, so it tracks M3's current density |
-| M3C and M2C | a cascode row over the device row, each island over the island it cascodes, with dummies tied to the row dummies |
-| RD1 and RD3 | nine equal rsil strips of 1 x 31 um, B A B A B A B A B about the same axis (A = RD1's four, B = RD3's five), with a shorted dummy strip one pitch beyond each end |
+| M1 and M2 | one row of 3 um fingers at L = 0.13 um: a dummy, one M2 finger, M1's six fingers in one island, the other M2 finger and a dummy, mirrored about M1's centre, so M2 sees M1's gradient from both sides |
+| M2C over M2 | each M2C finger sits over the M2 finger it cascodes |
+| MP | twenty 3 um fingers at L = 0.13 um in one row in its own n-well, with a dummy finger at each end and an ntap1 strip along the row |
+| M3, M3C and MP | M3C sits over the right end of the fold sink M3 and beside MP, so the fold node is one Metal3 plate of about 22 x 4 um over their drains and sources |
+| RD1 and RD3 | eight equal rsil strips of 1 x 31 um, B A A B B A A B about one axis (A = RD1, B = RD3), so both centroids lie on that axis, with a shorted dummy strip one pitch beyond each end |
 
-A ptap1 strip runs the full length under the device row, every vss strip dropping onto it, and
-ntap1 ties sit by the bleed and the bias PMOS, within the kit's latch-up distance (LU.b, which
-the DRC of `signoff run signoff/rcg_core.toml` checks). Every port is labelled on metal in the
-top cell. in, xp and xn are short, wide tracks: M1's sources and drains are joined on
-Metal2 along the row, 0.7 um apart, and xp rises on Metal5 to its resistor chain.
+A ptap1 strip runs under the NMOS rows, every vss strip dropping onto it, and the n-well ties sit
+along MP's row, within the kit's latch-up distance (LU.b, which the DRC of `signoff run
+signoff/rcg_core.toml` checks). The coupling capacitors (XCCP and XCG3 on the left, XCC1 and XCC2
+on the right) each have their lower plate on the gate side. Every port is labelled on metal in the
+top cell. in, xp, xn, fold and gp are short: gp runs about 4 um from MP's gates to XCCP's plate.
 
 ## Sign-off
 
@@ -158,7 +167,8 @@ Three faults are planted in copies of the project: `tests/faults/loop_sense_on_o
 both inputs of the DC loop to outp in the top level and must fail the offset row,
 `tests/faults/follower_sink_reference.patch` draws the follower sinks' reference diode four
 fingers wide and must fail the model's bandwidth row, and `tests/faults/layout_rd3_open.patch`
-leaves one link of RD3's chain out of the layout script and must fail LVS.
+leaves RD3's link from its second strip to its third out of the layout script and must fail
+LVS.
 
 The specification also asks for the project's own script measuring two kit rules, the
 substrate-tie distance and the wide-metal spacing. That script is not written: signoff's DRC
@@ -184,11 +194,13 @@ While you work on one testbench, run it at one corner:
 ```
 signoff sim signoff/probalun.toml thd --corner tt
 make margins    # Vds - Vdsat of every stacked device over the photocurrent range, three corners (schematic)
+make null-probe CORNER=sf   # step the PMOS balun's bias through its HD2 null at one corner (schematic)
 make crossings  # each block's shortest testbench at the five crossing corners, into doc/crossings.md
 make plots      # the datasheet's curves into doc/, from signoff sim runs (about 30 minutes on two cores)
 make model-prbs CORNER=tt       # fit the model, then a whole PRBS15 period at 1 Gbaud on it
 make model-linearity CORNER=tt  # fit the model, then THD and PAM4 RLM against swing on it
 make tester-figures  # the test-mode runs behind the tester procedure, into doc/tester_figures.md
+make tester-exit     # the recovery of the DC loop after test mode, three corners (schematic; EXIT_SCHEMATIC= for the extracted core)
 ```
 
 `doc/tester_procedure.md` is the production tester's procedure for test mode: pin states, waits

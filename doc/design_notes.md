@@ -46,6 +46,50 @@ the centre of that spread. xp's own HD2 is -0.11 to -0.14 % on this probe. The d
 0.20 to 0.23 % at the drawn replica and moves little with the density (0.14 to 0.29 % over the
 steps).
 
+### THD
+
+400 uA pp at 100 MHz on 200 uA DC, from the thd testbench. The three CI corners come from
+`signoff run signoff/probalun.toml` at commit d59e1b6 on the extracted core. The sf and fs rows
+(and tt for comparison) ran on the schematic at commit 905c439 (the same cells), because the
+skewed corners are not CI corners. The crossings come from `make crossings` at commit ae4e6a6
+(extracted core, the same cells and layout). At the hot crossings with wcs passives RD is about
+34 % high, so the same 200 uA peak swings xp and xn a third further, and the THD doubles. It stays
+under the 2 % limit everywhere, and the project's 1 % aim is missed only at x_ff_wcs_hot.
+
+| corner | netlist | THD (%) | HD2 (%) | HD3 (%) | THD of xp (%) | THD of xn (%) |
+|---|---|---|---|---|---|---|
+| tt | extracted | 0.387 | 0.310 | 0.231 | 0.492 | 0.418 |
+| ss_cold | extracted | 0.421 | 0.370 | 0.200 | 0.435 | 0.544 |
+| ff_hot | extracted | 0.419 | 0.346 | 0.236 | 0.538 | 0.500 |
+| tt | schematic | 0.372 | 0.303 | 0.214 | 0.423 | 0.437 |
+| sf | schematic | 0.375 | 0.310 | 0.211 | 0.396 | 0.467 |
+| fs | schematic | 0.383 | 0.315 | 0.217 | 0.431 | 0.461 |
+| x_ss_wcs_hot | extracted | 0.989 | 0.757 | 0.632 | 1.010 | 1.319 |
+| x_ff_bcs_cold | extracted | 0.220 | 0.205 | 0.079 | 0.241 | 0.225 |
+| x_ff_bcs_hot | extracted | 0.509 | 0.397 | 0.318 | 0.654 | 0.498 |
+| x_ss_bcs_cold | extracted | 0.225 | 0.206 | 0.090 | 0.230 | 0.347 |
+| x_ff_wcs_hot | extracted | 1.091 | 0.726 | 0.806 | 1.054 | 1.552 |
+
+Before the fold, xn carried 8.65 % and the output 4.27 % at tt on the extracted core. Now xp and
+xn carry similar, small distortion, and the differential output less than either, because part of
+each harmonic is common to both. At 100 MHz xp's HD2 (0.4 to 0.5 %) is larger than on the 10 MHz
+probe (-0.13 %), because the input capacitance's current takes part of the photocurrent away
+from M1 at that frequency.
+
+### Balun ratio over mismatch
+
+The kit's mismatch model draws one length error (2 nm sigma) per device instance, whatever its
+finger count, which at L = 0.13 um is a current error of a few per cent. On the schematic, where
+M1, M2 and MP are one instance each, 20 seeds at tt spread |v(xn)/v(xp)| by 3.9 % sigma
+(scratch ac runs with the kit's mismatch libraries), and `signoff sim signoff/probalun.toml ac
+--corner tt --schematic --samples 30` read 0.891 to 1.104, just outside the row. Switching off
+the mismatch of MP and its replica took the scratch sigma to 2.9 %, of the booster devices to
+3.0 %, and of M1 to 3.6 %. The extracted core has one device per finger, each with its own draw,
+and the same 20 seeds with the core's devices split per finger gave 1.7 %. The row balun_ratio_mismatch runs on the extracted core and
+reads 0.910 to 1.060 (mean +/- 3 sigma, 30 seeds, commit d59e1b6). The booster's replica was
+moved to long devices (a 5:4 PMOS mirror at L = 2 um from the reference), because its first,
+short replica alone added 2.5 % sigma through A.
+
 ### Failures on the way
 
 **M3 sat in triode under the fold.** The first fold put the fold node at 0.27 V with M3 at
@@ -289,43 +333,46 @@ signoff shares no results between benches.
 
 ### Fitted parameters and the comparison
 
-The figures below come from `signoff sim signoff/probalun.toml model --corner C` at commit
-a8629ef, which simulated the drawn `rcg_core` extracted and the other blocks as schematics.
-Transistor figures are marked as such, and all others are the model's.
+The figures below come from the model bench of `signoff run signoff/probalun.toml` at commit
+d59e1b6 (the folded balun), which simulated the drawn `rcg_core` extracted and the other blocks
+as schematics. Transistor figures are marked as such, and all others are the model's.
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| `rt` (Ohm) | 1463 | 1400 | 1520 |
-| `rin` (Ohm) | 158.3 | 147.4 | 171.4 |
-| `lin` (nH) | 6.16 | 5.97 | 6.42 |
-| `cin` (fF) | 376.6 | 384.5 | 368.0 |
-| `fcore` (MHz) | 1222 | 1239 | 1213 |
-| `a2` (1/V) | 2.711 | 2.716 | 2.693 |
-| `a3` (1/V^2) | 19.36 | 19.95 | 16.61 |
-| `floop` (kHz) | 28.39 | 29.52 | 26.36 |
-| `ffilter` (kHz) | 81.5 | 79.7 | 80.0 |
-| white noise (pA/rtHz) | 12.73 | 12.14 | 13.21 |
-| `af`, and the noise corner (MHz) | 1.52, 16.9 | 1.46, 15.6 | 1.51, 19.5 |
-| `vin0`, `vcm` (V) | 0.367, 0.398 | 0.318, 0.283 | 0.395, 0.526 |
+| `rt` (Ohm) | 1446 | 1386 | 1500 |
+| `rin` (Ohm) | 183.6 | 172.7 | 193.4 |
+| `lin` (nH) | 8.19 | 8.04 | 8.14 |
+| `cin` (fF) | 406.7 | 411.5 | 398.3 |
+| `fcore` (MHz) | 1384 | 1417 | 1363 |
+| `a2` (1/V) | -0.059 | -0.150 | 0.032 |
+| `a3` (1/V^2) | 2.74 | 2.40 | 1.88 |
+| `floop` (kHz) | 28.59 | 30.11 | 26.15 |
+| `ffilter` (kHz) | 48.5 | 49.2 | 45.1 |
+| white noise (pA/rtHz) | 12.74 | 12.35 | 13.23 |
+| `af`, and the noise corner (MHz) | 1.58, 26.1 | 1.64, 21.6 | 1.56, 29.5 |
+| `vin0`, `vcm` (V) | 0.366, 0.397 | 0.317, 0.281 | 0.395, 0.527 |
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| bandwidth, transistors (MHz) | 1181.4 | 1257.7 | 1114.1 |
-| bandwidth, model (MHz) | 1192.7 | 1267.0 | 1129.3 |
-| `bw_err_pct` (row model_bandwidth, at most 10) | 0.96 | 0.74 | 1.37 |
-| `rlm` (row pam4_rlm, stretch, at least 0.95) | 0.896 | 0.903 | 0.888 |
-| PAM4 eye, model (mV) | 177.5 | 170.8 | 182.5 |
-| THD at 400 uA pp, 100 MHz, transistors (%) | 4.28 | 4.00 | 4.60 |
-| THD at 400 uA pp, 100 MHz, model (%) | 4.21 | 3.94 | 4.53 |
-| input noise, 0.1 to 1000 MHz, transistors (uA rms) | 0.465 | 0.431 | 0.493 |
-| input noise, 0.1 to 1000 MHz, model (uA rms) | 0.467 | 0.424 | 0.497 |
+| bandwidth, transistors (MHz) | 1187.9 | 1272.7 | 1125.9 |
+| bandwidth, model (MHz) | 1239.8 | 1340.1 | 1164.4 |
+| `bw_err_pct` (row model_bandwidth, at most 10) | 4.36 | 5.30 | 3.42 |
+| `rlm` (row pam4_rlm, stretch, at least 0.95) | 0.997 | 0.994 | 0.997 |
+| PAM4 eye, model (mV) | 192.5 | 184.0 | 199.6 |
+| THD at 400 uA pp, 100 MHz, transistors (%) | 0.386 | 0.415 | 0.416 |
+| THD at 400 uA pp, 100 MHz, model (%) | 0.140 | 0.266 | 0.091 |
+| input noise, 0.1 to 1000 MHz, transistors (uA rms) | 0.493 | 0.471 | 0.517 |
+| input noise, 0.1 to 1000 MHz, model (uA rms) | 0.580 | 0.554 | 0.614 |
 
-The model bench takes 34 to 38 s of one core at each corner by the script's own timer, and a
-whole `signoff sim` of it at tt took 52 s. The bandwidth row is met at the three corners. The RLM misses its
-stretch limit, because the differential HD2 of about 4 %, which keeps the THD row open, bends
-the PAM4 levels. The transistors' own PAM4 record at tt (`signoff sim signoff/probalun.toml pam4
---corner tt --samples 0`, the same stimulus, extracted core) gives an RLM of 0.895 and an eye of
-175.8 mV, against the model's 0.896 and 177.5 mV.
+The bandwidth row is met at the three corners, with less margin than on the core before the fold
+(0.74 to 1.37 %). The fold adds a pole and the coupled PMOS gate adds a slow zero, and the model's
+input pair and single core pole no longer follow the response as closely. The RLM now meets its
+stretch limit, as THD does. The model understates THD by 1.6 to 4.6 times and overstates the noise
+by 17 to 19 %. Its curvature sits at the input node only, where the fitted HD2 has nearly
+vanished, while the folded core's residual HD2 and HD3 arise partly in xp's and xn's own paths at
+100 MHz. The input noise density now has a step near the 1 MHz coupling corners that a white plus
+power-law fit cannot follow. Read THD and noise from the transistor testbenches, and use the
+model's long records for timing, levels and the loop. No row judges the model's THD or noise.
 
 ### Long records on the model
 

@@ -21,6 +21,13 @@ schematic. All runs and their commands are listed under Runs at the end. `make t
 repeats all but the recovery and writes their figures into `doc/tester_figures.md`, which this
 procedure quotes.
 
+Note that the readings under Expected readings, Line fit and Failing parts, and every figure of
+`doc/tester_figures.md`, were measured at commit 1e79f68, on the core before its balun device was
+folded into a PMOS. The folded core settles differently in the 300 to 700 ns window (the testmode
+testbench's 0-to-100 MHz window step is 21.9 mV at tt, against 39.1 mV before), so those windows
+do not apply to this core until `make tester-figures` is rerun. Only the wait after test mode
+(Leaving test mode) was measured on this core.
+
 ## Pin states
 
 The testmode testbench and its shared fixture drive the pins as follows, and your tester should
