@@ -32,7 +32,7 @@ XRB2 vg2 vdd g2 vss sg13_lv_nmos w=0.5u l=16u ng=1 as=0.15p ad=0.15p ps=1.6u pd=
 * PMOS balun device into the fold
 * gm_p = (A + 1) gm1 at 11 uA/um and gm/Id 10, where its current's curvature on v_in
 * mirrors M1's: the centre of the five corners' nulls (make null-probe)
-XMP fold gp vdd vdd sg13_lv_pmos w=60u l=0.13u ng=20 as=8.7p ad=8.7p ps=120.6u pd=120.6u
+XMP fold gp vdd vdd sg13_lv_pmos w=60u l=0.13u ng=20 as=17.4p ad=17.4p ps=120.6u pd=120.6u
 * bottom plate on the gate; passes 0.95 to 0.97 of v_in against the PMOS gate
 XCCP inb gp cap_cmim w=48u l=48u
 * gate DC from its rsil-referred replica, corner 1.3 to 1.6 MHz
@@ -43,7 +43,7 @@ XRBPP vgp vss gp vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.6u pd=
 * The sink carries Ip plus RD3's current, about 1.1 mA. L = 1 um at a Vov of about 0.25 V
 * keeps its channel noise, which reaches xn uncancelled, low, and its Vdsat under the fold
 * level of 0.33 V (ss_cold) to 0.50 V (ff_hot).
-XM3 fold g3 vss vss sg13_lv_nmos w=80u l=1u ng=16 as=11.6p ad=11.6p ps=161u pd=161u
+XM3 fold g3 vss vss sg13_lv_nmos w=80u l=1u ng=16 as=23.2p ad=23.2p ps=160.6u pd=160.6u
 XM3C xn vc fold vss sg13_lv_nmos w=48u l=0.13u ng=16 as=6.96p ad=6.96p ps=66.32u pd=66.32u
 * gate DC from the common-mode servo through 50 to 140 kOhm, held by the capacitor
 XRB3N vg3 vdd g3 vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u

@@ -35,9 +35,9 @@ R16 to R21 from the review of the folded balun.
      - The stacks count the standing drop, the common-mode servo holds the DC level of xp and
        xn at 0.68 vdd whatever RD is, the followers run at low current density and their
        sinks are wide. The resistor extremes are crossing runs. At the three corners every
-       margin is above 24 mV (``make margins``, schematic); at the crossings, at the sweep's
-       400 uA extreme, M1, M3, the bleed and the outn follower's sink dip 5 to 51 mV below
-       (``make crossings``), which the pending list carries.
+       margin is above 25 mV (``make margins``, schematic); at the crossings, at the sweep's
+       400 uA extreme, M1 dips 8.6 mV below at x_ff_wcs_hot (``make crossings``), which the
+       pending list carries.
      - ``margins`` at every corner (every stacked device keeps Vds above Vdsat over 0 to
        400 uA with the sink frozen)
    * - R3

@@ -2,11 +2,13 @@
 
 probalun is a linear, DC-coupled transimpedance front end for a PAM4 optical receiver on IHP
 SG13G2 at 1.2 V. You connect a photodiode between `vdd` and `in`, and the circuit gives you a
-differential voltage on `outp` and `outn` of about 1.46 kOhm (63.3 dBOhm) times the photocurrent,
-with a -3 dB bandwidth above 1.1 GHz. The input stage is a noise-cancelling balun built on a
-regulated common gate. M1 is the common-gate device, a common-source booster drives its gate, and
-the common-source balun device M3 turns the input voltage into the opposite current, so that the
-output is differential without a transformer. A Miller-compensated Gm-C loop senses the outputs
+differential voltage on `outp` and `outn` of about 1.45 kOhm (63.2 dBOhm) times the photocurrent,
+with a -3 dB bandwidth above 1.1 GHz and under 0.5 % THD at full swing. The input stage is a
+noise-cancelling balun built on a regulated common gate. M1 is the common-gate device, a
+common-source booster drives its gate, and the PMOS balun device MP, its gate coupled from the
+input, turns the input voltage into the opposite current, which a cascode folds onto xn. So the
+output is differential without a transformer, and because MP's current bends with the input
+voltage as M1's does, the two curvatures cancel at MP's chosen current density. A Miller-compensated Gm-C loop senses the outputs
 and pulls the DC photocurrent out of `in` through an NMOS sink, so the outputs stay balanced from
 no light to 300 uA. Source followers drive the outputs. A switched-capacitor injector lets a
 production tester push a known current into `in` without light.
@@ -46,75 +48,73 @@ In normal operation you hold `test_en` and `inj_en` low and leave `tclk` still. 
 the differential output near zero at any DC photocurrent in the range, which sets the lower -3 dB
 corner of the response at about 21 kHz. Allow 600 us after the supply reaches its value before you
 use the output. The start-up testbench ramps the supply in 10 us and finds both outputs at their
-operating point at the end of its 600 us transient at every corner, and the common-mode servo, the
-slowest loop, needs about 290 us at ss_cold with 300 uA.
+operating point at the end of its 600 us transient at every corner, at 0 and at 300 uA. After
+test mode, wait 250 us before you use the output (the tester procedure, section Leaving test
+mode).
 
 ## Performance
 
-The figures come from the last `signoff run signoff/probalun.toml` of `.ci/run` (commit 466d250),
-at tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, wcs passives) and ff_hot (ff, 1.26 V, 85 C, bcs
-passives). In that run every testbench simulated the drawn `rcg_core` extracted with its wiring
-capacitance, and the other blocks as schematics with estimated wire loads, so every row that rests
-on the core is tagged "extracted". The worst figure over the three corners is given with the
-corner where it occurred. Where a row is taken at 0 and 300 uA DC, the worst of the two is given.
-The offset is untrimmed, and it and the other spreads are taken over 30 fixed-seed mismatch
-samples at tt. To repeat one figure, run its testbench at one corner, for example `signoff sim
+The figures come from `signoff run signoff/probalun.toml` at commit COMMIT_RUN, at tt (1.2 V,
+27 C), ss_cold (ss, 1.14 V, -20 C, wcs passives) and ff_hot (ff, 1.26 V, 85 C, bcs passives). In
+that run every testbench simulated the drawn `rcg_core` extracted with its wiring capacitance, and
+the other blocks as schematics with estimated wire loads, so every row that rests on the core is
+tagged "extracted". The worst figure over the three corners is given with the corner where it
+occurred. Where a row is taken at 0 and 300 uA DC, the worst of the two is given. The offset is
+untrimmed, and it and the other spreads are taken over 30 fixed-seed mismatch samples at tt. To
+repeat one figure, run its testbench at one corner, for example `signoff sim
 signoff/probalun.toml ac --corner ss_cold`.
 
 | row | limit | worst figure | tag | testbench | status |
 |---|---|---|---|---|---|
-| transimpedance, midband | >= 60 dBOhm | 62.89 dBOhm (ss_cold) | extracted | `ac` | met |
-| -3 dB bandwidth | >= 600 MHz | 1110 MHz (ff_hot) | extracted | `ac` | met |
-| peaking | <= 1.5 dB | 0 dB (every corner) | extracted | `ac` | met |
-| THD, 400 uA pp at 100 MHz on 200 uA DC | <= 2 % | 4.59 % (ff_hot) | extracted | `thd` | **not met** at any corner (3.98 to 4.59 %) |
-| input noise, 0.1 to 1000 MHz, 300 uA DC | <= 1.2 uA rms | 0.498 uA rms (ff_hot) | extracted | `noise` | met |
-| output offset, \|mean\| + 3 sigma, 30 seeds | -20 to 20 mV | -4.01 to 3.83 mV (tt) | extracted | `offset` | met |
-| DC loop phase margin | >= 60 deg | 71.0 deg (ss_cold) | extracted | `dcloop` | met |
+| transimpedance, midband | >= 60 dBOhm | 62.80 dBOhm (ss_cold) | extracted | `ac` | met |
+| -3 dB bandwidth | >= 600 MHz | 1122 MHz (ff_hot) | extracted | `ac` | met |
+| peaking | <= 1.5 dB | 0.006 dB (ff_hot) | extracted | `ac` | met |
+| THD, 400 uA pp at 100 MHz on 200 uA DC | <= 2 % | 0.421 % (ss_cold) | extracted | `thd` | met |
+| input noise, 0.1 to 1000 MHz, 300 uA DC | <= 1.2 uA rms | 0.521 uA rms (ff_hot) | extracted | `noise` | met |
+| output offset, \|mean\| + 3 sigma, 30 seeds | -20 to 20 mV | -3.33 to 3.54 mV (tt) | extracted | `offset` | met |
+| DC loop phase margin | >= 60 deg | 62.1 deg (ss_cold) | extracted | `dcloop` | met |
 | RCG loop phase margin | >= 45 deg | 180 deg, no crossover (every corner) | extracted | `rcgloop` | met |
-| test-mode line error | <= 2 % | 0.27 % (ss_cold) | extracted | `testmode` | met |
-| idle power | <= 6 mW | 2.45 mW (tt) | extracted | `power` | met |
-| start-up, distance from the operating point | <= 20 mV | 2e-6 mV (every corner) | extracted | `startup` | met |
-| PAM4 eye at 1 Gbaud, smallest of three, at tt | >= 60 mV | 175.8 mV (tt) | extracted | `pam4` | met |
-| PAM4 eye at 1 Gbaud, smallest of three | >= 60 mV | 168.5 mV (ss_cold) | extracted | `pam4` | met |
-| model bandwidth error against the transistors | <= 10 % | 1.37 % (ff_hot) | model against extracted | `model` | met |
-| PAM4 level-mismatch ratio on the model (stretch) | >= 0.95 | 0.888 (ff_hot) | model | `model` | **not met** (0.888 to 0.903) |
+| test-mode line error | <= 2 % | 0.063 % (ss_cold) | extracted | `testmode` | met |
+| idle power | <= 6 mW | 2.89 mW (tt) | extracted | `power` | met |
+| start-up, distance from the operating point | <= 20 mV | 3e-6 mV (every corner) | extracted | `startup` | met |
+| PAM4 eye at 1 Gbaud, smallest of three, at tt | >= 60 mV | 186.4 mV (tt) | extracted | `pam4` | met |
+| PAM4 eye at 1 Gbaud, smallest of three | >= 60 mV | 179.6 mV (ss_cold) | extracted | `pam4` | met |
+| model bandwidth error against the transistors | <= 10 % | 5.30 % (ss_cold) | model against extracted | `model` | met |
+| PAM4 level-mismatch ratio on the model (stretch) | >= 0.95 | 0.994 (ss_cold) | model | `model` | met |
 | injector leakage at 85 C (stretch) | <= 5 nA | 1.71 nA (ff_hot) | extracted | `leak` | met |
-| core area (stretch) | none | 7594 um2 | drawn layout | `signoff/rcg_core.toml` | reported |
+| core area (stretch) | none | 9905 um2 | drawn layout | `signoff/rcg_core.toml` | reported |
 
-THD is not met. The balun does not cancel distortion for a current-driven input. M3 is driven by
-the input voltage, which follows M1's inverse square law, and it adds its own square law, so xn
-carries 8.65 % THD at tt where xp carries 0.54 %. Three recorded attempts on the first cut of the
-core (M1's current at the top of its window, more booster gain, a complementary PMOS balun device)
-brought it no lower than 3.84 %. A square-law estimate puts 2 % at an M1 current of 1.2 to 1.6 mA,
-which the stack cannot hold at ss_cold. The Design notes, section "THD (row thd, unmet)", give the
-attempts and the figures at every corner. If your receiver needs less than 2 % THD at full swing,
-this part does not give it. THD at smaller swings was not simulated.
+THD is 0.39 to 0.42 % at the three corners, and 0.37 to 0.38 % at the skewed sf and fs corners
+on the schematic. Before the balun device was folded into a PMOS, the NMOS balun added its own
+curvature to M1's and THD was 4.3 to 4.6 %. The Design notes, section "rcg_core, folded balun",
+give the null of the second harmonic at five corners and THD at every corner and crossing.
 
 The circuit also holds its own checks of the bias and the loops, from the same run.
 
 | check | limit | worst figure | tag |
 |---|---|---|---|
-| M1's standing current | 355 to 475 uA | 409.8 to 416.9 uA | extracted |
-| M1's standing current over 30 seeds at tt | 355 to 475 uA | 390.4 to 439.9 uA | extracted |
-| M1's current at the end of start-up | 355 to 475 uA | 409.8 to 416.9 uA | extracted |
-| balun ratio \|v(xn)/v(xp)\| at 10 MHz | 0.9 to 1.1 | 0.953 to 1.036 | extracted |
-| balun ratio over 30 seeds at tt | 0.9 to 1.1 | 0.940 to 1.037 | extracted |
-| common-mode servo phase margin | >= 60 deg | 84.2 deg (ss_cold) | extracted |
+| M1's standing current | 355 to 475 uA | 412.4 to 417.3 uA | extracted |
+| M1's standing current over 30 seeds at tt | 355 to 475 uA | 393.6 to 435.6 uA | extracted |
+| M1's current at the end of start-up | 355 to 475 uA | 412.4 to 417.3 uA | extracted |
+| balun ratio \|v(xn)/v(xp)\| at 10 MHz | 0.9 to 1.1 | 0.953 to 1.030 | extracted |
+| balun ratio over 30 seeds at tt | 0.9 to 1.1 | 0.910 to 1.060 | extracted |
+| common-mode servo phase margin | >= 60 deg | 86.4 deg (ss_cold) | extracted |
+| reference amplifier phase margin | >= 60 deg | 88.6 deg (ss_cold) | extracted |
 | integrator output with the loop settled | 0.1 to 1 V | 0.33 to 0.89 V | extracted |
-| largest dump of M1's current at 100 MHz in test mode | <= 200 uA | 176.5 uA (ss_cold) | extracted |
-| largest fall of xn at 100 MHz in test mode | <= 200 mV | 185.3 mV (ss_cold) | extracted |
+| largest dump of M1's current at 100 MHz in test mode | <= 200 uA | 173.3 uA (ss_cold) | extracted |
+| largest fall of xn at 100 MHz in test mode | <= 200 mV | 152.8 mV (ss_cold) | extracted |
 
 ### Crossing corners
 
 At the five crossing corners the rsil load resistors sit at their extremes against the
 transistors. `signoff run signoff/crossings.toml` judges the transimpedance, the bandwidth, the
 peaking and the balun ratio there, and `make crossings` runs each block's shortest testbench, both
-on the extracted core. There the transimpedance is 60.44 to 66.02 dBOhm, the bandwidth 909 to
-1512 MHz, the peaking 0 dB, the balun ratio 0.936 to 1.068, and the DC loop and servo margins at
-least 71.3 and 84.9 degrees. THD spans 2.35 to 6.95 %. M1's current follows 1/RD and leaves its
-355 to 475 uA window at four of the five crossings (285.5 to 595 uA). At the 400 uA extreme of the
-headroom sweep (schematic), M1, M3, the bleed and the outn follower's sink each fall 5 to 51 mV
-below the edge of saturation at one crossing. The page "Crossing corners" lists every figure.
+on the extracted core. There the transimpedance is 60.30 to 65.90 dBOhm, the bandwidth 865 to
+1591 MHz, the peaking at most 0.03 dB, the balun ratio 0.945 to 1.038, THD 0.22 to 1.09 %, and the
+DC loop and servo margins at least 61.2 and 86.8 degrees. M1's current follows 1/RD and leaves its
+355 to 475 uA window at four of the five crossings (287.0 to 595.8 uA). At the 400 uA extreme of
+the headroom sweep (schematic), M1 falls 8.6 mV below the edge of saturation at x_ff_wcs_hot. The
+page "Crossing corners" lists every figure.
 
 ## Curves
 
@@ -178,10 +178,10 @@ with their mismatch spread.
 
 The noise-cancelling balun was devised for a matched resistive source. There, M1's channel noise
 current leaves through the source resistance, moves xp and xn in phase by equal amounts, and drops
-out of the differential output when the balun condition gm3 RD3 = (1 + A) gm1 RD1 holds. A
-photodiode is a current source with 200 fF across it, and it offers M1's noise current no
-resistive way out. The noise current then circulates within M1 and its booster loop. M1's drain
-current hardly moves, so xp hardly moves, while the input node moves by i_n / ((1 + A) gm1) and M3
+out of the differential output when the balun condition gm_p RD3 = (1 + A) gm1 RD1 holds (gm_p
+is MP's transconductance). A photodiode is a current source with 200 fF across it, and it offers
+M1's noise current no resistive way out. The noise current then circulates within M1 and its booster loop. M1's drain
+current hardly moves, so xp hardly moves, while the input node moves by i_n / ((1 + A) gm1) and MP
 copies that onto xn with the full balun gain. For a source admittance Y at the input, the part of
 M1's noise current i_n that reaches the differential output, referred to the input, is
 
@@ -200,35 +200,34 @@ both outputs and M1's noise mostly on xn. The noise testbench prints each device
 
 | group | devices | share (uA rms) | share of the noise power |
 |---|---|---|---|
-| booster | M2, its cascode, RL and the triode devices that bias g1 and g3 | 0.258 | 30 % |
-| sink | the DC loop's sink on `in` | 0.221 | 22 % |
-| bias | the bias tree and the core's bias | 0.183 | 15 % |
-| bleed | the xn bleed | 0.140 | 9 % |
-| loop | the DC loop's integrator and control path | 0.127 | 7 % |
-| m3 | the balun device | 0.125 | 7 % |
-| rd | RD1 and RD3 | 0.093 | 4 % |
-| m1 | the common-gate device | 0.092 | 4 % |
-| buffer | the output followers | 0.056 | 1 % |
-| cascode | M3's cascode | 0.014 | 0.1 % |
+| booster | M2, its cascode, RL and the triode devices that bias g1 and g2 | 0.224 | 20 % |
+| sink | the DC loop's sink on `in` | 0.222 | 20 % |
+| pmos | the PMOS balun device MP and the triode pair that biases its gate | 0.207 | 17 % |
+| bias | the bias tree and the core's bias, with the rsil-referred reference | 0.204 | 17 % |
+| fold_sink | M3, the fold's DC sink, and the triode pair that biases its gate | 0.180 | 13 % |
+| rd | RD1 and RD3 | 0.102 | 4 % |
+| m1 | the common-gate device | 0.094 | 4 % |
+| loop | the DC loop's integrator and control path | 0.091 | 3 % |
+| buffer | the output followers | 0.057 | 1 % |
+| cascode | M3C | 0.020 | 0.2 % |
 | injector and the rest | | 0.001 | 0 % |
-| total | | 0.470 | 100 % |
+| total | | 0.497 | 100 % |
 
-If the balun cancelled M1's noise, the m1 curve of the noise plot would fall toward zero. It stays
-at 2.6 to 3.4 pA/rtHz above 30 MHz instead. That level is about half of M1's channel noise
-current, which the long-channel estimate 4kT (2/3) gm1 puts near 6.6 pA/rtHz for a gm1 of about
-4 mS (gm/Id of about 9 at 415 uA). Below 10 MHz M1's flicker noise raises it. M1 still comes to
-only 4 % of the noise power, because its noise is halved and most other groups are larger. Most of
-the noise comes from sources that no balun cancels. The sink and the DC loop put their noise into
-`in`, where it is indistinguishable from photocurrent, the bias tree and the booster group act on
-the gates, and the bleed and M3 drive xn alone. The row holds with 0.470 uA rms at tt and 0.498 uA
-at ff_hot against 1.2 uA, so it does not rely on cancellation.
+If the balun cancelled M1's noise, the m1 share would fall toward zero. It stays near half of
+M1's channel noise current instead, and M1 still comes to only 4 % of the noise power, because
+its noise is halved and most other groups are larger. Most of the noise comes from sources that no
+balun cancels. The sink and the DC loop put their noise into `in`, where it is indistinguishable
+from photocurrent, the bias tree and the booster group act on the gates, and MP and the fold sink
+drive xn alone. The fold sink is long (L = 1 um) to keep its share down. The row holds with
+0.497 uA rms at tt and 0.521 uA at ff_hot against 1.2 uA, so it does not rely on cancellation.
 
 ## Layout
 
 ![rcg_core layout](rcg_core_layout.png)
 
-The core (M1, the booster, M3, the cascodes, the bleed, the coupling capacitors and RD1 and RD3)
-is drawn from the kit's PCells and measures 132.5 by 57.3 um (7594 um2). M1's six fingers and M3's
-sixteen share one centroid in a single device row, and RD1 and RD3 are interleaved strips of one
-rsil unit. `signoff run signoff/rcg_core.toml` passes DRC with no error and LVS. The picture was
-drawn by `make layout-plot`. The other blocks are schematics.
+The core (M1, the booster, MP, the fold sink M3, the cascodes, the coupling capacitors and RD1
+and RD3) is drawn from the kit's PCells and measures 154.8 by 64.0 um (9905 um2). M1's six fingers
+sit in the middle of one row with one M2 finger on each side, MP's twenty fingers have a row and
+an n-well of their own, and RD1 and RD3 are eight strips of one rsil unit in the order B A A B B A
+A B, so both share one centroid. `signoff run signoff/rcg_core.toml` passes DRC with no error and
+LVS. The picture was drawn by `make layout-plot`. The other blocks are schematics.

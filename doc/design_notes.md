@@ -379,30 +379,27 @@ model's long records for timing, levels and the loop. No row judges the model's 
 `make model-prbs CORNER=C` fits the model at the corner with the same bench and then runs a whole
 period of PRBS15 (32767 symbols, 0 to 400 uA, 1 Gbaud) on it. `make model-linearity CORNER=C`
 sweeps a 100 MHz sine and the PAM4 stimulus of the pam4 testbench from 50 to 400 uA pp on
-200 uA DC. Each takes one to two minutes. The runs below are at commit a8629ef, on the model.
+200 uA DC. Each takes one to two minutes. The runs below are at commit ae4e6a6 (the folded balun,
+extracted core), on the model.
 
 | PRBS15, 32767 symbols | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| smallest eye (mV) | 162.4 | 156.8 | 166.4 |
-| eyes low, mid, high (mV) | 162.4, 177.9, 202.6 | 156.8, 170.9, 192.9 | 166.4, 184.1, 211.3 |
-| RLM | 0.897 | 0.903 | 0.888 |
-
-The long pattern closes the smallest eye by 15 mV against the 300 PRBS7 symbols of CI. With the
-DC loop slowed to 1 Hz (`floop = 1`, `ffilter = 1e3`, tt) the PRBS15 eye is 177.5 mV again, so the
-loss is the loop's baseline wander on the pattern's content near its 28 kHz crossover, not
-intersymbol interference. All three eyes stay above the 60 mV of the row main.
+| smallest eye (mV) | 188.4 | 179.9 | 195.5 |
+| eyes low, mid, high (mV) | 189.8, 188.4, 188.8 | 182.4, 180.4, 179.9 | 195.9, 195.5, 196.5 |
+| RLM | 0.997 | 0.994 | 0.998 |
 
 | peak-to-peak (uA) | THD at tt (%) | RLM at tt | THD at ss_cold (%) | RLM at ss_cold | THD at ff_hot (%) | RLM at ff_hot |
 |---|---|---|---|---|---|---|
-| 50 | 0.53 | 0.986 | 0.50 | 0.987 | 0.57 | 0.985 |
-| 100 | 1.06 | 0.972 | 0.99 | 0.974 | 1.14 | 0.970 |
-| 200 | 2.12 | 0.945 | 1.98 | 0.949 | 2.28 | 0.941 |
-| 300 | 3.17 | 0.920 | 2.96 | 0.925 | 3.41 | 0.914 |
-| 400 | 4.21 | 0.896 | 3.94 | 0.903 | 4.53 | 0.888 |
+| 50 | 0.013 | 1.000 | 0.032 | 0.999 | 0.008 | 1.000 |
+| 100 | 0.027 | 0.999 | 0.064 | 0.998 | 0.016 | 1.000 |
+| 200 | 0.058 | 0.999 | 0.129 | 0.997 | 0.035 | 0.999 |
+| 300 | 0.095 | 0.998 | 0.196 | 0.996 | 0.060 | 0.999 |
+| 400 | 0.140 | 0.997 | 0.266 | 0.994 | 0.091 | 0.997 |
 
-HD2 dominates and grows in proportion to the swing. The THD limit of 2 % is reached near
-190 uA pp at tt, and an RLM of 0.95 near 180 uA pp. Note that the model's curvature is fitted at
-400 uA pp only, so the smaller swings show the model's cubic, not a transistor run.
+The long pattern closes the smallest eye by 4.1 mV at each corner against the model's own 300
+PRBS7 symbols (192.5, 184.0 and 199.6 mV in the comparison above), where it closed it by 15 mV
+before the fold. The model's THD is 2 to 4 times below the transistors' at 400 uA pp
+(see the comparison above), so its linearity sweep shows the trend with swing, not the level.
 
 ### Planted fault
 
