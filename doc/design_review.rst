@@ -5,8 +5,9 @@ The plan of probalun was reviewed before design work began, and again by reading
 against the specification after the first circuits existed. Each row below is a fault shown
 with a concrete case. The severity says what the fault would have broken, and
 the last column names the testbench or run that now covers it. Rows C1 to C5 are cases that
-runs of the first cut showed, rows R11 to R15 come from the review of the revised core, and rows
-R16 to R21 from the review of the folded balun.
+runs of the first cut showed and C6 one that runs of the folded core showed. Rows R11 to R15
+come from the review of the revised core, and rows R16 to R21 from the review of the folded
+balun.
 
 .. list-table::
    :header-rows: 1
@@ -223,3 +224,12 @@ R16 to R21 from the review of the folded balun.
      - The corners of the coupled gates sit at 0.4 to 1.6 MHz at the three corners, more than
        ten times the DC loop's 24 to 26 kHz crossover.
      - ``dcloop`` at 0 and 300 uA, ``pam4`` and the model's ``pam4_rlm``
+   * - C6
+     - On the folded core the response dips by 5.5 to 5.8 dB near 230 kHz (57.3 to 57.8 dBOhm),
+       because MP's gate takes its DC from a low-impedance replica and stops following the
+       input below its 1.2 to 1.6 MHz coupling corner, while the common-mode servo restores xn
+       only below about 40 kHz.
+     - Risks data with power between 100 kHz and 1 MHz; no row judges it
+     - None kept. Four remedies were tried and each broke the balun ratio or moved the dip
+       (design notes, "The dip below the coupling corners"). It is stated in the datasheet.
+     - The ac curves of ``make plots`` at the three corners

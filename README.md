@@ -69,7 +69,7 @@ mirrored, biases MP and M2, so MP's current follows I1 across the rsil corners.
 
 ## Results
 
-The figures below come from one `signoff run signoff/probalun.toml` at commit COMMIT_RUN, at tt
+The figures below come from one `signoff run signoff/probalun.toml` at commit 66fc760, at tt
 (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, wcs passives) and ff_hot (ff, 1.26 V, 85 C, bcs
 passives). Every testbench simulated the drawn `rcg_core` extracted with its wiring capacitance,
 and the other blocks as schematics with estimated wire loads (signoff's table calls such a mixed
@@ -118,8 +118,11 @@ Beyond the specification's limits, the design aims at THD of at most 1 %, power 
 noise of at most 0.6 uA and a bandwidth of at least 900 MHz, and the run above meets all four at
 the three corners. At the hot crossings with wcs passives the bandwidth falls to 865 MHz and the
 THD rises to 1.09 %, still within the specification's limits.
-An RCG phase margin of 180 degrees means the local loop gain stays below unity at every
-frequency, so the loop has no crossover.
+Below the midband the response dips by 5.5 to 5.8 dB near 230 kHz, between the common-mode
+servo's crossover and the corner of the PMOS balun device's coupling capacitor. No row judges it,
+and the datasheet's transimpedance curve and the design notes describe it. An RCG phase margin of
+180 degrees means the local loop gain stays below unity at every frequency, so the loop has no
+crossover.
 
 At the five crossing corners (`signoff run signoff/crossings.toml`, extracted core) the
 transimpedance is 60.30 to 65.90 dBOhm, the bandwidth 865 to 1591 MHz, the peaking at most 0.03 dB and the

@@ -46,7 +46,7 @@ part. Keep your application within them.
 
 In normal operation you hold `test_en` and `inj_en` low and leave `tclk` still. The DC loop holds
 the differential output near zero at any DC photocurrent in the range, which sets the lower -3 dB
-corner of the response at about 21 kHz. Allow 600 us after the supply reaches its value before you
+corner of the response at 17 to 19 kHz. Allow 600 us after the supply reaches its value before you
 use the output. The start-up testbench ramps the supply in 10 us and finds both outputs at their
 operating point at the end of its 600 us transient at every corner, at 0 and at 300 uA. After
 test mode, wait 250 us before you use the output (the tester procedure, section Leaving test
@@ -54,7 +54,7 @@ mode).
 
 ## Performance
 
-The figures come from `signoff run signoff/probalun.toml` at commit COMMIT_RUN, at tt (1.2 V,
+The figures come from `signoff run signoff/probalun.toml` at commit 66fc760, at tt (1.2 V,
 27 C), ss_cold (ss, 1.14 V, -20 C, wcs passives) and ff_hot (ff, 1.26 V, 85 C, bcs passives). In
 that run every testbench simulated the drawn `rcg_core` extracted with its wiring capacitance, and
 the other blocks as schematics with estimated wire loads, so every row that rests on the core is
@@ -119,44 +119,52 @@ page "Crossing corners" lists every figure.
 ## Curves
 
 Each curve below was drawn by `make plots` (`measure/plots.py`) from its own `signoff sim
-signoff/probalun.toml BENCH --corner C --samples 0` runs at commit cfeca84, whose circuits,
-testbenches and layout are those of the Performance run at commit 466d250. The drawn `rcg_core` is extracted and the
-other blocks are schematics, and every picture's caption names its command. The figures printed on
-the curves match the table above at the same corner.
+signoff/probalun.toml BENCH --corner C --samples 0` runs at commit 22f8ec8, whose circuits,
+testbenches and layout are those of the Performance run. The drawn `rcg_core` is extracted and
+the other blocks are schematics, and every picture's caption names its command. The figures
+printed on the curves match the table above at the same corner.
 
 ### Transimpedance
 
 ![Differential transimpedance at tt, ss_cold and ff_hot](transimpedance.png)
 
-The response stays within 0.8 dB of its 10 MHz value from 50 kHz to 500 MHz at all three corners
-and falls 3 dB at 1110 to 1263 MHz. The DC loop sets the lower corner near 21 kHz. The curves at 0
+The response stays within 0.9 dB of its 10 MHz value from 1.8 MHz to 500 MHz at all three
+corners and falls 3 dB at 1122 to 1278 MHz. The DC loop sets the lower corner at 17 to 19 kHz.
+Between the two the response dips by 5.5 to 5.8 dB, to 57.3 to 57.8 dBOhm near 230 kHz, and it
+is back within 1 dB of its 10 MHz value above 1.4 to 1.7 MHz. Below the 1.2 to 1.6 MHz corner of
+the PMOS balun device's coupling capacitor, that device no longer sees the input, so xn carries
+no signal until the common-mode servo restores it below about 40 kHz. No row of the
+specification judges the response below the midband, and the DC loop's margin and the PAM4 eyes
+hold, but plan for the dip if your data carries power between 100 kHz and 1 MHz. The curves at 0
 and 300 uA DC lie on top of each other. Data: `ac` at tt, ss_cold and ff_hot.
 
 ### Distortion
 
 ![Harmonic levels of xp, xn and the differential output at tt](thd_spectrum.png)
 
-The second harmonic dominates, and nearly all of it comes from xn. Data: `thd` at tt, the last 10
-periods of a 100 MHz, 400 uA pp sine on 200 uA DC.
+The second and third harmonics lie 47 to 56 dB below the fundamental on xp, xn and the
+differential output, and xp and xn each carry slightly more than their difference. THD is
+0.39 % at tt. Data: `thd` at tt, the last 10 periods of a 100 MHz, 400 uA pp sine on 200 uA DC.
 
 ### Noise
 
 ![Input-referred noise density at tt with the largest device groups](noise_density.png)
 
 The curve is the output noise density divided by the midband transimpedance, so the area under its
-square from 0.1 to 1000 MHz is the row's 0.470 uA rms at tt. Above 30 MHz the density eases from
-15 to 10.5 pA/rtHz. Below 10 MHz the flicker noise of the bias tree, the DC loop and the booster
-group rises, and the band below 10 MHz holds 32 % of the noise power. Data: `noise` at tt, 300 uA
-DC.
+square from 0.1 to 1000 MHz is the row's 0.497 uA rms at tt. Above 30 MHz the density eases from
+16 to 11 pA/rtHz. Below 10 MHz the density rises, partly because the midband transimpedance that
+divides it overstates the gain in the dip, and partly from the flicker noise of the bias tree,
+the booster group and the balun's bias, and the band below 10 MHz holds 35 % of the noise power.
+Data: `noise` at tt, 300 uA DC.
 
 ### PAM4 eye
 
 ![PAM4 eye at tt](pam4_eye.png)
 
 A 300-symbol PRBS7 at 1 Gbaud, 0 to 400 uA with 100 ps edges, is folded about the sampling instant
-that the eye row picks, over the 296 symbols whose samples lie in the record. The smallest of the three openings is 175.8 mV at tt. The same run prints
-a level-mismatch ratio of 0.895 on the transistors, which no row judges (the stretch row judges
-the model's). Data: `pam4` at tt.
+that the eye row picks, over the 296 symbols whose samples lie in the record. The smallest of the
+three openings is 186.4 mV at tt. The same run prints a level-mismatch ratio of 0.997 on the
+transistors, which no row judges (the stretch row judges the model's). Data: `pam4` at tt.
 
 ### Test mode
 
@@ -165,14 +173,14 @@ the model's). Data: `pam4` at tt.
 With `test_en` and `inj_en` high, the injector dumps a packet of charge into `in` on every
 tester-clock cycle, so the mean input current and the mean output rise in proportion to the clock
 rate. The DC loop is parked and the sink takes a fixed 400 uA reference, so the mean output with
-the clock off is not zero (39.5 mV at tt, 15.5 mV at ff_hot and 57.8 mV at ss_cold). The means at
-0, 25, 50 and 100 MHz lie within 0.27 % of the 0-to-100 MHz step from their least-squares line at
-every corner, and the step is 33.7 to 47.6 mV. A dump pulls M1's current down by at most 176.5 uA
-and xn by at most 185.3 mV (ss_cold), inside the range of a 400 uA pp signal. Data: `testmode` at
+the clock off is not zero (42.2 mV at tt, 14.0 mV at ff_hot and 62.3 mV at ss_cold). The means at
+0, 25, 50 and 100 MHz lie within 0.063 % of the 0-to-100 MHz step from their least-squares line at
+every corner, and the step is 18.6 to 26.2 mV. A dump pulls M1's current down by at most 173.3 uA
+and xn by at most 152.8 mV (ss_cold), inside the range of a 400 uA pp signal. Data: `testmode` at
 tt, ss_cold and ff_hot, each record 700 ns long and averaged over whole clock periods after its
-first 300 ns. These window means are not settled: a tester waits 30 us after each change of clock,
-and the tester procedure gives the settled readings from 30 us records at each rate and corner,
-with their mismatch spread.
+first 300 ns. These window means are not settled: a tester waits 30 us after each change of
+clock. The tester procedure's settled readings were measured on the core before the PMOS balun
+and have not been remeasured on this one.
 
 ## What the balun cancels for a photodiode
 

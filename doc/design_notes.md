@@ -76,6 +76,16 @@ each harmonic is common to both. At 100 MHz xp's HD2 (0.4 to 0.5 %) is larger th
 probe (-0.13 %), because the input capacitance's current takes part of the photocurrent away
 from M1 at that frequency.
 
+### Coupling
+
+XCCP (48 x 48 um, about 3.5 pF) has its lower plate on gp, so its plate capacitance loads the gate
+and not `in`. A scratch ac run of |v(gp)/v(in)| on the extracted core (a testbench outside the
+repository, through `signoff sim` at commit 66fc760) reads 0.950 to 0.964 at 10 MHz and 0.962 to
+0.971 at 100 MHz over the three corners, with the coupling corner at 1.18 to 1.57 MHz. XCC2 passes
+0.93 to 0.95 of v_in to M2's gate, which only sets A. The corners of the coupled gates (0.4 to
+1.6 MHz, schematic) sit more than ten times above the DC loop's crossover (12 to 36 kHz at the
+three corners and the crossings), and the DC loop keeps at least 61.2 degrees of margin.
+
 ### Balun ratio over mismatch
 
 The kit's mismatch model draws one length error (2 nm sigma) per device instance, whatever its
@@ -89,6 +99,28 @@ and the same 20 seeds with the core's devices split per finger gave 1.7 %. The r
 reads 0.910 to 1.060 (mean +/- 3 sigma, 30 seeds, commit d59e1b6). The booster's replica was
 moved to long devices (a 5:4 PMOS mirror at L = 2 um from the reference), because its first,
 short replica alone added 2.5 % sigma through A.
+
+### The dip below the coupling corners
+
+Below the 1.2 to 1.6 MHz corner of XCCP, MP's gate no longer follows the input, because its DC
+comes from a diode-connected replica through the triode pair, so xn loses its half of the signal
+and the transimpedance falls toward RD1's alone. The common-mode servo, which acts on the fold
+sink, fills it back in only below its crossover of about 40 kHz. Between the two the response
+dips by 5.5 to 5.8 dB, to 57.3 to 57.8 dBOhm at 209 to 240 kHz, and comes back within 1 dB of its
+10 MHz value above 1.4 to 1.7 MHz (`make plots`, ac at the three corners, extracted core, commit
+22f8ec8). The core before the fold stayed within 0.8 dB from 50 kHz up, because M3's gate took
+its DC from the servo's output, whose 5.4 pF kept part of the signal on the gate below the
+corner, and the servo closed the rest. No row judges the response below 10 MHz, and the DC loop
+and the PAM4 rows pass, but a receiver whose data carries power near 200 kHz sees it. Four
+remedies were tried in scratch runs on the schematic at tt (and at the corners named), and none
+was kept:
+
+| change | dip at tt | why it was not kept |
+|---|---|---|
+| the servo drives MP's gate and M3 takes a mirror of the reference, as the first revision did with M3 | -1.0 dB and +1.0 dB at 70 kHz (the servo's capacitor at 45 um) | Ip becomes the fold sink's current less RD3's, a difference that puts the balun ratio at 0.80 at x_ss_bcs_cold and 1.11 at x_ff_wcs_hot |
+| tens of MOhm in series with the replicas of MP, M1 and M2, so every coupled gate follows the input down to a few kHz | +2.2 dB bump at 100 kHz | MP's gate leakage of 0.23 nA at ff_hot shifts its bias through that resistance, and the balun ratio fell to 0.69 there |
+| about 100 kOhm more in series with the replicas of MP and M1, so the coupled gates' corners fall to about 0.4 MHz | -4.5 dB at 100 kHz, +1.2 dB at 400 kHz | it moves the dip down instead of removing it |
+| a faster servo (its output capacitor cut from 60 to 20 um square) | -5.6 dB | the servo's crossover only rose to 113 kHz, held by the filters of the common-mode sense and of the fold sink's gate |
 
 ### Failures on the way
 
@@ -119,7 +151,7 @@ configuration overwrote each other's records. Fix: one configuration per corner.
 
 ## rcg_core, revised
 
-The revised core couples M2 and M3 from `in` through 3.5 pF and M1's gate from the booster
+These entries describe the core before the fold, kept for its history. The revised core couples M2 and M3 from `in` through 3.5 pF and M1's gate from the booster
 output through 1.4 pF. Long triode devices give each gate its DC: M1's from a Vgs replica at
 M1's current density, M2's and M3's from the common-mode servo. The servo holds the mean of xp
 and xn at 0.68 vdd and the DC loop holds xp = xn, so RD1 and RD3 carry 0.32 vdd and their
