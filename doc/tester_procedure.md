@@ -21,8 +21,8 @@ schematic. All runs and their commands are listed under Runs at the end. `make t
 repeats all but the recovery and writes their figures into `doc/tester_figures.md`, which this
 procedure quotes.
 
-Note that the readings under Expected readings, Line fit and Failing parts, and every figure of
-`doc/tester_figures.md`, were measured at commit 1e79f68, on the core before its balun device was
+Note that the times under Timing, the readings under Expected readings, Line fit and Failing
+parts, and every figure of `doc/tester_figures.md`, were measured at commit 1e79f68, on the core before its balun device was
 folded into a PMOS. The folded core settles differently in the 300 to 700 ns window (the testmode
 testbench's 0-to-100 MHz window step is 21.9 mV at tt, against 39.1 mV before), so those windows
 do not apply to this core until `make tester-figures` is rerun. Only the wait after test mode
@@ -80,10 +80,11 @@ twentieth of the 2 % criterion on the smallest settled step.
 
 A change of clock rate settles in three parts. The fast part follows the output bandwidth and
 the dump at each clock edge and is over within about 150 ns. The balun's half of the step then
-fades, because M2's and M3's gate is coupled from `in` through XCC3 (3.5 pF) and takes its DC
-from the common-mode servo through 50 to 140 kOhm, and M1's gate through XCC1 (1.4 pF) and
-0.11 to 0.16 MOhm. These corners lie at 0.3 to 1 MHz. The common-mode servo then restores it,
-because it holds the mean of xp and xn at 0.68 vdd, so xn must move by as much as xp. The
+fades, because the PMOS balun device's gate is coupled from `in` through XCCP (3.5 pF) and M2's
+through XCC2 (1 pF), each taking its DC from a replica through a triode resistance, and M1's gate
+through XCC1 (1.4 pF) and 0.11 to 0.16 MOhm. These corners lie at 0.4 to 1.6 MHz. The
+common-mode servo then restores it through the fold sink, because it holds the mean of xp and xn
+at 0.68 vdd, so xn must move by as much as xp. The
 servo's crossover is 37.2 kHz at tt, 34.1 kHz at ss_cold and 36.4 kHz at ff_hot
 (`signoff sim build/tester/tester.toml servoloop`, extracted), a time constant of 4.3 to
 4.7 us, and the 0.04 mV band is reached after five to six of them.

@@ -35,6 +35,9 @@ ngspice prints 9 significant digits by default, and near a breakpoint late in a 
 | `model.py` | `python3 measure/model.py bench [--iph 200e-6]` | The signoff environment of a command bench (`SIGNOFF_DIR`, `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_CORNER`) and `build/model/probalun.osdi` |
 | `model.py` | `python3 measure/model.py prbs --params JSON [--count 32767] [--folder DIR]` | The `model_params.json` of a `model` bench run |
 | `model.py` | `python3 measure/model.py linearity --params JSON [--amplitudes 50e-6,...] [--folder DIR]` | The same |
+| `recovery.py` | `python3 measure/recovery.py FILE... --bands 1e-3,2e-3 [--vector vdiff] [--pin vtest]` | Transients that leave test mode, with the test_en pin's voltage beside the output |
+| `null_probe.py` | `python3 measure/null_probe.py fit FOLDER --width 60` | The `run.log` and `null_SCALE.txt` records of the null_probe testbench |
+| `null_probe.py` | `python3 measure/null_probe.py run --corner C` | None; it writes a scratch configuration and runs the null_probe testbench on the schematic |
 
 A script exits with 0 only when it has computed every figure. On any failure it prints one `error: ...` line on stderr, prints no figure and exits with 1. A negative option value must be joined with `=` (`--start=-1e-9`).
 
