@@ -229,6 +229,28 @@ from photocurrent, the bias tree and the booster group act on the gates, and MP 
 drive xn alone. The fold sink is long (L = 1 um) to keep its share down. The row holds with
 0.497 uA rms at tt and 0.521 uA at ff_hot against 1.2 uA, so it does not rely on cancellation.
 
+## Components of rcg_core
+
+Each device of the drawn core, from `cells/rcg_core.sp`, with the reason for its size.
+
+| device | size | reason |
+|---|---|---|
+| XM1 | NMOS 18 um (6 x 3 um) / 0.13 um | common-gate input, about 24 uA/um and gm/Id 9 at I1 = 415 uA |
+| XM2, XM2C | NMOS 6 um (2 x 3 um) / 0.13 um each | booster and its cascode, I2 about 50 uA, A = gm2 RL about 0.5 |
+| XRL | rsil 1 x 130 um | booster load |
+| XMP | PMOS 60 um (20 x 3 um) / 0.13 um | balun device, gm_p = (A + 1) gm1 at about 11 uA/um, the centre of the five corners' nulls |
+| XM3 | NMOS 80 um (16 x 5 um) / 1 um | fold sink of about 1.06 mA, long for low channel noise |
+| XM3C | NMOS 48 um (16 x 3 um) / 0.13 um | cascode from the fold to xn |
+| XRD1A to D, XRD3A to D | rsil 1 x 31 um each, four in series a side | RD1 = RD3, 226 Ohm a unit at tt |
+| XCC1 | cap_cmim 31 x 31 um | booster output onto M1's gate |
+| XCC2 | cap_cmim 26 x 26 um | input onto M2's gate, lower plate on the gate |
+| XCCP | cap_cmim 48 x 48 um | input onto MP's gate, lower plate on the gate, passes 0.95 to 0.97 of v_in |
+| XCG3 | cap_cmim 30 x 30 um | holds the fold sink's gate |
+| XRB1 | PMOS 0.5 / 4 um, gate on vss | M1's gate DC, 0.11 to 0.16 MOhm |
+| XRB2 | NMOS 0.5 / 16 um, gate on vdd | M2's gate DC, corner 0.4 to 0.9 MHz |
+| XRBPN, XRBPP | NMOS 0.5 / 2 um and PMOS 0.5 / 1 um | MP's gate DC from its replica, corner 1.2 to 1.6 MHz |
+| XRB3N, XRB3P | NMOS 0.5 / 8 um and PMOS 0.5 / 2 um | the fold sink's gate DC from the common-mode servo |
+
 ## Layout
 
 ![rcg_core layout](rcg_core_layout.png)
