@@ -30,15 +30,15 @@ over 0 to 400 uA, which is slow against the core's 1 GHz poles and fast against 
 photocurrent and prints the signed HD2 and HD3 of a full-scale sine, while the width of the
 PMOS's replica diode XMPD is stepped from 0.8 to 1.45 times its drawn 4.65 um (a wider replica
 lowers the PMOS's current density at the same reference current). The runs below are at commit
-bcd9396 (schematic).
+bcd9396 (schematic), and the null is interpolated between the two steps on either side of it.
 
-| corner | density at the null (uA/um) | replica scale at the null | differential HD2 at the drawn replica (%) | xn/xp at the drawn replica |
-|---|---|---|---|---|
-| tt | 11.04 | 0.97 | -0.068 | 0.995 |
-| ss_cold | 11.00 | 0.88 | -0.247 | 0.967 |
-| ff_hot | 10.95 | 1.08 | +0.143 | 1.015 |
-| sf | 11.60 | 0.94 | -0.121 | 1.001 |
-| fs | 10.77 | 0.97 | -0.067 | 0.976 |
+| corner | smallest differential HD2 of the steps (%), at (uA/um) | density at the null (uA/um) | replica scale at the null | differential HD2 at the drawn replica (%) | xn/xp at the drawn replica |
+|---|---|---|---|---|---|
+| tt | -0.068 at 10.68 | 11.04 | 0.97 | -0.068 | 0.995 |
+| ss_cold | -0.046 at 10.75 | 11.00 | 0.88 | -0.247 | 0.967 |
+| ff_hot | -0.046 at 10.71 | 10.95 | 1.08 | +0.143 | 1.015 |
+| sf | +0.083 at 12.04 | 11.60 | 0.94 | -0.121 | 1.001 |
+| fs | -0.067 at 10.42 | 10.77 | 0.97 | -0.067 | 0.976 |
 
 The null sits at 10.8 to 11.6 uA/um (gm/Id about 10) at every corner, in strong inversion, and
 the replica scale that reaches it spans 0.88 to 1.08. The drawn replica is at 1.0, within 2 % of
