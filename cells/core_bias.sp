@@ -45,7 +45,7 @@ XCRG refg vss cap_cmim w=40u l=40u
 * two copies into a PMOS diode at the balun device's density, a mirror of about 15
 XMRX2 vgp refg vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMRX3 vgp refg vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMPD vgp vgp vdd vdd sg13_lv_pmos w=4.65u l=0.13u ng=1 as=1.35p ad=1.35p ps=9.88u pd=9.88u
+XMPD vgp vgp vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.31p ad=1.31p ps=9.58u pd=9.58u
 XCGP vgp vdd cap_cmim w=20u l=20u
 
 * booster bias
