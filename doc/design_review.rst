@@ -37,7 +37,7 @@ balun.
        xn at 0.68 vdd whatever RD is, the followers run at low current density and their
        sinks are wide. The resistor extremes are crossing runs. At the three corners every
        margin is above 25 mV (``make margins``, schematic); at the crossings, at the sweep's
-       400 uA extreme, M1 dips 8.6 mV below at x_ff_wcs_hot (``make crossings``), which the
+       400 uA extreme, M1 dips 8.4 mV below at x_ff_wcs_hot (``make crossings``), which the
        pending list carries.
      - ``margins`` at every corner (every stacked device keeps Vds above Vdsat over 0 to
        400 uA with the sink frozen)
@@ -225,7 +225,7 @@ balun.
        ten times the DC loop's 24 to 26 kHz crossover.
      - ``dcloop`` at 0 and 300 uA, ``pam4`` and the model's ``pam4_rlm``
    * - C6
-     - On the folded core the response dips by 5.5 to 5.8 dB near 230 kHz (57.3 to 57.8 dBOhm),
+     - On the folded core the response dips by 5.6 to 5.9 dB near 230 kHz (57.3 to 57.8 dBOhm),
        because MP's gate takes its DC from a low-impedance replica and stops following the
        input below its 1.2 to 1.6 MHz coupling corner, while the common-mode servo restores xn
        only below about 40 kHz.

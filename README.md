@@ -69,7 +69,7 @@ mirrored, biases MP and M2, so MP's current follows I1 across the rsil corners.
 
 ## Results
 
-The figures below come from one `signoff run signoff/probalun.toml` at commit 66fc760, at tt
+The figures below come from one `signoff run signoff/probalun.toml` at commit eae1dca, at tt
 (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, wcs passives) and ff_hot (ff, 1.26 V, 85 C, bcs
 passives). Every testbench simulated the drawn `rcg_core` extracted with its wiring capacitance,
 and the other blocks as schematics with estimated wire loads (signoff's table calls such a mixed
@@ -79,55 +79,55 @@ fixed-seed mismatch samples at tt.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| transimpedance (dBOhm) | >= 60 | 63.17 | 62.80 | 63.48 | met, extracted |
+| transimpedance (dBOhm) | >= 60 | 63.23 | 62.86 | 63.55 | met, extracted |
 | bandwidth (MHz) | >= 600 | 1184 | 1268 | 1122 | met, extracted |
 | peaking (dB) | <= 1.5 | 0.001 | 0.002 | 0.006 | met, extracted |
-| THD, 400 uA pp at 100 MHz (%) | <= 2 | 0.387 | 0.421 | 0.419 | met, extracted |
-| input noise, 0.1 to 1000 MHz (uA rms) | <= 1.2 | 0.497 | 0.475 | 0.521 | met, extracted |
+| THD, 400 uA pp at 100 MHz (%) | <= 2 | 0.376 | 0.391 | 0.434 | met, extracted |
+| input noise, 0.1 to 1000 MHz (uA rms) | <= 1.2 | 0.500 | 0.477 | 0.524 | met, extracted |
 | offset, 30 seeds (mV) | -20 to 20 | -3.33 to 3.54 | | | met, extracted |
-| DC loop phase margin (deg) | >= 60 | 62.3 | 62.1 | 62.6 | met, extracted |
+| DC loop phase margin (deg) | >= 60 | 62.4 | 62.2 | 62.6 | met, extracted |
 | RCG loop phase margin (deg) | >= 45 | 180 | 180 | 180 | met, extracted |
-| test-mode line error (%) | <= 2 | 0.056 | 0.063 | 0.047 | met, extracted |
-| idle power (mW) | <= 6 | 2.89 | | | met, extracted |
-| start-up, distance from the operating point (mV) | <= 20 | 3e-6 | 3e-6 | 3e-6 | met, extracted |
-| PAM4 eye, smallest of three (mV) | >= 60 | 186.4 | 179.6 | 189.5 | met, extracted |
+| test-mode line error (%) | <= 2 | 0.053 | 0.070 | 0.046 | met, extracted |
+| idle power (mW) | <= 6 | 2.91 | | | met, extracted |
+| start-up, distance from the operating point (mV) | <= 20 | < 1e-5 | < 1e-5 | < 1e-5 | met, extracted |
+| PAM4 eye, smallest of three (mV) | >= 60 | 187.7 | 180.9 | 190.6 | met, extracted |
 | injector leakage at 85 C (nA), stretch | <= 5 | 0.37 | 0.04 | 1.71 | met, extracted |
 | core area (um2), stretch | | 9905 | | | drawn |
-| model bandwidth error (%) | <= 10 | 4.36 | 5.30 | 3.42 | met, model against extracted |
-| PAM4 level-mismatch ratio on the model, stretch | >= 0.95 | 0.997 | 0.994 | 0.997 | met, model |
+| model bandwidth error (%) | <= 10 | 4.35 | 5.29 | 3.41 | met, model against extracted |
+| PAM4 level-mismatch ratio on the model, stretch | >= 0.95 | 0.997 | 0.996 | 0.997 | met, model |
 
 The project's own rows hold at the same run:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| I1, standing current (uA) | 355 to 475 | 417.2 | 412.4 | 416.0 |
-| I1 over 30 seeds (uA) | 355 to 475 | 393.6 to 435.6 | | |
-| I1 at the end of start-up (uA) | 355 to 475 | 417.2 | 412.4 | 416.0 |
-| balun ratio \|v(xn)/v(xp)\| at 10 MHz | 0.9 to 1.1 | 0.989 | 0.953 | 1.030 |
-| balun ratio over 30 seeds | 0.9 to 1.1 | 0.910 to 1.060 | | |
-| common-mode servo phase margin (deg) | >= 60 | 87.7 | 86.4 | 89.1 |
+| I1, standing current (uA) | 355 to 475 | 417.1 | 412.3 | 415.7 |
+| I1 over 30 seeds (uA) | 355 to 475 | 393.5 to 435.5 | | |
+| I1 at the end of start-up (uA) | 355 to 475 | 417.1 | 412.3 | 415.7 |
+| balun ratio \|v(xn)/v(xp)\| at 10 MHz | 0.9 to 1.1 | 1.004 | 0.966 | 1.046 |
+| balun ratio over 30 seeds | 0.9 to 1.1 | 0.924 to 1.076 | | |
+| common-mode servo phase margin (deg) | >= 60 | 87.6 | 86.4 | 89.1 |
 | reference amplifier phase margin (deg) | >= 60 | 88.9 | 88.6 | 90.7 |
 | integrator output (V) | 0.1 to 1 | 0.43 to 0.81 | 0.52 to 0.89 | 0.33 to 0.72 |
 | largest dump of I1 at 100 MHz (uA) | <= 200 | 147.9 | 173.3 | 134.1 |
-| largest fall of xn at 100 MHz (mV) | <= 200 | 136.9 | 152.8 | 128.3 |
+| largest fall of xn at 100 MHz (mV) | <= 200 | 139.1 | 155.3 | 130.4 |
 
 The two model rows come from the same run, where the model bench fits the model at each corner
 from the whole circuit at the same corner (extracted core); the design notes list the parameters.
 
 Beyond the specification's limits, the design aims at THD of at most 1 %, power of at most 3 mW,
 noise of at most 0.6 uA and a bandwidth of at least 900 MHz, and the run above meets all four at
-the three corners. At the hot crossings with wcs passives the bandwidth falls to 865 MHz and the
-THD rises to 1.09 %, still within the specification's limits.
-Below the midband the response dips by 5.5 to 5.8 dB near 230 kHz, between the common-mode
+the three corners. At the hot crossings with wcs passives the bandwidth falls to 864 MHz and the
+THD rises to 1.04 %, still within the specification's limits.
+Below the midband the response dips by 5.6 to 5.9 dB near 230 kHz, between the common-mode
 servo's crossover and the corner of the PMOS balun device's coupling capacitor. No row judges it,
 and the datasheet's transimpedance curve and the design notes describe it. An RCG phase margin of
 180 degrees means the local loop gain stays below unity at every frequency, so the loop has no
 crossover.
 
 At the five crossing corners (`signoff run signoff/crossings.toml`, extracted core) the
-transimpedance is 60.30 to 65.90 dBOhm, the bandwidth 865 to 1591 MHz, the peaking at most 0.03 dB and the
-balun ratio 0.945 to 1.038. `doc/crossings.md` holds every block's shortest testbench at the crossings,
-THD among them (`make crossings`): 0.22 to 1.09 %. `signoff run signoff/rcg_core.toml` passes DRC with
+transimpedance is 60.36 to 65.97 dBOhm, the bandwidth 864 to 1591 MHz, the peaking at most 0.03 dB and the
+balun ratio 0.957 to 1.055. `doc/crossings.md` holds every block's shortest testbench at the crossings,
+THD among them (`make crossings`): 0.21 to 1.04 %. `signoff run signoff/rcg_core.toml` passes DRC with
 no error, LVS, and its RCG row (180 degrees at the three corners); the area is 9905.4 um2.
 
 ## Layout

@@ -2,7 +2,7 @@
 
 probalun is a linear, DC-coupled transimpedance front end for a PAM4 optical receiver on IHP
 SG13G2 at 1.2 V. You connect a photodiode between `vdd` and `in`, and the circuit gives you a
-differential voltage on `outp` and `outn` of about 1.45 kOhm (63.2 dBOhm) times the photocurrent,
+differential voltage on `outp` and `outn` of about 1.46 kOhm (63.3 dBOhm) times the photocurrent,
 with a -3 dB bandwidth above 1.1 GHz and under 0.5 % THD at full swing. The input stage is a
 noise-cancelling balun built on a regulated common gate. M1 is the common-gate device, a
 common-source booster drives its gate, and the PMOS balun device MP, its gate coupled from the
@@ -46,7 +46,7 @@ part. Keep your application within them.
 
 In normal operation you hold `test_en` and `inj_en` low and leave `tclk` still. The DC loop holds
 the differential output near zero at any DC photocurrent in the range, which sets the lower -3 dB
-corner of the response at 17 to 19 kHz. Allow 600 us after the supply reaches its value before you
+corner of the response at 17 to 20 kHz. Allow 600 us after the supply reaches its value before you
 use the output. The start-up testbench ramps the supply in 10 us and finds both outputs at their
 operating point at the end of its 600 us transient at every corner, at 0 and at 300 uA. After
 test mode, wait 250 us before you use the output (the tester procedure, section Leaving test
@@ -54,7 +54,7 @@ mode).
 
 ## Performance
 
-The figures come from `signoff run signoff/probalun.toml` at commit 66fc760, at tt (1.2 V,
+The figures come from `signoff run signoff/probalun.toml` at commit eae1dca, at tt (1.2 V,
 27 C), ss_cold (ss, 1.14 V, -20 C, wcs passives) and ff_hot (ff, 1.26 V, 85 C, bcs passives). In
 that run every testbench simulated the drawn `rcg_core` extracted with its wiring capacitance, and
 the other blocks as schematics with estimated wire loads, so every row that rests on the core is
@@ -66,25 +66,25 @@ signoff/probalun.toml ac --corner ss_cold`.
 
 | row | limit | worst figure | tag | testbench | status |
 |---|---|---|---|---|---|
-| transimpedance, midband | >= 60 dBOhm | 62.80 dBOhm (ss_cold) | extracted | `ac` | met |
+| transimpedance, midband | >= 60 dBOhm | 62.86 dBOhm (ss_cold) | extracted | `ac` | met |
 | -3 dB bandwidth | >= 600 MHz | 1122 MHz (ff_hot) | extracted | `ac` | met |
 | peaking | <= 1.5 dB | 0.006 dB (ff_hot) | extracted | `ac` | met |
-| THD, 400 uA pp at 100 MHz on 200 uA DC | <= 2 % | 0.421 % (ss_cold) | extracted | `thd` | met |
-| input noise, 0.1 to 1000 MHz, 300 uA DC | <= 1.2 uA rms | 0.521 uA rms (ff_hot) | extracted | `noise` | met |
+| THD, 400 uA pp at 100 MHz on 200 uA DC | <= 2 % | 0.434 % (ff_hot) | extracted | `thd` | met |
+| input noise, 0.1 to 1000 MHz, 300 uA DC | <= 1.2 uA rms | 0.524 uA rms (ff_hot) | extracted | `noise` | met |
 | output offset, \|mean\| + 3 sigma, 30 seeds | -20 to 20 mV | -3.33 to 3.54 mV (tt) | extracted | `offset` | met |
-| DC loop phase margin | >= 60 deg | 62.1 deg (ss_cold) | extracted | `dcloop` | met |
+| DC loop phase margin | >= 60 deg | 62.2 deg (ss_cold) | extracted | `dcloop` | met |
 | RCG loop phase margin | >= 45 deg | 180 deg, no crossover (every corner) | extracted | `rcgloop` | met |
-| test-mode line error | <= 2 % | 0.063 % (ss_cold) | extracted | `testmode` | met |
-| idle power | <= 6 mW | 2.89 mW (tt) | extracted | `power` | met |
-| start-up, distance from the operating point | <= 20 mV | 3e-6 mV (every corner) | extracted | `startup` | met |
-| PAM4 eye at 1 Gbaud, smallest of three, at tt | >= 60 mV | 186.4 mV (tt) | extracted | `pam4` | met |
-| PAM4 eye at 1 Gbaud, smallest of three | >= 60 mV | 179.6 mV (ss_cold) | extracted | `pam4` | met |
-| model bandwidth error against the transistors | <= 10 % | 5.30 % (ss_cold) | model against extracted | `model` | met |
-| PAM4 level-mismatch ratio on the model (stretch) | >= 0.95 | 0.994 (ss_cold) | model | `model` | met |
+| test-mode line error | <= 2 % | 0.070 % (ss_cold) | extracted | `testmode` | met |
+| idle power | <= 6 mW | 2.91 mW (tt) | extracted | `power` | met |
+| start-up, distance from the operating point | <= 20 mV | 6e-6 mV (ss_cold) | extracted | `startup` | met |
+| PAM4 eye at 1 Gbaud, smallest of three, at tt | >= 60 mV | 187.7 mV (tt) | extracted | `pam4` | met |
+| PAM4 eye at 1 Gbaud, smallest of three | >= 60 mV | 180.9 mV (ss_cold) | extracted | `pam4` | met |
+| model bandwidth error against the transistors | <= 10 % | 5.29 % (ss_cold) | model against extracted | `model` | met |
+| PAM4 level-mismatch ratio on the model (stretch) | >= 0.95 | 0.996 (ss_cold) | model | `model` | met |
 | injector leakage at 85 C (stretch) | <= 5 nA | 1.71 nA (ff_hot) | extracted | `leak` | met |
 | core area (stretch) | none | 9905 um2 | drawn layout | `signoff/rcg_core.toml` | reported |
 
-THD is 0.39 to 0.42 % at the three corners, and 0.37 to 0.38 % at the skewed sf and fs corners
+THD is 0.38 to 0.43 % at the three corners, and 0.35 to 0.36 % at the skewed sf and fs corners
 on the schematic. Before the balun device was folded into a PMOS, the NMOS balun added its own
 curvature to M1's and THD was 4.3 to 4.6 %. The Design notes, section "rcg_core, folded balun",
 give the null of the second harmonic at five corners and THD at every corner and crossing.
@@ -93,33 +93,33 @@ The circuit also holds its own checks of the bias and the loops, from the same r
 
 | check | limit | worst figure | tag |
 |---|---|---|---|
-| M1's standing current | 355 to 475 uA | 412.4 to 417.3 uA | extracted |
-| M1's standing current over 30 seeds at tt | 355 to 475 uA | 393.6 to 435.6 uA | extracted |
-| M1's current at the end of start-up | 355 to 475 uA | 412.4 to 417.3 uA | extracted |
-| balun ratio \|v(xn)/v(xp)\| at 10 MHz | 0.9 to 1.1 | 0.953 to 1.030 | extracted |
-| balun ratio over 30 seeds at tt | 0.9 to 1.1 | 0.910 to 1.060 | extracted |
+| M1's standing current | 355 to 475 uA | 412.3 to 417.2 uA | extracted |
+| M1's standing current over 30 seeds at tt | 355 to 475 uA | 393.5 to 435.5 uA | extracted |
+| M1's current at the end of start-up | 355 to 475 uA | 412.3 to 417.2 uA | extracted |
+| balun ratio \|v(xn)/v(xp)\| at 10 MHz | 0.9 to 1.1 | 0.966 to 1.046 | extracted |
+| balun ratio over 30 seeds at tt | 0.9 to 1.1 | 0.924 to 1.076 | extracted |
 | common-mode servo phase margin | >= 60 deg | 86.4 deg (ss_cold) | extracted |
 | reference amplifier phase margin | >= 60 deg | 88.6 deg (ss_cold) | extracted |
 | integrator output with the loop settled | 0.1 to 1 V | 0.33 to 0.89 V | extracted |
 | largest dump of M1's current at 100 MHz in test mode | <= 200 uA | 173.3 uA (ss_cold) | extracted |
-| largest fall of xn at 100 MHz in test mode | <= 200 mV | 152.8 mV (ss_cold) | extracted |
+| largest fall of xn at 100 MHz in test mode | <= 200 mV | 155.3 mV (ss_cold) | extracted |
 
 ### Crossing corners
 
 At the five crossing corners the rsil load resistors sit at their extremes against the
 transistors. `signoff run signoff/crossings.toml` judges the transimpedance, the bandwidth, the
 peaking and the balun ratio there, and `make crossings` runs each block's shortest testbench, both
-on the extracted core. There the transimpedance is 60.30 to 65.90 dBOhm, the bandwidth 865 to
-1591 MHz, the peaking at most 0.03 dB, the balun ratio 0.945 to 1.038, THD 0.22 to 1.09 %, and the
-DC loop and servo margins at least 61.2 and 86.8 degrees. M1's current follows 1/RD and leaves its
-355 to 475 uA window at four of the five crossings (287.0 to 595.8 uA). At the 400 uA extreme of
-the headroom sweep (schematic), M1 falls 8.6 mV below the edge of saturation at x_ff_wcs_hot. The
+on the extracted core. There the transimpedance is 60.36 to 65.97 dBOhm, the bandwidth 864 to
+1591 MHz, the peaking at most 0.03 dB, the balun ratio 0.957 to 1.055, THD 0.21 to 1.04 %, and the
+DC loop and servo margins at least 61.3 and 86.8 degrees. M1's current follows 1/RD and leaves its
+355 to 475 uA window at four of the five crossings (286.9 to 595.7 uA). At the 400 uA extreme of
+the headroom sweep (schematic), M1 falls 8.4 mV below the edge of saturation at x_ff_wcs_hot. The
 page "Crossing corners" lists every figure.
 
 ## Curves
 
 Each curve below was drawn by `make plots` (`measure/plots.py`) from its own `signoff sim
-signoff/probalun.toml BENCH --corner C --samples 0` runs at commit 22f8ec8, whose circuits,
+signoff/probalun.toml BENCH --corner C --samples 0` runs at commit eae1dca, whose circuits,
 testbenches and layout are those of the Performance run. The drawn `rcg_core` is extracted and
 the other blocks are schematics, and every picture's caption names its command. The figures
 printed on the curves match the table above at the same corner.
@@ -128,9 +128,9 @@ printed on the curves match the table above at the same corner.
 
 ![Differential transimpedance at tt, ss_cold and ff_hot](transimpedance.png)
 
-The response stays within 0.9 dB of its 10 MHz value from 1.8 MHz to 500 MHz at all three
-corners and falls 3 dB at 1122 to 1278 MHz. The DC loop sets the lower corner at 17 to 19 kHz.
-Between the two the response dips by 5.5 to 5.8 dB, to 57.3 to 57.8 dBOhm near 230 kHz, and it
+The response stays within 0.92 dB of its 10 MHz value from 1.8 MHz to 500 MHz at all three
+corners and falls 3 dB at 1122 to 1278 MHz. The DC loop sets the lower corner at 17 to 20 kHz.
+Between the two the response dips by 5.6 to 5.9 dB, to 57.3 to 57.8 dBOhm near 230 kHz, and it
 is back within 1 dB of its 10 MHz value above 1.4 to 1.7 MHz. Below the 1.2 to 1.6 MHz corner of
 the PMOS balun device's coupling capacitor, that device no longer sees the input, so xn carries
 no signal until the common-mode servo restores it below about 40 kHz. No row of the
@@ -151,7 +151,7 @@ differential output, and xp and xn each carry slightly more than their differenc
 ![Input-referred noise density at tt with the largest device groups](noise_density.png)
 
 The curve is the output noise density divided by the midband transimpedance, so the area under its
-square from 0.1 to 1000 MHz is the row's 0.497 uA rms at tt. Above 30 MHz the density eases from
+square from 0.1 to 1000 MHz is the row's 0.500 uA rms at tt. Above 30 MHz the density eases from
 16 to 11 pA/rtHz. Below 10 MHz the density rises, partly because the midband transimpedance that
 divides it overstates the gain in the dip, and partly from the flicker noise of the bias tree,
 the booster group and the balun's bias, and the band below 10 MHz holds 35 % of the noise power.
@@ -163,7 +163,7 @@ Data: `noise` at tt, 300 uA DC.
 
 A 300-symbol PRBS7 at 1 Gbaud, 0 to 400 uA with 100 ps edges, is folded about the sampling instant
 that the eye row picks, over the 296 symbols whose samples lie in the record. The smallest of the
-three openings is 186.4 mV at tt. The same run prints a level-mismatch ratio of 0.997 on the
+three openings is 187.7 mV at tt. The same run prints a level-mismatch ratio of 0.997 on the
 transistors, which no row judges (the stretch row judges the model's). Data: `pam4` at tt.
 
 ### Test mode
@@ -173,10 +173,10 @@ transistors, which no row judges (the stretch row judges the model's). Data: `pa
 With `test_en` and `inj_en` high, the injector dumps a packet of charge into `in` on every
 tester-clock cycle, so the mean input current and the mean output rise in proportion to the clock
 rate. The DC loop is parked and the sink takes a fixed 400 uA reference, so the mean output with
-the clock off is not zero (42.2 mV at tt, 14.0 mV at ff_hot and 62.3 mV at ss_cold). The means at
-0, 25, 50 and 100 MHz lie within 0.063 % of the 0-to-100 MHz step from their least-squares line at
-every corner, and the step is 18.6 to 26.2 mV. A dump pulls M1's current down by at most 173.3 uA
-and xn by at most 152.8 mV (ss_cold), inside the range of a 400 uA pp signal. Data: `testmode` at
+the clock off is not zero (42.1 mV at tt, 13.6 mV at ff_hot and 62.2 mV at ss_cold). The means at
+0, 25, 50 and 100 MHz lie within 0.070 % of the 0-to-100 MHz step from their least-squares line at
+every corner, and the step is 18.6 to 26.3 mV. A dump pulls M1's current down by at most 173.3 uA
+and xn by at most 155.3 mV (ss_cold), inside the range of a 400 uA pp signal. Data: `testmode` at
 tt, ss_cold and ff_hot, each record 700 ns long and averaged over whole clock periods after its
 first 300 ns. These window means are not settled: a tester waits 30 us after each change of
 clock. The tester procedure's settled readings were measured on the core before the PMOS balun
@@ -208,18 +208,18 @@ both outputs and M1's noise mostly on xn. The noise testbench prints each device
 
 | group | devices | share (uA rms) | share of the noise power |
 |---|---|---|---|
-| booster | M2, its cascode, RL and the triode devices that bias g1 and g2 | 0.224 | 20 % |
+| booster | M2, its cascode, RL and the triode devices that bias g1 and g2 | 0.225 | 20 % |
 | sink | the DC loop's sink on `in` | 0.222 | 20 % |
+| bias | the bias tree and the core's bias, with the rsil-referred reference | 0.208 | 17 % |
 | pmos | the PMOS balun device MP and the triode pair that biases its gate | 0.207 | 17 % |
-| bias | the bias tree and the core's bias, with the rsil-referred reference | 0.204 | 17 % |
-| fold_sink | M3, the fold's DC sink, and the triode pair that biases its gate | 0.180 | 13 % |
+| fold_sink | M3, the fold's DC sink, and the triode pair that biases its gate | 0.179 | 13 % |
 | rd | RD1 and RD3 | 0.102 | 4 % |
-| m1 | the common-gate device | 0.094 | 4 % |
-| loop | the DC loop's integrator and control path | 0.091 | 3 % |
-| buffer | the output followers | 0.057 | 1 % |
+| m1 | the common-gate device | 0.095 | 4 % |
+| loop | the DC loop's integrator and control path | 0.090 | 3 % |
+| buffer | the output followers | 0.056 | 1 % |
 | cascode | M3C | 0.020 | 0.2 % |
 | injector and the rest | | 0.001 | 0 % |
-| total | | 0.497 | 100 % |
+| total | | 0.500 | 100 % |
 
 If the balun cancelled M1's noise, the m1 share would fall toward zero. It stays near half of
 M1's channel noise current instead, and M1 still comes to only 4 % of the noise power, because
@@ -227,7 +227,7 @@ its noise is halved and most other groups are larger. Most of the noise comes fr
 balun cancels. The sink and the DC loop put their noise into `in`, where it is indistinguishable
 from photocurrent, the bias tree and the booster group act on the gates, and MP and the fold sink
 drive xn alone. The fold sink is long (L = 1 um) to keep its share down. The row holds with
-0.497 uA rms at tt and 0.521 uA at ff_hot against 1.2 uA, so it does not rely on cancellation.
+0.500 uA rms at tt and 0.524 uA at ff_hot against 1.2 uA, so it does not rely on cancellation.
 
 ## Components of rcg_core
 

@@ -28,47 +28,46 @@ common-mode servo frozen at their 200 uA operating point. A 10 MHz sine sweeps t
 over 0 to 400 uA, which is slow against the core's 1 GHz poles and fast against the 0.3 to
 1.6 MHz coupling corners. `measure/null_probe.py` fits xp, xn and xp - xn with a cubic in the
 photocurrent and prints the signed HD2 and HD3 of a full-scale sine, while the width of the
-PMOS's replica diode XMPD is stepped from 0.8 to 1.45 times its drawn 4.65 um (a wider replica
+PMOS's replica diode XMPD is stepped from 0.8 to 1.45 times its drawn 4.5 um (a wider replica
 lowers the PMOS's current density at the same reference current). The runs below are at commit
-bcd9396 (schematic), and the null is interpolated between the two steps on either side of it.
+eae1dca (schematic), and the null is interpolated between the two steps on either side of it.
 
 | corner | smallest differential HD2 of the steps (%), at (uA/um) | density at the null (uA/um) | replica scale at the null | differential HD2 at the drawn replica (%) | xn/xp at the drawn replica |
 |---|---|---|---|---|---|
-| tt | -0.068 at 10.68 | 11.04 | 0.97 | -0.068 | 0.995 |
-| ss_cold | -0.046 at 10.75 | 11.00 | 0.88 | -0.247 | 0.967 |
-| ff_hot | -0.046 at 10.71 | 10.95 | 1.08 | +0.143 | 1.015 |
-| sf | +0.083 at 12.04 | 11.60 | 0.94 | -0.121 | 1.001 |
-| fs | -0.067 at 10.42 | 10.77 | 0.97 | -0.067 | 0.976 |
+| tt | -0.018 at 11.00 | 11.11 | 0.99 | -0.018 | 1.014 |
+| ss_cold | -0.001 at 11.08 | 11.08 | 0.90 | -0.173 | 0.969 |
+| ff_hot | -0.002 at 11.03 | 11.04 | 1.10 | +0.170 | 1.056 |
+| sf | -0.084 at 11.28 | 11.80 | 0.95 | -0.084 | 1.027 |
+| fs | -0.012 at 10.74 | 10.80 | 0.99 | -0.012 | 0.991 |
 
-The null sits at 10.8 to 11.6 uA/um (gm/Id about 10) at every corner, in strong inversion, and
-the replica scale that reaches it spans 0.88 to 1.08. The drawn replica is at 1.0, within 2 % of
-the centre of that spread. xp's own HD2 is -0.11 to -0.14 % on this probe. The differential HD3 is
-0.20 to 0.23 % at the drawn replica and moves little with the density (0.14 to 0.29 % over the
+The null sits at 10.8 to 11.8 uA/um (gm/Id about 10) at every corner, in strong inversion, and
+the replica scale that reaches it spans 0.90 to 1.10. The drawn replica is at 1.0, the centre of
+that spread. xp's own HD2 is -0.11 to -0.14 % on this probe. The differential HD3 is
+0.20 to 0.24 % at the drawn replica and moves little with the density (0.17 to 0.25 % over the
 steps).
 
 ### THD
 
 400 uA pp at 100 MHz on 200 uA DC, from the thd testbench. The three CI corners come from
-`signoff run signoff/probalun.toml` at commit d59e1b6 on the extracted core. The sf and fs rows
-(and tt for comparison) ran on the schematic at commit 905c439 (the same cells), because the
-skewed corners are not CI corners. The crossings come from `make crossings` at commit ae4e6a6
-(extracted core, the same cells and layout). At the hot crossings with wcs passives RD is about
+`signoff run signoff/probalun.toml` at commit eae1dca on the extracted core. The sf and fs rows
+(and tt for comparison) ran on the schematic at the same commit, because the skewed corners are
+not CI corners. The crossings come from `make crossings` at the same commit (extracted core). At the hot crossings with wcs passives RD is about
 34 % high, so the same 200 uA peak swings xp and xn a third further, and the THD doubles. It stays
 under the 2 % limit everywhere, and the project's 1 % aim is missed only at x_ff_wcs_hot.
 
 | corner | netlist | THD (%) | HD2 (%) | HD3 (%) | THD of xp (%) | THD of xn (%) |
 |---|---|---|---|---|---|---|
-| tt | extracted | 0.387 | 0.310 | 0.231 | 0.492 | 0.418 |
-| ss_cold | extracted | 0.421 | 0.370 | 0.200 | 0.435 | 0.544 |
-| ff_hot | extracted | 0.419 | 0.346 | 0.236 | 0.538 | 0.500 |
-| tt | schematic | 0.372 | 0.303 | 0.214 | 0.423 | 0.437 |
-| sf | schematic | 0.375 | 0.310 | 0.211 | 0.396 | 0.467 |
-| fs | schematic | 0.383 | 0.315 | 0.217 | 0.431 | 0.461 |
-| x_ss_wcs_hot | extracted | 0.989 | 0.757 | 0.632 | 1.010 | 1.319 |
-| x_ff_bcs_cold | extracted | 0.220 | 0.205 | 0.079 | 0.241 | 0.225 |
-| x_ff_bcs_hot | extracted | 0.509 | 0.397 | 0.318 | 0.654 | 0.498 |
-| x_ss_bcs_cold | extracted | 0.225 | 0.206 | 0.090 | 0.230 | 0.347 |
-| x_ff_wcs_hot | extracted | 1.091 | 0.726 | 0.806 | 1.054 | 1.552 |
+| tt | extracted | 0.376 | 0.295 | 0.233 | 0.492 | 0.418 |
+| ss_cold | extracted | 0.391 | 0.335 | 0.201 | 0.434 | 0.470 |
+| ff_hot | extracted | 0.434 | 0.363 | 0.237 | 0.538 | 0.568 |
+| tt | schematic | 0.349 | 0.273 | 0.218 | 0.423 | 0.409 |
+| sf | schematic | 0.346 | 0.271 | 0.214 | 0.395 | 0.414 |
+| fs | schematic | 0.359 | 0.284 | 0.220 | 0.431 | 0.432 |
+| x_ss_wcs_hot | extracted | 0.941 | 0.691 | 0.636 | 1.011 | 1.191 |
+| x_ff_bcs_cold | extracted | 0.214 | 0.199 | 0.079 | 0.241 | 0.215 |
+| x_ff_bcs_hot | extracted | 0.509 | 0.395 | 0.320 | 0.655 | 0.529 |
+| x_ss_bcs_cold | extracted | 0.211 | 0.190 | 0.091 | 0.230 | 0.294 |
+| x_ff_wcs_hot | extracted | 1.039 | 0.640 | 0.810 | 1.056 | 1.421 |
 
 Before the fold, xn carried 8.65 % and the output 4.27 % at tt on the extracted core. Now xp and
 xn carry similar, small distortion, and the differential output less than either, because part of
@@ -80,11 +79,13 @@ from M1 at that frequency.
 
 XCCP (48 x 48 um, about 3.5 pF) has its lower plate on gp, so its plate capacitance loads the gate
 and not `in`. A scratch ac run of |v(gp)/v(in)| on the extracted core (a testbench outside the
-repository, through `signoff sim` at commit 66fc760) reads 0.950 to 0.964 at 10 MHz and 0.962 to
-0.971 at 100 MHz over the three corners, with the coupling corner at 1.18 to 1.57 MHz. XCC2 passes
-0.93 to 0.95 of v_in to M2's gate, which only sets A. The corners of the coupled gates (0.4 to
-1.6 MHz, schematic) sit more than ten times above the DC loop's crossover (12 to 36 kHz at the
-three corners and the crossings), and the DC loop keeps at least 61.2 degrees of margin.
+repository, through `signoff sim` at commit eae1dca) reads 0.950 to 0.964 at 10 MHz (0.9498 at
+ff_hot) and 0.961 to 0.970 at 100 MHz over the three corners, with the coupling corner at 1.19 to
+1.57 MHz. MP was sized with that division in place, because the null probe and the balun ratio
+both see it. XCC2 passes 0.93 to 0.95 of v_in to M2's gate, which only sets A. The corners of the
+coupled gates (0.4 to 1.6 MHz, schematic) sit more than ten times above the DC loop's crossover
+(12 to 36 kHz at the three corners and the crossings), and the DC loop keeps at least 61.3
+degrees of margin.
 
 ### Balun ratio over mismatch
 
@@ -92,11 +93,12 @@ The kit's mismatch model draws one length error (2 nm sigma) per device instance
 finger count, which at L = 0.13 um is a current error of a few per cent. On the schematic, where
 M1, M2 and MP are one instance each, 20 seeds at tt spread |v(xn)/v(xp)| by 3.9 % sigma
 (scratch ac runs with the kit's mismatch libraries), and `signoff sim signoff/probalun.toml ac
---corner tt --schematic --samples 30` read 0.891 to 1.104, just outside the row. Switching off
+--corner tt --schematic --samples 30` read 0.891 to 1.104, just outside the row (with the
+replica at 4.65 um). Switching off
 the mismatch of MP and its replica took the scratch sigma to 2.9 %, of the booster devices to
 3.0 %, and of M1 to 3.6 %. The extracted core has one device per finger, each with its own draw,
 and the same 20 seeds with the core's devices split per finger gave 1.7 %. The row balun_ratio_mismatch runs on the extracted core and
-reads 0.910 to 1.060 (mean +/- 3 sigma, 30 seeds, commit d59e1b6). The booster's replica was
+reads 0.924 to 1.076 (mean +/- 3 sigma, 30 seeds, commit eae1dca). The booster's replica was
 moved to long devices (a 5:4 PMOS mirror at L = 2 um from the reference), because its first,
 short replica alone added 2.5 % sigma through A.
 
@@ -106,9 +108,9 @@ Below the 1.2 to 1.6 MHz corner of XCCP, MP's gate no longer follows the input, 
 comes from a diode-connected replica through the triode pair, so xn loses its half of the signal
 and the transimpedance falls toward RD1's alone. The common-mode servo, which acts on the fold
 sink, fills it back in only below its crossover of about 40 kHz. Between the two the response
-dips by 5.5 to 5.8 dB, to 57.3 to 57.8 dBOhm at 209 to 240 kHz, and comes back within 1 dB of its
+dips by 5.6 to 5.9 dB, to 57.3 to 57.8 dBOhm at 209 to 240 kHz, and comes back within 1 dB of its
 10 MHz value above 1.4 to 1.7 MHz (`make plots`, ac at the three corners, extracted core, commit
-22f8ec8). The core before the fold stayed within 0.8 dB from 50 kHz up, because M3's gate took
+eae1dca). The core before the fold stayed within 0.8 dB from 50 kHz up, because M3's gate took
 its DC from the servo's output, whose 5.4 pF kept part of the signal on the gate below the
 corner, and the servo closed the rest. No row judges the response below 10 MHz, and the DC loop
 and the PAM4 rows pass, but a receiver whose data carries power near 200 kHz sees it. Four
@@ -140,6 +142,12 @@ booster's replica current was cut, so A is about 0.5, and |v(xn)/v(xp)| at 10 MH
 +1.4 % on the probe and the supply 3.2 mW. The probe put the null near 11 uA/um, so the PMOS
 became 60 um and its replica wider, Ip fell to 640 uA at tt and the supply to 2.88 mW (power,
 schematic).
+
+**The first centring went stale.** The replica was first centred at 4.65 um on probe runs made
+before the booster's replica moved to long devices. Rerun with the final bias chain, the centre
+of the five nulls sat at 0.97 of that width, so the replica became 4.5 um. On the thd testbench
+(schematic, 100 MHz) that lowered the worst of the three corners from 0.423 % (ss_cold) to
+0.388 %.
 
 **The probe's operating point did not converge at ss_cold.** Holding the DC loop's inputs and the
 servo's output through 1 GOhm, as the margins testbench does, left Newton's method, gmin
@@ -366,41 +374,41 @@ signoff shares no results between benches.
 ### Fitted parameters and the comparison
 
 The figures below come from the model bench of `signoff run signoff/probalun.toml` at commit
-d59e1b6 (the folded balun), which simulated the drawn `rcg_core` extracted and the other blocks
+eae1dca (the folded balun), which simulated the drawn `rcg_core` extracted and the other blocks
 as schematics. Transistor figures are marked as such, and all others are the model's.
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| `rt` (Ohm) | 1446 | 1386 | 1500 |
+| `rt` (Ohm) | 1456 | 1395 | 1512 |
 | `rin` (Ohm) | 183.6 | 172.7 | 193.4 |
 | `lin` (nH) | 8.19 | 8.04 | 8.14 |
-| `cin` (fF) | 406.7 | 411.5 | 398.3 |
-| `fcore` (MHz) | 1384 | 1417 | 1363 |
-| `a2` (1/V) | -0.059 | -0.150 | 0.032 |
-| `a3` (1/V^2) | 2.74 | 2.40 | 1.88 |
-| `floop` (kHz) | 28.59 | 30.11 | 26.15 |
-| `ffilter` (kHz) | 48.5 | 49.2 | 45.1 |
-| white noise (pA/rtHz) | 12.74 | 12.35 | 13.23 |
-| `af`, and the noise corner (MHz) | 1.58, 26.1 | 1.64, 21.6 | 1.56, 29.5 |
+| `cin` (fF) | 407.0 | 411.8 | 398.5 |
+| `fcore` (MHz) | 1385 | 1418 | 1364 |
+| `a2` (1/V) | -0.028 | -0.120 | 0.063 |
+| `a3` (1/V^2) | 2.75 | 2.40 | 1.87 |
+| `floop` (kHz) | 28.61 | 30.13 | 26.17 |
+| `ffilter` (kHz) | 48.7 | 49.4 | 45.2 |
+| white noise (pA/rtHz) | 12.77 | 12.37 | 13.26 |
+| `af`, and the noise corner (MHz) | 1.59, 26.1 | 1.65, 21.6 | 1.56, 29.5 |
 | `vin0`, `vcm` (V) | 0.366, 0.397 | 0.317, 0.281 | 0.395, 0.527 |
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| bandwidth, transistors (MHz) | 1187.9 | 1272.7 | 1125.9 |
-| bandwidth, model (MHz) | 1239.8 | 1340.1 | 1164.4 |
-| `bw_err_pct` (row model_bandwidth, at most 10) | 4.36 | 5.30 | 3.42 |
-| `rlm` (row pam4_rlm, stretch, at least 0.95) | 0.997 | 0.994 | 0.997 |
-| PAM4 eye, model (mV) | 192.5 | 184.0 | 199.6 |
-| THD at 400 uA pp, 100 MHz, transistors (%) | 0.386 | 0.415 | 0.416 |
-| THD at 400 uA pp, 100 MHz, model (%) | 0.140 | 0.266 | 0.091 |
-| input noise, 0.1 to 1000 MHz, transistors (uA rms) | 0.493 | 0.471 | 0.517 |
-| input noise, 0.1 to 1000 MHz, model (uA rms) | 0.580 | 0.554 | 0.614 |
+| bandwidth, transistors (MHz) | 1187.8 | 1272.8 | 1125.6 |
+| bandwidth, model (MHz) | 1239.5 | 1340.2 | 1163.9 |
+| `bw_err_pct` (row model_bandwidth, at most 10) | 4.35 | 5.29 | 3.41 |
+| `rlm` (row pam4_rlm, stretch, at least 0.95) | 0.997 | 0.996 | 0.997 |
+| PAM4 eye, model (mV) | 193.9 | 185.5 | 201.2 |
+| THD at 400 uA pp, 100 MHz, transistors (%) | 0.375 | 0.386 | 0.430 |
+| THD at 400 uA pp, 100 MHz, model (%) | 0.104 | 0.216 | 0.139 |
+| input noise, 0.1 to 1000 MHz, transistors (uA rms) | 0.496 | 0.473 | 0.519 |
+| input noise, 0.1 to 1000 MHz, model (uA rms) | 0.586 | 0.561 | 0.622 |
 
 The bandwidth row is met at the three corners, with less margin than on the core before the fold
 (0.74 to 1.37 %). The fold adds a pole and the coupled PMOS gate adds a slow zero, and the model's
 input pair and single core pole no longer follow the response as closely. The RLM now meets its
-stretch limit, as THD does. The model understates THD by 1.6 to 4.6 times and overstates the noise
-by 17 to 19 %. Its curvature sits at the input node only, where the fitted HD2 has nearly
+stretch limit, as THD does. The model understates THD by 1.8 to 3.6 times and overstates the noise
+by 18 to 20 %. Its curvature sits at the input node only, where the fitted HD2 has nearly
 vanished, while the folded core's residual HD2 and HD3 arise partly in xp's and xn's own paths at
 100 MHz. The input noise density now has a step near the 1 MHz coupling corners that a white plus
 power-law fit cannot follow. Read THD and noise from the transistor testbenches, and use the
@@ -411,45 +419,46 @@ model's long records for timing, levels and the loop. No row judges the model's 
 `make model-prbs CORNER=C` fits the model at the corner with the same bench and then runs a whole
 period of PRBS15 (32767 symbols, 0 to 400 uA, 1 Gbaud) on it. `make model-linearity CORNER=C`
 sweeps a 100 MHz sine and the PAM4 stimulus of the pam4 testbench from 50 to 400 uA pp on
-200 uA DC. Each takes one to two minutes. The runs below are at commit ae4e6a6 (the folded balun,
+200 uA DC. Each takes one to two minutes. The runs below are at commit eae1dca (the folded balun,
 extracted core), on the model.
 
 | PRBS15, 32767 symbols | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| smallest eye (mV) | 188.4 | 179.9 | 195.5 |
-| eyes low, mid, high (mV) | 189.8, 188.4, 188.8 | 182.4, 180.4, 179.9 | 195.9, 195.5, 196.5 |
-| RLM | 0.997 | 0.994 | 0.998 |
+| smallest eye (mV) | 189.7 | 181.4 | 196.9 |
+| eyes low, mid, high (mV) | 190.9, 189.7, 190.3 | 183.4, 181.7, 181.4 | 197.0, 196.9, 198.3 |
+| RLM | 0.997 | 0.996 | 0.998 |
 
 | peak-to-peak (uA) | THD at tt (%) | RLM at tt | THD at ss_cold (%) | RLM at ss_cold | THD at ff_hot (%) | RLM at ff_hot |
 |---|---|---|---|---|---|---|
-| 50 | 0.013 | 1.000 | 0.032 | 0.999 | 0.008 | 1.000 |
-| 100 | 0.027 | 0.999 | 0.064 | 0.998 | 0.016 | 1.000 |
-| 200 | 0.058 | 0.999 | 0.129 | 0.997 | 0.035 | 0.999 |
-| 300 | 0.095 | 0.998 | 0.196 | 0.996 | 0.060 | 0.999 |
-| 400 | 0.140 | 0.997 | 0.266 | 0.994 | 0.091 | 0.997 |
+| 50 | 0.006 | 1.000 | 0.026 | 0.999 | 0.015 | 1.000 |
+| 100 | 0.014 | 1.000 | 0.051 | 0.999 | 0.031 | 0.999 |
+| 200 | 0.034 | 0.999 | 0.104 | 0.998 | 0.063 | 0.999 |
+| 300 | 0.063 | 0.998 | 0.159 | 0.997 | 0.099 | 0.998 |
+| 400 | 0.104 | 0.997 | 0.216 | 0.996 | 0.139 | 0.997 |
 
-The long pattern closes the smallest eye by 4.1 mV at each corner against the model's own 300
-PRBS7 symbols (192.5, 184.0 and 199.6 mV in the comparison above), where it closed it by 15 mV
-before the fold. The model's THD is 2 to 4 times below the transistors' at 400 uA pp
-(see the comparison above), so its linearity sweep shows the trend with swing, not the level.
+The long pattern closes the smallest eye by 4.1 to 4.3 mV at each corner against the model's own
+300 PRBS7 symbols (193.9, 185.5 and 201.2 mV in the comparison above), where it closed it by 15 mV
+before the fold. The model's THD is 1.8 to 3.6 times below the transistors' at 400 uA pp (see the
+comparison above), so its linearity sweep shows the trend with swing, not the level. The model
+does not carry the dip below the coupling corners either (see "The dip below the coupling
+corners"), so its PRBS15 eye does not show what that dip does to a long pattern.
 
 ### Planted fault
 
 `tests/faults/follower_sink_reference.patch` draws the follower sinks' reference diode in
-`out_buffer` with four fingers instead of one, so the followers run at about 50 uA. It was run
-on a patched copy of the tree with `signoff sim signoff/probalun.toml model --corner C`.
+`out_buffer` with four fingers instead of one, so the followers run at about 50 uA. The figures
+below come from the faults check of `signoff run signoff/probalun.toml` at commit eae1dca, which
+reran the model row on a patched copy of the project (the folded core, extracted).
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| `bw_err_pct` without the patch | 0.96 | 0.74 | 1.37 |
-| `bw_err_pct` with the patch | 25.2 | 26.1 | 23.9 |
-| transistors' bandwidth with the patch (MHz) | 906.6 | 953.4 | 875.6 |
+| `bw_err_pct` without the patch | 4.35 | 5.29 | 3.41 |
+| `bw_err_pct` with the patch | 26.4 | 28.7 | 23.4 |
+| transistors' bandwidth with the patch (MHz) | 925.9 | 980.3 | 895.6 |
 
 The model's own poles hardly move, because they come from the input and the core, while the
-followers' -3 dB point falls from 3.7 to 1.4 GHz (tt). The bandwidth row itself still passes
-(905 and 909 MHz at 300 and 0 uA on the ac testbench at tt), so only the model row catches the
-fault. The faults check of `signoff run` was not run for this entry, because it reruns every
-row without the patch first, which is the whole sign-off.
+followers' pole falls, so only the model row catches the fault. The transistors' bandwidth with
+the patch still meets the bandwidth row.
 
 ### Failures on the way
 

@@ -143,26 +143,26 @@ inj_en does not matter here.
 
 | corner | stay | peak (mV) | peak after (us) | dip (mV) | dip after (us) | within 1 mV after (us) | within 2 mV after (us) |
 |---|---|---|---|---|---|---|---|
-| tt | 20 us | 601.7 | 4.9 | -36.3 | 50.6 | 75.9 | 63.3 |
-| tt | 60 us | 632.6 | 1.5 | -87.5 | 57.1 | 87.5 | 84.7 |
-| tt | 6 ms | 633.7 | 1.5 | -273.2 | 88.3 | 137.1 | 134.7 |
-| ss_cold | 20 us | 527.0 | 1.7 | -112.5 | 68.8 | 101.3 | 98.8 |
-| ss_cold | 60 us | 527.6 | 1.7 | -194.9 | 90.7 | 135.1 | 132.7 |
-| ss_cold | 6 ms | 527.6 | 1.7 | -220.7 | 128.7 | 191.4 | 189.0 |
-| ff_hot | 20 us | 497.9 | 7.4 | -8.9 | 46.2 | 58.4 | 56.6 |
-| ff_hot | 60 us | 516.3 | 7.0 | -9.1 | 46.3 | 58.6 | 56.7 |
-| ff_hot | 6 ms | 516.5 | 6.9 | -9.1 | 46.3 | 58.6 | 56.7 |
+| tt | 20 us | 601.6 | 4.9 | -36.1 | 50.5 | 75.7 | 63.2 |
+| tt | 60 us | 632.6 | 1.5 | -87.2 | 56.9 | 87.2 | 84.4 |
+| tt | 6 ms | 633.7 | 1.5 | -272.5 | 87.9 | 136.5 | 134.1 |
+| ss_cold | 20 us | 527.0 | 1.7 | -112.7 | 68.7 | 101.1 | 98.6 |
+| ss_cold | 60 us | 527.6 | 1.7 | -195.0 | 90.6 | 134.9 | 132.5 |
+| ss_cold | 6 ms | 527.6 | 1.7 | -220.8 | 128.2 | 190.9 | 188.4 |
+| ff_hot | 20 us | 497.6 | 7.4 | -8.8 | 46.2 | 58.3 | 56.5 |
+| ff_hot | 60 us | 515.6 | 6.9 | -8.9 | 46.3 | 58.5 | 56.6 |
+| ff_hot | 6 ms | 515.9 | 6.9 | -8.9 | 46.2 | 58.5 | 56.6 |
 
 Peak and dip are the highest and lowest differential output after the release, and every time
 is counted from the release. The settling times are those after which the output stays within
 1 mV, or 2 mV, of its normal-mode value (0.28 mV at tt, 0.20 mV at ss_cold and 0.50 mV at
-ff_hot). The 2 mV band is a tenth of the offset row's 20 mV limit. It is reached 1.8 to 12.6 us
+ff_hot). The 2 mV band is a tenth of the offset row's 20 mV limit. It is reached 1.9 to 12.5 us
 sooner, so the 1 mV band sets the wait.
 
 The dip deepens the longer the part stays in test mode. A 1 ms stay gives the same figures as
 6 ms to within 0.03 mV and 0.01 us at every corner, so a longer sequence needs no longer wait.
 After 20 and 60 us the dip is deepest at ss_cold, but after 1 ms or more it is deepest at tt.
-Settling is slowest at ss_cold for every stay, 191.4 us after the 6 ms of a sequence, and the
+Settling is slowest at ss_cold for every stay, 190.9 us after the 6 ms of a sequence, and the
 250 us of step 5 covers that with about 30 % to spare. These runs used 200 uA only, and other
 photocurrents were not simulated.
 
@@ -281,7 +281,7 @@ it at all three corners, so the 100 MHz figures come from reruns under a 240-min
 folders in `doc/tester_figures.md` say which run each figure came from.
 
 The figures under Leaving test mode are not in `doc/tester_figures.md`. They come from
-`make tester-exit EXIT_SCHEMATIC=` at commit ae4e6a6, with no local changes in `cells/` or
+`make tester-exit EXIT_SCHEMATIC=` at commit eae1dca, with no local changes in `cells/` or
 `benches/`, on the extracted core. A first run on the schematic at commit c8471f0 gave the same
 figures within 1.5 mV and 1.1 us. `make tester-exit` writes `build/tester_exit/tester_exit.toml`,
 which includes `signoff/probalun.toml` and adds the `tester_exit` testbench, and runs the three
