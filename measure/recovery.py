@@ -7,6 +7,7 @@ import numpy as np
 
 import cli
 import wrdata
+from settle import settle_time
 
 
 def release_time(time, pin):
@@ -22,26 +23,6 @@ def release_time(time, pin):
     above = pin > threshold
     last = np.flatnonzero(above[:-1] & ~above[1:])[-1]
     return float(np.interp(threshold, [pin[last + 1], pin[last]], [time[last + 1], time[last]]))
-
-
-def settle_time(time, values, start, reference, band):
-    # Find the last sample outside the band about the reference
-    after = time >= start
-    times = time[after]
-    deviation = np.abs(values[after] - reference)
-    outside = np.flatnonzero(deviation > band)
-    if outside.size == 0:
-        return 0.0
-    last = outside[-1]
-    if last + 1 >= times.size:
-        raise cli.MeasureError("the record ends outside the band")
-
-    # Interpolate the crossing into the band
-    crossing = np.interp(band, [deviation[last + 1], deviation[last]], [times[last + 1], times[last]])
-    settled = float(crossing - start)
-    if settled > 0.9 * (time[-1] - start):
-        raise cli.MeasureError(f"the record settles {settled:g} s after the release, in the last tenth of the record")
-    return settled
 
 
 def recovery(time, values, release, bands):
@@ -74,7 +55,7 @@ def recovery(time, values, release, bands):
     # Settle into each band about the value before test mode
     for band in bands:
         name = f"settle_{1e3 * band:g}mv_us".replace(".", "p")
-        figures[name] = 1e6 * settle_time(time, values, release, normal, band)
+        figures[name] = 1e6 * settle_time(time, values, release, band, reference=normal)
     return figures
 
 

@@ -7,15 +7,19 @@ import cli
 import wrdata
 
 
-def settle_time(time, values, start, band):
+def settle_time(time, values, start, band, reference=None):
+    """Time after start until values stay within band of reference (default: the final value)."""
     if time[-1] <= start:
         raise cli.MeasureError(f"the record ends at {time[-1]:g} s, before the step at {start:g} s")
     if not band > 0:
         raise cli.MeasureError(f"band {band:g} must be positive")
+    if reference is None:
+        reference = values[-1]
 
-    # Find the last sample outside the band about the final value
+    # Find the last sample outside the band about the reference
     after = time >= start
-    outside = np.flatnonzero(np.abs(values[after] - values[-1]) > band)
+    deviation = np.abs(values[after] - reference)
+    outside = np.flatnonzero(deviation > band)
     if outside.size == 0:
         return 0.0
     last = outside[-1]
@@ -24,7 +28,6 @@ def settle_time(time, values, start, band):
         raise cli.MeasureError("the record ends outside the band")
 
     # Interpolate the crossing into the band
-    deviation = np.abs(values[after] - values[-1])
     crossing = np.interp(band, [deviation[last + 1], deviation[last]], [times[last + 1], times[last]])
     settled = crossing - start
     if settled > 0.9 * (time[-1] - start):

@@ -62,6 +62,16 @@ def test_crossing_is_interpolated():
     assert settle.settle_time(time, values, 0.0, 0.25) == pytest.approx(2.5)
 
 
+def test_reference_replaces_the_final_value():
+    # The record ends at 0.5; about 0.4 it leaves the 0.25 band later, and about 0 it never settles
+    time = np.array([0.0, 1.0, 2.0, 3.0, 20.0])
+    values = np.array([0.0, 1.0, 0.5, 0.5, 0.5])
+    assert settle.settle_time(time, values, 0.0, 0.25) == pytest.approx(1.5)
+    assert settle.settle_time(time, values, 0.0, 0.25, reference=0.4) == pytest.approx(1.7)
+    with pytest.raises(settle.cli.MeasureError, match="ends outside"):
+        settle.settle_time(time, values, 0.0, 0.25, reference=0.0)
+
+
 # Refusals
 
 def test_record_that_has_not_settled():
