@@ -149,6 +149,16 @@ of the five nulls sat at 0.97 of that width, so the replica became 4.5 um. On th
 (schematic, 100 MHz) that lowered the worst of the three corners from 0.423 % (ss_cold) to
 0.388 %.
 
+**Junction areas were copied from narrower devices.** MP and the fold sink first carried the
+as, ad of a 30 um and a 40 um device, which halved their drain capacitance on the schematic.
+Fix: W times 0.29 um for both, as every other device has. The extracted core, which every row
+simulates, was never affected.
+
+**The offset fault stopped applying.** The top level's instance line gained the reference's
+loop-break ports, so `tests/faults/loop_sense_on_outp.patch` no longer matched it and the faults
+check reported an error, not a catch. Fix: the patch follows the new line, and its header quotes
+the folded core's figures (349 mV at 0 uA, 711 mV at 300 uA).
+
 **The probe's operating point did not converge at ss_cold.** Holding the DC loop's inputs and the
 servo's output through 1 GOhm, as the margins testbench does, left Newton's method, gmin
 stepping and source stepping all failing, and ngspice fell back to a transient operating point
