@@ -16,7 +16,7 @@ let vdiff_op = v(outp) - v(outn)
 let op_vdiff_mv = 1000 * vdiff_op
 echo "op_vdiff_mv = $&op_vdiff_mv"
 
-ac dec 50 1e4 1e10
+ac dec 50 1e3 1e10
 let z = v(outp) - v(outn)
 
 * booster gain and balun ratio at midband

@@ -15,11 +15,13 @@ XRTB vt vss vss rsil w=0.5u l=4857u
 * Vgs1 replica for M1's gate DC
 * A 0.6 um finger at M1's current density sits on a 0.2 vdd divider of 8 kOhm, so v_in
 * stays near 0.36 V. The replica's 15 uA lifts vt1 by 0.12 V, which follows rsil.
-XMP1 vg1 bp_core vdd vdd sg13_lv_pmos w=12u l=2u ng=3 as=3.48p ad=3.48p ps=24.58u pd=24.58u
-XM1R vg1 vg1 vt1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.78u pd=1.78u
+XMP1 g1r bp_core vdd vdd sg13_lv_pmos w=12u l=2u ng=3 as=3.48p ad=3.48p ps=24.58u pd=24.58u
+XM1R g1r g1r vt1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.78u pd=1.78u
 XRVA vdd vt1 vss rsil w=0.5u l=2855u
 XRVB vt1 vss vss rsil w=0.5u l=713u
-XCG1 vg1 vss cap_cmim w=20u l=20u
+XCG1 g1r vss cap_cmim w=20u l=20u
+* series resistance that puts g1's corner below the servo's crossover
+XRS1 g1r vss vg1 vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.04p ad=0.04p ps=0.88u pd=0.88u
 
 * cascode gate
 XMPC vc bp_core vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.64p ad=4.64p ps=32.58u pd=32.58u
@@ -43,35 +45,44 @@ XCRG refg vss cap_cmim w=40u l=40u
 
 * PMOS balun bias
 * two copies into a PMOS diode at the balun device's density, a mirror of about 15
-XMRX2 vgp refg vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMRX3 vgp refg vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMPD vgp vgp vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.31p ad=1.31p ps=9.58u pd=9.58u
-XCGP vgp vdd cap_cmim w=20u l=20u
+XMRX2 gpr refg vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMRX3 gpr refg vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMPD gpr gpr vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.31p ad=1.31p ps=9.58u pd=9.58u
+XCGP gpr vdd cap_cmim w=20u l=20u
+* series pair that puts gp's corner below the servo's crossover
+XRSPN gpr vdd vgp vss sg13_lv_nmos w=0.15u l=12u ng=1 as=0.04p ad=0.04p ps=0.88u pd=0.88u
+XRSPP gpr vss vgp vdd sg13_lv_pmos w=0.15u l=6u ng=1 as=0.04p ad=0.04p ps=0.88u pd=0.88u
 
 * booster bias
 * A long copy of the reference, mirrored 5:4 by long PMOS, feeds a diode of one M2 finger. The
 * chain is long because I2 sets A, and so the balun ratio.
 XMRX4 bq refg vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMBQ bq bq vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMBQ2 vg2 bq vdd vdd sg13_lv_pmos w=5u l=2u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u
-XM2R vg2 vg2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XCG2 vg2 vss cap_cmim w=20u l=20u
-
-* sense the common mode of xp and xn
-XRCP xp vss cm vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XRCN xn vss cm vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XCCM cm vss cap_cmim w=20u l=20u
+XMBQ2 g2r bq vdd vdd sg13_lv_pmos w=5u l=2u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u
+XM2R g2r g2r vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XCG2 g2r vss cap_cmim w=20u l=20u
+* series resistance that puts g2's corner below the servo's crossover
+XRS2 g2r vdd vg2 vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.04p ad=0.04p ps=0.88u pd=0.88u
 
 * common-mode servo
-* symmetrical OTA, 10:1 output mirrors; vg3 rises when the common mode sits above vt
-XMST tail bn_core vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMSA na cm tail vss sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMSB nb vt tail vss sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMPA na na vdd vdd sg13_lv_pmos w=10u l=1u ng=5 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-XMPB nb nb vdd vdd sg13_lv_pmos w=10u l=1u ng=5 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-XMPO vg3 na vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMPM nc nb vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMNC nc nc vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMNO vg3 nc vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* Two degenerated NMOS pairs compare xp and xn with vt and share one mirror. Their currents
+* sum to 2 Gm ((xp + xn) / 2 - vt) for any differential swing the pairs hold, so the servo
+* settles at the true mean. A triode-resistor average reads high by d^2 / 2 (Vsg - Vt), about
+* 36 mV at 400 uA pp, which the servo would pass to xn once it is fast.
+* 3 uA a device and 70 kOhm between the sources keep each pair linear to about 0.3 V of
+* differential input, past the 0.25 V of xp at 400 uA pp with RD at its wcs sheet.
+XSTAP sap bn_core vss vss sg13_lv_nmos w=1.2u l=2u ng=1 as=0.35p ad=0.35p ps=2.98u pd=2.98u
+XSTAV sav bn_core vss vss sg13_lv_nmos w=1.2u l=2u ng=1 as=0.35p ad=0.35p ps=2.98u pd=2.98u
+XSTBN sbn bn_core vss vss sg13_lv_nmos w=1.2u l=2u ng=1 as=0.35p ad=0.35p ps=2.98u pd=2.98u
+XSTBV sbv bn_core vss vss sg13_lv_nmos w=1.2u l=2u ng=1 as=0.35p ad=0.35p ps=2.98u pd=2.98u
+XSAP sa xp sap vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XSAV vg3 vt sav vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XSBN sa xn sbn vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XSBV vg3 vt sbv vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XSDA sap vdd sav vss sg13_lv_nmos w=0.5u l=6u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XSDB sbn vdd sbv vss sg13_lv_nmos w=0.5u l=6u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XSLA sa sa vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XSLB vg3 sa vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+* integrating capacitor of the servo, with the core's XCG3 behind the short pair
 XCS1 vg3 vss cap_cmim w=60u l=60u
 .ends core_bias

@@ -18,7 +18,7 @@ xbnd bn_loop bn_loop vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.
 * 0.6 MHz differential pole keeps the weak-inversion pair out of limiting on data.
 xisop outp vdd inp vss sg13_lv_nmos w=0.15u l=6u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 xison outn vdd inn vss sg13_lv_nmos w=0.15u l=6u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-xcin inp inn cap_cmim w=26u l=26u
+xcin inp inn cap_cmim w=13u l=13u
 
 * integrator first stage
 * tail 0.3 uA, so Gm is 3.4 to 4.6 uS in weak inversion
@@ -34,8 +34,10 @@ xnb x1 da vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.5
 * xn2 runs near the mirror's current density, so x1 sits at the diode voltage
 xn2 vint x1 vss vss sg13_lv_nmos w=12u l=4u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u
 xp2 vint bp_loop vdd vdd sg13_lv_pmos w=2u l=2u ng=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xcm1 vint x1 cap_cmim w=91u l=91u
-xcm2 vint x1 cap_cmim w=91u l=91u
+xcm1 vz x1 cap_cmim w=91u l=91u
+xcm2 vz x1 cap_cmim w=91u l=91u
+* about 1 / gm of xn2, so the Miller capacitor's right-half-plane zero leaves the loop
+xrz vint vz vss rsil w=0.5u l=2500u
 
 * park the integrator in test mode
 * vint at vss also turns the control transconductor off

@@ -43,10 +43,7 @@ XRBPP vgp vss gp vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.6u pd=
 * The sink carries Ip plus RD3's current, about 1.1 mA. L = 1 um at a Vov of about 0.25 V
 * keeps its channel noise, which reaches xn uncancelled, low, and its Vdsat under the fold
 * level of 0.33 V (ss_cold) to 0.50 V (ff_hot).
-XM3 fold g3 vss vss sg13_lv_nmos w=80u l=1u ng=16 as=23.2p ad=23.2p ps=160.6u pd=160.6u
+XM3 fold vg3 vss vss sg13_lv_nmos w=80u l=1u ng=16 as=23.2p ad=23.2p ps=160.6u pd=160.6u
 XM3C xn vc fold vss sg13_lv_nmos w=48u l=0.13u ng=16 as=6.96p ad=6.96p ps=66.32u pd=66.32u
-* gate DC from the common-mode servo through 50 to 140 kOhm, held by the capacitor
-XRB3N vg3 vdd g3 vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XRB3P vg3 vss g3 vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XCG3 g3 vss cap_cmim w=30u l=30u
+XCG3 vg3 vss cap_cmim w=30u l=30u
 .ends rcg_core

@@ -32,7 +32,6 @@ MP_FINGERS = 20
 M3_FINGERS, M3_FINGER, M3_LENGTH = 16, 5.0, 1.0
 BIAS_WIDTH = 0.5
 RB1_LENGTH, RB2_LENGTH = 4.0, 16.0
-RB3N_LENGTH, RB3P_LENGTH = 8.0, 2.0
 RBPN_LENGTH, RBPP_LENGTH = 2.0, 1.0
 RD_UNIT = 31.0                   # each of RD1's and RD3's four 1 um wide rsil strips
 RL_LENGTH = 130.0
@@ -344,45 +343,43 @@ for bar in (fold_m3, fold_m3c, fold_mp):
     via_fill("via2", bar[0] + 0.36, bar[1] + 0.06, bar[2] - 0.36, bar[3] - 0.06)
 
 # Place the bias devices below the substrate tie
-# Each PMOS sits under the NMOS it pairs with, and XRB1 under XRB2's far end.
+# XRBPP sits under XRBPN, and XRB1 under XRB2's far end. g3 runs up beside XRBPN, and XRB2's
+# far end stays under M2's gate bar beyond the fold sink, so g2 rises straight to it.
 rbpn = Mos("nmos", BIAS_WIDTH, RBPN_LENGTH, 1, DEVICE_X, BIAS_N_Y)
-rb3n = Mos("nmos", BIAS_WIDTH, RB3N_LENGTH, 1, rbpn.right + 0.8, BIAS_N_Y)
-rb2 = Mos("nmos", BIAS_WIDTH, RB2_LENGTH, 1, rb3n.right + 0.8, BIAS_N_Y)
+g3_x = rbpn.right + 1.0
+rb2 = Mos("nmos", BIAS_WIDTH, RB2_LENGTH, 1, rbpn.right + 10.28, BIAS_N_Y)
 rbpp = Mos("pmos", BIAS_WIDTH, RBPP_LENGTH, 1, rbpn.x, BIAS_P_Y)
-rb3p = Mos("pmos", BIAS_WIDTH, RB3P_LENGTH, 1, rb3n.x, BIAS_P_Y)
 rb1 = Mos("pmos", BIAS_WIDTH, RB1_LENGTH, 1, rb2.right - island_width(1, RB1_LENGTH), BIAS_P_Y)
 NTAP_BIAS_X = rb2.x + 1.5
 ntap(NTAP_BIAS_X, BIAS_P_Y - 0.35, NTAP_BIAS_X + 1.0, BIAS_P_Y + 0.65)
 box("nwell", rbpp.x - 0.31, BIAS_P_Y - 0.59, rb1.right + 0.31, BIAS_P_Y + 0.89)
 
 # Tie the PMOS gates to vss and the NMOS gates to vdd
-for device in (rbpp, rb3p, rb1):
+for device in (rbpp, rb1):
     pad = small_gate(device, below=True)
     box("metal1", pad[0] + 0.17, VSS_LINE[0], pad[2] - 0.17, pad[3])
 VDD_BIAS = (BIAS_N_Y - 0.6, BIAS_N_Y - 0.2)
-for device in (rbpn, rb3n, rb2):
+for device in (rbpn, rb2):
     pad = small_gate(device, below=True)
     via_fill("via1", pad[0], pad[1], pad[2], pad[3])
 box("metal2", rbpn.gates[0] - 0.3, VDD_BIAS[0], rb2.gates[0] + 0.3, VDD_BIAS[1])
 box("metal1", NTAP_BIAS_X + 0.35, BIAS_P_Y + 0.5, NTAP_BIAS_X + 0.65, VDD_BIAS[1])
 via_fill("via1", NTAP_BIAS_X + 0.35, VDD_BIAS[0], NTAP_BIAS_X + 0.65, VDD_BIAS[1])
 
-# Join the pairs
+# Join the pair
 JOG = (BIAS_P_Y + 0.8, BIAS_P_Y + 1.06)
-for low, high in ((rbpp, rbpn), (rb3p, rb3n)):
+for low, high in ((rbpp, rbpn),):
     box("metal1", low.strips[0] - 0.08, low.y, low.strips[0] + 0.08, high.y)
     box("metal1", low.strips[1] - 0.08, low.y, low.strips[1] + 0.08, JOG[1])
     box("metal1", low.strips[1] - 0.08, JOG[0], high.strips[1] + 0.08, JOG[1])
     box("metal1", high.strips[1] - 0.08, JOG[0], high.strips[1] + 0.08, high.y)
 
-# Route g3 to the sink and XCG3
-g3_x = rb3n.strips[0]
-strip_via(g3_x, BIAS_N_Y + 0.25)
-box("metal2", g3_x - 0.15, BIAS_N_Y + 0.1, g3_x + 0.15, g3_bar[3])
-strip_via(g3_x, BIAS_P_Y + 0.25)
-box("metal2", g3_x - 0.15, G3_LINE[0], g3_x + 0.15, BIAS_P_Y + 0.4)
+# Route g3 from the sink to XCG3 on Metal3, over the bias rows
+box("metal3", g3_x - 0.2, G3_LINE[0], g3_x + 0.2, g3_bar[3])
+via_fill("via2", g3_x - 0.2, G3_LINE[0], g3_x + 0.2, G3_LINE[1])
+via_fill("via2", g3_x - 0.2, g3_bar[1], g3_x + 0.2, g3_bar[3])
 G3_PAD_X = cg3[2] + 1.3
-box("metal2", G3_PAD_X, G3_LINE[0], g3_x + 0.15, G3_LINE[1])
+box("metal2", G3_PAD_X, G3_LINE[0], g3_x + 0.2, G3_LINE[1])
 box("metal2", G3_PAD_X, G3_LINE[0], G3_PAD_X + 0.4, 2.2)
 top_plate_pad(G3_PAD_X, 2.0, G3_PAD_X + 1.8, 3.8)
 box("topmetal1", cg3_plate[2] - 1.0, 2.0, G3_PAD_X + 1.8, 3.8)
@@ -535,7 +532,7 @@ for device in (rb1, rb2):
     box("metal1", device.strips[0] - 0.13, device.y, device.strips[0] + 0.13, device.top)
 label("vg1", "metal1", rb1.strips[0] - 0.08, rb1.y, rb1.strips[0] + 0.08, rb1.top)
 label("vg2", "metal1", rb2.strips[0] - 0.08, rb2.y, rb2.strips[0] + 0.08, rb2.top)
-label("vg3", "metal1", rb3n.strips[1] - 0.08, JOG[1], rb3n.strips[1] + 0.08, rb3n.y)
+label("vg3", "metal3", g3_x - 0.2, BIAS_P_Y, g3_x + 0.2, BIAS_N_Y)
 label("vgp", "metal1", rbpn.strips[1] - 0.08, JOG[1], rbpn.strips[1] + 0.08, rbpn.y)
 
 # Write the GDS

@@ -12,12 +12,13 @@ import cli
 GROUPS = [
     ("m1", r"xcore\.xm1\."),
     ("pmos", r"xcore\.x(mp|rbp[np])\."),
-    ("fold_sink", r"xcore\.x(m3|rb3[np])\."),
+    ("fold_sink", r"xcore\.xm3\."),
     ("rd", r"xcore\.xrd[13][a-d]\."),
     ("cascode", r"xcore\.xm3c\."),
     ("booster", r"xcore\."),
     ("sink", r"xloop\.x(sink|rsink)\."),
     ("loop", r"xloop\."),
+    ("servo", r"xcorebias\.xs"),
     ("bias", r"x(core)?bias\."),
     ("buffer", r"xbuffer\."),
     ("injector", r"xinjector\."),
@@ -97,7 +98,7 @@ def core_groups(path):
                 label = "m1"
             elif gate == "gp" or "gp" in pair:
                 label = "pmos"
-            elif gate == "g3" or "g3" in pair:
+            elif gate == "vg3":
                 label = "fold_sink"
             elif gate == "vc":
                 label = "cascode" if "fold" in pair else "booster"
