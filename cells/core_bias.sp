@@ -27,7 +27,7 @@ XRS1 g1r vss vg1 vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.04p ad=0.04p ps=0.88u 
 XMPC vc bp_core vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.64p ad=4.64p ps=32.58u pd=32.58u
 * a diode at M3C's density over a triode device whose drop sets the fold level, about 0.4 V
 XMCD vc vc vcs vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.7p ad=0.7p ps=5.38u pd=5.38u
-XMCT vcs vc vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
+XMCT vcs vc vss vss sg13_lv_nmos w=0.5u l=1.6u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
 XCVC vc vss cap_cmim w=20u l=20u
 
 * rsil-referred reference
@@ -62,7 +62,7 @@ XMBQ2 g2r bq vdd vdd sg13_lv_pmos w=5u l=2u ng=1 as=1.45p ad=1.45p ps=10.58u pd=
 XM2R g2r g2r vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
 XCG2 g2r vss cap_cmim w=20u l=20u
 * series resistance that puts g2's corner below the servo's crossover
-XRS2 g2r vdd vg2 vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.04p ad=0.04p ps=0.88u pd=0.88u
+XRS2 g2r vdd vg2 vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.04p ad=0.04p ps=0.88u pd=0.88u
 
 * common-mode servo
 * Two degenerated NMOS pairs compare xp and xn with vt and share one mirror. Their currents

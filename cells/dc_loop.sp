@@ -18,7 +18,7 @@ xbnd bn_loop bn_loop vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.
 * 0.6 MHz differential pole keeps the weak-inversion pair out of limiting on data.
 xisop outp vdd inp vss sg13_lv_nmos w=0.15u l=6u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 xison outn vdd inn vss sg13_lv_nmos w=0.15u l=6u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-xcin inp inn cap_cmim w=13u l=13u
+xcin inp inn cap_cmim w=26u l=26u
 
 * integrator first stage
 * tail 0.3 uA, so Gm is 3.4 to 4.6 uS in weak inversion

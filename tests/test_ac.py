@@ -14,6 +14,9 @@ import make_cases  # noqa: E402
 
 MID = 10e6
 
+# A one-pole high-pass falls exactly 3 dB, rather than 10 log10(2) dB, at this multiple of its pole
+THREE_DB = 1 / np.sqrt(10 ** 0.3 - 1)
+
 
 def db(response, frequency):
     return 20 * np.log10(np.abs(response(np.asarray(frequency, dtype=float))))
@@ -41,6 +44,30 @@ def check(figures, truth, bw_rel=2e-3, peak_abs=0.01):
     assert figures["peak_db"] == pytest.approx(truth["peak_db"], abs=peak_abs)
 
 
+def expected_low(response, mid=MID, start=1e5, stop=1e8):
+    # Bisect the first -3 dB crossing below the midband, and take the flat band's extremes on a dense grid
+    mid_db = float(db(response, mid))
+    grid = np.logspace(np.log10(mid), 2, 200001)
+    level = db(response, grid)
+    index = int(np.argmax(level <= mid_db - 3))
+    above, below = grid[index - 1], grid[index]
+    for _ in range(60):
+        middle = np.sqrt(above * below)
+        if db(response, middle) > mid_db - 3:
+            above = middle
+        else:
+            below = middle
+    band = db(response, np.logspace(np.log10(start), np.log10(stop), 300001)) - mid_db
+    return {"low_corner_khz": above / 1e3, "flat_max_db": float(band.max()), "flat_min_db": float(band.min())}
+
+
+def check_low(figures, truth, corner_rel=2e-3, flat_abs=2e-3):
+    assert figures["low_corner_khz"] == pytest.approx(truth["low_corner_khz"], rel=corner_rel)
+    assert figures["flat_max_db"] == pytest.approx(truth["flat_max_db"], abs=flat_abs)
+    assert figures["flat_min_db"] == pytest.approx(truth["flat_min_db"], abs=flat_abs)
+    assert figures["flat_dev_db"] == pytest.approx(max(figures["flat_max_db"], -figures["flat_min_db"]), abs=1e-6)
+
+
 # Log-f interpolation
 
 def test_crossing_interpolates_in_log_frequency():
@@ -65,6 +92,26 @@ def test_gain_below_midband_is_ignored():
     result = ac.analyse(frequency, magnitude, 1e7)
     assert result["peak_db"] == 0
     assert 100 < result["bw_mhz"] < 1000
+
+
+def test_low_end_interpolates_in_log_frequency():
+    # The flat band's ends fall between points, and the corner lies between 10 kHz and 1 MHz
+    frequency = np.array([1e4, 1e6, 1e7, 1e9])
+    magnitude = 10 ** (np.array([-10.0, 1.0, 0.0, -6.0]) / 20)
+    result = ac.low_end(frequency, magnitude, 1e7, 1e5, 1e8)
+    assert result["flat_max_db"] == pytest.approx(1.0)
+    assert result["flat_min_db"] == pytest.approx(-4.5)
+    assert result["flat_dev_db"] == pytest.approx(4.5)
+    assert result["low_corner_khz"] == pytest.approx(10 ** (6 - 8 / 11) / 1e3, rel=1e-9)
+
+
+def test_low_end_scans_down_from_the_midband():
+    # A notch above the midband and a gain bump below the corner are both left out of the corner
+    frequency = np.array([1e3, 1e4, 1e5, 1e6, 1e7, 3e7, 1e8])
+    magnitude = 10 ** (np.array([10.0, -6.0, 0.0, 0.0, 0.0, -20.0, 0.0]) / 20)
+    result = ac.low_end(frequency, magnitude, 1e7, 1e5, 1e7)
+    assert result["low_corner_khz"] == pytest.approx(10 ** 4.5 / 1e3, rel=1e-9)
+    assert result["flat_min_db"] == 0
 
 
 # Known responses
@@ -113,6 +160,57 @@ def test_midband_option_moves_the_reference():
     check(figures, expected(make_cases.two_pole, mid=100e6))
 
 
+# Response below the midband
+
+def test_band_pass_low_corner():
+    figures = measured("ac.py", CASES / "ac_band_pass.dat")
+    check_low(figures, expected_low(make_cases.band_pass))
+    assert figures["low_corner_khz"] == pytest.approx(20 * THREE_DB, rel=5e-4)
+
+    # The one-pole high-pass is down 10 log10(1 + 0.2^2) at the flat band's start
+    assert figures["flat_min_db"] == pytest.approx(-10 * np.log10(1.04), abs=2e-3)
+    assert figures["flat_max_db"] == pytest.approx(0, abs=2e-3)
+    assert figures["flat_dev_db"] == pytest.approx(10 * np.log10(1.04), abs=2e-3)
+
+
+def test_flat_start_option_moves_the_band():
+    figures = measured("ac.py", CASES / "ac_band_pass.dat", "--flat-start", "1e6")
+    assert figures["flat_min_db"] == pytest.approx(-10 * np.log10(1.0004), abs=2e-4)
+    assert figures["low_corner_khz"] == pytest.approx(20 * THREE_DB, rel=5e-4)
+
+
+def test_flat_stop_option_drops_a_late_bump():
+    figures = measured("ac.py", CASES / "ac_dip_then_bump.dat", "--flat-stop", "1e7")
+    assert figures["flat_max_db"] == pytest.approx(0, abs=2e-3)
+    assert figures["flat_min_db"] == pytest.approx(-1.2, abs=2e-3)
+
+
+@pytest.mark.parametrize("name, high, low", [
+    ("ac_flat_dip.dat", 0.0, -1.6),
+    ("ac_flat_rise.dat", 0.7, 0.0),
+    ("ac_dip_then_bump.dat", 0.5, -1.2),
+    ("ac_bump_then_dip.dat", 0.9, -0.4),
+])
+def test_flat_band_extremes(name, high, low):
+    figures = measured("ac.py", CASES / name)
+    response = lambda f: make_cases.flat(f, make_cases.AC_FLAT_CASES[name])  # noqa: E731
+    check_low(figures, expected_low(response))
+    assert figures["flat_max_db"] == pytest.approx(high, abs=3e-3)
+    assert figures["flat_min_db"] == pytest.approx(low, abs=3e-3)
+    assert figures["flat_dev_db"] == pytest.approx(max(high, -low), abs=3e-3)
+    assert figures["low_corner_khz"] == pytest.approx(make_cases.AC_FLAT_CORNER / 1e3 * THREE_DB, rel=5e-4)
+
+
+def test_deep_dip_is_the_low_corner():
+    # The first point 3 dB down on the way from the midband lies on the dip's upper flank
+    figures = measured("ac.py", CASES / "ac_deep_dip.dat")
+    response = lambda f: make_cases.flat(f, make_cases.AC_FLAT_CASES["ac_deep_dip.dat"])  # noqa: E731
+    check_low(figures, expected_low(response))
+    flank = 10 ** (6.5 + 0.1 * np.sqrt(np.log(4 / 3)))
+    assert figures["low_corner_khz"] == pytest.approx(flank / 1e3, rel=2e-3)
+    assert figures["flat_min_db"] == pytest.approx(-4.0, abs=3e-3)
+
+
 # Real ngspice sweeps
 
 def test_ngspice_rc_sweep():
@@ -120,16 +218,23 @@ def test_ngspice_rc_sweep():
         omega = 2j * np.pi * frequency
         return 1 / (1 / 2e3 + omega * 100e-15 + 1 / (omega * 1e-3))
 
-    check(measured("ac.py", CASES / "rc_ac.dat"), expected(network), bw_rel=1e-3, peak_abs=1e-3)
+    figures = measured("ac.py", CASES / "rc_ac.dat")
+    check(figures, expected(network), bw_rel=1e-3, peak_abs=1e-3)
+    check_low(figures, expected_low(network), corner_rel=1e-3)
+
+    # The 1 mH shunt sets the corner at R / (2 pi L)
+    assert figures["low_corner_khz"] == pytest.approx(2e3 / (2 * np.pi * 1e-3) / 1e3 * THREE_DB, rel=2e-3)
 
 
 def test_ngspice_shunt_peaking():
     def network(frequency):
         s = 2j * np.pi * frequency
-        return (2e3 + s * 240e-9) / (1 + s * 2e3 * 100e-15 + s * s * 240e-9 * 100e-15)
+        peaked = (2e3 + s * 240e-9) / (1 + s * 2e3 * 100e-15 + s * s * 240e-9 * 100e-15)
+        return 1 / (1 / peaked + 1 / (s * 10e-3))
 
     figures = measured("ac.py", CASES / "peak_ac.dat")
     check(figures, expected(network), bw_rel=1e-3)
+    check_low(figures, expected_low(network), corner_rel=1e-3)
     assert figures["peak_db"] == pytest.approx(0.82, abs=0.01)
 
 
@@ -151,3 +256,43 @@ def test_absent_vector():
 def test_zero_frequency_refused():
     with pytest.raises(cli.MeasureError, match="0 Hz"):
         ac.analyse(np.array([0.0, 1e7, 1e9]), np.ones(3), 1e7)
+
+
+def test_sweep_starting_above_the_flat_band():
+    assert "above the flat band start" in refused("ac.py", CASES / "ac_late_start.dat")
+
+
+def test_sweep_ending_below_the_flat_band():
+    assert "below the flat band stop" in refused("ac.py", CASES / "ac_band_pass.dat", "--flat-stop", "2e10")
+
+
+def test_flat_start_not_below_the_midband():
+    assert "not below the midband" in refused("ac.py", CASES / "ac_band_pass.dat", "--flat-start", "2e7",
+                                              "--flat-stop", "1e8")
+
+
+def test_no_low_corner():
+    assert "never falls 3 dB below its midband value down to" in refused("ac.py", CASES / "ac_no_low_corner.dat")
+
+
+def test_nan_in_the_sweep(tmp_path):
+    lines = (CASES / "ac_band_pass.dat").read_text().splitlines()
+    fields = lines[100].split()
+    lines[100] = " " + "  ".join(fields[:1] + ["nan"] + fields[2:])
+    broken = tmp_path / "ac_nan.dat"
+    broken.write_text("\n".join(lines) + "\n")
+    assert "NaN" in refused("ac.py", broken)
+
+
+def test_nan_refused_by_the_functions():
+    frequency = np.logspace(3, 10, 351)
+    magnitude = np.abs(make_cases.band_pass(frequency))
+    magnitude[50] = np.nan
+    with pytest.raises(cli.MeasureError, match="not a finite number"):
+        ac.low_end(frequency, magnitude, MID, 1e5, 1e8)
+    with pytest.raises(cli.MeasureError, match="not a finite number"):
+        ac.analyse(frequency, magnitude, MID)
+
+
+def test_missing_file():
+    assert "file not found" in refused("ac.py", CASES / "no_such_ac.dat")

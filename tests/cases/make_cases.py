@@ -36,6 +36,20 @@ def complex_columns(name, values):
 
 # AC responses
 
+AC_BENCH_SWEEP = np.logspace(3, 10, 7 * 50 + 1)
+AC_LOW_CORNER = 20e3
+AC_FLAT_CORNER = 2e3
+
+# Bump centres sit on the 50 points per decade of the bench's sweep
+AC_FLAT_CASES = {
+    "ac_flat_dip.dat": [(-1.6, 10 ** 6.5, 0.1)],
+    "ac_flat_rise.dat": [(0.7, 10 ** 6.5, 0.1)],
+    "ac_dip_then_bump.dat": [(-1.2, 10 ** 5.5, 0.1), (0.5, 10 ** 7.5, 0.1)],
+    "ac_bump_then_dip.dat": [(0.9, 10 ** 5.5, 0.1), (-0.4, 10 ** 7.5, 0.1)],
+    "ac_deep_dip.dat": [(-4.0, 10 ** 6.5, 0.1)],
+}
+
+
 def dc_loop(frequency):
     return 1j * frequency / 100e3 / (1 + 1j * frequency / 100e3)
 
@@ -49,18 +63,29 @@ def two_pole(frequency):
     return 2000 * dc_loop(frequency) / (1 - x ** 2 + 1j * x / 1.0)
 
 
-def shaped(frequency, bumps):
-    # Fourth-order Butterworth at 2 GHz with Gaussian bumps (dB, centre, width in decades)
+def shaped(frequency, bumps, low=100e3):
+    # One-pole high-pass at low, fourth-order Butterworth at 2 GHz, Gaussian bumps (dB, centre, width in decades)
     db = -10 * np.log10(1 + (frequency / 2e9) ** 8)
     for height, centre, width in bumps:
         db = db + height * np.exp(-((np.log10(frequency / centre)) / width) ** 2)
     phase = -4 * np.arctan(frequency / 2e9)
-    return 2000 * 10 ** (db / 20) * np.exp(1j * phase)
+    high_pass = 1j * frequency / low / (1 + 1j * frequency / low)
+    return 2000 * high_pass * 10 ** (db / 20) * np.exp(1j * phase)
+
+
+def band_pass(frequency):
+    return shaped(frequency, [], low=AC_LOW_CORNER)
+
+
+def flat(frequency, bumps):
+    # Keep the low corner a decade and a half below the flat band, so each extreme is its bump's height
+    return shaped(frequency, bumps, low=AC_FLAT_CORNER)
 
 
 def make_ac(out):
     frequency = np.logspace(3, 11, 8 * 50 + 1)
-    fine = np.logspace(6, 11, 5 * 200 + 1)
+    fine = np.logspace(3, 11, 8 * 200 + 1)
+    late = AC_BENCH_SWEEP[AC_BENCH_SWEEP > 2e5]
     cases = {
         "ac_onepole.dat": (frequency, one_pole(frequency)),
         "ac_twopole.dat": (frequency, two_pole(frequency)),
@@ -69,7 +94,11 @@ def make_ac(out):
         "ac_peaks_low_high.dat": (fine, shaped(fine, [(0.6, 100e6, 0.05), (1.0, 300e6, 0.05)])),
         "ac_peaks_high_low.dat": (fine, shaped(fine, [(1.0, 100e6, 0.05), (0.6, 300e6, 0.05)])),
         "ac_norolloff.dat": (frequency[frequency <= 1e8], one_pole(frequency[frequency <= 1e8])),
+        "ac_band_pass.dat": (AC_BENCH_SWEEP, band_pass(AC_BENCH_SWEEP)),
+        "ac_late_start.dat": (late, band_pass(late)),
+        "ac_no_low_corner.dat": (AC_BENCH_SWEEP, shaped(AC_BENCH_SWEEP, [], low=100.0)),
     }
+    cases.update({name: (AC_BENCH_SWEEP, flat(AC_BENCH_SWEEP, bumps)) for name, bumps in AC_FLAT_CASES.items()})
     for name, (scale, response) in cases.items():
         names, columns = complex_columns("vdiff", response)
         write_wrdata(out / name, ["frequency"] + names, [scale] + columns)
@@ -232,6 +261,74 @@ def make_settle(out):
     write_wrdata(out / "averaging_white.dat", ["frequency", "onoise_spectrum"], [frequency, 10e-9 * np.ones_like(frequency)])
 
 
+# Square-wave droop
+
+DROOP_PERIOD = 1e-6
+DROOP_FIRST_RISE = 100e-9
+DROOP_END = 8e-6
+DROOP_EDGE = 100e-12
+DROOP_EARLY = 15e-9
+DROOP_LATE = 490e-9
+DROOP_TAU = 300e-9
+DROOP_SWING = 0.8
+
+# Droop in % of the step on the high and low runs, for the piecewise-linear records
+DROOP_LEVELS = {"vhigh": (10.0, 3.0), "vlow": (3.0, 10.0), "vaway": (4.0, -7.0)}
+
+
+def droop_time(end, rng):
+    # Step unevenly near 1 ns and keep both corners of every 100 ps edge, like an ngspice record
+    steps = 1e-9 * rng.uniform(0.5, 1.5, int(end / 0.5e-9))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    edges = np.arange(DROOP_FIRST_RISE, end, DROOP_PERIOD / 2)
+    near = np.abs(time[:, None] - edges[None, :]).min(axis=1) <= DROOP_EDGE
+    corners = np.concatenate([edges - DROOP_EDGE / 2, edges + DROOP_EDGE / 2])
+    time = np.unique(np.concatenate([time[~near], corners, [end]]))
+    return time[time <= end]
+
+
+def droop_runs(time):
+    # Give the time since the last edge, NaN during the lead, and whether the photocurrent is high
+    since = time - DROOP_FIRST_RISE
+    phase = np.mod(since, DROOP_PERIOD)
+    high = phase < DROOP_PERIOD / 2
+    offset = np.where(high, phase, phase - DROOP_PERIOD / 2)
+    return np.where(since < 0, np.nan, offset), high
+
+
+def high_pass_square(time):
+    # Sum the decaying response of every edge of a square wave that leaves its mean at the first rise
+    edges = np.arange(DROOP_FIRST_RISE, time[-1] + DROOP_PERIOD, DROOP_PERIOD / 2)
+    heights = DROOP_SWING * np.where(np.arange(edges.size) % 2 == 0, 1.0, -1.0)
+    heights[0] = DROOP_SWING / 2
+    after = time[:, None] - edges[None, :]
+    return np.where(after >= 0, heights * np.exp(-np.clip(after, 0, None) / DROOP_TAU), 0.0).sum(axis=1)
+
+
+def linear_runs(time, high_pct, low_pct, swing=0.2):
+    # Draw straight runs through +-swing/2 at the early point, and add a start-up term that only the first runs see
+    offset, high = droop_runs(time)
+    span = DROOP_LATE - DROOP_EARLY
+    high_slope = high_pct / 100 * swing / span
+    low_slope = low_pct / 100 * swing / span
+    values = np.where(high, swing / 2 - high_slope * (offset - DROOP_EARLY),
+                      -swing / 2 + low_slope * (offset - DROOP_EARLY))
+    return np.nan_to_num(values, nan=0.0) + 0.05 * np.exp(-time / 300e-9)
+
+
+def make_droop(out):
+    time = droop_time(DROOP_END, np.random.default_rng(13))
+    response = high_pass_square(time)
+    write_wrdata(out / "droop_highpass.dat", ["time", "vdiff", "vinv"], [time, response, -response])
+
+    columns = [linear_runs(time, *DROOP_LEVELS[name]) for name in DROOP_LEVELS]
+    small = linear_runs(time, 10.0, 10.0, swing=0.5e-3)
+    write_wrdata(out / "droop_levels.dat", ["time"] + list(DROOP_LEVELS) + ["vsmall"], [time] + columns + [small])
+
+    short = time <= 1.05e-6
+    write_wrdata(out / "droop_short.dat", ["time", "vdiff"], [time[short], linear_runs(time[short], 10.0, 3.0)])
+
+
 # Broken files
 
 def make_faults(out):
@@ -263,6 +360,7 @@ def main():
     make_eye(out)
     make_line(out)
     make_settle(out)
+    make_droop(out)
     make_faults(out)
 
 

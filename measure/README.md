@@ -19,7 +19,7 @@ ngspice prints 9 significant digits by default, and near a breakpoint late in a 
 
 | Script | Command line | Input |
 |---|---|---|
-| `ac.py` | `python3 measure/ac.py FILE [--vector vdiff] [--mid 10e6]` | AC sweep of the differential transimpedance in V/A |
+| `ac.py` | `python3 measure/ac.py FILE [--vector vdiff] [--mid 10e6] [--flat-start 1e5] [--flat-stop 1e8]` | AC sweep of the differential transimpedance in V/A, reaching down to `--flat-start` |
 | `thd.py` | `python3 measure/thd.py FILE --freq 100e6 [--periods 10] [--vectors vdiff,xp,xn]` | Transient of a steady sine response |
 | `noise.py` | `python3 measure/noise.py FILE (--rt OHMS \| --rt-file FILE) [--start 1e5] [--stop 1e9] [--vector onoise_spectrum] [--groups a,b]` | `.noise` output densities in V/rtHz |
 | `noise_groups.py` | `python3 measure/noise_groups.py RAWFILE OUTFILE` | ASCII rawfile of a `noise1` plot, with per-device densities |
@@ -27,6 +27,7 @@ ngspice prints 9 significant digits by default, and near a breakpoint late in a 
 | `eye.py` | `python3 measure/eye.py FILE --symbols SYMFILE --baud 1e9 --start T0 [--vector vdiff]` | Transient of the PAM4 response |
 | `line.py` | `python3 measure/line.py FILE... --freqs 0,25e6,50e6,100e6 [--vector vdiff] [--skip 1e-6]` | One transient per tester-clock frequency, in the order of `--freqs` |
 | `plots.py` | `python3 measure/plots.py [--reuse] [--jobs 2] [--build build/plots] [--doc doc]` | The runs it starts with `signoff sim`, or those kept in the build folder with `--reuse` |
+| `droop.py` | `python3 measure/droop.py FILE --period 1e-6 --first-rise T0 [--early 15e-9] [--late 490e-9] [--vector vdiff]` | Transient of a square-wave response whose first rising edge is at T0 |
 | `settle.py` | `python3 measure/settle.py FILE --band 40e-6 [--vector vdiff] [--start 0] [--window 300e-9,700e-9] [--name NAME]` | Transient of a step response that ends settled |
 | `averaging.py` | `python3 measure/averaging.py noise FILE --durations 1e-6,1e-5 [--vector onoise_spectrum]` | `.noise` output density in V/rtHz |
 | `averaging.py` | `python3 measure/averaging.py ripple FILE --freq 25e6 [--skip 300e-9] [--vector vdiff]` | Transient at one tester-clock frequency |
@@ -48,6 +49,9 @@ A script exits with 0 only when it has computed every figure. On any failure it 
 | `ac.py` | `rt_db` | dBOhm | Transimpedance at the midband frequency, interpolated in log f |
 | `ac.py` | `bw_mhz` | MHz | First frequency above the midband where the response is 3 dB below it |
 | `ac.py` | `peak_db` | dB | Largest rise above the midband value at or above the midband, 0 if none |
+| `ac.py` | `flat_max_db`, `flat_min_db` | dB | Largest and smallest response from `--flat-start` to `--flat-stop`, relative to the midband value |
+| `ac.py` | `flat_dev_db` | dB | The larger of `flat_max_db` and `-flat_min_db` |
+| `ac.py` | `low_corner_khz` | kHz | First frequency below the midband where the response is 3 dB below it |
 | `thd.py` | `thd_pct`, `hd2_pct`, `hd3_pct` | % | Distortion of the first vector over harmonics 2 to 9 |
 | `thd.py` | `thd_NAME_pct`, `hd2_NAME_pct`, `hd3_NAME_pct` | % | The same for each further vector |
 | `noise.py` | `irn_ua` | uA rms | Output noise over the band divided by `--rt` |
@@ -67,6 +71,9 @@ A script exits with 0 only when it has computed every figure. On any failure it 
 | `model.py prbs` | `rlm`, `eye_mv`, `eye_low_mv`, `eye_mid_mv`, `eye_high_mv`, `symbols` | , mV | As `eye.py`, on a PRBS15 record of the model (a whole period, 32767 symbols, by default) |
 | `model.py linearity` | `thd_A_pct`, `hd2_A_pct`, `hd3_A_pct` | % | Distortion of the model at A uA peak-to-peak, 100 MHz |
 | `model.py linearity` | `rlm_A` | | RLM of the model's PAM4 record at A uA peak-to-peak, on the symbols of the pam4 testbench |
+| `droop.py` | `droop_high_pct`, `droop_low_pct` | % | Sag of the last whole high run and the last whole low run from `--early` to `--late` after their edges, over the step, positive toward the other level |
+| `droop.py` | `droop_pct` | % | The larger magnitude of the two |
+| `droop.py` | `step_mv` | mV | High level less low level, each at `--early` after its edge, negative for an inverted output |
 | `settle.py` | `settle_us` | us | Time from `--start` after which the vector stays within `--band` of its last value |
 | `settle.py` | `initial_mv`, `final_mv`, `step_mv` | mV | Value at `--start`, last value, and their difference |
 | `settle.py` | `window_share` | | Mean over the window (after `--start`) less the initial value, over the step |
@@ -77,7 +84,7 @@ Vector and group names in figure names are lower case, with any run of other cha
 
 ## How the figures are taken
 
-`ac.py` scans only upward from the midband, because the DC loop lowers the gain below it. `thd.py` takes the last whole periods that end at the last sample, resamples them linearly onto 512 points per period and reads the harmonic bins of one FFT. It refuses a record with fewer than 20 samples per period. `noise.py` integrates the squared density with trapezoids between the real sweep points and two end points interpolated linearly. Note that trapezoids on a coarse log sweep overestimate a rising density, so you should sweep at 20 points per decade or more.
+`ac.py` takes the -3 dB bandwidth and the peaking only upward from the midband, because the DC loop lowers the gain below it. It finds the low corner by scanning downward from the midband and interpolating in log f, so a dip deeper than 3 dB inside the band is reported as the corner. The flat band holds every sweep point between its ends and both ends interpolated in log f. A sweep that starts above `--flat-start`, a `--flat-start` at or above the midband, or a response that never falls 3 dB on the way down is an error. `thd.py` takes the last whole periods that end at the last sample, resamples them linearly onto 512 points per period and reads the harmonic bins of one FFT. It refuses a record with fewer than 20 samples per period. `noise.py` integrates the squared density with trapezoids between the real sweep points and two end points interpolated linearly. Note that trapezoids on a coarse log sweep overestimate a rising density, so you should sweep at 20 points per decade or more.
 
 `eye.py` samples every symbol at every delay from 0 to 5 UI in steps of 1/64 UI, which covers the latency and the sampling phase together. Only symbols whose latest sample lies in the record are used, and at least 16 are needed. The polarity is taken from the sign of the strongest correlation between samples and symbols, and an inverted output is negated before the eyes are opened. The delay with the largest smallest eye is kept, and the earliest one wins a tie. The RLM uses the four level means at that delay (the IEEE 802.3bj form). The 802.3bs form, min(3 ES1, 3 ES2, 2 - 3 ES1, 2 - 3 ES2), can differ when both inner levels move.
 
@@ -102,6 +109,9 @@ Vector and group names in figure names are lower case, with any run of other cha
 | `vin0`, `vcm` | the operating point of `in` and of the outputs' common mode |
 
 The output follower's own pole is left out of the model on purpose, so the bandwidth comparison also checks that the followers stay out of the band. The script then runs the model in ngspice (`pre_osdi build/model/probalun.osdi`) for its ac response, the same sine and the PAM4 stimulus of the pam4 testbench, and writes the parameters to `$SIGNOFF_DIR/model_params.json` for `make model-prbs` and `make model-linearity`. Any failed simulation or fit exits with 1 and prints no figure.
+
+`droop.py` places the rising edges of the photocurrent at `--first-rise` plus whole periods and the falling edges half a period later. It reads the last high run and the last low run that end inside the record, so the DC loop's start-up has passed, and interpolates each level linearly between samples. A record without a whole high and low run after the first edge, or a step smaller than 1 mV, is an error.
+
 `settle.py` finds the last sample outside the band about the last value and interpolates the crossing back into the band. It refuses a record that settles in its last tenth, because the last value may not be final there. With `--name` every figure takes the name as a prefix (`power_settle_us`).
 
 `averaging.py noise` weights the squared density with sinc^2(f T), the response of a mean over T, on a fine grid interpolated in log-log between the sweep points. Beyond 20 / T only the average of the weight, 1 / (2 (pi f T)^2), is used. Noise below the sweep's first frequency is left out. `averaging.py ripple` integrates the ripple about its mean over the last whole clock period. A mean over a window that is not a whole number of periods misses part of one period, so its error is at most this figure divided by the window.
