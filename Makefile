@@ -14,7 +14,7 @@ KLAYOUT_RUN = if [ -n "$(PYTHON_EXE)" ] && [ -x "$(PYTHON_EXE)" ]; then \
 	  echo "make: neither PYTHON_EXE nor klayout is available to run $(1)" >&2; exit 1; \
 	fi
 
-.PHONY: all signoff test pytest layout layout-plot model model-params model-prbs model-linearity stimulus sim margins null-probe crossings plots tester-figures tester-exit clean
+.PHONY: all signoff test pytest layout layout-plot model model-params model-prbs model-linearity stimulus sim margins servo-step null-probe crossings plots tester-figures tester-exit clean
 
 all: signoff
 
@@ -86,6 +86,17 @@ sim:
 # named devices' vds and vdsat, which only the schematic keeps
 margins:
 	for corner in tt ss_cold ff_hot; do signoff sim signoff/probalun.toml margins --corner $$corner --schematic; done
+
+# Step 100 uA out of xn and back at the three corners, and print how the common-mode servo
+# brings the common mode back (extracted core)
+STEP_CONFIG = build/servo_step/servo_step.toml
+servo-step: layout
+	@mkdir -p $(dir $(STEP_CONFIG))
+	@printf '%s\n' '# scratch configuration written by make servo-step' 'include = "signoff/probalun.toml"' '' \
+	  '[[bench]]' 'name = "servo_step"' 'deck = "benches/servo_step.sp"' > $(STEP_CONFIG)
+	@for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(STEP_CONFIG) servo_step --corner $$corner --samples 0 --out build/servo_step/$$corner || exit 1; \
+	done
 
 # Step the PMOS balun device's bias through the null of the second harmonic at one corner:
 # tt, ss_cold, ff_hot, sf or fs, for example make null-probe CORNER=sf

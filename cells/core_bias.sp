@@ -27,7 +27,7 @@ XRS1 g1r vss vg1 vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.04p ad=0.04p ps=0.88u 
 XMPC vc bp_core vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.64p ad=4.64p ps=32.58u pd=32.58u
 * a diode at M3C's density over a triode device whose drop sets the fold level, about 0.4 V
 XMCD vc vc vcs vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.7p ad=0.7p ps=5.38u pd=5.38u
-XMCT vcs vc vss vss sg13_lv_nmos w=0.5u l=1.6u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
+XMCT vcs vc vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
 XCVC vc vss cap_cmim w=20u l=20u
 
 * rsil-referred reference
@@ -54,11 +54,11 @@ XRSPN gpr vdd vgp vss sg13_lv_nmos w=0.15u l=12u ng=1 as=0.04p ad=0.04p ps=0.88u
 XRSPP gpr vss vgp vdd sg13_lv_pmos w=0.15u l=6u ng=1 as=0.04p ad=0.04p ps=0.88u pd=0.88u
 
 * booster bias
-* A long copy of the reference, mirrored 5:4 by long PMOS, feeds a diode of one M2 finger. The
+* A long copy of the reference, mirrored 3:2 by long PMOS, feeds a diode of one M2 finger. The
 * chain is long because I2 sets A, and so the balun ratio.
 XMRX4 bq refg vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMBQ bq bq vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMBQ2 g2r bq vdd vdd sg13_lv_pmos w=5u l=2u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u
+XMBQ2 g2r bq vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u
 XM2R g2r g2r vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
 XCG2 g2r vss cap_cmim w=20u l=20u
 * series resistance that puts g2's corner below the servo's crossover
@@ -76,13 +76,19 @@ XSTAV sav bn_core vss vss sg13_lv_nmos w=1.2u l=2u ng=1 as=0.35p ad=0.35p ps=2.9
 XSTBN sbn bn_core vss vss sg13_lv_nmos w=1.2u l=2u ng=1 as=0.35p ad=0.35p ps=2.98u pd=2.98u
 XSTBV sbv bn_core vss vss sg13_lv_nmos w=1.2u l=2u ng=1 as=0.35p ad=0.35p ps=2.98u pd=2.98u
 XSAP sa xp sap vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XSAV vg3 vt sav vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XSAV sb vt sav vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XSBN sa xn sbn vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XSBV vg3 vt sbv vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XSBV sb vt sbv vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XSDA sap vdd sav vss sg13_lv_nmos w=0.5u l=6u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XSDB sbn vdd sbv vss sg13_lv_nmos w=0.5u l=6u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* Both pairs end in diodes and the output is mirrored 1:1 from each side, because vg3 sits
+* near 0.5 V, where a pair device's drain would leave saturation at ff_hot.
 XSLA sa sa vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XSLB vg3 sa vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XSLB sb sb vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XSPO vg3 sa vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XSPM sc sb vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XSNC sc sc vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XSNO vg3 sc vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * integrating capacitor of the servo, with the core's XCG3 behind the short pair
 XCS1 vg3 vss cap_cmim w=60u l=60u
 .ends core_bias
