@@ -6,8 +6,10 @@ against the specification after the first circuits existed. Each row below is a 
 with a concrete case. The severity says what the fault would have broken, and
 the last column names the testbench or run that now covers it. Rows C1 to C5 are cases that
 runs of the first cut showed and C6 one that runs of the folded core showed. Rows R11 to R15
-come from the review of the revised core, and rows R16 to R21 from the review of the folded
-balun.
+come from the review of the revised core, rows R16 to R21 from the review of the folded
+balun, and rows R22 to R26 from the review of the plan for a flat midband and the modes beyond
+the specification. R23 to R26 are cases for the low-gain and power-down modes, which are not
+built yet, so no testbench covers them yet.
 
 .. list-table::
    :header-rows: 1
@@ -221,15 +223,61 @@ balun.
    * - R21
      - The balun's coupling corner inside the DC loop's band would put a doublet in the loop.
      - Risks the DC loop's stability, main and the PAM4 level ratio
-     - The corners of the coupled gates sit at 0.4 to 1.6 MHz at the three corners, more than
-       ten times the DC loop's 24 to 26 kHz crossover.
-     - ``dcloop`` at 0 and 300 uA, ``pam4`` and the model's ``pam4_rlm``
+     - The corners of the coupled gates now sit at 43 to 110 kHz, close to the DC loop's 23 to
+       28 kHz crossover, but the common-mode servo carries the balun from DC to about 2 MHz
+       (R22), so the loop sees a flat transimpedance across the corners and keeps 86 degrees.
+     - ``dcloop`` at 0 and 300 uA, ``flatness``, ``pam4`` and the model's ``pam4_rlm``
    * - C6
      - On the folded core the response dips by 5.6 to 5.9 dB near 230 kHz (57.3 to 57.8 dBOhm),
        because MP's gate takes its DC from a low-impedance replica and stops following the
        input below its 1.2 to 1.6 MHz coupling corner, while the common-mode servo restores xn
        only below about 40 kHz.
      - Risks data with power between 100 kHz and 1 MHz; no row judges it
-     - None kept. Four remedies were tried and each broke the balun ratio or moved the dip
-       (design notes, "The dip below the coupling corners"). It is stated in the datasheet.
-     - The ac curves of ``make plots`` at the three corners
+     - Removed by the fix of R22. Four earlier remedies had each broken the balun ratio or moved
+       the dip (design notes, "The flat midband").
+     - Rows ``flatness`` and ``lf_droop`` at every corner and crossing
+   * - R22
+     - Between the common-mode servo's crossover (42 kHz at tt) and XCCP's coupling corner (1.3
+       to 1.6 MHz) nothing carries the balun, so xn carries no signal and abs(Z) falls to 57.4
+       to 57.8 dBOhm near 230 kHz at the three corners. A 1 MHz square wave of 400 uA pp droops
+       by 39 % (high runs) and 53 % (low runs) of the step across each 500 ns run at tt.
+     - Breaks the transimpedance below the midband; baseline wander on data
+     - The two paths overlap by a decade or more. A servo of two degenerated NMOS pairs with a
+       symmetrical output drives M3's gate directly and crosses over at 1.6 to 2.3 MHz with
+       at least 86 degrees, and series resistors in ``core_bias`` put the coupled gates'
+       corners at 43 to 110 kHz. The pairs read the true mean of xp and xn on large signals,
+       where the earlier triode-resistor sense read high. A nulling resistor in the DC loop's
+       Miller integrator removes the loop's closed-loop peaking near 200 kHz.
+     - Rows ``flatness`` and ``lf_droop`` at every corner and crossing; ``servo_stability``
+       there too; ``make servo-step``
+   * - R23
+     - Low gain at tt, 400 uA DC: the sink must carry I1 + I1b + DC, about 1.23 mA (about
+       1.6 mA at x_ff_bcs_cold), where today's 250 uA fixed part and 0.6 to 0.85 mS control
+       transconductor need the integrator above vdd, and the sink leaves saturation at v_in of
+       0.32 to 0.40 V.
+     - Would break low-gain THD, offset and the loop rows at every corner
+     - Planned: a fixed, rsil-referred sink reference of about I1b switched with ``gain_lo``,
+       the sink sized for 1.7 mA saturated at ss_cold, and the switch-over benched both ways.
+       The low-gain mode is not built yet.
+     - None yet; the low-gain rows and a mode-change testbench, when built
+   * - R24
+     - Power-down at ff_hot: the vt and vt1 rsil dividers of ``core_bias`` sit across vdd and
+       draw about 36 uA whatever the bias lines do.
+     - Would break the power-down current goal 36 times
+     - Planned: a header switch at the dividers' vdd end and a defined state of ``iref``. The
+       power-down mode is not built yet.
+     - None yet; the power-down current row, when built
+   * - R25
+     - Power-down at ff_hot, 85 C, ``in`` at 0.45 V: the 100 um sink with its gate at vss leaks
+       about 70 nA into ``in``, 14 times the 5 nA goal.
+     - Would break the power-down input-current goal
+     - Planned: a foot switch under the sink, or a negative Vgs, with the gate pulled low. The
+       power-down mode is not built yet.
+     - None yet; the power-down input-current row, when built
+   * - R26
+     - Waking at tt and ss_cold: the integrator restarts from a rail and slews its Miller
+       capacitor on a 0.29 uA tail, as after test mode (136.5 and 190.9 us to 1 mV).
+     - Would miss the 100 us wake-up goal at tt and ss_cold
+     - Planned: the integrator keeps its charge through power-down, or a slew boost that leaves
+       its small-signal Gm, margin and noise as they are. The power-down mode is not built yet.
+     - None yet; the wake-up testbench, when built

@@ -14,6 +14,7 @@ import numpy as np
 
 import ac
 import cli
+import droop
 import eye
 import line
 import noise
@@ -30,22 +31,26 @@ SOURCES = ("cells", "benches", "layout", "signoff")
 
 # Longest runs first, so two lanes finish together
 RUNS = [("testmode", corner) for corner in CORNERS] + [("pam4", "tt")] + \
+       [("lf_droop", corner) for corner in CORNERS] + \
        [("ac", corner) for corner in CORNERS] + [("thd", "tt"), ("noise", "tt")]
 
 # Files each testbench writes for the figures, in every run folder of the bench
 DATA = {
     "ac": ["ac.txt"],
+    "lf_droop": ["droop.txt"],
     "thd": ["thd.txt"],
     "noise": ["noise.txt", "rt.txt"],
     "pam4": ["pam4.txt"],
     "testmode": ["tm_0.txt", "tm_25.txt", "tm_50.txt", "tm_100.txt"],
 }
 
-NOISE_GROUPS = ("m1", "pmos", "fold_sink", "booster", "rd", "sink", "loop", "bias")
+NOISE_GROUPS = ("m1", "pmos", "fold_sink", "booster", "rd", "sink", "loop", "servo", "bias")
 TESTMODE_RATES = (0.0, 25e6, 50e6, 100e6)
 TESTMODE_SKIP = 300e-9
 PAM4_BAUD = 1e9
 PAM4_START = 20e-9
+DROOP_PERIOD = 1e-6
+DROOP_FIRST_RISE = 100e-9
 
 
 def stamp():
@@ -135,8 +140,10 @@ def draw_transimpedance(build, doc, commit):
             table = wrdata.read(run_folder(build, "ac", corner, point) / "ac.txt")
             magnitude = np.abs(table.column("z"))
             result = ac.analyse(table.scale, magnitude, 10e6)
+            low = ac.low_end(table.scale, magnitude, 10e6, 1e5, 1e8)
             axes.semilogx(table.scale, 20 * np.log10(magnitude), style, color=COLOURS[corner], linewidth=1.2,
-                          label=f"{corner}, {label}: {result['rt_db']:.2f} dBOhm, {result['bw_mhz']:.0f} MHz")
+                          label=f"{corner}, {label}: {result['rt_db']:.2f} dBOhm, {low['low_corner_khz']:.1f} kHz "
+                                f"to {result['bw_mhz']:.0f} MHz, flat within {low['flat_dev_db']:.2f} dB")
 
     # Mark the limits
     axes.axhline(60, color="0.4", linestyle=":", linewidth=1)
@@ -144,7 +151,7 @@ def draw_transimpedance(build, doc, commit):
     axes.text(2e6, 58.6, "60 dBOhm", fontsize=7, color="0.3")
     axes.text(630e6, 36, "600 MHz", fontsize=7, color="0.3")
 
-    axes.set_xlim(1e4, 1e10)
+    axes.set_xlim(1e3, 1e10)
     axes.set_ylim(35, 70)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("|v(outp) - v(outn)| / Iph (dBOhm)")
@@ -153,6 +160,32 @@ def draw_transimpedance(build, doc, commit):
     axes.legend(fontsize=6.5, loc="lower left")
     caption(figure, f"{command('ac', 'C')} at C = tt, ss_cold and ff_hot", commit)
     save(figure, doc / "transimpedance.png")
+
+
+def draw_droop(build, doc, commit):
+    figure, axes = plt.subplots(figsize=(6.4, 4.0))
+    figure.subplots_adjust(left=0.11, right=0.97, top=0.92, bottom=0.24)
+
+    # Plot the last period of each corner from its rising edge
+    for corner in CORNERS:
+        table = wrdata.read(run_folder(build, "lf_droop", corner) / "droop.txt")
+        values = table.real("vdiff")
+        result = droop.droop(table.scale, values, DROOP_PERIOD, DROOP_FIRST_RISE, 15e-9, 490e-9)
+        window = (table.scale >= result["rise"] - 50e-9) & (table.scale <= result["rise"] + DROOP_PERIOD)
+        axes.plot((table.scale[window] - result["rise"]) * 1e9, values[window] * 1e3, color=COLOURS[corner],
+                  linewidth=1.2, label=f"{corner}: droop {result['droop_high_pct']:+.2f} % high, "
+                                       f"{result['droop_low_pct']:+.2f} % low")
+
+    # Mark the measured span of each run
+    for start in (15, 490, 515, 990):
+        axes.axvline(start, color="0.6", linestyle=":", linewidth=0.8)
+    axes.set_xlabel("time after the last rising edge (ns)")
+    axes.set_ylabel("v(outp) - v(outn) (mV)")
+    axes.set_title("1 MHz square wave, 400 uA pp on 200 uA DC", fontsize=10)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, loc="center right")
+    caption(figure, f"{command('lf_droop', 'C')} at C = tt, ss_cold and ff_hot, the last period of 8 us", commit)
+    save(figure, doc / "lf_droop.png")
 
 
 def draw_thd(build, doc, commit):
@@ -304,6 +337,7 @@ def main(argv):
     # Draw every figure
     plt.rcParams.update({"font.size": 8, "axes.titlesize": 10})
     draw_transimpedance(build, doc, commit)
+    draw_droop(build, doc, commit)
     draw_thd(build, doc, commit)
     draw_noise(build, doc, commit)
     draw_eye(build, doc, commit)
