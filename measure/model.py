@@ -33,6 +33,9 @@ SINE_DELAY = 5e-9
 SINE_PERIODS = 6
 NOISE_START = 1e5
 NOISE_STOP = 1e9
+# The common-mode servo's noise plateau below its 1 to 2 MHz crossover is no white + flicker
+# shape, so the density is fitted from above it; the model leaves that plateau out.
+NOISE_FIT_START = 5e6
 SETTLED_V = 0.03
 NGSPICE_MINUTES = 20
 
@@ -227,7 +230,7 @@ def fit(folder, figures):
 
     # Input noise
     spectrum = wrdata.read(folder / "noise.txt")
-    density = modelfit.noise_density(spectrum.scale, spectrum.real("inoise"), NOISE_START, NOISE_STOP)
+    density = modelfit.noise_density(spectrum.scale, spectrum.real("inoise"), NOISE_FIT_START, NOISE_STOP)
     params.update({key: density[key] for key in ("sw", "kf", "af")})
     cli.progress("model", f"noise: white {math.sqrt(params['sw']) * 1e12:.4g} pA/rtHz, flicker exponent "
                           f"{params['af']:.3g} ({density['misfit']:.2g} rms in log power)")
