@@ -276,8 +276,10 @@ built yet, so no testbench covers them yet.
      - None yet; the power-down input-current row, when built
    * - R26
      - Waking at tt and ss_cold: the integrator restarts from a rail and slews its Miller
-       capacitor on a 0.29 uA tail, as after test mode (136.5 and 190.9 us to 1 mV).
-     - Would miss the 100 us wake-up goal at tt and ss_cold
+       capacitor on a 0.29 uA tail, as after test mode, which took 136.5 and 190.9 us to 1 mV
+       before the flat midband and 57.9 and 61.9 us after it (``make tester-exit``). A wake-up
+       also restarts the bias tree and the servo, which no testbench has simulated.
+     - Risks the 100 us wake-up goal at tt and ss_cold
      - Planned: the integrator keeps its charge through power-down, or a slew boost that leaves
        its small-signal Gm, margin and noise as they are. The power-down mode is not built yet.
      - None yet; the wake-up testbench, when built

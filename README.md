@@ -17,16 +17,16 @@ production tester drive the input without light. Source followers drive 100 fF o
         │ xp               │ d2                 │ xn                    │ gate gp
         │                  ├── XCC1 ──► g1      M3C (cascode, gate vc)  │
    g1 ─►M1 (common gate)   M2C (cascode)        │ fold ─────────────────┘
-        │                  M2 (booster)         M3 (fold sink, gate g3 held)
+        │                  M2 (booster)         M3 (fold sink, gate vg3)
         │                  │ gate g2
    in ──┴── inb ── XCC2 ───┘
    │         └──── XCCP ──► gp
    │ photodiode
-   │        g1's DC ◄── XRB1 (long triode PMOS) ◄── vg1 ◄── core_bias: Vgs1 replica
-   │        g2's DC ◄── XRB2 (long triode NMOS) ◄── vg2 ◄── core_bias: M2 replica ◄─┐
-   │        gp's DC ◄── XRBPN, XRBPP (triode pair) ◄── vgp ◄── core_bias: MP replica ◄┤ 0.32 vdd / R
-   │        g3's DC ◄── XRB3N, XRB3P (triode pair) ◄── vg3 ◄── core_bias: common-mode servo
-   │                                                            ◄── (xp + xn) / 2 against 0.68 vdd
+   │        g1's DC ◄── XRB1 ◄── vg1 ◄── XRS1 (about 2 MOhm) ◄── core_bias: Vgs1 replica
+   │        g2's DC ◄── XRB2 ◄── vg2 ◄── XRS2 (about 1 MOhm) ◄── core_bias: M2 replica ◄─┐
+   │        gp's DC ◄── XRBPN, XRBPP ◄── vgp ◄── XRSPN, XRSPP (about 0.7 MOhm) ◄── MP replica ◄┤ 0.32 vdd / R
+   │        M3's gate vg3 ◄── core_bias: common-mode servo, two pairs, 1.1 to 1.6 MHz
+   │                           ◄── (xp + xn) / 2 against 0.68 vdd
    ├── sink (fixed part + controlled part) ◄── dc_loop ◄── outp, outn
    └── dump switch ◄── injector ◄── tclk, inj_en, vref_t
 
@@ -44,10 +44,17 @@ the standing drop on RD1 and RD3 is 0.32 vdd at every corner and their currents 
 amplifier in `core_bias` holds the same 0.32 vdd across an rsil resistor, and that current,
 mirrored, biases MP and M2, so MP's current follows I1 across the rsil corners.
 
+The balun has two paths to xn. Above the coupled gates' corners (65 to 190 kHz) MP carries it
+through XCCP, and below the servo's crossover (1.1 to 1.6 MHz) the servo carries it, because it
+holds the mean of xp and xn and so forces xn to mirror xp. The two overlap by about a decade, so
+the response is flat from the DC loop's corner near 25 kHz up to the bandwidth. The servo's two
+degenerated input pairs read the true mean of xp and xn at full swing, so a large signal moves
+xn's level by no more than 8 mV.
+
 | block | file | contents |
 |---|---|---|
-| `rcg_core` | `cells/rcg_core.sp` | the drawn cell: M1 with XCC1 and XRB1, the booster M2, M2C and RL with XCC2 and XRB2, the PMOS balun MP with XCCP and its triode pair, the fold sink M3 with its triode pair and XCG3, the cascode M3C, RD1 and RD3 |
-| `core_bias` | `cells/core_bias.sp` | the Vgs1 replica (vg1), the cascode gate (vc) that sets the fold level, the rsil-referred reference and the replicas of MP (vgp) and M2 (vg2), the common-mode sense of xp and xn and the servo that sets vg3 against a 0.68 vdd target |
+| `rcg_core` | `cells/rcg_core.sp` | the drawn cell: M1 with XCC1 and XRB1, the booster M2, M2C and RL with XCC2 and XRB2, the PMOS balun MP with XCCP and its triode pair, the fold sink M3 with XCG3 on its gate, the cascode M3C, RD1 and RD3 |
+| `core_bias` | `cells/core_bias.sp` | the Vgs1 replica (vg1), the cascode gate (vc) that sets the fold level, the rsil-referred reference and the replicas of MP (vgp) and M2 (vg2), each replica behind a series resistor that sets its gate's corner, and the common-mode servo that sets vg3 against a 0.68 vdd target |
 | `out_buffer` | `cells/out_buffer.sp` | two NMOS followers and their sinks |
 | `dc_loop` | `cells/dc_loop.sp` | Gm-C Miller integrator, control transconductor, filtered sink gate, test-mode switches, the sink on `in` (250 uA fixed, 400 uA test reference) |
 | `injector` | `cells/injector.sp` | C_inj (cap_cmim), charge and bootstrapped dump switches, non-overlapping phases |

@@ -49,7 +49,7 @@ the differential output near zero at any DC photocurrent in the range, which set
 corner of the response at 17 to 20 kHz. Allow 600 us after the supply reaches its value before you
 use the output. The start-up testbench ramps the supply in 10 us and finds both outputs at their
 operating point at the end of its 600 us transient at every corner, at 0 and at 300 uA. After
-test mode, wait 250 us before you use the output (the tester procedure, section Leaving test
+test mode, wait 100 us before you use the output (the tester procedure, section Leaving test
 mode).
 
 ## Performance

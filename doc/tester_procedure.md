@@ -59,7 +59,7 @@ figure below use.
    differential output for 30 us; clock at 25 MHz, wait 30 us, average for 30 us. The step is
    the mean of the 16 differences (on less off). Read the vref_t pin current with the clock on.
 4. Repeat step 3 at 50 and at 100 MHz.
-5. Hold tclk low and release test_en and inj_en. Wait at least 250 us before any normal-mode
+5. Hold tclk low and release test_en and inj_en. Wait at least 100 us before any normal-mode
    test.
 
 The clock-off mean V0 is the mean of every clock-off average, and the mean at rate f is
@@ -134,37 +134,38 @@ the step is smallest. One pair per rate would give 1.3 to 1.7 %, too close to th
 
 When test_en is released, the sink leaves the fixed 400 uA and the DC loop takes it back with
 its integrator starting from vss. The differential output first moves further from its
-normal-mode value for a few microseconds, then falls through that value into a dip and settles
-back. The recovery was simulated with 200 uA of DC photocurrent (`tester_exit`, on the
-extracted core). The part starts settled in normal mode, test_en is asserted through its 1 kOhm and
-held for a stay of 20 us, 60 us, 1 ms or 6 ms (a whole sequence), and then released. inj_en and
-tclk are held low throughout. The injector cannot dump while tclk is low, so the state of
-inj_en does not matter here.
+normal-mode value for about a microsecond, then comes back to it from one side, without
+crossing it. The recovery was simulated with 200 uA of DC photocurrent (`make tester-exit
+EXIT_SCHEMATIC=`, the `tester_exit` testbench on the extracted core, commit 676a925). The part
+starts settled in normal mode, test_en is asserted through its 1 kOhm and held for a stay of
+20 us, 60 us, 1 ms or 6 ms (a whole sequence), and then released. inj_en and tclk are held low
+throughout. The injector cannot dump while tclk is low, so the state of inj_en does not matter
+here.
 
-| corner | stay | peak (mV) | peak after (us) | dip (mV) | dip after (us) | within 1 mV after (us) | within 2 mV after (us) |
-|---|---|---|---|---|---|---|---|
-| tt | 20 us | 601.6 | 4.9 | -36.1 | 50.5 | 75.7 | 63.2 |
-| tt | 60 us | 632.6 | 1.5 | -87.2 | 56.9 | 87.2 | 84.4 |
-| tt | 6 ms | 633.7 | 1.5 | -272.5 | 87.9 | 136.5 | 134.1 |
-| ss_cold | 20 us | 527.0 | 1.7 | -112.7 | 68.7 | 101.1 | 98.6 |
-| ss_cold | 60 us | 527.6 | 1.7 | -195.0 | 90.6 | 134.9 | 132.5 |
-| ss_cold | 6 ms | 527.6 | 1.7 | -220.8 | 128.2 | 190.9 | 188.4 |
-| ff_hot | 20 us | 497.6 | 7.4 | -8.8 | 46.2 | 58.3 | 56.5 |
-| ff_hot | 60 us | 515.6 | 6.9 | -8.9 | 46.3 | 58.5 | 56.6 |
-| ff_hot | 6 ms | 515.9 | 6.9 | -8.9 | 46.2 | 58.5 | 56.6 |
+| corner | stay | at release (mV) | peak (mV) | peak after (us) | within 1 mV after (us) | within 2 mV after (us) |
+|---|---|---|---|---|---|---|
+| tt | 20 us | 332.9 | 442.8 | 1.2 | 57.5 | 54.1 |
+| tt | 60 us | 332.9 | 445.3 | 1.2 | 57.9 | 54.5 |
+| tt | 6 ms | 332.9 | 445.3 | 1.2 | 57.9 | 54.5 |
+| ss_cold | 20 us | 339.7 | 454.9 | 1.4 | 61.5 | 58.3 |
+| ss_cold | 60 us | 339.7 | 457.0 | 1.4 | 61.9 | 58.7 |
+| ss_cold | 6 ms | 339.7 | 457.0 | 1.4 | 61.9 | 58.7 |
+| ff_hot | 20 us | 325.6 | 429.4 | 1.1 | 55.2 | 51.7 |
+| ff_hot | 60 us | 325.6 | 432.3 | 1.1 | 55.6 | 52.0 |
+| ff_hot | 6 ms | 325.6 | 432.3 | 1.1 | 55.6 | 52.0 |
 
-Peak and dip are the highest and lowest differential output after the release, and every time
-is counted from the release. The settling times are those after which the output stays within
-1 mV, or 2 mV, of its normal-mode value (0.28 mV at tt, 0.20 mV at ss_cold and 0.50 mV at
-ff_hot). The 2 mV band is a tenth of the offset row's 20 mV limit. It is reached 1.9 to 12.5 us
-sooner, so the 1 mV band sets the wait.
+The peak is the largest differential output after the release, and every time is counted from
+the release. The settling times are those after which the output stays within 1 mV, or 2 mV, of
+its normal-mode value (0.28 mV at tt, 0.20 mV at ss_cold and 0.52 mV at ff_hot). The 2 mV band is
+a tenth of the offset row's 20 mV limit. It is reached 3.4 to 3.6 us sooner, so the 1 mV band sets
+the wait.
 
-The dip deepens the longer the part stays in test mode. A 1 ms stay gives the same figures as
-6 ms to within 0.03 mV and 0.01 us at every corner, so a longer sequence needs no longer wait.
-After 20 and 60 us the dip is deepest at ss_cold, but after 1 ms or more it is deepest at tt.
-Settling is slowest at ss_cold for every stay, 190.9 us after the 6 ms of a sequence, and the
-250 us of step 5 covers that with about 30 % to spare. These runs used 200 uA only, and other
-photocurrents were not simulated.
+A 1 ms stay gives the same figures as 6 ms at every corner, and a 60 us stay nearly so, so a
+longer sequence needs no longer wait. Settling is slowest at ss_cold, 61.9 us after the 6 ms of a
+sequence, and the 100 us of step 5 covers that with about 60 % to spare. Before the flat midband
+the common-mode servo restored xn over tens of microseconds and the output dipped through its
+normal value, so the wait was 136.5 to 190.9 us at tt and ss_cold and step 5 asked for 250 us.
+These runs used 200 uA only, and other photocurrents were not simulated.
 
 ## Expected readings
 
