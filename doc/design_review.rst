@@ -38,9 +38,11 @@ built yet, so no testbench covers them yet.
      - The stacks count the standing drop, the common-mode servo holds the DC level of xp and
        xn at 0.68 vdd whatever RD is, the followers run at low current density and their
        sinks are wide. The resistor extremes are crossing runs. At the three corners every
-       margin is above 25 mV (``make margins``, schematic); at the crossings, at the sweep's
-       400 uA extreme, M1 dips 8.4 mV below at x_ff_wcs_hot (``make crossings``), which the
-       pending list carries.
+       margin is above 21 mV (``make margins``, schematic); at the crossings, at the sweep's
+       400 uA extreme, M1 dips 35.3 mV and M3C 45.4 mV below at x_ff_wcs_hot and the outp
+       follower's sink 8.4 mV at x_ss_wcs_hot (``make crossings``), which the pending list
+       carries. Before the flat midband the sweep's 4 us ramp ran through the dip and read
+       less swing on xn, so these margins were smaller than they looked.
      - ``margins`` at every corner (every stacked device keeps Vds above Vdsat over 0 to
        400 uA with the sink frozen)
    * - R3
@@ -223,9 +225,10 @@ built yet, so no testbench covers them yet.
    * - R21
      - The balun's coupling corner inside the DC loop's band would put a doublet in the loop.
      - Risks the DC loop's stability, main and the PAM4 level ratio
-     - The corners of the coupled gates now sit at 43 to 110 kHz, close to the DC loop's 23 to
-       28 kHz crossover, but the common-mode servo carries the balun from DC to about 2 MHz
-       (R22), so the loop sees a flat transimpedance across the corners and keeps 86 degrees.
+     - The corners of the coupled gates now sit at 65 to 190 kHz, within a decade of the DC
+       loop's 24 to 29 kHz crossover, but the common-mode servo carries the balun from DC to
+       1.1 to 1.6 MHz (R22), so the loop sees a flat transimpedance across those corners and
+       keeps at least 83 degrees.
      - ``dcloop`` at 0 and 300 uA, ``flatness``, ``pam4`` and the model's ``pam4_rlm``
    * - C6
      - On the folded core the response dips by 5.6 to 5.9 dB near 230 kHz (57.3 to 57.8 dBOhm),
@@ -242,12 +245,14 @@ built yet, so no testbench covers them yet.
        to 57.8 dBOhm near 230 kHz at the three corners. A 1 MHz square wave of 400 uA pp droops
        by 39 % (high runs) and 53 % (low runs) of the step across each 500 ns run at tt.
      - Breaks the transimpedance below the midband; baseline wander on data
-     - The two paths overlap by a decade or more. A servo of two degenerated NMOS pairs with a
-       symmetrical output drives M3's gate directly and crosses over at 1.6 to 2.3 MHz with
-       at least 86 degrees, and series resistors in ``core_bias`` put the coupled gates'
-       corners at 43 to 110 kHz. The pairs read the true mean of xp and xn on large signals,
+     - The two paths overlap by about a decade. A servo of two degenerated NMOS pairs with a
+       symmetrical output drives M3's gate directly and crosses over at 1.1 to 1.6 MHz with
+       at least 88.9 degrees, and series resistors in ``core_bias`` put the coupled gates'
+       corners at 65 to 190 kHz. The pairs read the true mean of xp and xn on large signals,
        where the earlier triode-resistor sense read high. A nulling resistor in the DC loop's
-       Miller integrator removes the loop's closed-loop peaking near 200 kHz.
+       Miller integrator removes the loop's closed-loop rise near 100 to 200 kHz. Flatness
+       0.39 to 0.66 dB and droop 1.0 to 4.5 % at the three corners, 0.19 to 0.79 dB and 1.1 to
+       4.3 % at the crossings.
      - Rows ``flatness`` and ``lf_droop`` at every corner and crossing; ``servo_stability``
        there too; ``make servo-step``
    * - R23

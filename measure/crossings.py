@@ -32,7 +32,9 @@ class Block:
 
 # The shortest testbench of each block; ac's own rows in crossings.toml set its photocurrents
 BLOCKS = [
-    Block("core and buffer", "ac", [], ["rt_db", "bw_mhz", "peak_db", "xn_xp_ratio"]),
+    Block("core and buffer", "ac", [], ["rt_db", "bw_mhz", "peak_db", "xn_xp_ratio", "flat_dev_db", "low_corner_khz"]),
+    Block("low end", "lf_droop", [], ["droop_pct", "droop_high_pct", "droop_low_pct"],
+          "1 MHz square wave, 400 uA pp on 200 uA"),
     Block("core linearity", "thd", [], ["thd_pct", "thd_xp_pct", "thd_xn_pct"], "400 uA pp at 100 MHz on 200 uA"),
     Block("DC loop", "offset", ["--samples", "0", "--at", *PHOTOCURRENTS],
           ["vos_mv", "i1_ua", "integrator_v"]),
@@ -66,9 +68,12 @@ def quoted(text):
 
 def write_config():
     benches = {bench["name"]: bench for bench in read_toml(PROJECT)["bench"]}
+    own = {bench["name"] for bench in read_toml(CROSSINGS).get("bench", [])}
     lines = ["# scratch configuration written by measure/crossings.py", f"include = {quoted(str(CROSSINGS))}", ""]
+
+    # Add only the testbenches that the crossings configuration does not hold itself
     for block in BLOCKS:
-        if block.bench == "ac":
+        if block.bench in own:
             continue
         bench = benches[block.bench]
         lines.append("[[bench]]")

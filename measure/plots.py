@@ -166,25 +166,25 @@ def draw_droop(build, doc, commit):
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
     figure.subplots_adjust(left=0.11, right=0.97, top=0.92, bottom=0.24)
 
-    # Plot the last period of each corner from its rising edge
+    # Plot the two runs that the droop is read on, from the falling edge before the last rise
     for corner in CORNERS:
         table = wrdata.read(run_folder(build, "lf_droop", corner) / "droop.txt")
         values = table.real("vdiff")
         result = droop.droop(table.scale, values, DROOP_PERIOD, DROOP_FIRST_RISE, 15e-9, 490e-9)
-        window = (table.scale >= result["rise"] - 50e-9) & (table.scale <= result["rise"] + DROOP_PERIOD)
-        axes.plot((table.scale[window] - result["rise"]) * 1e9, values[window] * 1e3, color=COLOURS[corner],
+        window = (table.scale >= result["fall"] - 50e-9) & (table.scale <= result["fall"] + DROOP_PERIOD)
+        axes.plot((table.scale[window] - result["fall"]) * 1e9, values[window] * 1e3, color=COLOURS[corner],
                   linewidth=1.2, label=f"{corner}: droop {result['droop_high_pct']:+.2f} % high, "
                                        f"{result['droop_low_pct']:+.2f} % low")
 
     # Mark the measured span of each run
     for start in (15, 490, 515, 990):
         axes.axvline(start, color="0.6", linestyle=":", linewidth=0.8)
-    axes.set_xlabel("time after the last rising edge (ns)")
+    axes.set_xlabel("time after the falling edge before the last rise (ns)")
     axes.set_ylabel("v(outp) - v(outn) (mV)")
     axes.set_title("1 MHz square wave, 400 uA pp on 200 uA DC", fontsize=10)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7, loc="center right")
-    caption(figure, f"{command('lf_droop', 'C')} at C = tt, ss_cold and ff_hot, the last period of 8 us", commit)
+    caption(figure, f"{command('lf_droop', 'C')} at C = tt, ss_cold and ff_hot, the last low and high runs of 8 us", commit)
     save(figure, doc / "lf_droop.png")
 
 

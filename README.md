@@ -76,7 +76,7 @@ xn's level by no more than 8 mV.
 
 ## Results
 
-The figures below come from one `signoff run signoff/probalun.toml` at commit eae1dca, at tt
+The figures below come from one `signoff run signoff/probalun.toml` at commit f577cb6, at tt
 (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, wcs passives) and ff_hot (ff, 1.26 V, 85 C, bcs
 passives). Every testbench simulated the drawn `rcg_core` extracted with its wiring capacitance,
 and the other blocks as schematics with estimated wire loads (signoff's table calls such a mixed
@@ -86,56 +86,60 @@ fixed-seed mismatch samples at tt.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| transimpedance (dBOhm) | >= 60 | 63.23 | 62.86 | 63.55 | met, extracted |
-| bandwidth (MHz) | >= 600 | 1184 | 1268 | 1122 | met, extracted |
-| peaking (dB) | <= 1.5 | 0.001 | 0.002 | 0.006 | met, extracted |
-| THD, 400 uA pp at 100 MHz (%) | <= 2 | 0.376 | 0.391 | 0.434 | met, extracted |
-| input noise, 0.1 to 1000 MHz (uA rms) | <= 1.2 | 0.500 | 0.477 | 0.524 | met, extracted |
-| offset, 30 seeds (mV) | -20 to 20 | -3.33 to 3.54 | | | met, extracted |
-| DC loop phase margin (deg) | >= 60 | 62.4 | 62.2 | 62.6 | met, extracted |
+| transimpedance (dBOhm) | >= 60 | 63.33 | 62.92 | 63.61 | met, extracted |
+| bandwidth (MHz) | >= 600 | 1108 | 1193 | 1047 | met, extracted |
+| peaking (dB) | <= 1.5 | 0 | 0 | 0 | met, extracted |
+| THD, 400 uA pp at 100 MHz (%) | <= 2 | 0.338 | 0.352 | 0.327 | met, extracted |
+| input noise, 0.1 to 1000 MHz (uA rms) | <= 1.2 | 0.495 | 0.470 | 0.527 | met, extracted |
+| offset, 30 seeds (mV) | -20 to 20 | -4.22 to 4.54 | | | met, extracted |
+| DC loop phase margin (deg) | >= 60 | 84.1 | 85.0 | 83.0 | met, extracted |
 | RCG loop phase margin (deg) | >= 45 | 180 | 180 | 180 | met, extracted |
-| test-mode line error (%) | <= 2 | 0.053 | 0.070 | 0.046 | met, extracted |
-| idle power (mW) | <= 6 | 2.91 | | | met, extracted |
-| start-up, distance from the operating point (mV) | <= 20 | < 1e-5 | < 1e-5 | < 1e-5 | met, extracted |
-| PAM4 eye, smallest of three (mV) | >= 60 | 187.7 | 180.9 | 190.6 | met, extracted |
+| test-mode line error (%) | <= 2 | 0.042 | 0.027 | 0.039 | met, extracted |
+| idle power (mW) | <= 6 | 2.98 | | | met, extracted |
+| start-up, distance from the operating point (mV) | <= 20 | < 1e-6 | < 1e-6 | < 1e-6 | met, extracted |
+| PAM4 eye, smallest of three (mV) | >= 60 | 189.1 | 179.8 | 196.2 | met, extracted |
 | injector leakage at 85 C (nA), stretch | <= 5 | 0.37 | 0.04 | 1.71 | met, extracted |
 | core area (um2), stretch | | 9905 | | | drawn |
-| model bandwidth error (%) | <= 10 | 4.35 | 5.29 | 3.41 | met, model against extracted |
-| PAM4 level-mismatch ratio on the model, stretch | >= 0.95 | 0.997 | 0.996 | 0.997 | met, model |
+| model bandwidth error (%) | <= 10 | 4.08 | 4.00 | 4.29 | met, model against extracted |
+| PAM4 level-mismatch ratio on the model, stretch | >= 0.95 | 0.995 | 0.996 | 0.996 | met, model |
 
 The project's own rows hold at the same run:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| I1, standing current (uA) | 355 to 475 | 417.1 | 412.3 | 415.7 |
-| I1 over 30 seeds (uA) | 355 to 475 | 393.5 to 435.5 | | |
-| I1 at the end of start-up (uA) | 355 to 475 | 417.1 | 412.3 | 415.7 |
-| balun ratio \|v(xn)/v(xp)\| at 10 MHz | 0.9 to 1.1 | 1.004 | 0.966 | 1.046 |
-| balun ratio over 30 seeds | 0.9 to 1.1 | 0.924 to 1.076 | | |
-| common-mode servo phase margin (deg) | >= 60 | 87.6 | 86.4 | 89.1 |
+| flatness, \|Z\| from 0.1 to 100 MHz against 10 MHz (dB) | within 1 | 0.53 | 0.66 | 0.39 |
+| square-wave droop, 1 MHz, 400 uA pp (%) | <= 10 | 2.75 | 1.04 | 4.48 |
+| I1, standing current (uA) | 355 to 475 | 423.4 | 415.7 | 432.9 |
+| I1 over 30 seeds (uA) | 355 to 475 | 388.9 to 455.0 | | |
+| I1 at the end of start-up (uA) | 355 to 475 | 423.4 | 415.7 | 432.9 |
+| balun ratio \|v(xn)/v(xp)\| at 10 MHz | 0.9 to 1.1 | 1.001 | 0.961 | 1.034 |
+| balun ratio over 30 seeds | 0.9 to 1.1 | 0.919 to 1.089 | | |
+| common-mode servo phase margin (deg) | >= 60 | 89.5 | 88.9 | 90.4 |
 | reference amplifier phase margin (deg) | >= 60 | 88.9 | 88.6 | 90.7 |
-| integrator output (V) | 0.1 to 1 | 0.43 to 0.81 | 0.52 to 0.89 | 0.33 to 0.72 |
-| largest dump of I1 at 100 MHz (uA) | <= 200 | 147.9 | 173.3 | 134.1 |
-| largest fall of xn at 100 MHz (mV) | <= 200 | 139.1 | 155.3 | 130.4 |
+| integrator output (V) | 0.1 to 1 | 0.44 to 0.82 | 0.52 to 0.89 | 0.35 to 0.74 |
+| largest dump of I1 at 100 MHz (uA) | <= 200 | 148.8 | 174.5 | 134.9 |
+| largest fall of xn at 100 MHz (mV) | <= 200 | 138.5 | 154.5 | 129.5 |
 
 The two model rows come from the same run, where the model bench fits the model at each corner
 from the whole circuit at the same corner (extracted core); the design notes list the parameters.
+The low -3 dB corner, which the DC loop sets, is 23.4 to 27.0 kHz, and the common-mode servo
+crosses over at 1.38 / 1.57 / 1.13 MHz (tt / ss_cold / ff_hot).
 
 Beyond the specification's limits, the design aims at THD of at most 1 %, power of at most 3 mW,
 noise of at most 0.6 uA and a bandwidth of at least 900 MHz, and the run above meets all four at
-the three corners. At the hot crossings with wcs passives the bandwidth falls to 864 MHz and the
-THD rises to 1.04 %, still within the specification's limits.
-Below the midband the response dips by 5.6 to 5.9 dB near 230 kHz, between the common-mode
-servo's crossover and the corner of the PMOS balun device's coupling capacitor. No row judges it,
-and the datasheet's transimpedance curve and the design notes describe it. An RCG phase margin of
-180 degrees means the local loop gain stays below unity at every frequency, so the loop has no
-crossover.
+the three corners. At the hot crossings with wcs passives the bandwidth falls to 810 MHz, below
+that aim, and the THD rises to 1.35 % at x_ff_wcs_hot (`make crossings`), still within the
+specification's limits. An RCG phase
+margin of 180 degrees means the local loop gain stays below unity at every frequency, so the loop
+has no crossover.
 
-At the five crossing corners (`signoff run signoff/crossings.toml`, extracted core) the
-transimpedance is 60.36 to 65.97 dBOhm, the bandwidth 864 to 1591 MHz, the peaking at most 0.03 dB and the
-balun ratio 0.957 to 1.055. `doc/crossings.md` holds every block's shortest testbench at the crossings,
-THD among them (`make crossings`): 0.21 to 1.04 %. `signoff run signoff/rcg_core.toml` passes DRC with
-no error, LVS, and its RCG row (180 degrees at the three corners); the area is 9905.4 um2.
+At the five crossing corners (`signoff run signoff/crossings.toml` at commit f577cb6, extracted
+core) the transimpedance is 60.49 to 65.99 dBOhm, the bandwidth 810 to 1462 MHz, the peaking 0 dB,
+the balun ratio 0.966 to 1.033, the flatness 0.19 to 0.79 dB, the square-wave droop 1.1 to 4.3 %
+and the servo's margin 88.2 to 91.0 degrees. `doc/crossings.md` holds every block's shortest
+testbench at the crossings, THD among them (`make crossings`). `signoff run
+signoff/rcg_core.toml` passes DRC with no error, LVS, and its RCG row (180 degrees at the three
+corners); the area is 9905.4 um2.
 
 ## Layout
 
@@ -170,7 +174,7 @@ figure not met stays there with its best value. `SIGNOFF FAIL` or `SIGNOFF ERROR
 | configuration | what it judges |
 |---|---|
 | `signoff/probalun.toml` | every row of the specification and the project's rows at tt, ss_cold and ff_hot, with the drawn `rcg_core` extracted (`parasitics = "c"`) and the other blocks as schematics; the model against the transistors; the two planted circuit faults |
-| `signoff/crossings.toml` | transimpedance, bandwidth, peaking and the balun ratio at the five crossing corners, on the extracted core |
+| `signoff/crossings.toml` | transimpedance, bandwidth, peaking, the balun ratio, the flatness, the square-wave droop and the servo's margin at the five crossing corners, on the extracted core |
 | `signoff/rcg_core.toml` | `rcg_core`'s DRC (the kit's KLayout deck), LVS, area, and the RCG loop's stability on the extracted core inside the whole circuit with the sink's gate held; the planted layout fault |
 
 Three faults are planted in copies of the project: `tests/faults/loop_sense_on_outp.patch` ties
@@ -205,6 +209,7 @@ While you work on one testbench, run it at one corner:
 signoff sim signoff/probalun.toml thd --corner tt
 make margins    # Vds - Vdsat of every stacked device over the photocurrent range, three corners (schematic)
 make null-probe CORNER=sf   # step the PMOS balun's bias through its HD2 null at one corner (schematic)
+make servo-step # pull 100 uA out of xn and back, and print how the common-mode servo settles, three corners (extracted)
 make crossings  # each block's shortest testbench at the five crossing corners, into doc/crossings.md
 make plots      # the datasheet's curves into doc/, from signoff sim runs (about 30 minutes on two cores)
 make model-prbs CORNER=tt       # fit the model, then a whole PRBS15 period at 1 Gbaud on it

@@ -2,8 +2,9 @@
 
 probalun is a linear, DC-coupled transimpedance front end for a PAM4 optical receiver on IHP
 SG13G2 at 1.2 V. You connect a photodiode between `vdd` and `in`, and the circuit gives you a
-differential voltage on `outp` and `outn` of about 1.46 kOhm (63.3 dBOhm) times the photocurrent,
-with a -3 dB bandwidth above 1.1 GHz and under 0.5 % THD at full swing. The input stage is a
+differential voltage on `outp` and `outn` of about 1.47 kOhm (63.3 dBOhm) times the photocurrent,
+flat within 0.7 dB from 100 kHz to 100 MHz, with a -3 dB bandwidth above 1 GHz and under 0.4 % THD
+at full swing. The input stage is a
 noise-cancelling balun built on a regulated common gate. M1 is the common-gate device, a
 common-source booster drives its gate, and the PMOS balun device MP, its gate coupled from the
 input, turns the input voltage into the opposite current, which a cascode folds onto xn. So the
@@ -46,7 +47,7 @@ part. Keep your application within them.
 
 In normal operation you hold `test_en` and `inj_en` low and leave `tclk` still. The DC loop holds
 the differential output near zero at any DC photocurrent in the range, which sets the lower -3 dB
-corner of the response at 17 to 20 kHz. Allow 600 us after the supply reaches its value before you
+corner of the response at 23 to 27 kHz. Allow 600 us after the supply reaches its value before you
 use the output. The start-up testbench ramps the supply in 10 us and finds both outputs at their
 operating point at the end of its 600 us transient at every corner, at 0 and at 300 uA. After
 test mode, wait 100 us before you use the output (the tester procedure, section Leaving test
@@ -54,7 +55,7 @@ mode).
 
 ## Performance
 
-The figures come from `signoff run signoff/probalun.toml` at commit eae1dca, at tt (1.2 V,
+The figures come from `signoff run signoff/probalun.toml` at commit f577cb6, at tt (1.2 V,
 27 C), ss_cold (ss, 1.14 V, -20 C, wcs passives) and ff_hot (ff, 1.26 V, 85 C, bcs passives). In
 that run every testbench simulated the drawn `rcg_core` extracted with its wiring capacitance, and
 the other blocks as schematics with estimated wire loads, so every row that rests on the core is
@@ -66,26 +67,26 @@ signoff/probalun.toml ac --corner ss_cold`.
 
 | row | limit | worst figure | tag | testbench | status |
 |---|---|---|---|---|---|
-| transimpedance, midband | >= 60 dBOhm | 62.86 dBOhm (ss_cold) | extracted | `ac` | met |
-| -3 dB bandwidth | >= 600 MHz | 1122 MHz (ff_hot) | extracted | `ac` | met |
-| peaking | <= 1.5 dB | 0.006 dB (ff_hot) | extracted | `ac` | met |
-| THD, 400 uA pp at 100 MHz on 200 uA DC | <= 2 % | 0.434 % (ff_hot) | extracted | `thd` | met |
-| input noise, 0.1 to 1000 MHz, 300 uA DC | <= 1.2 uA rms | 0.524 uA rms (ff_hot) | extracted | `noise` | met |
-| output offset, \|mean\| + 3 sigma, 30 seeds | -20 to 20 mV | -3.33 to 3.54 mV (tt) | extracted | `offset` | met |
-| DC loop phase margin | >= 60 deg | 62.2 deg (ss_cold) | extracted | `dcloop` | met |
+| transimpedance, midband | >= 60 dBOhm | 62.92 dBOhm (ss_cold) | extracted | `ac` | met |
+| -3 dB bandwidth | >= 600 MHz | 1047 MHz (ff_hot) | extracted | `ac` | met |
+| peaking | <= 1.5 dB | 0 dB (every corner) | extracted | `ac` | met |
+| THD, 400 uA pp at 100 MHz on 200 uA DC | <= 2 % | 0.352 % (ss_cold) | extracted | `thd` | met |
+| input noise, 0.1 to 1000 MHz, 300 uA DC | <= 1.2 uA rms | 0.527 uA rms (ff_hot) | extracted | `noise` | met |
+| output offset, \|mean\| + 3 sigma, 30 seeds | -20 to 20 mV | -4.22 to 4.54 mV (tt) | extracted | `offset` | met |
+| DC loop phase margin | >= 60 deg | 83.0 deg (ff_hot) | extracted | `dcloop` | met |
 | RCG loop phase margin | >= 45 deg | 180 deg, no crossover (every corner) | extracted | `rcgloop` | met |
-| test-mode line error | <= 2 % | 0.070 % (ss_cold) | extracted | `testmode` | met |
-| idle power | <= 6 mW | 2.91 mW (tt) | extracted | `power` | met |
-| start-up, distance from the operating point | <= 20 mV | 6e-6 mV (ss_cold) | extracted | `startup` | met |
-| PAM4 eye at 1 Gbaud, smallest of three, at tt | >= 60 mV | 187.7 mV (tt) | extracted | `pam4` | met |
-| PAM4 eye at 1 Gbaud, smallest of three | >= 60 mV | 180.9 mV (ss_cold) | extracted | `pam4` | met |
-| model bandwidth error against the transistors | <= 10 % | 5.29 % (ss_cold) | model against extracted | `model` | met |
-| PAM4 level-mismatch ratio on the model (stretch) | >= 0.95 | 0.996 (ss_cold) | model | `model` | met |
+| test-mode line error | <= 2 % | 0.042 % (tt) | extracted | `testmode` | met |
+| idle power | <= 6 mW | 2.98 mW (tt) | extracted | `power` | met |
+| start-up, distance from the operating point | <= 20 mV | 3e-7 mV (tt) | extracted | `startup` | met |
+| PAM4 eye at 1 Gbaud, smallest of three, at tt | >= 60 mV | 189.1 mV (tt) | extracted | `pam4` | met |
+| PAM4 eye at 1 Gbaud, smallest of three | >= 60 mV | 179.8 mV (ss_cold) | extracted | `pam4` | met |
+| model bandwidth error against the transistors | <= 10 % | 4.29 % (ff_hot) | model against extracted | `model` | met |
+| PAM4 level-mismatch ratio on the model (stretch) | >= 0.95 | 0.995 (tt) | model | `model` | met |
 | injector leakage at 85 C (stretch) | <= 5 nA | 1.71 nA (ff_hot) | extracted | `leak` | met |
 | core area (stretch) | none | 9905 um2 | drawn layout | `signoff/rcg_core.toml` | reported |
 
-THD is 0.38 to 0.43 % at the three corners, and 0.35 to 0.36 % at the skewed sf and fs corners
-on the schematic. Before the balun device was folded into a PMOS, the NMOS balun added its own
+THD is 0.33 to 0.35 % at the three corners. At the skewed sf and fs corners it read 0.35 to 0.36 %
+on the schematic before the flat midband, which was not rerun there. Before the balun device was folded into a PMOS, the NMOS balun added its own
 curvature to M1's and THD was 4.3 to 4.6 %. The Design notes, section "rcg_core, folded balun",
 give the null of the second harmonic at five corners and THD at every corner and crossing.
 
@@ -93,34 +94,38 @@ The circuit also holds its own checks of the bias and the loops, from the same r
 
 | check | limit | worst figure | tag |
 |---|---|---|---|
-| M1's standing current | 355 to 475 uA | 412.3 to 417.2 uA | extracted |
-| M1's standing current over 30 seeds at tt | 355 to 475 uA | 393.5 to 435.5 uA | extracted |
-| M1's current at the end of start-up | 355 to 475 uA | 412.3 to 417.2 uA | extracted |
-| balun ratio \|v(xn)/v(xp)\| at 10 MHz | 0.9 to 1.1 | 0.966 to 1.046 | extracted |
-| balun ratio over 30 seeds at tt | 0.9 to 1.1 | 0.924 to 1.076 | extracted |
-| common-mode servo phase margin | >= 60 deg | 86.4 deg (ss_cold) | extracted |
+| flatness, \|Z\| from 0.1 to 100 MHz against its 10 MHz value | within 1 dB | 0.66 dB (ss_cold) | extracted |
+| droop of a 1 MHz square wave, 400 uA pp on 200 uA DC, 15 to 490 ns into each run | <= 10 % of the step | 4.48 % (ff_hot) | extracted |
+| M1's standing current | 355 to 475 uA | 415.6 to 432.9 uA | extracted |
+| M1's standing current over 30 seeds at tt | 355 to 475 uA | 388.9 to 455.0 uA | extracted |
+| M1's current at the end of start-up | 355 to 475 uA | 415.6 to 432.9 uA | extracted |
+| balun ratio \|v(xn)/v(xp)\| at 10 MHz | 0.9 to 1.1 | 0.961 to 1.034 | extracted |
+| balun ratio over 30 seeds at tt | 0.9 to 1.1 | 0.919 to 1.089 | extracted |
+| common-mode servo phase margin | >= 60 deg | 88.9 deg (ss_cold) | extracted |
 | reference amplifier phase margin | >= 60 deg | 88.6 deg (ss_cold) | extracted |
-| integrator output with the loop settled | 0.1 to 1 V | 0.33 to 0.89 V | extracted |
-| largest dump of M1's current at 100 MHz in test mode | <= 200 uA | 173.3 uA (ss_cold) | extracted |
-| largest fall of xn at 100 MHz in test mode | <= 200 mV | 155.3 mV (ss_cold) | extracted |
+| integrator output with the loop settled | 0.1 to 1 V | 0.35 to 0.89 V | extracted |
+| largest dump of M1's current at 100 MHz in test mode | <= 200 uA | 174.5 uA (ss_cold) | extracted |
+| largest fall of xn at 100 MHz in test mode | <= 200 mV | 154.5 mV (ss_cold) | extracted |
 
 ### Crossing corners
 
 At the five crossing corners the rsil load resistors sit at their extremes against the
-transistors. `signoff run signoff/crossings.toml` judges the transimpedance, the bandwidth, the
-peaking and the balun ratio there, and `make crossings` runs each block's shortest testbench, both
-on the extracted core. There the transimpedance is 60.36 to 65.97 dBOhm, the bandwidth 864 to
-1591 MHz, the peaking at most 0.03 dB, the balun ratio 0.957 to 1.055, THD 0.21 to 1.04 %, and the
-DC loop and servo margins at least 61.3 and 86.8 degrees. M1's current follows 1/RD and leaves its
-355 to 475 uA window at four of the five crossings (286.9 to 595.7 uA). At the 400 uA extreme of
-the headroom sweep (schematic), M1 falls 8.4 mV below the edge of saturation at x_ff_wcs_hot. The
-page "Crossing corners" lists every figure.
+transistors. `signoff run signoff/crossings.toml` (commit f577cb6) judges the transimpedance, the
+bandwidth, the peaking, the balun ratio, the flatness, the square-wave droop and the servo's
+margin there, and `make crossings` (commit dbc1498, the same circuits) runs each block's shortest
+testbench, both on the extracted core. There the transimpedance is 60.48 to 65.99 dBOhm, the
+bandwidth 810 to 1462 MHz, the peaking 0 dB, the balun ratio 0.966 to 1.033, the flatness 0.19 to
+0.79 dB, the droop 1.1 to 4.3 %, THD 0.15 to 1.35 %, and the DC loop and servo margins at least
+83.1 and 88.2 degrees. M1's current follows 1/RD and leaves its 355 to 475 uA window at four of
+the five crossings (302.1 to 598.2 uA). At the 400 uA extreme of the headroom sweep (schematic),
+M1 falls 35.3 mV and M3C 45.4 mV below the edge of saturation at x_ff_wcs_hot, and the outp
+follower's sink 8.4 mV at x_ss_wcs_hot. The page "Crossing corners" lists every figure.
 
 ## Curves
 
 Each curve below was drawn by `make plots` (`measure/plots.py`) from its own `signoff sim
-signoff/probalun.toml BENCH --corner C --samples 0` runs at commit eae1dca, whose circuits,
-testbenches and layout are those of the Performance run. The drawn `rcg_core` is extracted and
+signoff/probalun.toml BENCH --corner C --samples 0` runs at commit dbc1498, whose circuits,
+testbenches and layout are those of the Performance run (commit f577cb6). The drawn `rcg_core` is extracted and
 the other blocks are schematics, and every picture's caption names its command. The figures
 printed on the curves match the table above at the same corner.
 
@@ -128,33 +133,43 @@ printed on the curves match the table above at the same corner.
 
 ![Differential transimpedance at tt, ss_cold and ff_hot](transimpedance.png)
 
-The response stays within 0.92 dB of its 10 MHz value from 1.8 MHz to 500 MHz at all three
-corners and falls 3 dB at 1122 to 1278 MHz. The DC loop sets the lower corner at 17 to 20 kHz.
-Between the two the response dips by 5.6 to 5.9 dB, to 57.3 to 57.8 dBOhm near 230 kHz, and it
-is back within 1 dB of its 10 MHz value above 1.4 to 1.7 MHz. Below the 1.2 to 1.6 MHz corner of
-the PMOS balun device's coupling capacitor, that device no longer sees the input, so xn carries
-no signal until the common-mode servo restores it below about 40 kHz. No row of the
-specification judges the response below the midband, and the DC loop's margin and the PAM4 eyes
-hold, but plan for the dip if your data carries power between 100 kHz and 1 MHz. The curves at 0
-and 300 uA DC lie on top of each other. Data: `ac` at tt, ss_cold and ff_hot.
+The response stays within 0.66 dB of its 10 MHz value from 100 kHz to 100 MHz at all three
+corners and falls 3 dB at 1047 to 1203 MHz. The DC loop sets the lower corner at 23 to 27 kHz.
+The balun has two paths to xn, the PMOS balun device through its coupling capacitor above 65 to
+190 kHz and the common-mode servo below 1.1 to 1.6 MHz, and the two overlap, so the midband has
+no dip. The largest deviation is a rise of at most 0.66 dB near 200 kHz, the DC loop's own
+closed-loop response above its crossover. Over the 30 mismatch samples at tt the flatness reads
+up to 0.92 dB. The curves at 0 and 300 uA DC lie on top of each other. Data: `ac` at tt, ss_cold
+and ff_hot.
+
+### Baseline wander
+
+![1 MHz square wave at tt, ss_cold and ff_hot](lf_droop.png)
+
+A 1 MHz square wave of 400 uA pp on 200 uA DC holds each 500 ns run within 4.5 % of its step from
+15 to 490 ns after the edge at all three corners (a positive figure is a sag toward the other
+level). A first-order high-pass at the DC loop's 25 kHz corner would by itself droop by about
+3.7 % over that span (half the span over the time constant, computed from the corner rather
+than simulated apart), so the handover between the balun's two paths adds or takes away about a
+point either way. Data: `lf_droop` at tt, ss_cold and ff_hot, 8 us records, the last
+low and high runs.
 
 ### Distortion
 
 ![Harmonic levels of xp, xn and the differential output at tt](thd_spectrum.png)
 
-The second and third harmonics lie 47 to 56 dB below the fundamental on xp, xn and the
-differential output, and xp and xn each carry slightly more than their difference. THD is
-0.39 % at tt. Data: `thd` at tt, the last 10 periods of a 100 MHz, 400 uA pp sine on 200 uA DC.
+The second and third harmonics lie 46 to 66 dB below the fundamental on xp, xn and the
+differential output, and xp and xn each carry more than their difference. THD is 0.34 % at tt. Data: `thd` at tt, the last 10 periods of a 100 MHz, 400 uA pp sine on 200 uA DC.
 
 ### Noise
 
 ![Input-referred noise density at tt with the largest device groups](noise_density.png)
 
 The curve is the output noise density divided by the midband transimpedance, so the area under its
-square from 0.1 to 1000 MHz is the row's 0.500 uA rms at tt. Above 30 MHz the density eases from
-16 to 11 pA/rtHz. Below 10 MHz the density rises, partly because the midband transimpedance that
-divides it overstates the gain in the dip, and partly from the flicker noise of the bias tree,
-the booster group and the balun's bias, and the band below 10 MHz holds 35 % of the noise power.
+square from 0.1 to 1000 MHz is the row's 0.495 uA rms at tt. Above 30 MHz the density eases from
+17 to 11 pA/rtHz. Below 10 MHz it rises, from the common-mode servo's noise up to its crossover
+and from the flicker noise of the DC loop, the booster group and the bias, and the band below
+10 MHz holds 35 % of the noise power.
 Data: `noise` at tt, 300 uA DC.
 
 ### PAM4 eye
@@ -163,7 +178,7 @@ Data: `noise` at tt, 300 uA DC.
 
 A 300-symbol PRBS7 at 1 Gbaud, 0 to 400 uA with 100 ps edges, is folded about the sampling instant
 that the eye row picks, over the 296 symbols whose samples lie in the record. The smallest of the
-three openings is 187.7 mV at tt. The same run prints a level-mismatch ratio of 0.997 on the
+three openings is 189.1 mV at tt. The same run prints a level-mismatch ratio of 0.994 on the
 transistors, which no row judges (the stretch row judges the model's). Data: `pam4` at tt.
 
 ### Test mode
@@ -173,14 +188,14 @@ transistors, which no row judges (the stretch row judges the model's). Data: `pa
 With `test_en` and `inj_en` high, the injector dumps a packet of charge into `in` on every
 tester-clock cycle, so the mean input current and the mean output rise in proportion to the clock
 rate. The DC loop is parked and the sink takes a fixed 400 uA reference, so the mean output with
-the clock off is not zero (42.1 mV at tt, 13.6 mV at ff_hot and 62.2 mV at ss_cold). The means at
-0, 25, 50 and 100 MHz lie within 0.070 % of the 0-to-100 MHz step from their least-squares line at
-every corner, and the step is 18.6 to 26.3 mV. A dump pulls M1's current down by at most 173.3 uA
-and xn by at most 155.3 mV (ss_cold), inside the range of a 400 uA pp signal. Data: `testmode` at
+the clock off is not zero (49.9 mV at tt, 39.4 mV at ff_hot and 62.6 mV at ss_cold). The means at
+0, 25, 50 and 100 MHz lie within 0.042 % of the 0-to-100 MHz step from their least-squares line at
+every corner, and the step is 34.8 to 45.9 mV. A dump pulls M1's current down by at most 174.5 uA
+and xn by at most 154.5 mV (ss_cold), inside the range of a 400 uA pp signal. Data: `testmode` at
 tt, ss_cold and ff_hot, each record 700 ns long and averaged over whole clock periods after its
 first 300 ns. These window means are not settled: a tester waits 30 us after each change of
 clock. The tester procedure's settled readings were measured on the core before the PMOS balun
-and have not been remeasured on this one.
+and the flat midband and have not been remeasured on this one.
 
 ## What the balun cancels for a photodiode
 
@@ -203,31 +218,34 @@ the triode devices that bias M1's gate acts on M1's gate and takes the same path
 So the balun does not cancel M1's noise for a photodiode. What it does is halve M1's noise
 referred to the input, compared with an output taken from xn alone, because the signal appears on
 both outputs and M1's noise mostly on xn. The noise testbench prints each device group's share
-(`signoff sim signoff/probalun.toml noise --corner tt`, extracted core, 300 uA DC, 0.1 to
+(`signoff run signoff/probalun.toml` at commit f577cb6, extracted core, 300 uA DC, 0.1 to
 1000 MHz, referred to the input through the midband transimpedance):
 
 | group | devices | share (uA rms) | share of the noise power |
 |---|---|---|---|
-| booster | M2, its cascode, RL and the triode devices that bias g1 and g2 | 0.225 | 20 % |
-| sink | the DC loop's sink on `in` | 0.222 | 20 % |
-| bias | the bias tree and the core's bias, with the rsil-referred reference | 0.208 | 17 % |
-| pmos | the PMOS balun device MP and the triode pair that biases its gate | 0.207 | 17 % |
-| fold_sink | M3, the fold's DC sink, and the triode pair that biases its gate | 0.179 | 13 % |
-| rd | RD1 and RD3 | 0.102 | 4 % |
-| m1 | the common-gate device | 0.095 | 4 % |
-| loop | the DC loop's integrator and control path | 0.090 | 3 % |
+| servo | the common-mode servo in `core_bias`, its pairs, degeneration and mirrors | 0.250 | 26 % |
+| sink | the DC loop's sink on `in` | 0.218 | 19 % |
+| booster | M2, its cascode, RL and the triode devices that bias g1 and g2 | 0.209 | 18 % |
+| pmos | the PMOS balun device MP and the triode pair that biases its gate | 0.172 | 12 % |
+| loop | the DC loop's integrator and control path | 0.134 | 7 % |
+| fold_sink | M3, the fold's DC sink | 0.123 | 6 % |
+| rd | RD1 and RD3 | 0.100 | 4 % |
+| m1 | the common-gate device | 0.092 | 3 % |
+| bias | the bias tree and the rest of the core's bias, with the replicas' series resistors and the rsil-referred reference | 0.081 | 3 % |
 | buffer | the output followers | 0.056 | 1 % |
-| cascode | M3C | 0.020 | 0.2 % |
+| cascode | M3C | 0.018 | 0.1 % |
 | injector and the rest | | 0.001 | 0 % |
-| total | | 0.500 | 100 % |
+| total | | 0.495 | 100 % |
 
 If the balun cancelled M1's noise, the m1 share would fall toward zero. It stays near half of
-M1's channel noise current instead, and M1 still comes to only 4 % of the noise power, because
+M1's channel noise current instead, and M1 still comes to only 3 % of the noise power, because
 its noise is halved and most other groups are larger. Most of the noise comes from sources that no
 balun cancels. The sink and the DC loop put their noise into `in`, where it is indistinguishable
-from photocurrent, the bias tree and the booster group act on the gates, and MP and the fold sink
-drive xn alone. The fold sink is long (L = 1 um) to keep its share down. The row holds with
-0.500 uA rms at tt and 0.524 uA at ff_hot against 1.2 uA, so it does not rely on cancellation.
+from photocurrent, the bias tree and the booster group act on the gates, and MP, the fold sink
+and the common-mode servo drive xn alone. The servo's share lies below its 1.1 to 1.6 MHz
+crossover, where it carries the balun. The fold sink is long (L = 1 um) to keep its share down.
+The row holds with 0.495 uA rms at tt and 0.527 uA at ff_hot against 1.2 uA, so it does not rely
+on cancellation.
 
 ## Components of rcg_core
 
@@ -236,7 +254,7 @@ Each device of the drawn core, from `cells/rcg_core.sp`, with the reason for its
 | device | size | reason |
 |---|---|---|
 | XM1 | NMOS 18 um (6 x 3 um) / 0.13 um | common-gate input, about 24 uA/um and gm/Id 9 at I1 = 415 uA |
-| XM2, XM2C | NMOS 6 um (2 x 3 um) / 0.13 um each | booster and its cascode, I2 about 50 uA, A = gm2 RL about 0.5 |
+| XM2, XM2C | NMOS 6 um (2 x 3 um) / 0.13 um each | booster and its cascode, I2 about 60 uA from a 3:2 mirror, A = gm2 RL about 0.5 |
 | XRL | rsil 1 x 130 um | booster load |
 | XMP | PMOS 60 um (20 x 3 um) / 0.13 um | balun device, gm_p = (A + 1) gm1 at about 11 uA/um, the centre of the five corners' nulls |
 | XM3 | NMOS 80 um (16 x 5 um) / 1 um | fold sink of about 1.06 mA, long for low channel noise |
@@ -245,11 +263,10 @@ Each device of the drawn core, from `cells/rcg_core.sp`, with the reason for its
 | XCC1 | cap_cmim 31 x 31 um | booster output onto M1's gate |
 | XCC2 | cap_cmim 26 x 26 um | input onto M2's gate, lower plate on the gate |
 | XCCP | cap_cmim 48 x 48 um | input onto MP's gate, lower plate on the gate, passes 0.95 to 0.97 of v_in |
-| XCG3 | cap_cmim 30 x 30 um | holds the fold sink's gate |
-| XRB1 | PMOS 0.5 / 4 um, gate on vss | M1's gate DC, 0.11 to 0.16 MOhm |
-| XRB2 | NMOS 0.5 / 16 um, gate on vdd | M2's gate DC, corner 0.4 to 0.9 MHz |
-| XRBPN, XRBPP | NMOS 0.5 / 2 um and PMOS 0.5 / 1 um | MP's gate DC from its replica, corner 1.2 to 1.6 MHz |
-| XRB3N, XRB3P | NMOS 0.5 / 8 um and PMOS 0.5 / 2 um | the fold sink's gate DC from the common-mode servo |
+| XCG3 | cap_cmim 30 x 30 um | on the fold sink's gate, part of the common-mode servo's integrating capacitance with XCS1 (5.4 pF) in `core_bias` |
+| XRB1 | PMOS 0.5 / 4 um, gate on vss | M1's gate DC, 0.11 to 0.16 MOhm, in series with XRS1 (about 2 MOhm) in `core_bias`, corner 65 to 75 kHz |
+| XRB2 | NMOS 0.5 / 16 um, gate on vdd | M2's gate DC, in series with XRS2 (about 1 MOhm), corner 70 to 190 kHz |
+| XRBPN, XRBPP | NMOS 0.5 / 2 um and PMOS 0.5 / 1 um | MP's gate DC from its replica, in series with XRSPN and XRSPP (about 0.7 MOhm), corner 65 to 100 kHz |
 
 ## Layout
 

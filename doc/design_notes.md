@@ -149,6 +149,16 @@ mode first moves by 40.4 to 42.8 mV and comes within 1 mV of where it settles af
 512 ns, within 13 ns of each other on the falling and the rising step, so the servo slews
 alike both ways. It settles 1.1 to 1.8 mV from its start (a DC gain of 25 to 40).
 
+The margins testbench (`make margins`, schematic, commit 676a925) now finds every stacked device
+at least 21.8 mV inside saturation over 0 to 400 uA at the three corners: M1 107.5 / 131.2 /
+108.3 mV, M3 110.6 / 74.7 / 155.1 mV, M3C 118.2 / 167.5 / 49.4 mV, and the follower sinks down to
+21.8 mV at ss_cold (tt / ss_cold / ff_hot). Before the fix the same testbench read M3C 205 mV at
+ff_hot, because its 4 us ramp ran through the dip, where xn barely moved; with both paths
+carrying the balun xn now swings as far at that ramp as at 100 MHz. The start-up row holds at
+every corner (`startup`, distance from the operating point below 1e-6 mV), and the wait after
+test mode fell from 136.5 / 190.9 / 58.5 us to 57.9 / 61.9 / 55.6 us (`make tester-exit
+EXIT_SCHEMATIC=`, 6 ms stay), because the output no longer dips through its normal value.
+
 The servo adds 0.23 to 0.28 uA of input noise (group `servo` of the noise testbench), and the
 total is 0.470 to 0.527 uA at the three corners. Its share is set by the capacitance on the fold
 sink's gate and the servo's linear range, not by its current.
@@ -455,7 +465,8 @@ change to the schematic alone leaves the figures as they were. The second crosse
 inputs in `core_bias`, but at 0 uA the DC loop then did not settle, the ac testbench wrote no
 response, and a run with no value is an error rather than a miss. Fix: the fault ties both DC
 loop inputs to outp in the top level, and the offset row misses with a value at every run
-(333 mV at tt with no photocurrent, 711 mV at 300 uA, one sample).
+(on the flat midband at commit f577cb6 the 30 samples at tt read -663 to +296 mV with no
+photocurrent and -320 to +585 mV at 300 uA).
 
 ## Model
 
@@ -488,45 +499,45 @@ signoff shares no results between benches.
 ### Fitted parameters and the comparison
 
 The figures below come from the model bench of `signoff run signoff/probalun.toml` at commit
-eae1dca (the folded balun), which simulated the drawn `rcg_core` extracted and the other blocks
+f577cb6 (the flat midband), which simulated the drawn `rcg_core` extracted and the other blocks
 as schematics. Transistor figures are marked as such, and all others are the model's.
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| `rt` (Ohm) | 1456 | 1395 | 1512 |
-| `rin` (Ohm) | 183.6 | 172.7 | 193.4 |
-| `lin` (nH) | 8.19 | 8.04 | 8.14 |
-| `cin` (fF) | 407.0 | 411.8 | 398.5 |
-| `fcore` (MHz) | 1385 | 1418 | 1364 |
-| `a2` (1/V) | -0.028 | -0.120 | 0.063 |
-| `a3` (1/V^2) | 2.75 | 2.40 | 1.87 |
-| `floop` (kHz) | 28.61 | 30.13 | 26.17 |
-| `ffilter` (kHz) | 48.7 | 49.4 | 45.2 |
-| white noise (pA/rtHz) | 12.77 | 12.37 | 13.26 |
-| `af`, and the noise corner (MHz) | 1.59, 26.1 | 1.65, 21.6 | 1.56, 29.5 |
-| `vin0`, `vcm` (V) | 0.366, 0.397 | 0.317, 0.281 | 0.395, 0.527 |
+| `rt` (Ohm) | 1472 | 1406 | 1523 |
+| `rin` (Ohm) | 177.5 | 167.4 | 183.8 |
+| `lin` (nH) | 6.91 | 7.00 | 6.55 |
+| `cin` (fF) | 386.8 | 395.2 | 377.1 |
+| `fcore` (MHz) | 1286 | 1313 | 1265 |
+| `a2` (1/V) | -0.056 | -0.126 | -0.022 |
+| `a3` (1/V^2) | 4.24 | 4.11 | 3.44 |
+| `floop` (kHz) | 28.28 | 29.77 | 26.17 |
+| `ffilter` (kHz) | 268.9 | 338.4 | 212.8 |
+| white noise (pA/rtHz) | 13.33 | 12.71 | 14.08 |
+| `af`, and the noise corner (MHz) | 1.76, 22.6 | 1.73, 22.8 | 1.77, 22.0 |
+| `vin0`, `vcm` (V) | 0.364, 0.393 | 0.317, 0.279 | 0.390, 0.514 |
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| bandwidth, transistors (MHz) | 1187.8 | 1272.8 | 1125.6 |
-| bandwidth, model (MHz) | 1239.5 | 1340.2 | 1163.9 |
-| `bw_err_pct` (row model_bandwidth, at most 10) | 4.35 | 5.29 | 3.41 |
-| `rlm` (row pam4_rlm, stretch, at least 0.95) | 0.997 | 0.996 | 0.997 |
-| PAM4 eye, model (mV) | 193.9 | 185.5 | 201.2 |
-| THD at 400 uA pp, 100 MHz, transistors (%) | 0.375 | 0.386 | 0.430 |
-| THD at 400 uA pp, 100 MHz, model (%) | 0.104 | 0.216 | 0.139 |
-| input noise, 0.1 to 1000 MHz, transistors (uA rms) | 0.496 | 0.473 | 0.519 |
-| input noise, 0.1 to 1000 MHz, model (uA rms) | 0.586 | 0.561 | 0.622 |
+| bandwidth, transistors (MHz) | 1110.9 | 1197.4 | 1051.3 |
+| bandwidth, model (MHz) | 1156.3 | 1245.2 | 1096.4 |
+| `bw_err_pct` (row model_bandwidth, at most 10) | 4.08 | 4.00 | 4.29 |
+| `rlm` (row pam4_rlm, stretch, at least 0.95) | 0.995 | 0.996 | 0.996 |
+| PAM4 eye, model (mV) | 195.8 | 187.1 | 202.4 |
+| THD at 400 uA pp, 100 MHz, transistors (%) | 0.337 | 0.351 | 0.326 |
+| THD at 400 uA pp, 100 MHz, model (%) | 0.163 | 0.236 | 0.120 |
+| input noise, 0.1 to 1000 MHz, transistors (uA rms) | 0.490 | 0.465 | 0.522 |
+| input noise, 0.1 to 1000 MHz, model (uA rms) | 0.709 | 0.651 | 0.753 |
 
-The bandwidth row is met at the three corners, with less margin than on the core before the fold
-(0.74 to 1.37 %). The fold adds a pole and the coupled PMOS gate adds a slow zero, and the model's
-input pair and single core pole no longer follow the response as closely. The RLM now meets its
-stretch limit, as THD does. The model understates THD by 1.8 to 3.6 times and overstates the noise
-by 18 to 20 %. Its curvature sits at the input node only, where the fitted HD2 has nearly
-vanished, while the folded core's residual HD2 and HD3 arise partly in xp's and xn's own paths at
-100 MHz. The input noise density now has a step near the 1 MHz coupling corners that a white plus
-power-law fit cannot follow. Read THD and noise from the transistor testbenches, and use the
-model's long records for timing, levels and the loop. No row judges the model's THD or noise.
+The bandwidth row is met at the three corners. The model was not refitted for the flat midband:
+its parameters come from the same bench as before, and only its noise fit now starts at 5 MHz,
+because the common-mode servo's noise plateau below its crossover is no white plus power-law
+shape. The flicker term fitted above 5 MHz and extended below it overstates the integrated noise
+by 40 to 45 %, and the model understates THD by 1.5 to 2.7 times. Its curvature sits at the input
+node only, while the folded core's residual HD2 and HD3 arise partly in xp's and xn's own paths
+at 100 MHz. Read THD and noise from the transistor testbenches, and use the model's long records
+for timing, levels and the loop. No row judges the model's THD or noise, and the model carries
+no low end beyond the DC loop's high-pass.
 
 ### Long records on the model
 
@@ -562,14 +573,14 @@ midband").
 
 `tests/faults/follower_sink_reference.patch` draws the follower sinks' reference diode in
 `out_buffer` with four fingers instead of one, so the followers run at about 50 uA. The figures
-below come from the faults check of `signoff run signoff/probalun.toml` at commit eae1dca, which
-reran the model row on a patched copy of the project (the folded core, extracted).
+below come from the faults check of `signoff run signoff/probalun.toml` at commit f577cb6, which
+reran the model row on a patched copy of the project (the flat midband, core extracted).
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| `bw_err_pct` without the patch | 4.35 | 5.29 | 3.41 |
-| `bw_err_pct` with the patch | 26.4 | 28.7 | 23.4 |
-| transistors' bandwidth with the patch (MHz) | 925.9 | 980.3 | 895.6 |
+| `bw_err_pct` without the patch | 4.08 | 4.00 | 4.29 |
+| `bw_err_pct` with the patch | 26.4 | 27.5 | 25.0 |
+| transistors' bandwidth with the patch (MHz) | 871.5 | 927.2 | 838.7 |
 
 The model's own poles hardly move, because they come from the input and the core, while the
 followers' pole falls, so only the model row catches the fault. The transistors' bandwidth with
