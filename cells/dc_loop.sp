@@ -36,7 +36,8 @@ xn2 vint x1 vss vss sg13_lv_nmos w=12u l=4u ng=2 as=3.48p ad=3.48p ps=24.58u pd=
 xp2 vint bp_loop vdd vdd sg13_lv_pmos w=2u l=2u ng=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xcm1 vz x1 cap_cmim w=91u l=91u
 xcm2 vz x1 cap_cmim w=91u l=91u
-* about 1 / gm of xn2, so the Miller capacitor's right-half-plane zero leaves the loop
+* About 35 kOhm, above 1 / gm of xn2, so the Miller capacitor's right-half-plane zero moves to
+* the left half-plane. Without it the loop's closed-loop response rose 1.5 to 1.95 dB near 100 kHz.
 xrz vint vz vss rsil w=0.5u l=2500u
 
 * park the integrator in test mode
