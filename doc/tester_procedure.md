@@ -78,7 +78,13 @@ twentieth of the 2 % criterion on the smallest settled step.
 | test_en asserted from normal mode | 22.0 us | 25.2 us | 17.9 us | 30 us |
 | input-current step of 28 uA (clock off to 100 MHz) | 24.1 us | 28.5 us | 21.7 us | 30 us |
 
-A change of clock rate settles in three parts. The fast part follows the output bandwidth and
+Note that this section and the expected readings below describe the core before the flat
+midband, and have not been remeasured since. The common-mode servo now crosses over at 1.1 to
+1.6 MHz and the coupled gates' corners lie at 65 to 190 kHz, so the slow restoring part below
+takes well under a microsecond, and `make tester-figures` must be rerun before a tester uses
+these windows.
+
+On that core a change of clock rate settled in three parts. The fast part follows the output bandwidth and
 the dump at each clock edge and is over within about 150 ns. The balun's half of the step then
 fades, because the PMOS balun device's gate is coupled from `in` through XCCP (3.5 pF) and M2's
 through XCC2 (1 pF), each taking its DC from a replica through a triode resistance, and M1's gate
