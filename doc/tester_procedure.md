@@ -81,7 +81,7 @@ twentieth of the 2 % criterion on the smallest settled step.
 Note that this section and the expected readings below describe the core before the flat
 midband, and have not been remeasured since. The common-mode servo now crosses over at 1.1 to
 1.6 MHz and the coupled gates' corners lie at 65 to 190 kHz, so the slow restoring part below
-takes well under a microsecond, and `make tester-figures` must be rerun before a tester uses
+no longer applies as written, and `make tester-figures` must be rerun before a tester uses
 these windows.
 
 On that core a change of clock rate settled in three parts. The fast part follows the output bandwidth and
