@@ -22,20 +22,25 @@ def db(response, frequency):
     return 20 * np.log10(np.abs(response(np.asarray(frequency, dtype=float))))
 
 
-def expected(response, mid=MID):
-    # Sample the response densely above the midband, then bisect the first -3 dB crossing
-    mid_db = float(db(response, mid))
-    grid = np.logspace(np.log10(mid), 11, 200001)
+def first_crossing(response, mid, mid_db, end):
+    # Sample from the midband toward end, then bisect the first point 3 dB below the midband
+    grid = np.logspace(np.log10(mid), end, 200001)
     level = db(response, grid)
     index = int(np.argmax(level <= mid_db - 3))
-    low, high = grid[index - 1], grid[index]
+    inside, outside = grid[index - 1], grid[index]
     for _ in range(60):
-        middle = np.sqrt(low * high)
+        middle = np.sqrt(inside * outside)
         if db(response, middle) > mid_db - 3:
-            low = middle
+            inside = middle
         else:
-            high = middle
-    return {"rt_db": mid_db, "bw_mhz": low / 1e6, "peak_db": max(0.0, float(level.max() - mid_db))}
+            outside = middle
+    return inside, level
+
+
+def expected(response, mid=MID):
+    mid_db = float(db(response, mid))
+    corner, level = first_crossing(response, mid, mid_db, 11)
+    return {"rt_db": mid_db, "bw_mhz": corner / 1e6, "peak_db": max(0.0, float(level.max() - mid_db))}
 
 
 def check(figures, truth, bw_rel=2e-3, peak_abs=0.01):
@@ -45,20 +50,11 @@ def check(figures, truth, bw_rel=2e-3, peak_abs=0.01):
 
 
 def expected_low(response, mid=MID, start=1e5, stop=1e8):
-    # Bisect the first -3 dB crossing below the midband, and take the flat band's extremes on a dense grid
+    # Take the low corner as the first crossing below the midband, and the flat band's extremes on a dense grid
     mid_db = float(db(response, mid))
-    grid = np.logspace(np.log10(mid), 2, 200001)
-    level = db(response, grid)
-    index = int(np.argmax(level <= mid_db - 3))
-    above, below = grid[index - 1], grid[index]
-    for _ in range(60):
-        middle = np.sqrt(above * below)
-        if db(response, middle) > mid_db - 3:
-            above = middle
-        else:
-            below = middle
+    corner, _ = first_crossing(response, mid, mid_db, 2)
     band = db(response, np.logspace(np.log10(start), np.log10(stop), 300001)) - mid_db
-    return {"low_corner_khz": above / 1e3, "flat_max_db": float(band.max()), "flat_min_db": float(band.min())}
+    return {"low_corner_khz": corner / 1e3, "flat_max_db": float(band.max()), "flat_min_db": float(band.min())}
 
 
 def check_low(figures, truth, corner_rel=2e-3, flat_abs=2e-3):
