@@ -48,8 +48,8 @@ The balun has two paths to xn. Above the coupled gates' corners (65 to 190 kHz) 
 through XCCP, and below the servo's crossover (1.1 to 1.6 MHz) the servo carries it, because it
 holds the mean of xp and xn and so forces xn to mirror xp. The two overlap by about a decade, so
 the response is flat from the DC loop's corner near 25 kHz up to the bandwidth. The servo's two
-degenerated input pairs read the true mean of xp and xn at full swing, so a large signal moves
-xn's level by no more than 8 mV.
+degenerated input pairs read the true mean of xp and xn, and on a full-scale square wave at tt
+they hold it within 10 mV of its target.
 
 | block | file | contents |
 |---|---|---|

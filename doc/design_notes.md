@@ -230,7 +230,8 @@ the servo frozen by 1 F on vg3 in a scratch copy of the testbench). An ideal res
 pairs at the data rate (93 and 80 mV), and rsil with 13 MHz triode filters ahead of the pairs,
 whose resistance differs between a rising xp and a falling xn (159 and 142 mV). Fix: a second
 triode device beside each, gated by the pair's own input, whose conductance rises as the first
-one's falls. The eye reads 189 and 180 mV, and the mean is held within 8 mV at full swing.
+one's falls. The eye reads 189 and 180 mV, and on the square wave at tt (a scratch copy of
+`lf_droop` saving xp and xn) the mean is held within 10 mV of vt in both runs.
 
 **The model's noise fit.** The servo's noise plateau below its crossover is no white + flicker
 shape, and the model bench stopped at a misfit of 0.30 rms in log power (tolerance 0.25). Fix:
