@@ -88,15 +88,9 @@ margins:
 	for corner in tt ss_cold ff_hot; do signoff sim signoff/probalun.toml margins --corner $$corner --schematic; done
 
 # Step 100 uA out of xn and back at the three corners, and print how the common-mode servo
-# brings the common mode back (extracted core)
-STEP_CONFIG = build/servo_step/servo_step.toml
+# brings the common mode back (extracted core); no row judges it
 servo-step: layout
-	@mkdir -p $(dir $(STEP_CONFIG))
-	@printf '%s\n' '# scratch configuration written by make servo-step' 'include = "signoff/probalun.toml"' '' \
-	  '[[bench]]' 'name = "servo_step"' 'deck = "benches/servo_step.sp"' > $(STEP_CONFIG)
-	@for corner in tt ss_cold ff_hot; do \
-	  signoff sim $(STEP_CONFIG) servo_step --corner $$corner --samples 0 --out build/servo_step/$$corner || exit 1; \
-	done
+	for corner in tt ss_cold ff_hot; do signoff sim signoff/probalun.toml servo_step --corner $$corner --samples 0 || exit 1; done
 
 # Step the PMOS balun device's bias through the null of the second harmonic at one corner:
 # tt, ss_cold, ff_hot, sf or fs, for example make null-probe CORNER=sf

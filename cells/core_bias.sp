@@ -20,7 +20,7 @@ XM1R g1r g1r vt1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.78u
 XRVA vdd vt1 vss rsil w=0.5u l=2855u
 XRVB vt1 vss vss rsil w=0.5u l=713u
 XCG1 g1r vss cap_cmim w=20u l=20u
-* about 2 MOhm in series, so g1's corner with XCC1 falls to 65 to 75 kHz, a decade below the
+* 1.5 to 2.1 MOhm in series, so g1's corner with XCC1 falls to 65 to 75 kHz, a decade below the
 * servo's crossover; M1's gate leakage shifts g1 by 0.7 mV at ff_hot
 XRS1 g1r vss vg1 vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.04p ad=0.04p ps=0.88u pd=0.88u
 
@@ -50,7 +50,7 @@ XMRX2 gpr refg vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd
 XMRX3 gpr refg vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMPD gpr gpr vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.31p ad=1.31p ps=9.58u pd=9.58u
 XCGP gpr vdd cap_cmim w=20u l=20u
-* about 0.7 MOhm in series, so gp's corner with XCCP falls to 65 to 100 kHz, a decade below the
+* 0.45 to 0.57 MOhm in series, so gp's corner with XCCP falls to 65 to 100 kHz, a decade below the
 * servo's crossover; MP's gate leakage shifts gp by 0.07 mV at ff_hot
 XRSPN gpr vdd vgp vss sg13_lv_nmos w=0.15u l=12u ng=1 as=0.04p ad=0.04p ps=0.88u pd=0.88u
 XRSPP gpr vss vgp vdd sg13_lv_pmos w=0.15u l=6u ng=1 as=0.04p ad=0.04p ps=0.88u pd=0.88u
@@ -63,7 +63,7 @@ XMBQ bq bq vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.5
 XMBQ2 g2r bq vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u
 XM2R g2r g2r vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
 XCG2 g2r vss cap_cmim w=20u l=20u
-* about 1 MOhm in series, so g2's corner with XCC2 falls to 70 to 190 kHz. L = 20 um, because
+* 0.7 to 1.6 MOhm in series, so g2's corner with XCC2 falls to 70 to 190 kHz. L = 20 um, because
 * the gate leakage of this device and XRB2 (4.5 nA at ff_hot with 40 um) shifted g2 by 7.5 mV;
 * it is 3.0 mV now
 XRS2 g2r vdd vg2 vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.04p ad=0.04p ps=0.88u pd=0.88u
@@ -73,8 +73,8 @@ XRS2 g2r vdd vg2 vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.04p ad=0.04p ps=0.88u 
 * - vt) for any swing the pairs hold, so the servo settles at the true mean. A triode-resistor
 * average reads high by d^2 / 2 (Vsg - Vt), about 36 mV at 400 uA pp, and a fast servo passes
 * that error to xn.
-* 4 uA a device and about 70 kOhm between the sources keep each pair linear to about 0.35 V,
-* past the 0.25 V of xp at 400 uA pp with RD at its wcs sheet.
+* 4 uA a device and 100 to 160 kOhm between the sources keep each pair linear past 0.4 V, beyond
+* the 0.25 V of xp at 400 uA pp with RD at its wcs sheet.
 XSTAP sap bn_core vss vss sg13_lv_nmos w=1.6u l=2u ng=1 as=0.46p ad=0.46p ps=3.78u pd=3.78u
 XSTAV sav bn_core vss vss sg13_lv_nmos w=1.6u l=2u ng=1 as=0.46p ad=0.46p ps=3.78u pd=3.78u
 XSTBN sbn bn_core vss vss sg13_lv_nmos w=1.6u l=2u ng=1 as=0.46p ad=0.46p ps=3.78u pd=3.78u

@@ -32,6 +32,7 @@ MP_FINGERS = 20
 M3_FINGERS, M3_FINGER, M3_LENGTH = 16, 5.0, 1.0
 BIAS_WIDTH = 0.5
 RB1_LENGTH, RB2_LENGTH = 4.0, 16.0
+RB2_OFFSET = 10.28               # XRB2's distance from XRBPN, which puts its far end under M2's gate bar
 RBPN_LENGTH, RBPP_LENGTH = 2.0, 1.0
 RD_UNIT = 31.0                   # each of RD1's and RD3's four 1 um wide rsil strips
 RL_LENGTH = 130.0
@@ -347,7 +348,7 @@ for bar in (fold_m3, fold_m3c, fold_mp):
 # far end stays under M2's gate bar beyond the fold sink, so g2 rises straight to it.
 rbpn = Mos("nmos", BIAS_WIDTH, RBPN_LENGTH, 1, DEVICE_X, BIAS_N_Y)
 g3_x = rbpn.right + 1.0
-rb2 = Mos("nmos", BIAS_WIDTH, RB2_LENGTH, 1, rbpn.right + 10.28, BIAS_N_Y)
+rb2 = Mos("nmos", BIAS_WIDTH, RB2_LENGTH, 1, rbpn.right + RB2_OFFSET, BIAS_N_Y)
 rbpp = Mos("pmos", BIAS_WIDTH, RBPP_LENGTH, 1, rbpn.x, BIAS_P_Y)
 rb1 = Mos("pmos", BIAS_WIDTH, RB1_LENGTH, 1, rb2.right - island_width(1, RB1_LENGTH), BIAS_P_Y)
 NTAP_BIAS_X = rb2.x + 1.5
@@ -368,11 +369,10 @@ via_fill("via1", NTAP_BIAS_X + 0.35, VDD_BIAS[0], NTAP_BIAS_X + 0.65, VDD_BIAS[1
 
 # Join the pair
 JOG = (BIAS_P_Y + 0.8, BIAS_P_Y + 1.06)
-for low, high in ((rbpp, rbpn),):
-    box("metal1", low.strips[0] - 0.08, low.y, low.strips[0] + 0.08, high.y)
-    box("metal1", low.strips[1] - 0.08, low.y, low.strips[1] + 0.08, JOG[1])
-    box("metal1", low.strips[1] - 0.08, JOG[0], high.strips[1] + 0.08, JOG[1])
-    box("metal1", high.strips[1] - 0.08, JOG[0], high.strips[1] + 0.08, high.y)
+box("metal1", rbpp.strips[0] - 0.08, rbpp.y, rbpp.strips[0] + 0.08, rbpn.y)
+box("metal1", rbpp.strips[1] - 0.08, rbpp.y, rbpp.strips[1] + 0.08, JOG[1])
+box("metal1", rbpp.strips[1] - 0.08, JOG[0], rbpn.strips[1] + 0.08, JOG[1])
+box("metal1", rbpn.strips[1] - 0.08, JOG[0], rbpn.strips[1] + 0.08, rbpn.y)
 
 # Route g3 from the sink to XCG3 on Metal3, over the bias rows
 box("metal3", g3_x - 0.2, G3_LINE[0], g3_x + 0.2, g3_bar[3])

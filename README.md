@@ -22,9 +22,9 @@ production tester drive the input without light. Source followers drive 100 fF o
    in ──┴── inb ── XCC2 ───┘
    │         └──── XCCP ──► gp
    │ photodiode
-   │        g1's DC ◄── XRB1 ◄── vg1 ◄── XRS1 (about 2 MOhm) ◄── core_bias: Vgs1 replica
-   │        g2's DC ◄── XRB2 ◄── vg2 ◄── XRS2 (about 1 MOhm) ◄── core_bias: M2 replica ◄─┐
-   │        gp's DC ◄── XRBPN, XRBPP ◄── vgp ◄── XRSPN, XRSPP (about 0.7 MOhm) ◄── MP replica ◄┤ 0.32 vdd / R
+   │        g1's DC ◄── XRB1 ◄── vg1 ◄── XRS1 (1.5 to 2.1 MOhm) ◄── core_bias: Vgs1 replica
+   │        g2's DC ◄── XRB2 ◄── vg2 ◄── XRS2 (0.7 to 1.6 MOhm) ◄── core_bias: M2 replica ◄─┐
+   │        gp's DC ◄── XRBPN, XRBPP ◄── vgp ◄── XRSPN, XRSPP (0.45 to 0.57 MOhm) ◄── MP replica ◄┤ 0.32 vdd / R
    │        M3's gate vg3 ◄── core_bias: common-mode servo, two pairs, 1.1 to 1.6 MHz
    │                           ◄── (xp + xn) / 2 against 0.68 vdd
    ├── sink (fixed part + controlled part) ◄── dc_loop ◄── outp, outn

@@ -264,9 +264,9 @@ Each device of the drawn core, from `cells/rcg_core.sp`, with the reason for its
 | XCC2 | cap_cmim 26 x 26 um | input onto M2's gate, lower plate on the gate |
 | XCCP | cap_cmim 48 x 48 um | input onto MP's gate, lower plate on the gate, passes 0.95 to 0.97 of v_in |
 | XCG3 | cap_cmim 30 x 30 um | on the fold sink's gate, part of the common-mode servo's integrating capacitance with XCS1 (5.4 pF) in `core_bias` |
-| XRB1 | PMOS 0.5 / 4 um, gate on vss | M1's gate DC, 0.11 to 0.16 MOhm, in series with XRS1 (about 2 MOhm) in `core_bias`, corner 65 to 75 kHz |
-| XRB2 | NMOS 0.5 / 16 um, gate on vdd | M2's gate DC, in series with XRS2 (about 1 MOhm), corner 70 to 190 kHz |
-| XRBPN, XRBPP | NMOS 0.5 / 2 um and PMOS 0.5 / 1 um | MP's gate DC from its replica, in series with XRSPN and XRSPP (about 0.7 MOhm), corner 65 to 100 kHz |
+| XRB1 | PMOS 0.5 / 4 um, gate on vss | M1's gate DC, 0.11 to 0.16 MOhm, in series with XRS1 (1.5 to 2.1 MOhm) in `core_bias`, corner 65 to 75 kHz |
+| XRB2 | NMOS 0.5 / 16 um, gate on vdd | M2's gate DC, in series with XRS2 (0.7 to 1.6 MOhm), corner 70 to 190 kHz |
+| XRBPN, XRBPP | NMOS 0.5 / 2 um and PMOS 0.5 / 1 um | MP's gate DC from its replica, in series with XRSPN and XRSPP (0.45 to 0.57 MOhm), corner 65 to 100 kHz |
 
 ## Layout
 

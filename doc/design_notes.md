@@ -144,7 +144,8 @@ samples of the ac testbench at tt read up to 0.92 dB, so mismatch, not the corne
 margin to the 1 dB row. A positive droop is a sag toward the other level, and a negative one a
 creep away from it.
 
-`make servo-step` pulls 100 uA out of xn for 2 us and back at the three corners. The common
+`make servo-step` pulls 100 uA out of xn for 2 us and back at the three corners (extracted
+core, commit 676a925). The common
 mode first moves by 40.4 to 42.8 mV and comes within 1 mV of where it settles after 361 to
 512 ns, within 13 ns of each other on the falling and the rising step, so the servo slews
 alike both ways. It settles 1.1 to 1.8 mV from its start (a DC gain of 25 to 40).
