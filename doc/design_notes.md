@@ -187,15 +187,16 @@ schematic where it says so, at the commit named or between the commits 449261c a
 
 **The fast servo behind the core's triode pair.** A first two-pair servo (a five-transistor
 output) drove vg3 through the core's XRB3 pair and XCG3. At ss_cold the pair's PMOS is nearly off
-and its resistance put a pole near 1 MHz, so the servo's margin was 34.6 degrees. Fix: the pair
+and its resistance put a pole near 1 MHz, so the servo's margin was 34.6 degrees (schematic). Fix: the pair
 is gone and vg3 is the fold sink's gate (layout redrawn, DRC 0, LVS clean).
 
 **Old corners with a fast servo.** With the servo at 2 MHz and the coupling corners still at 0.4
-to 1.6 MHz, the response dipped by 1.4 dB at 1 to 2 MHz and rose by 1.7 dB at 100 kHz. Fix: the
+to 1.6 MHz, the response dipped by 1.4 dB at 1 to 2 MHz and rose by 1.7 dB at 100 kHz
+(schematic). Fix: the
 series resistors that move every coupled gate's corner below 0.2 MHz.
 
 **The DC loop's peaking.** Raising the poles of the loop's input filter and sink-gate filter
-four times only moved the rise to 200 to 500 kHz (1.2 to 1.5 dB). The loop gain flattened above
+four times only moved the rise to 200 to 500 kHz (1.2 to 1.5 dB, schematic). The loop gain flattened above
 100 kHz with its phase falling past 180 degrees, the mark of the Miller capacitor's
 right-half-plane zero. Fix: the nulling resistor, and both filters back at their sizes, because
 the smaller sink-gate capacitor had raised the loop's noise share from 0.14 to 0.24 uA and the
@@ -203,17 +204,17 @@ faster input filter let the integrator's pair limit on the square wave.
 
 **Gate leakage through the booster's series device.** XRS2 at L = 40 um put g2's corner at 43 to
 110 kHz, but its gate leakage and XRB2's (4.5 nA at ff_hot) flowed out through 2.5 MOhm and
-shifted g2 by 7.5 mV. Fix: L = 20 um, 3.0 mV and a corner of 70 to 190 kHz.
+shifted g2 by 7.5 mV (scratch operating point, schematic). Fix: L = 20 um, 3.0 mV and a corner of 70 to 190 kHz.
 
 **A servo output in triode at ff_hot.** In the five-transistor output the vt-side pair devices
 drove vg3 at about 0.5 V with their sources near 0.4 V, so at ff_hot they sat in triode and the
 servo's DC gain fell to about 4. A 100 uA step on xn then left 11 mV of its 41 mV, and the
-margins testbench read M3C 19 mV below saturation, because xn's level was off. Fix: both pairs
+margins testbench (schematic) read M3C 19 mV below saturation, because xn's level was off. Fix: both pairs
 end in diodes and a symmetrical output mirrors each side 1:1.
 
 **The balun ratio after the true mean.** The old triode-resistor sense read the mean of xp and
 xn 14 to 26 mV high, and the folded core had been centred with that error in place. With the new
-servo the ratio read 1.035 / 0.994 / 1.067 (tt / ss_cold / ff_hot, schematic). Fix: the
+servo the ratio read 1.035 / 0.994 / 1.067 (tt / ss_cold / ff_hot, extracted). Fix: the
 booster's mirror from 5:4 to 3:2, so A rises and the ratio reads 1.001 / 0.961 / 1.034. THD
 fell to 0.33 to 0.35 %.
 
