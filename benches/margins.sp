@@ -23,6 +23,7 @@ Choldn sensen 0 1u
 .save @n.xdut.xbuffer.xmfn.nsg13_lv_nmos[vds] @n.xdut.xbuffer.xmfn.nsg13_lv_nmos[vdss]
 .save @n.xdut.xbuffer.xmsp.nsg13_lv_nmos[vds] @n.xdut.xbuffer.xmsp.nsg13_lv_nmos[vdss]
 .save @n.xdut.xbuffer.xmsn.nsg13_lv_nmos[vds] @n.xdut.xbuffer.xmsn.nsg13_lv_nmos[vdss]
+.save @n.xdut.xloop.xsink.nsg13_lv_nmos[vds] @n.xdut.xloop.xsink.nsg13_lv_nmos[vdss]
 
 .control
 set num_threads=1
@@ -39,6 +40,7 @@ let followp = @n.xdut.xbuffer.xmfp.nsg13_lv_nmos[vds] - @n.xdut.xbuffer.xmfp.nsg
 let follown = @n.xdut.xbuffer.xmfn.nsg13_lv_nmos[vds] - @n.xdut.xbuffer.xmfn.nsg13_lv_nmos[vdss]
 let sinkp = @n.xdut.xbuffer.xmsp.nsg13_lv_nmos[vds] - @n.xdut.xbuffer.xmsp.nsg13_lv_nmos[vdss]
 let sinkn = @n.xdut.xbuffer.xmsn.nsg13_lv_nmos[vds] - @n.xdut.xbuffer.xmsn.nsg13_lv_nmos[vdss]
+let dcsink = @n.xdut.xloop.xsink.nsg13_lv_nmos[vds] - @n.xdut.xloop.xsink.nsg13_lv_nmos[vdss]
 let margin_m1_mv = 1000 * vecmin(m1)
 echo "margin_m1_mv = $&margin_m1_mv"
 let margin_m3_mv = 1000 * vecmin(m3)
@@ -59,5 +61,7 @@ let margin_sinkp_mv = 1000 * vecmin(sinkp)
 echo "margin_sinkp_mv = $&margin_sinkp_mv"
 let margin_sinkn_mv = 1000 * vecmin(sinkn)
 echo "margin_sinkn_mv = $&margin_sinkn_mv"
+let margin_dcsink_mv = 1000 * vecmin(dcsink)
+echo "margin_dcsink_mv = $&margin_dcsink_mv"
 .endc
 .end

@@ -45,7 +45,8 @@ BLOCKS = [
     # margins reads vds and vdsat of named devices, which only the schematic keeps
     Block("headroom", "margins", ["--schematic"],
           ["margin_m1_mv", "margin_m2_mv", "margin_m2c_mv", "margin_mp_mv", "margin_m3_mv", "margin_m3c_mv",
-           "margin_followp_mv", "margin_follown_mv", "margin_sinkp_mv", "margin_sinkn_mv"], "swept 0 to 400 uA"),
+           "margin_followp_mv", "margin_follown_mv", "margin_sinkp_mv", "margin_sinkn_mv", "margin_dcsink_mv"],
+          "swept 0 to 400 uA"),
 ]
 
 RUN_LINE = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*): (.*)$")
