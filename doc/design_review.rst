@@ -5,7 +5,8 @@ The plan of probalun was reviewed before design work began, and again by reading
 against the specification after the first circuits existed. Each row below is a fault shown
 with a concrete case. The severity says what the fault would have broken, and
 the last column names the testbench or run that now covers it. Rows C1 to C5 are cases that
-runs of the first cut showed and C6 one that runs of the folded core showed. Rows R11 to R15
+runs of the first cut showed, C6 one that runs of the folded core showed and C7 one that the
+crossings of the flat core showed. Rows R11 to R15
 come from the review of the revised core, rows R16 to R21 from the review of the folded
 balun, and rows R22 to R26 from the review of the plan for a flat midband and the modes beyond
 the specification. R23 to R26 are cases for the low-gain and power-down modes, which are not
@@ -239,6 +240,15 @@ built yet, so no testbench covers them yet.
      - Removed by the fix of R22. Four earlier remedies had each broken the balun ratio or moved
        the dip (design notes, "The flat midband").
      - Rows ``flatness`` and ``lf_droop`` at every corner and crossing
+   * - C7
+     - At x_ff_wcs_hot M1 was 35.3 mV out of saturation at the xp trough (0 uA with the sink
+       frozen), because the replica for M1's gate ran on a fixed current and lifted v_in to
+       409 mV where RD is high. The THD there read 1.35 %.
+     - Risks THD at the hot wcs crossings; no row judges the crossings
+     - The replica's current is a copy of the rsil-referred reference, so v_in no longer rises
+       with RD (design notes, "Headroom on v_in"). M1 is 11.6 mV or more inside saturation at
+       every crossing and THD 0.83 % or less.
+     - ``make crossings`` (margins, with the DC loop's sink beside M1)
    * - R22
      - Between the common-mode servo's crossover (42 kHz at tt) and XCCP's coupling corner (1.3
        to 1.6 MHz) nothing carries the balun, so xn carries no signal and abs(Z) falls to 57.4

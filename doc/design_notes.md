@@ -102,6 +102,28 @@ core (commit 676a925), whose mean sits at 1.00. The booster's replica was moved 
 (a PMOS mirror at L = 2 um from the reference, now 3:2), because its first, short replica alone
 added 2.5 % sigma through A.
 
+### Headroom on v_in
+
+M1 and the DC loop's 100 um sink share the headroom on `in`. M1 needs xp above v_in by its
+vdsat at the xp trough, where its current is I1 plus 200 uA, and the sink needs v_in above its
+own vdsat and degeneration drop at the same moment. The margins testbench sweeps 0 to 400 uA
+with the sink frozen, and at the wcs crossings RD is about 34 % high, so xp swings a third
+further.
+
+**M1 left saturation at x_ff_wcs_hot.** `make crossings` at commit dbc1498 read M1 35.3 mV out
+of saturation at 0 uA, where xp is lowest, with v_in at 409 mV against 364 mV at tt. Cause: the
+replica for M1's gate ran on a fixed 15 uA from `bias_tree`, whose lift on vt1 grew with the rsil
+sheet, and M1 at its lower current sat below the replica's density. Both raised v_in where RD is
+high. Fix: the replica's current is now a copy of the rsil-referred reference (XMRX5 into XMB1,
+mirrored 17:24), so it follows I1 and the lift holds against the sheet. `make crossings` at
+commit 370e718 (schematic margins) reads M1 11.6 mV or more inside saturation at every crossing,
+and the sink, which the margins testbench now prints as `margin_dcsink_mv`, 5.4 mV or more, at
+x_ss_wcs_hot, where it was 26.7 mV. The THD at the crossings falls from 0.15 to 1.35 % to 0.25 to
+0.83 % (extracted core), and at the three CI corners it rises from 0.327 to 0.352 % to 0.347 to
+0.365 % (`signoff sim signoff/probalun.toml thd`, extracted core), because v_in there rises 5 to
+16 mV. M3C at x_ff_wcs_hot (-44.9 mV at 400 uA, where xn is lowest) and the outp follower's sink
+at x_ss_wcs_hot (-7.5 mV) were not addressed by this change and stay listed.
+
 ### The flat midband
 
 The balun has two paths to xn. MP carries it through XCCP above the coupling corner, and the
