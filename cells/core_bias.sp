@@ -18,10 +18,10 @@ XRTB vt vss vss rsil w=0.5u l=4857u
 * I1 and its 0.12 V lift on vt1 holds against the rsil sheet. With a fixed current the lift grew
 * with RD, and at ff, wcs, 85 C M1 left saturation at the xp trough; M1 and the DC loop's sink
 * share the headroom on v_in.
-XMRX5 g1b refg vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMRX5 g1b refg vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 * wide, so its Vsg leaves XMP1 saturated under g1r at 1.0 V
-XMB1 g1b g1b vdd vdd sg13_lv_pmos w=24u l=2u ng=6 as=6.96p ad=6.96p ps=48.58u pd=48.58u
-XMP1 g1r g1b vdd vdd sg13_lv_pmos w=17u l=2u ng=4 as=4.93p ad=4.93p ps=34.58u pd=34.58u
+XMB1 g1b g1b vdd vdd sg13_lv_pmos w=12u l=2u ng=3 as=3.48p ad=3.48p ps=24.58u pd=24.58u
+XMP1 g1r g1b vdd vdd sg13_lv_pmos w=17.6u l=2u ng=4 as=5.1p ad=5.1p ps=35.78u pd=35.78u
 XM1R g1r g1r vt1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.78u pd=1.78u
 XRVA vdd vt1 vss rsil w=0.5u l=2855u
 XRVB vt1 vss vss rsil w=0.5u l=713u
