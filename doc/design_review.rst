@@ -246,8 +246,8 @@ built yet, so no testbench covers them yet.
        409 mV where RD is high. The THD there read 1.35 %.
      - Risks THD at the hot wcs crossings; no row judges the crossings
      - The replica's current is a copy of the rsil-referred reference, so v_in no longer rises
-       with RD (design notes, "Headroom on v_in"). M1 is 11.6 mV or more inside saturation at
-       every crossing and THD 0.83 % or less.
+       with RD (design notes, "Headroom on v_in"). M1 is 5.9 mV or more inside saturation at
+       every crossing and THD 0.87 % or less.
      - ``make crossings`` (margins, with the DC loop's sink beside M1)
    * - R22
      - Between the common-mode servo's crossover (42 kHz at tt) and XCCP's coupling corner (1.3
