@@ -117,11 +117,11 @@ sheet, and M1 at its lower current sat below the replica's density. Both raised 
 high. Fix: the replica's current is now a copy of the rsil-referred reference (XMRX5 into XMB1,
 mirrored 17.6:12), so it follows I1 and the lift holds against the sheet. The mirror was set so
 that M1 at x_ff_wcs_hot and the sink at x_ss_wcs_hot, which the margins testbench now prints as
-`margin_dcsink_mv`, keep the same margin. `make crossings` at commit d724a22 (schematic margins)
+`margin_dcsink_mv`, keep the same margin. `make crossings` at commit d5ace11 (schematic margins)
 reads M1 5.9 mV or more inside saturation at every crossing and the sink 6.0 mV or more, at
 x_ss_wcs_hot, where it was 26.7 mV. The THD at the crossings falls from 0.15 to 1.35 % to 0.25 to
 0.87 % (extracted core), and at the three CI corners it rises from 0.327 to 0.352 % to 0.353 to
-0.363 % (`signoff sim signoff/probalun.toml thd` at d724a22, extracted core), because v_in there
+0.363 % (`signoff sim signoff/probalun.toml thd` at d5ace11, extracted core), because v_in there
 rises 4 to 22 mV. A first copy of twice the current put the idle power at 3.004 mW at tt, over
 the 3 mW aim, and was halved. M3C at x_ff_wcs_hot (-45.0 mV at 400 uA, where xn is lowest) and
 the outp follower's sink at x_ss_wcs_hot (-7.5 mV) were not addressed by this change and stay listed.
