@@ -142,7 +142,7 @@ When test_en is released, the sink leaves the fixed 400 uA and the DC loop takes
 its integrator starting from vss. The differential output first moves further from its
 normal-mode value for about a microsecond, then comes back to it from one side, without
 crossing it. The recovery was simulated with 200 uA of DC photocurrent (`make tester-exit
-EXIT_SCHEMATIC=`, the `tester_exit` testbench on the extracted core, commit 676a925). The part
+EXIT_SCHEMATIC=`, the `tester_exit` testbench on the extracted core, commit d5ace11). The part
 starts settled in normal mode, test_en is asserted through its 1 kOhm and held for a stay of
 20 us, 60 us, 1 ms or 6 ms (a whole sequence), and then released. inj_en and tclk are held low
 throughout. The injector cannot dump while tclk is low, so the state of inj_en does not matter
@@ -150,24 +150,24 @@ here.
 
 | corner | stay | at release (mV) | peak (mV) | peak after (us) | within 1 mV after (us) | within 2 mV after (us) |
 |---|---|---|---|---|---|---|
-| tt | 20 us | 332.9 | 442.8 | 1.2 | 57.5 | 54.1 |
-| tt | 60 us | 332.9 | 445.3 | 1.2 | 57.9 | 54.5 |
-| tt | 6 ms | 332.9 | 445.3 | 1.2 | 57.9 | 54.5 |
-| ss_cold | 20 us | 339.7 | 454.9 | 1.4 | 61.5 | 58.3 |
-| ss_cold | 60 us | 339.7 | 457.0 | 1.4 | 61.9 | 58.7 |
-| ss_cold | 6 ms | 339.7 | 457.0 | 1.4 | 61.9 | 58.7 |
-| ff_hot | 20 us | 325.6 | 429.4 | 1.1 | 55.2 | 51.7 |
-| ff_hot | 60 us | 325.6 | 432.3 | 1.1 | 55.6 | 52.0 |
-| ff_hot | 6 ms | 325.6 | 432.3 | 1.1 | 55.6 | 52.0 |
+| tt | 20 us | 331.6 | 441.8 | 1.2 | 57.3 | 54.0 |
+| tt | 60 us | 331.6 | 444.3 | 1.2 | 57.7 | 54.3 |
+| tt | 6 ms | 331.6 | 444.3 | 1.2 | 57.7 | 54.3 |
+| ss_cold | 20 us | 339.1 | 454.5 | 1.4 | 61.4 | 58.2 |
+| ss_cold | 60 us | 339.1 | 456.6 | 1.4 | 61.8 | 58.6 |
+| ss_cold | 6 ms | 339.1 | 456.6 | 1.4 | 61.8 | 58.6 |
+| ff_hot | 20 us | 322.6 | 427.2 | 1.1 | 54.8 | 51.2 |
+| ff_hot | 60 us | 322.6 | 430.1 | 1.1 | 55.2 | 51.6 |
+| ff_hot | 6 ms | 322.6 | 430.1 | 1.1 | 55.2 | 51.6 |
 
 The peak is the largest differential output after the release, and every time is counted from
 the release. The settling times are those after which the output stays within 1 mV, or 2 mV, of
 its normal-mode value (0.28 mV at tt, 0.20 mV at ss_cold and 0.52 mV at ff_hot). The 2 mV band is
-a tenth of the offset row's 20 mV limit. It is reached 3.4 to 3.6 us sooner, so the 1 mV band sets
+a tenth of the offset row's 20 mV limit. It is reached 3.2 to 3.6 us sooner, so the 1 mV band sets
 the wait.
 
 A 1 ms stay gives the same figures as 6 ms at every corner, and a 60 us stay nearly so, so a
-longer sequence needs no longer wait. Settling is slowest at ss_cold, 61.9 us after the 6 ms of a
+longer sequence needs no longer wait. Settling is slowest at ss_cold, 61.8 us after the 6 ms of a
 sequence, and the 100 us of step 5 covers that with about 60 % to spare. Before the flat midband
 the common-mode servo restored xn over tens of microseconds and the output dipped through its
 normal value, so the wait was 136.5 to 190.9 us at tt and ss_cold and step 5 asked for 250 us.
