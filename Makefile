@@ -58,10 +58,12 @@ build/model/probalun.osdi: model/probalun.va
 	openvaf $< -o $@
 
 # Fit the model at one corner, then run its long records there, for example:
-# make model-prbs CORNER=ss_cold
+# make model-prbs CORNER=ss_cold. A row that misses still leaves the parameters, so only a
+# bench that wrote none stops here.
 MODEL_PARAMS = build/signoff/probalun.sim.model/spec/model/$(CORNER)/model_params.json
 model-params: layout model
-	signoff sim signoff/probalun.toml model --corner $(CORNER)
+	-signoff sim signoff/probalun.toml model --corner $(CORNER)
+	@test -f $(MODEL_PARAMS) || { echo "make: the model bench wrote no $(MODEL_PARAMS)" >&2; exit 1; }
 
 model-prbs: model-params
 	$(PYTHON) measure/model.py prbs --params $(MODEL_PARAMS) --folder build/model/prbs_$(CORNER)
