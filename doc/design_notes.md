@@ -498,120 +498,198 @@ photocurrent and -320 to +585 mV at 300 uA).
 ## Model
 
 `model/probalun.va` is the behavioural model of the whole front end, with the ports `in outp
-outn vdd vss` of the top cell (`vdd` carries no current). `make model` compiles it with OpenVAF
-into `build/model/probalun.osdi`, which a deck loads with `pre_osdi` in its control block. The
-photocurrent enters `in`, where the model holds the input capacitance `cin` (the photodiode's
-200 fF stays in the testbench), the core branch `rin` in series with `lin` about the input's DC
-level `vin0`, and the DC loop's sink. The input voltage goes through the cubic curvature
-(`a2`, `a3`) and the core pole `fcore`, and `rt / rin` scales it onto `outp - outn` about the
-common mode `vcm`. The sink current is the integral of the output with unity-gain frequency
-`floop`, filtered by one pole `ffilter`. The input noise is `sw + kf / f^af` in A^2/Hz.
+outn vdd vss` of the top cell. It draws no supply current, and `vdd` is there only to match the
+top cell. `make model` compiles it with OpenVAF into `build/model/probalun.osdi`, which a deck
+loads with `pre_osdi` in its control block. The photodiode's 200 fF stays in the testbench.
 
-| parameter | meaning | taken from |
+The photocurrent enters `in`, where the model holds the input's conductance and capacitance and
+the DC loop's sink. The input voltage about its operating point `vin0` is bent by the curvature
+`a2`, `a3` and drives the conductance. That conductance is M1's `gin`, plus the booster's share
+`gboost`, which rolls off above `fboost`, less a share `gcouple`, which is missing below the
+coupling corner `fcouple`. The capacitance besides the photodiode is split in two. The current of
+`cin` bypasses the core, and the core sees the current of `ccore` together with the conductance's.
+The core turns that current into xp - xn through `rcore` with a residual curvature of its own
+(`k2`, `k3`). Two rises and a fall shape the core's low end, and a pole pair and a third pole its
+high end. The followers scale xp - xn by `afollow` through a pole and a zero and place it on
+`outp` and `outn` about the common mode `vcm`. The DC loop integrates the differential output and
+filters it through two poles before its sink draws the current from `in`.
+
+The input noise is a white and a flicker current, the common-mode servo's plateau through a
+Lorentzian, and a voltage density in series with the core's input, which the bypassing
+capacitance and the photodiode turn into a current that rises with frequency.
+
+| parameter | meaning | fitted to |
 |---|---|---|
 | `rt` | midband differential transimpedance | \|v(outp) - v(outn)\| per ampere at 10 MHz |
-| `rin`, `lin`, `cin` | input pole pair | v(in) per ampere, fitted from 10 MHz to its own -3 dB point |
-| `fcore` | core pole | -3 dB point of (v(xp) - v(xn)) / v(in) |
-| `a2`, `a3` | curvature per volt and per volt squared of the input | second and third harmonic of a 400 uA pp, 100 MHz sine |
-| `floop`, `ffilter` | DC loop | crossover and phase margin of the `dcloop` loop gain |
-| `sw`, `kf`, `af` | input-referred current noise | `.noise` input density from 100 kHz to 1 GHz |
-| `vin0`, `vcm` | operating point | the operating point of the same run |
+| `vin0`, `vcm` | operating point | v(in) and the outputs' common mode at the operating point |
+| `gin`, `gboost`, `fboost`, `gcouple`, `fcouple`, and `cin` + `ccore` | input conductance and capacitance | v(in) per ampere with the DC loop opened, zin (1 + L), from 1 kHz to 10 GHz |
+| `rcore`, `drise` above `frise`, `drise2` above `frise2`, `dfall` above `ffall`, `fcore`, `qcore`, `fcore3` | core transimpedance, its low-end rises and fall, its pole pair and third pole | v(xp) - v(xn) per ampere of the current the core sees, from 1 kHz to 4 GHz |
+| `afollow`, `ffollow`, `ffollowz` | followers' gain, pole and zero | (v(outp) - v(outn)) / (v(xp) - v(xn)) from 10 MHz to 10 GHz |
+| `floop`, `ffilter`, `ffilter2` | unity-gain frequency of the DC loop at `rt`, and its two poles | the sink's current per volt of output, L rt / (z (1 + L)), from 1 kHz to 1 MHz |
+| `a2`, `a3`, `k2`, `k3`, and the split into `cin` and `ccore` | curvature at the input (per V, per V^2) and in the core (per A, per A^2) | second and third harmonics of v(in) and of the output on a 400 uA pp, 100 MHz sine |
+| `sw`, `kf`, `af`, `sservo`, `fservo`, `sv` | white and flicker current (A^2/Hz), servo plateau and its corner, voltage density (V^2/Hz) | the input-referred density of `.noise` from 100 kHz to 1 GHz, in log power |
 
-Every parameter comes from the whole circuit at the corner being judged, at 200 uA DC, through
-the `model` command bench (`measure/model.py`, `measure/modelfit.py`). The output followers'
-own pole is left out on purpose, so the bandwidth comparison also shows that the followers stay
-out of the band. If the model needs a new block response, add it to `measure/model.py`, because
-signoff shares no results between benches.
+L is the DC loop gain, broken at the loop's sense inputs, and z and zin are the closed-loop
+transimpedance and input impedance. The sink acts on the input node, so the loop divides z and
+zin alike, and 1 + L opens it.
+
+Every parameter comes from the whole circuit at the corner being judged, at 200 uA DC, through the
+`model` command bench (`measure/model.py`, `measure/modelfit.py`). Each linear block is fitted by
+complex least squares on the relative error of its own response, and a block more than 5 % rms
+from its form stops the bench (0.15 rms in log power for the noise). The core's response depends
+on the split of the capacitance, which the distortion fit sets, so the two fits run together for
+three rounds. The core takes a pole pair rather than two real poles, because its data want a Q
+above 0.5 (0.555 to 0.595 at the three corners). The bench then runs the model at the same corner on the same ac and noise sweeps, the
+sine, two tones, the square wave of `benches/lf_droop.sp` and the PAM4 stimulus of the pam4
+testbench, and prints the comparison. A run takes 63 to 65 s per corner, almost all of it in the
+transistors' transients (sine 18 to 20 s, two tones 24 to 28 s, square wave 14 to 15 s). If the
+model needs a new block response, add it to `measure/model.py`, because signoff shares no results
+between benches.
+
+### Where the distortion comes from
+
+The bench reads the second and third harmonics of the sine at every node, each as a phasor
+against the node's own fundamental raised to the harmonic's order, so a static curvature shows at
+0 or 180 degrees. At tt the transistors give (run of the next subsection):
+
+| node | HD2 (%) | its phase (deg) | HD3 (%) | its phase (deg) |
+|---|---|---|---|---|
+| v(in) | 3.28 | -4 | 0.907 | -14 |
+| xp | 0.50 | -108 | 0.157 | -114 |
+| xn | 0.141 | -20 | 0.444 | -29 |
+| xp - xn | 0.258 | -123 | 0.244 | -49 |
+| outp - outn | 0.258 | -124 | 0.239 | -54 |
+
+v(in) itself is strongly curved and nearly in phase at every corner (HD2 3.15 to 3.28 %, HD3
+0.84 to 0.92 %). The input capacitance turns that curvature into a current in quadrature, which
+reaches xp, and only part of the capacitance counts, because xp carries half of xp - xn. The PMOS
+path leaves its own cubic at xn. The followers add almost nothing, and the output's HD2 and HD3
+lie within 0.01 points of those of xp - xn at each corner. The model therefore places the
+curvature at the input voltage (`a2`, `a3`), splits the input capacitance into the part that
+bypasses the core (`cin`) and the part the core sees (`ccore`), and gives the core's current a
+residual curvature (`k2`, `k3`). `a2` and `a3` come from the harmonics of v(in). The split and
+`k2` are the two real unknowns of the output's second harmonic, and `k3` is what the third
+harmonic holds beyond the capacitive path and `k2`.
+
+THD matches within the project's row, but its split into HD2 and HD3 does not. The model's HD2
+is 9 to 16 % high and its HD3 29 to 34 % low (at tt 0.298 and 0.170 % against 0.258 and 0.239 %
+on the transistors), because the transistors' HD3 has a part in quadrature at 300 MHz that no
+static curvature gives.
 
 ### Fitted parameters and the comparison
 
-The figures below come from the model bench of `signoff run signoff/probalun.toml` at commit
-f577cb6 (the flat midband), which simulated the drawn `rcg_core` extracted and the other blocks
-as schematics. Transistor figures are marked as such, and all others are the model's.
+The figures below come from `signoff sim signoff/probalun.toml model --corner C` on the tree of
+commit effd021, which simulated the drawn `rcg_core` extracted and the other blocks as schematics.
+The parameters are fitted to the transistors' responses. Transistor figures in the comparison
+are marked as such, and all others are the model's.
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| `rt` (Ohm) | 1472 | 1406 | 1523 |
-| `rin` (Ohm) | 177.5 | 167.4 | 183.8 |
-| `lin` (nH) | 6.91 | 7.00 | 6.55 |
-| `cin` (fF) | 386.8 | 395.2 | 377.1 |
-| `fcore` (MHz) | 1286 | 1313 | 1265 |
-| `a2` (1/V) | -0.056 | -0.126 | -0.022 |
-| `a3` (1/V^2) | 4.24 | 4.11 | 3.44 |
-| `floop` (kHz) | 28.28 | 29.77 | 26.17 |
-| `ffilter` (kHz) | 268.9 | 338.4 | 212.8 |
-| white noise (pA/rtHz) | 13.33 | 12.71 | 14.08 |
-| `af`, and the noise corner (MHz) | 1.76, 22.6 | 1.73, 22.8 | 1.77, 22.0 |
-| `vin0`, `vcm` (V) | 0.364, 0.393 | 0.317, 0.279 | 0.390, 0.514 |
+| `rt` (Ohm) | 1474.4 | 1407.2 | 1530.0 |
+| `vin0`, `vcm` (V) | 0.373, 0.392 | 0.320, 0.279 | 0.412, 0.514 |
+| `gin` (mS) | 4.419 | 4.487 | 4.366 |
+| `gboost` (mS), `fboost` (MHz) | 1.208, 1319 | 1.502, 1244 | 1.032, 1478 |
+| `gcouple` (mS), `fcouple` (kHz) | 1.738, 218.0 | 1.822, 146.2 | 1.760, 255.9 |
+| `cin`, `ccore` (fF) | 87.6, 172.7 | 80.5, 180.5 | 67.9, 191.0 |
+| `a2` (1/V), `a3` (1/V^2) | -1.887, -22.19 | -1.966, -22.90 | -1.740, -21.30 |
+| `rcore` (Ohm) | 1674.8 | 1627.6 | 1702.7 |
+| `drise` (%), `frise` (kHz) | 2.27, 222.5 | 1.98, 140.6 | 3.45, 333.3 |
+| `drise2` (%), `frise2` (MHz) | 1.18, 2.341 | -0.98, 0.600 | 2.38, 1.614 |
+| `dfall` (%), `ffall` (MHz) | 2.28, 15.75 | 1.84, 12.20 | 2.64, 18.59 |
+| `fcore` (MHz), `qcore` | 2040, 0.568 | 2066, 0.595 | 1961, 0.555 |
+| `fcore3` (GHz) | 16.96 | 17.59 | 13.76 |
+| `k2` (1/A), `k3` (1/A^2) | -12.37, 1.588e5 | -21.18, 1.305e5 | -14.18, 1.601e5 |
+| `afollow` | 0.858 | 0.863 | 0.855 |
+| `ffollow` (MHz), `ffollowz` (GHz) | 3462, 15.29 | 3401, 15.28 | 3495, 14.96 |
+| `floop` (kHz) | 29.06 | 29.86 | 27.53 |
+| `ffilter`, `ffilter2` (kHz) | 295.4, 1912 | 358.1, 3120 | 273.8, 822.3 |
+| white noise (pA/rtHz), `af` | 12.82, 1.226 | 12.25, 1.217 | 13.54, 1.248 |
+| servo plateau (pA/rtHz), `fservo` (MHz) | 179.9, 1.179 | 147.1, 1.346 | 230.8, 0.960 |
+| voltage noise (nV/rtHz) | 3.32 | 3.03 | 3.83 |
 
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| bandwidth, transistors (MHz) | 1110.9 | 1197.4 | 1051.3 |
-| bandwidth, model (MHz) | 1156.3 | 1245.2 | 1096.4 |
-| `bw_err_pct` (row model_bandwidth, at most 10) | 4.08 | 4.00 | 4.29 |
-| `rlm` (row pam4_rlm, stretch, at least 0.95) | 0.995 | 0.996 | 0.996 |
-| PAM4 eye, model (mV) | 195.8 | 187.1 | 202.4 |
-| THD at 400 uA pp, 100 MHz, transistors (%) | 0.337 | 0.351 | 0.326 |
-| THD at 400 uA pp, 100 MHz, model (%) | 0.163 | 0.236 | 0.120 |
-| input noise, 0.1 to 1000 MHz, transistors (uA rms) | 0.490 | 0.465 | 0.522 |
-| input noise, 0.1 to 1000 MHz, model (uA rms) | 0.709 | 0.651 | 0.753 |
+| figure | tt | ss_cold | ff_hot | row and its limit |
+|---|---|---|---|---|
+| bandwidth, transistors / model (MHz) | 1109.3 / 1110.2 | 1196.7 / 1199.5 | 1047.2 / 1049.3 | |
+| `bw_err_pct` (%) | 0.08 | 0.23 | 0.20 | model_bandwidth, at most 10, and model_bandwidth_fit, at most 2 |
+| followers' own -3 dB point, transistors (MHz) | 3642.9 | 3570.3 | 3690.3 | follower_bandwidth, at least 2500 |
+| midband, transistors / model (dBOhm) | 63.37 / 63.38 | 62.97 / 62.97 | 63.69 / 63.70 | |
+| `lowend_err_db`, 1 kHz to 10 MHz (dB) | 0.098 | 0.051 | 0.117 | model_low_end_fit, at most 1 |
+| THD at 400 uA pp, 100 MHz, transistors / model (%) | 0.352 / 0.344 | 0.362 / 0.356 | 0.361 / 0.340 | |
+| HD2, transistors / model (%) | 0.258 / 0.298 | 0.298 / 0.326 | 0.257 / 0.295 | |
+| HD3, transistors / model (%) | 0.239 / 0.170 | 0.203 / 0.143 | 0.254 / 0.167 | |
+| `thd_ratio` | 0.979 | 0.985 | 0.941 | model_thd_fit, 0.769 to 1.3 |
+| IM3 at 70 / 130 MHz, transistors (dBc) | -58.2 / -57.4 | -59.9 / -59.3 | -57.9 / -56.6 | |
+| IM3 at 70 / 130 MHz, model (dBc) | -59.1 / -58.3 | -60.8 / -59.9 | -59.1 / -58.2 | |
+| `im3_err_db` (dB) | 0.91 | 0.90 | 1.58 | model_im3_fit, at most 3 |
+| input noise, 0.1 to 1000 MHz, transistors / model (uA rms) | 0.4898 / 0.4890 | 0.4654 / 0.4645 | 0.5207 / 0.5201 | |
+| `irn_err_pct` (%) | -0.16 | -0.19 | -0.11 | model_noise_fit, -10 to +10 |
+| square-wave droop, transistors / model (%) | 2.85 / 1.00 | 1.00 / 0.92 | 4.73 / 2.69 | |
+| `droop_diff_pct` (points) | -1.85 | -0.08 | -2.04 | model_droop_fit, -2 to +2 |
+| PAM4 smallest eye, 300 PRBS7 symbols, model (mV) | 191.8 | 184.0 | 197.3 | |
+| `rlm`, model | 0.9944 | 0.9949 | 0.9946 | pam4_rlm (stretch), at least 0.95 |
 
-The bandwidth row is met at the three corners. The model was not refitted for the flat midband:
-its parameters come from the same bench as before, and only its noise fit now starts at 5 MHz,
-because the common-mode servo's noise plateau below its crossover is no white plus power-law
-shape. The flicker term fitted above 5 MHz and extended below it overstates the integrated noise
-by 40 to 45 %, and the model understates THD by 1.5 to 2.7 times. Its curvature sits at the input
-node only, while the folded core's residual HD2 and HD3 arise partly in xp's and xn's own paths
-at 100 MHz. Read THD and noise from the transistor testbenches, and use the model's long records
-for timing, levels and the loop. No row judges the model's THD or noise, and the model carries
-no low end beyond the DC loop's high-pass.
+Every row is met at the three corners except model_droop_fit at ff_hot, where the model's droop
+lies 2.04 points below the transistors'. That row is listed in `signoff/pending` as unmet. The
+block fits stay within 1.7 % rms of the input response, 0.3 % of the core's, 0.03 % of the
+followers' and 1.5 % of the DC loop's, and the noise within 0.03 rms in log power. At ss_cold the
+second rise comes out at -0.98 %, held at its 600 kHz bound. The fit keeps the two rises on
+either side of 600 kHz, so that they cannot cancel.
+
+The linear part of the droop is right. On a 40 uA pp square wave at ff_hot the model gives 2.52
+and 2.65 % (high and low run) against 2.50 and 2.79 % on the transistors. The extra droop at
+400 uA pp is a large-signal effect in the low run, which grows roughly with the square of the
+amplitude (transistors' low run 2.79, 3.38 and 4.65 % at 40, 200 and 400 uA pp). In the saved
+nodes xn drifts while v(in) and the PMOS's gate relax. These amplitude figures come from scratch
+runs of the bench's square wave at ff_hot on the extracted core, whose commit was not recorded.
+The attempts to model the rest are listed under the failures below.
 
 ### Long records on the model
 
-`make model-prbs CORNER=C` fits the model at the corner with the same bench and then runs a whole
-period of PRBS15 (32767 symbols, 0 to 400 uA, 1 Gbaud) on it. `make model-linearity CORNER=C`
-sweeps a 100 MHz sine and the PAM4 stimulus of the pam4 testbench from 50 to 400 uA pp on
-200 uA DC. Each takes one to two minutes. The runs below are at commit eae1dca (the folded balun,
-extracted core), on the model.
+`make model-prbs CORNER=C` fits the model at the corner through the model bench and then runs a
+whole period of PRBS15 on it (32767 symbols, 0 to 400 uA, 1 Gbaud, 100 ps edges), driven from an
+XSPICE file source. It takes 1 min 46 s to 1 min 48 s, of which the PRBS15 transient is 24 to
+26 s. The runs below were made by `make model-prbs CORNER=C` on the tree of commit effd021, on
+the model as fitted in the comparison above. The eyes use the 32763 symbols whose samples lie in
+the record.
 
-| PRBS15, 32767 symbols | tt | ss_cold | ff_hot |
+| PRBS15, model | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| smallest eye (mV) | 189.7 | 181.4 | 196.9 |
-| eyes low, mid, high (mV) | 190.9, 189.7, 190.3 | 183.4, 181.7, 181.4 | 197.0, 196.9, 198.3 |
-| RLM | 0.997 | 0.996 | 0.998 |
+| smallest eye (mV) | 183.6 | 176.3 | 188.7 |
+| eyes low, mid, high (mV) | 185.6, 183.6, 184.7 | 178.1, 176.3, 176.4 | 191.1, 188.7, 189.5 |
+| RLM | 0.9944 | 0.9950 | 0.9948 |
 
-| peak-to-peak (uA) | THD at tt (%) | RLM at tt | THD at ss_cold (%) | RLM at ss_cold | THD at ff_hot (%) | RLM at ff_hot |
-|---|---|---|---|---|---|---|
-| 50 | 0.006 | 1.000 | 0.026 | 0.999 | 0.015 | 1.000 |
-| 100 | 0.014 | 1.000 | 0.051 | 0.999 | 0.031 | 0.999 |
-| 200 | 0.034 | 0.999 | 0.104 | 0.998 | 0.063 | 0.999 |
-| 300 | 0.063 | 0.998 | 0.159 | 0.997 | 0.099 | 0.998 |
-| 400 | 0.104 | 0.997 | 0.216 | 0.996 | 0.139 | 0.997 |
+The model now carries the low end (the input's coupling corner and the core's rises and fall),
+so the long pattern shows baseline wander. Its smallest eye is 8.2, 7.7 and 8.5 mV below the
+model's own eye on the 300 PRBS7 symbols of the pam4 testbench in the same runs. On the old
+model, which had no low end beyond the DC loop's high-pass, the long pattern closed the smallest
+eye by 4.1 to 4.3 mV against the same short pattern (commit eae1dca).
 
-The long pattern closes the smallest eye by 4.1 to 4.3 mV at each corner against the model's own
-300 PRBS7 symbols (193.9, 185.5 and 201.2 mV in the comparison above), where it closed it by 15 mV
-before the fold. The model's THD is 1.8 to 3.6 times below the transistors' at 400 uA pp (see the
-comparison above), so its linearity sweep shows the trend with swing, not the level. These
-records are from the core before the flat midband. The model carries no low end beyond the DC
-loop's high-pass, so its PRBS15 eye shows neither the old dip nor what remains of it (see "The flat
-midband").
+`make model-linearity CORNER=C` sweeps a 100 MHz sine and the PAM4 stimulus of the pam4 testbench
+from 50 to 400 uA pp on 200 uA DC. It was not rerun on the present model. Its last sweep ran at
+commit eae1dca on the old model, whose THD lay well below the transistors', so no sweep is given
+here.
 
-### Planted fault
+### Planted faults
 
-`tests/faults/follower_sink_reference.patch` draws the follower sinks' reference diode in
-`out_buffer` with four fingers instead of one, so the followers run at about 50 uA. The figures
-below come from the faults check of `signoff run signoff/probalun.toml` at commit f577cb6, which
-reran the model row on a patched copy of the project (the flat midband, core extracted).
+| fault | change | row that misses |
+|---|---|---|
+| `follower_sink_reference` | `tests/faults/follower_sink_reference.patch` draws the follower sinks' reference diode in `out_buffer` with four fingers instead of one, so the followers run at about 50 uA | follower_bandwidth |
+| `model_core_pole_scale` | `tests/faults/model_core_pole_scale.patch` drops the 2 pi from the time constant of the model's core pole pair, so the pair sits near 300 MHz, and `make model` rebuilds the model | model_bandwidth |
 
-| | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| `bw_err_pct` without the patch | 4.08 | 4.00 | 4.29 |
-| `bw_err_pct` with the patch | 26.4 | 27.5 | 25.0 |
-| transistors' bandwidth with the patch (MHz) | 871.5 | 927.2 | 838.7 |
+With the follower fault the followers' own -3 dB point falls from 3570 to 3690 MHz to 1406, 1416
+and 1429 MHz at tt, ss_cold and ff_hot, below the 2500 MHz of follower_bandwidth. The
+transistors' bandwidth falls to 870, 927 and 836 MHz, and the model, which fits the followers'
+pole, follows it within 2.3, 1.4 and 2.4 %. These errors keep model_bandwidth (at most 10 %) met,
+but at tt and ff_hot they lie above the 2 % of the project's row model_bandwidth_fit, which
+misses there as well. With the core pole fault the
+model's bandwidth at tt is 241 MHz against 1109 MHz on the transistors, an error of 78.3 %. These
+figures are those recorded in the two patches' headers, from the model bench on the patched tree
+at 200 uA DC with the core extracted. No log of those runs is kept with the final runs, and the
+core pole fault was recorded at tt only.
 
-The model's own poles hardly move, because they come from the input and the core, while the
-followers' pole falls, so only the model row catches the fault. The transistors' bandwidth with
-the patch still meets the bandwidth row.
+The old model had no followers' pole, so the follower fault was caught by model_bandwidth
+instead (26.4, 27.5 and 25.0 % at commit f577cb6, faults check of `signoff run
+signoff/probalun.toml`).
 
 ### Failures on the way
 
@@ -619,21 +697,32 @@ the patch still meets the bandwidth row.
 v(in) in magnitude and phase up to 2, 3 or 5 GHz, the pole came out at 1.05, 1.01 or 0.95 GHz
 against a -3 dB point of 1.22 GHz, because the higher poles add phase. The model's bandwidth then
 fell 8, 15 or 24 % below the transistors' (a scratch ac run of the whole circuit at tt, 200 uA,
-extracted core). Fix: `fcore` is the core response's own
--3 dB point, and only the input pair is fitted in magnitude and phase, from 10 MHz to its own
--3 dB point (0.96 % at tt).
+extracted core). The fix then was to take `fcore` as the core response's own -3 dB point. The
+present model fits a pole pair and a third pole to the core's complex response up to 4 GHz
+instead (next entry).
+
+**The single-pole model overstated the bandwidth by 4 %.** With `fcore` at the core's own -3 dB
+point, the model's bandwidth lay 4.08, 4.00 and 4.29 % above the transistors' at tt, ss_cold and
+ff_hot (1156.3 against 1110.9 MHz at tt, model bench of `signoff run signoff/probalun.toml` at
+commit f577cb6, extracted core). The model had no pole for the followers, which the present fit
+puts at 3.4 to 3.5 GHz, and no second pole for the core. Fix: the followers are a block of their
+own with a pole and a zero, the core has a pole pair and a third pole, and the error is now 0.08
+to 0.23 %.
 
 **A frozen-sink DC sweep cannot give the curvature.** M2 and M3 take the input through XCC3, and
 M1's gate follows the booster through XCC1, with corners at 0.3 to 1 MHz. A slow sweep of the
 photocurrent therefore never drives them as a signal does. Fix: the curvature comes from the
-harmonics of a 100 MHz sine, each turned back by its share of the fundamental's lag.
+harmonics of a 100 MHz sine, read at each node as phasors against the drive.
 
-**A negative cubic gave the loop a second operating point.** A stronger trial of the planted
-fault (the reference diode ten times too wide, followers at 20 uA) gave `a3` = -118 /V^2, and the
-cubic turned back at about 0.05 V of input. The operating point settled on another root of the
-cubic, and the model's midband gain came out 5.5 dB high. Fix: beyond the
-points where its slope halves, the curvature continues as a straight line. Positive `a3`, as at
-the three corners, never reaches such a point.
+**A negative cubic gave the loop a second operating point.** On the old model a stronger trial
+of the follower fault (the reference diode ten times too wide, followers at 20 uA) gave `a3` =
+-118 /V^2, and the cubic turned back at about 0.05 V of input. The operating point settled on
+another root of the cubic, and the model's midband gain came out 5.5 dB high. Fix: beyond the
+points where its slope halves, the curvature continues as a straight line, at the input and in
+the core alike. The present `a3` is negative at the three corners (-21.3 to -22.9 /V^2). With the
+fitted `a2` its straight continuation starts at about -119 mV and +61 to +65 mV about `vin0`
+(worked out from the fitted parameters), while v(in) stays within -36 and +41 mV of its
+operating point on the bench's sine (transistors, same runs).
 
 **A long PWL source was slow.** 32767 symbols as a 49154-point PWL took 640 s in ngspice, which
 searches the segment from the first point at every step. Fix: an XSPICE file source drives the
@@ -643,6 +732,33 @@ current, 31 s for the same record and the same eyes within 0.05 mV.
 the deck's own name, the deck then included itself, and ngspice stopped with a segmentation
 fault. The script reported the failed run and printed no figure. Fix: the stimulus files are
 named `stimulus_A.sp`.
+
+**The droop's large-signal part is not modelled.** Scratch runs of the model bench on the
+extracted core (commit not recorded) tried four remedies for the droop at ff_hot:
+
+- An exponential relaxation of the core's rise shelf, in the manner of a pseudo-resistor,
+  lowered the droop instead (ff_hot from 2.71 to 2.06 % with a knee voltage of 0.3 V, 2.19 % at
+  -0.3 V). It was dropped.
+- A limit at the DC loop's input pair, at 30 to 70 mV, added only 0.08 to 0.16 points. It was
+  not adopted.
+- The static curvature cannot carry it. `k2` and `k3` from the sine predict level shifts of
+  about -2.5 and +1.2 mV at the square's two levels, against -18 and -3.7 mV on the transistors
+  just after the edges, and they change the droop by under 0.01 point.
+- A second low-frequency rise in the core fit raised the linear droop (tt from -2.04 to -1.85
+  points, ss_cold from -0.27 to -0.08) but left ff_hot at -2.04. It was kept. Moving the DC
+  loop's fit band changed nothing.
+
+model_droop_fit stays listed in `signoff/pending` as unmet at ff_hot.
+
+**ngspice's OSDI noise analysis drops ddt terms to the implicit ground.** The servo's Lorentzian
+came out flat in `.noise` while its state node was written as a branch to the implicit ground
+(`I(servo) <+ ...`), because the noise analysis leaves out the ddt terms of such a branch. Fix:
+every internal node is referenced to `vss` by name (`I(servo, vss) <+ ...`).
+
+**The model's transient stopped with "timestep too small".** It stopped at fast edges while a
+ddt of v(in) fed the core's current, and in its first steps while the state nodes had unit
+capacitance. Fix: `ccore`'s current reaches `vss` through a 20 Ohm resistor (`rseen`, a corner
+of 40 GHz at 200 fF), where the core reads it, and every state node carries 1 pF (`cstate`).
 
 **The test-mode window sees an unsettled step.** The testmode testbench averages from 300 to
 700 ns after the clock starts, while the balun's half of a step fades through the 0.3 to 1 MHz

@@ -33,9 +33,9 @@ ngspice prints 9 significant digits by default, and near a breakpoint late in a 
 | `averaging.py` | `python3 measure/averaging.py ripple FILE --freq 25e6 [--skip 300e-9] [--vector vdiff]` | Transient at one tester-clock frequency |
 | `pam4.py` | `python3 measure/pam4.py prbs7 N [--out SYMFILE]` | None |
 | `pam4.py` | `python3 measure/pam4.py pwl --symbols SYMFILE --baud 1e9 --start T0 --lead 2e-6 --low 0 --high 400e-6 --rise 100e-12 [--name ISIG] [--nodes "0 in"] [--out FILE]` | Symbol file |
-| `model.py` | `python3 measure/model.py bench [--iph 200e-6]` | The signoff environment of a command bench (`SIGNOFF_DIR`, `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_CORNER`) and `build/model/probalun.osdi` |
-| `model.py` | `python3 measure/model.py prbs --params JSON [--count 32767] [--folder DIR]` | The `model_params.json` of a `model` bench run |
-| `model.py` | `python3 measure/model.py linearity --params JSON [--amplitudes 50e-6,...] [--folder DIR]` | The same |
+| `model.py` | `python3 measure/model.py bench [--iph 200e-6]` | The signoff environment of a command bench (`SIGNOFF_DIR`, `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_CORNER`), `build/model/probalun.osdi`, and the stimuli of `benches/lf_droop.sp` and `benches/pam4_stimulus.sp` |
+| `model.py` | `python3 measure/model.py prbs --params JSON [--count 32767] [--baud 1e9] [--start 20e-9] [--low 0] [--high 400e-6] [--rise 100e-12] [--folder build/model/prbs]` | The `model_params.json` of a `model` bench run and `build/model/probalun.osdi` |
+| `model.py` | `python3 measure/model.py linearity --params JSON [--amplitudes 50e-6,100e-6,200e-6,300e-6,400e-6] [--folder build/model/linearity]` | The same, and the symbols of `benches/pam4_stimulus.sp` |
 | `recovery.py` | `python3 measure/recovery.py FILE... --bands 1e-3,2e-3 [--vector vdiff] [--pin vtest]` | Transients that leave test mode, with the test_en pin's voltage beside the output |
 | `null_probe.py` | `python3 measure/null_probe.py fit FOLDER --width 60` | The `run.log` and `null_SCALE.txt` records of the null_probe testbench |
 | `null_probe.py` | `python3 measure/null_probe.py run --corner C` | None; it writes a scratch configuration and runs the null_probe testbench on the schematic |
@@ -63,12 +63,27 @@ A script exits with 0 only when it has computed every figure. On any failure it 
 | `line.py` | `step_mv` | mV | Mean at the highest frequency minus the mean at the lowest |
 | `line.py` | `mean_F_mv` | mV | Mean output at F MHz (`mean_25_mv`, a decimal point written as `p`) |
 | `model.py bench` | `bw_err_pct` | % | \|model - transistors\| / transistors of the -3 dB bandwidth at the same corner |
-| `model.py bench` | `rlm` | | RLM of the model's PAM4 record, on the stimulus of the pam4 testbench |
 | `model.py bench` | `bw_transistor_mhz`, `bw_model_mhz` | MHz | The two bandwidths, so the sign of the error shows |
-| `model.py bench` | `thd_transistor_pct`, `thd_model_pct`, `irn_transistor_ua`, `irn_model_ua` | %, uA rms | The 100 MHz sine's THD and the noise over 100 kHz to 1 GHz, on both |
-| `model.py bench` | `rt_transistor_db`, `rt_model_db`, `eye_model_mv` | dBOhm, mV | Midband transimpedance on both, and the model's smallest PAM4 eye |
-| `model.py bench` | `rin_ohm`, `lin_nh`, `cin_ff`, `fcore_mhz`, `a2_per_v`, `a3_per_v2`, `floop_khz`, `ffilter_khz`, `noise_white_pa`, `noise_corner_mhz`, `noise_slope` | | The fitted parameters |
-| `model.py prbs` | `rlm`, `eye_mv`, `eye_low_mv`, `eye_mid_mv`, `eye_high_mv`, `symbols` | , mV | As `eye.py`, on a PRBS15 record of the model (a whole period, 32767 symbols, by default) |
+| `model.py bench` | `follower_bw_mhz` | MHz | -3 dB point of the transistors' (outp - outn) / (xp - xn), the followers' own response, scanned upward from 10 MHz |
+| `model.py bench` | `rt_transistor_db`, `rt_model_db` | dBOhm | Transimpedance at 10 MHz on both |
+| `model.py bench` | `lowend_err_db` | dB | Largest \|model - transistors\| of \|Z\| in dB from 1 kHz to 10 MHz, point by point on the shared sweep |
+| `model.py bench` | `rlm`, `eye_model_mv` | , mV | RLM and smallest eye of the model's PAM4 record, on the stimulus of the pam4 testbench |
+| `model.py bench` | `thd_transistor_pct`, `thd_model_pct` | % | THD of the 400 uA pp, 100 MHz sine on 200 uA DC, on both |
+| `model.py bench` | `thd_ratio` | | `thd_model_pct` over `thd_transistor_pct` |
+| `model.py bench` | `im3_lower_transistor_dbc`, `im3_upper_transistor_dbc`, `im3_lower_model_dbc`, `im3_upper_model_dbc` | dBc | Products at 2 f1 - f2 (70 MHz) and 2 f2 - f1 (130 MHz) of two 200 uA pp tones at 90 and 110 MHz, against the mean of the two tones |
+| `model.py bench` | `im3_err_db` | dB | The larger of the two products' \|model - transistors\| |
+| `model.py bench` | `irn_transistor_ua`, `irn_model_ua` | uA rms | Output noise from 100 kHz to 1 GHz divided by `rt`, on both |
+| `model.py bench` | `irn_err_pct` | % | (model - transistors) / transistors of that noise, signed |
+| `model.py bench` | `droop_transistor_pct`, `droop_model_pct` | % | `droop_pct` of `droop.py` on the square wave of `benches/lf_droop.sp`, on both |
+| `model.py bench` | `droop_diff_pct` | % | Model less transistors, in points of the step |
+| `model.py bench` | `gin_ms`, `gboost_ms`, `fboost_mhz`, `gcouple_ms`, `fcouple_khz`, `cin_ff`, `ccore_ff` | mS, MHz, kHz, fF | Fitted input conductances, their corners and the two parts of the input capacitance |
+| `model.py bench` | `rcore_ohm`, `drise_pct`, `frise_khz`, `drise2_pct`, `frise2_mhz`, `dfall_pct`, `ffall_mhz`, `fcore_mhz`, `qcore`, `fcore3_mhz` | Ohm, %, kHz, MHz | Fitted core: transimpedance, the rises and the fall with their corners, the pole pair and its Q, the third pole |
+| `model.py bench` | `afollow`, `ffollow_mhz`, `ffollowz_mhz` | , MHz | Fitted followers: gain, pole and zero |
+| `model.py bench` | `a2_per_v`, `a3_per_v2`, `k2_per_a`, `k3_per_a2` | 1/V, 1/V^2, 1/A, 1/A^2 | Fitted curvature at the input and in the core |
+| `model.py bench` | `floop_khz`, `ffilter_khz`, `ffilter2_khz` | kHz | Fitted DC loop: unity-gain frequency and two poles |
+| `model.py bench` | `noise_white_pa`, `noise_slope`, `noise_servo_pa`, `noise_servo_mhz`, `noise_voltage_nv` | pA/rtHz, , MHz, nV/rtHz | Fitted noise: white density, flicker slope `af`, the servo's plateau and its corner, and the voltage density |
+| `model.py prbs` | `rlm`, `eye_mv`, `eye_low_mv`, `eye_mid_mv`, `eye_high_mv` | , mV | As `eye.py`, on a PRBS15 record of the model (a whole period, 32767 symbols, by default) |
+| `model.py prbs` | `symbols` | | Symbols whose samples lie in the record, which the eyes use |
 | `model.py linearity` | `thd_A_pct`, `hd2_A_pct`, `hd3_A_pct` | % | Distortion of the model at A uA peak-to-peak, 100 MHz |
 | `model.py linearity` | `rlm_A` | | RLM of the model's PAM4 record at A uA peak-to-peak, on the symbols of the pam4 testbench |
 | `droop.py` | `droop_high_pct`, `droop_low_pct` | % | Sag of the last whole high run and the last whole low run from `--early` to `--late` after their edges, over the step, positive toward the other level |
@@ -96,19 +111,17 @@ Vector and group names in figure names are lower case, with any run of other cha
 
 ## The model bench
 
-`model.py bench` simulates the whole circuit at the corner that signoff gives it, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, with `benches/fixture.sp`: an ac and `.noise` run at 200 uA DC, the DC loop gain of `benches/dcloop.sp`, and a 400 uA peak-to-peak, 100 MHz sine. `modelfit.py` turns these into the parameters of `model/probalun.va`, each from its own block response:
+`model.py bench` simulates the whole circuit at the corner that signoff gives it, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, with `benches/fixture.sp` and 200 uA DC:
 
-| parameter | taken from |
-|---|---|
-| `rt` | \|v(outp) - v(outn)\| per ampere at 10 MHz |
-| `rin`, `lin`, `cin` | v(in) per ampere, fitted as rin + s lin across cin plus the photodiode, from 10 MHz to its own -3 dB point |
-| `fcore` | -3 dB point of (v(xp) - v(xn)) / v(in) |
-| `a2`, `a3` | the sine's second and third harmonics, each turned back by its share of the fundamental's lag, referred to v(in) through `rin` |
-| `floop`, `ffilter` | the DC loop's crossover and phase margin, as an integrator and one pole |
-| `sw`, `kf`, `af` | the input-referred density from `.noise`, fitted as sw + kf / f^af over 100 kHz to 1 GHz |
-| `vin0`, `vcm` | the operating point of `in` and of the outputs' common mode |
+- an operating point and an ac sweep from 1 kHz to 10 GHz of the transimpedance, of v(in) and of (v(xp) - v(xn)) / v(in), and a `.noise` run,
+- the DC loop gain of `probalun_open`, broken at the loop's sense inputs,
+- a 400 uA pp, 100 MHz sine, with v(in), xp and xn saved,
+- two tones of 200 uA pp at 90 and 110 MHz,
+- the square wave and the run length of `benches/lf_droop.sp`.
 
-The output follower's own pole is left out of the model on purpose, so the bandwidth comparison also checks that the followers stay out of the band. The script then runs the model in ngspice (`pre_osdi build/model/probalun.osdi`) for its ac response, the same sine and the PAM4 stimulus of the pam4 testbench, and writes the parameters to `$SIGNOFF_DIR/model_params.json` for `make model-prbs` and `make model-linearity`. Any failed simulation or fit exits with 1 and prints no figure.
+`modelfit.py` fits the input, the core, the followers and the DC loop of `model/probalun.va` each to its own response by complex least squares, the noise to the input-referred density in log power, and the curvature to the sine's harmonics at v(in) and at the output. The parameters and the response each is fitted to are listed in Design notes, section "Model". The script then runs the model in ngspice (`pre_osdi build/model/probalun.osdi`) on the same sweeps and stimuli and on the PAM4 stimulus of the pam4 testbench, and writes the parameters to `$SIGNOFF_DIR/model_params.json` for `make model-prbs` and `make model-linearity`. Its progress lines give the time of each ngspice run, each block's fit and misfit, and the HD2 and HD3 of every node of the sine with their phases. A run takes about a minute per corner, nearly all of it in the transistors' transients.
+
+The script exits with 1 and prints no figure when a block lies more than 5 % rms from its fitted form (0.15 rms in log power for the noise), when more than 30 mV stand between the outputs at the operating point or at the start of a square wave, or when any simulation fails.
 
 `droop.py` places the rising edges of the photocurrent at `--first-rise` plus whole periods and the falling edges half a period later. It reads the last high run and the last low run that end inside the record, so the DC loop's start-up has passed, and interpolates each level linearly between samples. A record without a whole high and low run after the first edge, or a step smaller than 1 mV, is an error.
 
