@@ -76,7 +76,7 @@ they hold it within 10 mV of its target.
 
 ## Results
 
-The figures below come from one `signoff run signoff/probalun.toml` at commit f577cb6, at tt
+The figures below come from one `signoff run signoff/probalun.toml` at commit 81a59e6, at tt
 (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, wcs passives) and ff_hot (ff, 1.26 V, 85 C, bcs
 passives). Every testbench simulated the drawn `rcg_core` extracted with its wiring capacitance,
 and the other blocks as schematics with estimated wire loads (signoff's table calls such a mixed
@@ -86,56 +86,69 @@ fixed-seed mismatch samples at tt.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| transimpedance (dBOhm) | >= 60 | 63.33 | 62.92 | 63.61 | met, extracted |
-| bandwidth (MHz) | >= 600 | 1108 | 1193 | 1047 | met, extracted |
+| transimpedance (dBOhm) | >= 60 | 63.34 | 62.93 | 63.66 | met, extracted |
+| bandwidth (MHz) | >= 600 | 1107 | 1192 | 1044 | met, extracted |
 | peaking (dB) | <= 1.5 | 0 | 0 | 0 | met, extracted |
-| THD, 400 uA pp at 100 MHz (%) | <= 2 | 0.338 | 0.352 | 0.327 | met, extracted |
-| input noise, 0.1 to 1000 MHz (uA rms) | <= 1.2 | 0.495 | 0.470 | 0.527 | met, extracted |
-| offset, 30 seeds (mV) | -20 to 20 | -4.22 to 4.54 | | | met, extracted |
-| DC loop phase margin (deg) | >= 60 | 84.1 | 85.0 | 83.0 | met, extracted |
+| THD, 400 uA pp at 100 MHz (%) | <= 2 | 0.353 | 0.363 | 0.362 | met, extracted |
+| input noise, 0.1 to 1000 MHz (uA rms) | <= 1.2 | 0.495 | 0.470 | 0.526 | met, extracted |
+| offset, 30 seeds (mV) | -20 to 20 | -3.19 to 3.89 | | | met, extracted |
+| DC loop phase margin (deg) | >= 60 | 84.0 | 85.0 | 83.0 | met, extracted |
 | RCG loop phase margin (deg) | >= 45 | 180 | 180 | 180 | met, extracted |
-| test-mode line error (%) | <= 2 | 0.042 | 0.027 | 0.039 | met, extracted |
-| idle power (mW) | <= 6 | 2.98 | | | met, extracted |
+| test-mode line error (%) | <= 2 | 0.044 | 0.029 | 0.042 | met, extracted |
+| idle power (mW) | <= 6 | 2.99 | | | met, extracted |
 | start-up, distance from the operating point (mV) | <= 20 | < 1e-6 | < 1e-6 | < 1e-6 | met, extracted |
-| PAM4 eye, smallest of three (mV) | >= 60 | 189.1 | 179.8 | 196.2 | met, extracted |
+| PAM4 eye, smallest of three (mV) | >= 60 | 189.3 | 179.9 | 196.8 | met, extracted |
 | injector leakage at 85 C (nA), stretch | <= 5 | 0.37 | 0.04 | 1.71 | met, extracted |
 | core area (um2), stretch | | 9905 | | | drawn |
-| model bandwidth error (%) | <= 10 | 4.08 | 4.00 | 4.29 | met, model against extracted |
-| PAM4 level-mismatch ratio on the model, stretch | >= 0.95 | 0.995 | 0.996 | 0.996 | met, model |
+| model bandwidth error (%) | <= 10 | 0.08 | 0.23 | 0.20 | met, model against extracted |
+| PAM4 level-mismatch ratio on the model, stretch | >= 0.95 | 0.994 | 0.995 | 0.995 | met, model |
 
 The project's own rows hold at the same run:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| flatness, \|Z\| from 0.1 to 100 MHz against 10 MHz (dB) | within 1 | 0.53 | 0.66 | 0.39 |
-| square-wave droop, 1 MHz, 400 uA pp (%) | <= 10 | 2.75 | 1.04 | 4.48 |
+| flatness, \|Z\| from 0.1 to 100 MHz against 10 MHz (dB) | within 1 | 0.52 | 0.66 | 0.37 |
+| square-wave droop, 1 MHz, 400 uA pp (%) | <= 10 | 2.85 | 1.00 | 4.73 |
 | I1, standing current (uA) | 355 to 475 | 423.4 | 415.7 | 432.9 |
-| I1 over 30 seeds (uA) | 355 to 475 | 388.9 to 455.0 | | |
+| I1 over 30 seeds (uA) | 355 to 475 | 386.0 to 464.6 | | |
 | I1 at the end of start-up (uA) | 355 to 475 | 423.4 | 415.7 | 432.9 |
-| balun ratio \|v(xn)/v(xp)\| at 10 MHz | 0.9 to 1.1 | 1.001 | 0.961 | 1.034 |
-| balun ratio over 30 seeds | 0.9 to 1.1 | 0.919 to 1.089 | | |
+| balun ratio \|v(xn)/v(xp)\| at 10 MHz | 0.9 to 1.1 | 1.004 | 0.962 | 1.040 |
+| balun ratio over 30 seeds | 0.9 to 1.1 | 0.914 to 1.089 | | |
 | common-mode servo phase margin (deg) | >= 60 | 89.5 | 88.9 | 90.4 |
-| reference amplifier phase margin (deg) | >= 60 | 88.9 | 88.6 | 90.7 |
+| reference amplifier phase margin (deg) | >= 60 | 89.0 | 88.6 | 90.7 |
 | integrator output (V) | 0.1 to 1 | 0.44 to 0.82 | 0.52 to 0.89 | 0.35 to 0.74 |
-| largest dump of I1 at 100 MHz (uA) | <= 200 | 148.8 | 174.5 | 134.9 |
-| largest fall of xn at 100 MHz (mV) | <= 200 | 138.5 | 154.5 | 129.5 |
+| largest dump of I1 at 100 MHz (uA) | <= 200 | 147.4 | 173.8 | 131.7 |
+| largest fall of xn at 100 MHz (mV) | <= 200 | 137.0 | 153.8 | 126.2 |
 
-The two model rows come from the same run, where the model bench fits the model at each corner
-from the whole circuit at the same corner (extracted core); the design notes list the parameters.
-The low -3 dB corner, which the DC loop sets, is 23.4 to 27.0 kHz, and the common-mode servo
-crosses over at 1.38 / 1.57 / 1.13 MHz (tt / ss_cold / ff_hot).
+The model rows come from the same run, where the model bench fits the model at each corner from
+the whole circuit at the same corner (extracted core) and then runs it beside the transistors; the
+design notes, "Model", list the parameters. The project holds the model to its own, tighter rows:
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| model bandwidth error (%) | <= 2 | 0.08 | 0.23 | 0.20 |
+| model THD over the transistors', 400 uA pp at 100 MHz | 0.769 to 1.3 | 0.979 | 0.985 | 0.941 |
+| model IM3 against the transistors', 90 and 110 MHz tones (dB) | <= 3 | 0.91 | 0.90 | 1.58 |
+| model input noise against the transistors', 0.1 to 1000 MHz (%) | -10 to 10 | -0.16 | -0.19 | -0.11 |
+| model \|Z\| against the transistors', 1 kHz to 10 MHz (dB) | <= 1 | 0.10 | 0.05 | 0.12 |
+| model square-wave droop less the transistors' (points) | -2 to 2 | -1.85 | -0.08 | **-2.04** |
+| output followers' own -3 dB point (MHz) | >= 2500 | 3643 | 3570 | 3690 |
+
+The model's droop misses at ff_hot (2.69 % against the transistors' 4.73 %) and is listed in
+`signoff/pending`: the model carries the linear low end, but not a large-signal drift of the low
+run at 400 uA pp. The low -3 dB corner, which the DC loop sets, is 23.5 to 27.1 kHz, and the
+common-mode servo crosses over at 1.38 / 1.57 / 1.13 MHz (tt / ss_cold / ff_hot).
 
 Beyond the specification's limits, the design aims at THD of at most 1 %, power of at most 3 mW,
 noise of at most 0.6 uA and a bandwidth of at least 900 MHz, and the run above meets all four at
-the three corners. At the hot crossings with wcs passives the bandwidth falls to 810 MHz, below
-that aim, and the THD rises to 1.35 % at x_ff_wcs_hot (`make crossings`), still within the
-specification's limits. An RCG phase
+the three corners. At the hot crossings with wcs passives the bandwidth falls to 816 MHz, below
+that aim, and the THD rises to 0.87 % at x_ff_wcs_hot (`make crossings` at commit d5ace11). An RCG phase
 margin of 180 degrees means the local loop gain stays below unity at every frequency, so the loop
 has no crossover.
 
-At the five crossing corners (`signoff run signoff/crossings.toml` at commit f577cb6, extracted
-core) the transimpedance is 60.49 to 65.99 dBOhm, the bandwidth 810 to 1462 MHz, the peaking 0 dB,
-the balun ratio 0.966 to 1.033, the flatness 0.19 to 0.79 dB, the square-wave droop 1.1 to 4.3 %
+At the five crossing corners (`signoff run signoff/crossings.toml` at commit 81a59e6, extracted
+core) the transimpedance is 60.57 to 65.93 dBOhm, the bandwidth 816 to 1444 MHz, the peaking 0 dB,
+the balun ratio 0.971 to 1.046, the flatness 0.24 to 0.77 dB, the square-wave droop 0.87 to 4.55 %
 and the servo's margin 88.2 to 91.0 degrees. `doc/crossings.md` holds every block's shortest
 testbench at the crossings, THD among them (`make crossings`). `signoff run
 signoff/rcg_core.toml` passes DRC with no error, LVS, and its RCG row (180 degrees at the three
