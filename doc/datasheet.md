@@ -55,7 +55,7 @@ mode).
 
 ## Performance
 
-The figures come from `signoff run signoff/probalun.toml` at commit f577cb6, at tt (1.2 V,
+The figures come from `signoff run signoff/probalun.toml` at commit 81a59e6, at tt (1.2 V,
 27 C), ss_cold (ss, 1.14 V, -20 C, wcs passives) and ff_hot (ff, 1.26 V, 85 C, bcs passives). In
 that run every testbench simulated the drawn `rcg_core` extracted with its wiring capacitance, and
 the other blocks as schematics with estimated wire loads, so every row that rests on the core is
@@ -67,25 +67,25 @@ signoff/probalun.toml ac --corner ss_cold`.
 
 | row | limit | worst figure | tag | testbench | status |
 |---|---|---|---|---|---|
-| transimpedance, midband | >= 60 dBOhm | 62.92 dBOhm (ss_cold) | extracted | `ac` | met |
-| -3 dB bandwidth | >= 600 MHz | 1047 MHz (ff_hot) | extracted | `ac` | met |
+| transimpedance, midband | >= 60 dBOhm | 62.93 dBOhm (ss_cold) | extracted | `ac` | met |
+| -3 dB bandwidth | >= 600 MHz | 1044 MHz (ff_hot) | extracted | `ac` | met |
 | peaking | <= 1.5 dB | 0 dB (every corner) | extracted | `ac` | met |
-| THD, 400 uA pp at 100 MHz on 200 uA DC | <= 2 % | 0.352 % (ss_cold) | extracted | `thd` | met |
-| input noise, 0.1 to 1000 MHz, 300 uA DC | <= 1.2 uA rms | 0.527 uA rms (ff_hot) | extracted | `noise` | met |
-| output offset, \|mean\| + 3 sigma, 30 seeds | -20 to 20 mV | -4.22 to 4.54 mV (tt) | extracted | `offset` | met |
+| THD, 400 uA pp at 100 MHz on 200 uA DC | <= 2 % | 0.363 % (ss_cold) | extracted | `thd` | met |
+| input noise, 0.1 to 1000 MHz, 300 uA DC | <= 1.2 uA rms | 0.526 uA rms (ff_hot) | extracted | `noise` | met |
+| output offset, \|mean\| + 3 sigma, 30 seeds | -20 to 20 mV | -3.19 to 3.89 mV (tt) | extracted | `offset` | met |
 | DC loop phase margin | >= 60 deg | 83.0 deg (ff_hot) | extracted | `dcloop` | met |
 | RCG loop phase margin | >= 45 deg | 180 deg, no crossover (every corner) | extracted | `rcgloop` | met |
-| test-mode line error | <= 2 % | 0.042 % (tt) | extracted | `testmode` | met |
-| idle power | <= 6 mW | 2.98 mW (tt) | extracted | `power` | met |
+| test-mode line error | <= 2 % | 0.044 % (tt) | extracted | `testmode` | met |
+| idle power | <= 6 mW | 2.99 mW (tt) | extracted | `power` | met |
 | start-up, distance from the operating point | <= 20 mV | 3e-7 mV (tt) | extracted | `startup` | met |
-| PAM4 eye at 1 Gbaud, smallest of three, at tt | >= 60 mV | 189.1 mV (tt) | extracted | `pam4` | met |
-| PAM4 eye at 1 Gbaud, smallest of three | >= 60 mV | 179.8 mV (ss_cold) | extracted | `pam4` | met |
-| model bandwidth error against the transistors | <= 10 % | 4.29 % (ff_hot) | model against extracted | `model` | met |
-| PAM4 level-mismatch ratio on the model (stretch) | >= 0.95 | 0.995 (tt) | model | `model` | met |
+| PAM4 eye at 1 Gbaud, smallest of three, at tt | >= 60 mV | 189.3 mV (tt) | extracted | `pam4` | met |
+| PAM4 eye at 1 Gbaud, smallest of three | >= 60 mV | 179.9 mV (ss_cold) | extracted | `pam4` | met |
+| model bandwidth error against the transistors | <= 10 % | 0.23 % (ss_cold) | model against extracted | `model` | met |
+| PAM4 level-mismatch ratio on the model (stretch) | >= 0.95 | 0.994 (tt) | model | `model` | met |
 | injector leakage at 85 C (stretch) | <= 5 nA | 1.71 nA (ff_hot) | extracted | `leak` | met |
 | core area (stretch) | none | 9905 um2 | drawn layout | `signoff/rcg_core.toml` | reported |
 
-THD is 0.33 to 0.35 % at the three corners. At the skewed sf and fs corners it read 0.35 to 0.36 %
+THD is 0.35 to 0.36 % at the three corners. At the skewed sf and fs corners it read 0.35 to 0.36 %
 on the schematic before the flat midband, which was not rerun there. Before the balun device was folded into a PMOS, the NMOS balun added its own
 curvature to M1's and THD was 4.3 to 4.6 %. The Design notes, section "rcg_core, folded balun",
 give the null of the second harmonic at five corners and THD at every corner and crossing.
@@ -95,37 +95,64 @@ The circuit also holds its own checks of the bias and the loops, from the same r
 | check | limit | worst figure | tag |
 |---|---|---|---|
 | flatness, \|Z\| from 0.1 to 100 MHz against its 10 MHz value | within 1 dB | 0.66 dB (ss_cold) | extracted |
-| droop of a 1 MHz square wave, 400 uA pp on 200 uA DC, 15 to 490 ns into each run | <= 10 % of the step | 4.48 % (ff_hot) | extracted |
+| droop of a 1 MHz square wave, 400 uA pp on 200 uA DC, 15 to 490 ns into each run | <= 10 % of the step | 4.73 % (ff_hot) | extracted |
 | M1's standing current | 355 to 475 uA | 415.6 to 432.9 uA | extracted |
-| M1's standing current over 30 seeds at tt | 355 to 475 uA | 388.9 to 455.0 uA | extracted |
+| M1's standing current over 30 seeds at tt | 355 to 475 uA | 386.0 to 464.6 uA | extracted |
 | M1's current at the end of start-up | 355 to 475 uA | 415.6 to 432.9 uA | extracted |
-| balun ratio \|v(xn)/v(xp)\| at 10 MHz | 0.9 to 1.1 | 0.961 to 1.034 | extracted |
-| balun ratio over 30 seeds at tt | 0.9 to 1.1 | 0.919 to 1.089 | extracted |
+| balun ratio \|v(xn)/v(xp)\| at 10 MHz | 0.9 to 1.1 | 0.962 to 1.040 | extracted |
+| balun ratio over 30 seeds at tt | 0.9 to 1.1 | 0.914 to 1.089 | extracted |
 | common-mode servo phase margin | >= 60 deg | 88.9 deg (ss_cold) | extracted |
 | reference amplifier phase margin | >= 60 deg | 88.6 deg (ss_cold) | extracted |
 | integrator output with the loop settled | 0.1 to 1 V | 0.35 to 0.89 V | extracted |
-| largest dump of M1's current at 100 MHz in test mode | <= 200 uA | 174.5 uA (ss_cold) | extracted |
-| largest fall of xn at 100 MHz in test mode | <= 200 mV | 154.5 mV (ss_cold) | extracted |
+| largest dump of M1's current at 100 MHz in test mode | <= 200 uA | 173.8 uA (ss_cold) | extracted |
+| largest fall of xn at 100 MHz in test mode | <= 200 mV | 153.8 mV (ss_cold) | extracted |
 
 ### Crossing corners
 
 At the five crossing corners the rsil load resistors sit at their extremes against the
-transistors. `signoff run signoff/crossings.toml` (commit f577cb6) judges the transimpedance, the
+transistors. `signoff run signoff/crossings.toml` (commit 81a59e6) judges the transimpedance, the
 bandwidth, the peaking, the balun ratio, the flatness, the square-wave droop and the servo's
-margin there, and `make crossings` (commit dbc1498, the same circuits) runs each block's shortest
-testbench, both on the extracted core. There the transimpedance is 60.48 to 65.99 dBOhm, the
-bandwidth 810 to 1462 MHz, the peaking 0 dB, the balun ratio 0.966 to 1.033, the flatness 0.19 to
-0.79 dB, the droop 1.1 to 4.3 %, THD 0.15 to 1.35 %, and the DC loop and servo margins at least
+margin there, and `make crossings` (commit d5ace11, the same circuits) runs each block's shortest
+testbench, both on the extracted core. There the transimpedance is 60.57 to 65.93 dBOhm, the
+bandwidth 816 to 1444 MHz, the peaking 0 dB, the balun ratio 0.971 to 1.046, the flatness 0.24 to
+0.77 dB, the droop 0.87 to 4.55 %, THD 0.25 to 0.87 %, and the DC loop and servo margins at least
 83.1 and 88.2 degrees. M1's current follows 1/RD and leaves its 355 to 475 uA window at four of
-the five crossings (302.1 to 598.2 uA). At the 400 uA extreme of the headroom sweep (schematic),
-M1 falls 35.3 mV and M3C 45.4 mV below the edge of saturation at x_ff_wcs_hot, and the outp
-follower's sink 8.4 mV at x_ss_wcs_hot. The page "Crossing corners" lists every figure.
+the five crossings (302.1 to 598.2 uA). Over the headroom sweep (schematic), M1 and the DC loop's
+sink stay at least 5.9 and 6.0 mV inside saturation, while M3C falls 45.0 mV below the edge at
+x_ff_wcs_hot and the outp follower's sink 7.5 mV at x_ss_wcs_hot. The page "Crossing corners" lists every figure.
+
+### Behavioural model
+
+`model/probalun.va` is a Verilog-A model of the whole front end for system simulation, fitted at
+each corner from the whole circuit by the model bench. It carries the input's conductance and
+capacitance, the core's poles and low-end shelves, the followers' pole, the DC loop, the
+curvature at the input and in the core, and the input noise with the common-mode servo's plateau.
+The table compares it with the transistors in the same run as the Performance table (commit
+81a59e6, model against the extracted core). Each comparison is a row of the project's own.
+
+| comparison | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| bandwidth error | <= 2 % | 0.08 % | 0.23 % | 0.20 % |
+| THD, model over transistors, 400 uA pp at 100 MHz | 0.769 to 1.3 | 0.979 | 0.985 | 0.941 |
+| IM3 at 70 and 130 MHz, tones at 90 and 110 MHz, 200 uA pp each | within 3 dB | 0.91 dB | 0.90 dB | 1.58 dB |
+| input noise, 0.1 to 1000 MHz | within 10 % | -0.16 % | -0.19 % | -0.11 % |
+| \|Z\| from 1 kHz to 10 MHz | within 1 dB | 0.10 dB | 0.05 dB | 0.12 dB |
+| square-wave droop, model less transistors | within 2 points | -1.85 | -0.08 | -2.04, missed |
+
+The model droops less than the transistors on the 400 uA pp square wave, by 2.04 points at
+ff_hot (2.69 against 4.73 %), because the transistors' low run drifts with the square of the
+amplitude and the model is linear at the low end. Read baseline wander at full swing from the
+transistors. On a whole PRBS15 period (32767 symbols, 0 to 400 uA, 1 Gbaud, `make model-prbs
+CORNER=C` on the tree of commit effd021), the model's smallest eye is 183.6 mV at tt, 176.3 mV at
+ss_cold and 188.7 mV at ff_hot, with RLM 0.994 to 0.995. The long pattern closes the eye by 7.7 to
+8.5 mV against the model's own 300-symbol PRBS7 eye, which is the baseline wander of the long
+runs in the pattern.
 
 ## Curves
 
 Each curve below was drawn by `make plots` (`measure/plots.py`) from its own `signoff sim
-signoff/probalun.toml BENCH --corner C --samples 0` runs at commit dbc1498, whose circuits,
-testbenches and layout are those of the Performance run (commit f577cb6). The drawn `rcg_core` is extracted and
+signoff/probalun.toml BENCH --corner C --samples 0` runs at commit 56f5016, whose circuits,
+testbenches and layout are those of the Performance run (commit 81a59e6). The drawn `rcg_core` is extracted and
 the other blocks are schematics, and every picture's caption names its command. The figures
 printed on the curves match the table above at the same corner.
 
@@ -134,7 +161,7 @@ printed on the curves match the table above at the same corner.
 ![Differential transimpedance at tt, ss_cold and ff_hot](transimpedance.png)
 
 The response stays within 0.66 dB of its 10 MHz value from 100 kHz to 100 MHz at all three
-corners and falls 3 dB at 1047 to 1203 MHz. The DC loop sets the lower corner at 23 to 27 kHz.
+corners and falls 3 dB at 1044 to 1202 MHz. The DC loop sets the lower corner at 23.5 to 27.1 kHz.
 The balun has two paths to xn, the PMOS balun device through its coupling capacitor above 65 to
 190 kHz and the common-mode servo below 1.1 to 1.6 MHz, and the two overlap, so the midband has
 no dip. The largest deviation is a rise of at most 0.66 dB near 200 kHz, the DC loop's own
@@ -146,7 +173,7 @@ and ff_hot.
 
 ![1 MHz square wave at tt, ss_cold and ff_hot](lf_droop.png)
 
-A 1 MHz square wave of 400 uA pp on 200 uA DC holds each 500 ns run within 4.5 % of its step from
+A 1 MHz square wave of 400 uA pp on 200 uA DC holds each 500 ns run within 4.8 % of its step from
 15 to 490 ns after the edge at all three corners (a positive figure is a sag toward the other
 level). A first-order high-pass at the DC loop's 25 kHz corner would by itself droop by about
 3.7 % over that span (half the span over the time constant, computed from the corner rather
@@ -158,8 +185,8 @@ low and high runs.
 
 ![Harmonic levels of xp, xn and the differential output at tt](thd_spectrum.png)
 
-The second and third harmonics lie 46 to 66 dB below the fundamental on xp, xn and the
-differential output, and xp and xn each carry more than their difference. THD is 0.34 % at tt. Data: `thd` at tt, the last 10 periods of a 100 MHz, 400 uA pp sine on 200 uA DC.
+The second and third harmonics lie 46 to 57 dB below the fundamental on xp, xn and the
+differential output, and xp and xn each carry more than their difference. THD is 0.35 % at tt. Data: `thd` at tt, the last 10 periods of a 100 MHz, 400 uA pp sine on 200 uA DC.
 
 ### Noise
 
@@ -178,7 +205,7 @@ Data: `noise` at tt, 300 uA DC.
 
 A 300-symbol PRBS7 at 1 Gbaud, 0 to 400 uA with 100 ps edges, is folded about the sampling instant
 that the eye row picks, over the 296 symbols whose samples lie in the record. The smallest of the
-three openings is 189.1 mV at tt. The same run prints a level-mismatch ratio of 0.994 on the
+three openings is 189.3 mV at tt. The same run prints a level-mismatch ratio of 0.993 on the
 transistors, which no row judges (the stretch row judges the model's). Data: `pam4` at tt.
 
 ### Test mode
@@ -188,10 +215,10 @@ transistors, which no row judges (the stretch row judges the model's). Data: `pa
 With `test_en` and `inj_en` high, the injector dumps a packet of charge into `in` on every
 tester-clock cycle, so the mean input current and the mean output rise in proportion to the clock
 rate. The DC loop is parked and the sink takes a fixed 400 uA reference, so the mean output with
-the clock off is not zero (49.9 mV at tt, 39.4 mV at ff_hot and 62.6 mV at ss_cold). The means at
-0, 25, 50 and 100 MHz lie within 0.042 % of the 0-to-100 MHz step from their least-squares line at
-every corner, and the step is 34.8 to 45.9 mV. A dump pulls M1's current down by at most 174.5 uA
-and xn by at most 154.5 mV (ss_cold), inside the range of a 400 uA pp signal. Data: `testmode` at
+the clock off is not zero (48.4 mV at tt, 35.8 mV at ff_hot and 61.9 mV at ss_cold). The means at
+0, 25, 50 and 100 MHz lie within 0.044 % of the 0-to-100 MHz step from their least-squares line at
+every corner, and the step is 33.6 to 45.6 mV. A dump pulls M1's current down by at most 173.8 uA
+and xn by at most 153.8 mV (ss_cold), inside the range of a 400 uA pp signal. Data: `testmode` at
 tt, ss_cold and ff_hot, each record 700 ns long and averaged over whole clock periods after its
 first 300 ns. These window means are not settled: a tester waits 30 us after each change of
 clock. The tester procedure's settled readings were measured on the core before the PMOS balun
