@@ -108,8 +108,9 @@ crossings:
 PLOTS_ARGS ?=
 plots: layout
 	$(PYTHON) measure/plots.py $(PLOTS_ARGS)
-# Run the test-mode jobs of the tester procedure, about two hours on eight cores, and write
-# doc/tester_figures.md; TESTER_JOBS picks some jobs, and the report reads every job's log
+# Run the test-mode jobs of the tester procedure, about 25 minutes on eight cores, and write
+# doc/tester_figures.md; TESTER_JOBS picks some jobs, the report reads every job's log, and
+# `measure/tester_figures.py plan` prints the schedule
 TESTER_JOBS ?=
 TESTER_CORES ?= 8
 tester-figures: layout

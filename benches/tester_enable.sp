@@ -16,7 +16,7 @@ option method=gear
 * start with the DC loop settled, then assert test_en at 1 us through the pin's 1 kOhm
 let vfull = @vdd[dc]
 alter @vtest[pwl] = [ 0 0 1u 0 1.001u $&vfull ]
-tran 10n 400u 0 50n
+tran 10n 100u 0 50n
 let vdiff = v(outp) - v(outn)
 wrdata enable.txt vdiff
 .endc

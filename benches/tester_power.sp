@@ -20,7 +20,7 @@ let vfull = @vdd[dc]
 
 * ramp the supply with the test pins already asserted
 alter @vdd[pwl] = [ 0 0 10u $&vfull ]
-tran 10n 600u 0 100n
+tran 10n 150u 0 100n
 let vdiff = v(outp) - v(outn)
 let last = length(time) - 1
 let end_mv = 1000 * abs(vdiff[last] - op1.vdiff_op)

@@ -22,7 +22,7 @@ echo "outn_mv = $&outn_mv"
 
 * The step stands in for the mean current of the injector. It starts at 0 like the tester
 * clock of the testmode testbench, so the same 300 to 700 ns window can be read from it.
-tran 1n 100u 0 2n
+tran 1n 70u 0 2n
 let vdiff = v(outp) - v(outn)
 wrdata step.txt vdiff
 .endc
