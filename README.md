@@ -233,7 +233,7 @@ make tester-exit     # the recovery of the DC loop after test mode, three corner
 
 `doc/tester_procedure.md` is the production tester's procedure for test mode: pin states, waits
 and averaging, expected readings with their tolerances, the line fit and what failing parts
-read. `make tester-figures` runs its jobs (about three hours on eight cores, `TESTER_JOBS=...`
+read. `make tester-figures` runs its jobs (about 25 minutes on eight cores, `TESTER_JOBS=...`
 for some) with the Python of `build/venv` on `PATH`, from scratch configurations that
 `measure/tester_figures.py` writes under `build/tester/`.
 

@@ -220,9 +220,10 @@ the clock off is not zero (48.4 mV at tt, 35.8 mV at ff_hot and 61.9 mV at ss_co
 every corner, and the step is 33.6 to 45.6 mV. A dump pulls M1's current down by at most 173.8 uA
 and xn by at most 153.8 mV (ss_cold), inside the range of a 400 uA pp signal. Data: `testmode` at
 tt, ss_cold and ff_hot, each record 700 ns long and averaged over whole clock periods after its
-first 300 ns. These window means are not settled: a tester waits 30 us after each change of
-clock. The tester procedure's settled readings were measured on the core before the PMOS balun
-and the flat midband and have not been remeasured on this one.
+first 300 ns. These window means are not settled, and a tester waits 30 us after each change of
+clock. The settled steps that the tester procedure expects (`make tester-figures`, extracted core,
+the test-mode figures page, section "Settled readings") are 1.1 to 1.4 % below the window steps,
+because the coupled gates overshoot in the window and recover within about 12 us.
 
 ## What the balun cancels for a photodiode
 

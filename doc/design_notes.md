@@ -791,3 +791,14 @@ rates to a job under signoff's `minutes = 120`; the 25 and 50 MHz records finish
 ones at all three corners did not, because a 30 us record at a 50 ps step limit with 3000 clock
 edges takes about 86 minutes of one core on the extracted core. Fix: the scratch
 configuration gives `tester_long` 240 minutes, and each rate is its own job.
+
+**The tester figures took three hours.** Nine 30 us long records (86 minutes each at 100 MHz on
+the extracted core), a 30 us record on the schematic and 20 mismatch samples of two testbenches
+(81.7 minutes on six cores) kept `make tester-figures` near three hours on eight cores, so it was
+not rerun after the fold and the fast servo. With the fast servo the slow part of a step in test
+mode is the coupled gates' recovery, which is back within 0.02 mV by 12 to 16 us, while the DC
+loop is parked. Fix: 12 us long records, one a corner at 100 MHz and 25 and 50 MHz at tt only,
+where the pulsed shares of the three rates agree within 0.0016; 12 mismatch samples of a 3 us
+record at 100 MHz in six single-core jobs (signoff's `--seed`); shorter settling records. The
+job set takes 190 minutes of one core, and `make tester-figures` at commit 00c9e83 took 25.2
+minutes on eight (the test-mode figures page, job table). The mismatch samples no longer carry a line error of their own.

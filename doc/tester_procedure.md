@@ -6,27 +6,29 @@ carries the sink current less whatever current enters `in`. When inj_en is asser
 each tester-clock cycle charges the injector's capacitor C_inj (a 17 x 17 um cap_cmim of about
 0.44 pF) to vref_t and then dumps it into `in` through a current-limited switch. The injector's
 mean current is C_inj (vref_t - v_in) f, about 28 uA at 100 MHz at tt. The mean differential
-output therefore rises by the test-mode transimpedance times that current (once settled, 48.5 mV
-for 28.1 uA at tt, about 1.7 kOhm), and it lies on a straight line against the clock rate.
+output therefore rises by the test-mode transimpedance times that current, and it lies on a
+straight line against the clock rate. Once settled, the step is 38.70 mV for 27.74 uA at tt,
+about 1.4 kOhm (section "Expected readings" of the test-mode figures page, extracted).
 
 You check four things: that the mean output at clock off, 25, 50 and 100 MHz lies on a line
 within the specification's 2 % of the 0-to-100 MHz step, that each step from clock off lies in
 its window, that the clock-off output and the single-ended levels lie in theirs, and that the
 vref_t and supply currents are those of a working part.
 
-Every figure below names the run that made it. The corner runs simulate the drawn rcg_core
-extracted with its wiring capacitance and every other block as its schematic ("extracted"
-below). The mismatch samples, the failing parts and the recovery from test mode ran on the
-schematic. All runs and their commands are listed under Runs at the end. `make tester-figures`
-repeats all but the recovery and writes their figures into `doc/tester_figures.md`, which this
-procedure quotes.
+Every figure below names the run that made it and the netlist it ran on. Apart from those under
+Leaving test mode, the figures come from the test-mode figures page (`doc/tester_figures.md`),
+which `make tester-figures` writes, and each names its section there. The extracted runs
+simulate the drawn rcg_core with its wiring capacitance and every other block as its schematic
+("extracted" below). The mismatch samples and the failing parts ran on the schematic, beside a
+healthy schematic run (`schematic_tt`). The recovery from test mode ran on the extracted core.
+All runs and their commands are listed under Runs at the end.
 
-Note that the times under Timing, the readings under Expected readings, Line fit and Failing
-parts, and every figure of `doc/tester_figures.md`, were measured at commit 1e79f68, on the core before its balun device was
-folded into a PMOS. The folded core settles differently in the 300 to 700 ns window (the testmode
-testbench's 0-to-100 MHz window step is 21.9 mV at tt, against 39.1 mV before), so those windows
-do not apply to this core until `make tester-figures` is rerun. Only the wait after test mode
-(Leaving test mode) was measured on this core.
+All of these figures were simulated on the present core. The test-mode figures ran at commit
+00c9e83 and the recovery from test mode at commit d5ace11, and no file in cells/ or layout/
+changes between the two. The testmode testbench reads the
+0-to-100 MHz step in its own window, 300 to 700 ns after the clock starts, as 39.16 mV at tt
+(`testmode_tt`, extracted, section "Testbench means"). That is a little more than the settled
+step that you read (see Timing).
 
 ## Pin states
 
@@ -67,74 +69,101 @@ V0 plus the step at f. The whole sequence takes about 6 ms after the supply has 
 
 ## Timing
 
-The mean output does not settle in one time constant, so each wait was taken from a settling
-run at every corner (`tester_step`, `tester_power` and `tester_enable`, extracted), as the time
-after which the differential output stays within 0.04 mV of its final value. That band is one
-twentieth of the 2 % criterion on the smallest settled step.
+The mean output does not settle in one time constant, so each wait was taken from a settling run
+at every corner (the `settle_C` jobs, which run `tester_step`, `tester_power` and
+`tester_enable`, extracted, section "Settling"), as the time after which the differential output
+stays within 0.04 mV of the last value of its record. That band is 0.12 % of the smallest
+settled step (33.21 mV at ff_hot, section "Expected readings", extracted), about a seventeenth
+of the 2 % criterion. The records are 150 us long for the supply ramp, 100 us for the entry into
+test mode and 70 us for the DC step, well past every settling time.
 
 | event | tt | ss_cold | ff_hot | wait used |
 |---|---|---|---|---|
-| supply ramp (10 us) with the test pins asserted | 126 us | 171 us | 131 us | 200 us |
-| test_en asserted from normal mode | 22.0 us | 25.2 us | 17.9 us | 30 us |
-| input-current step of 28 uA (clock off to 100 MHz) | 24.1 us | 28.5 us | 21.7 us | 30 us |
+| supply ramp (10 us) with the test pins asserted | 21.39 us | 26.89 us | 22.34 us | 200 us |
+| test_en asserted from normal mode | 10.15 us | 14.74 us | 9.561 us | 30 us |
+| input-current step of 28 uA (clock off to 100 MHz) | 9.272 us | 12 us | 8.584 us | 30 us |
 
-Note that this section and the expected readings below describe the core before the flat
-midband, and have not been remeasured since. The common-mode servo now crosses over at 1.1 to
-1.6 MHz and the coupled gates' corners lie at 65 to 190 kHz, so the slow restoring part below
-no longer applies as written, and `make tester-figures` must be rerun before a tester uses
-these windows.
+Every wait of the sequence still covers its event at every corner, so the sequence keeps them.
+The 30 us after a clock change is 2.5 times the slowest DC step (12 us at ss_cold), the 30 us
+after test_en is twice the slowest entry (14.74 us at ss_cold), and the 200 us after the supply
+ramp is far more than its 26.89 us at ss_cold.
 
-On that core a change of clock rate settled in three parts. The fast part follows the output bandwidth and
-the dump at each clock edge and is over within about 150 ns. The balun's half of the step then
-fades, because the PMOS balun device's gate is coupled from `in` through XCCP (3.5 pF) and M2's
-through XCC2 (1 pF), each taking its DC from a replica through a triode resistance, and M1's gate
-through XCC1 (1.4 pF) and 0.11 to 0.16 MOhm. These corners lie at 0.4 to 1.6 MHz. The
-common-mode servo then restores it through the fold sink, because it holds the mean of xp and xn
-at 0.68 vdd, so xn must move by as much as xp. The
-servo's crossover is 37.2 kHz at tt, 34.1 kHz at ss_cold and 36.4 kHz at ff_hot
-(`signoff sim build/tester/tester.toml servoloop`, extracted), a time constant of 4.3 to
-4.7 us, and the 0.04 mV band is reached after five to six of them.
+A change of clock rate settles in three parts. The fast part follows the output bandwidth and
+the dump at each clock edge. The common-mode servo holds the mean of xp and xn at 0.68 vdd
+through the fold sink, so xn must move by as much as xp. It crosses over at 1.379 MHz at tt,
+1.573 MHz at ss_cold and 1.126 MHz at ff_hot with 89 to 90 degrees of phase margin (`servo`,
+`servoloop.crossover_hz`, extracted, section "Settling"), a time constant of 101 to 141 ns, so
+it follows the step closely. What settles last is the recovery of the coupled gates. The gates
+of the PMOS balun device, M2 and M1 are coupled from the input through XCCP, XCC2 and XCC1 and
+take their DC from replicas through large resistances, so their corners lie far below the
+servo's crossover.
 
-The testmode testbench averages from 300 to 700 ns after the clock starts, in the middle of this
-dip, so its means are not what a tester reads after 30 us. The expected readings below are
-settled ones, from long records: the tester clock runs for 30 us from clock off at each rate and
-corner (`tester_long`, extracted), and the reading is the mean over 26 to 30 us. Between the mean
-over 16 to 20 us and that over 26 to 30 us the output still moves by 0.02 to 1.02 mV, most at
-ss_cold and 100 MHz. On a DC step's record, which runs to 100 us, the part still to come after the
-26 to 30 us window is 0.09 to 0.11 times that last move, which would put the long records within
-0.01 to 0.11 mV of their settled values. The ss_cold record at 100 MHz, though, moves by 1.5 % of
-its step between the two windows where the DC step at ss_cold moves by 0.9 %, so its tail is
-slower than the DC step's and its remainder may be larger than 0.11 mV; the 30 us wait is the
-DC step's, and a pulsed record longer than 30 us at ss_cold was not run. If 1 mV were still to
-come at 100 MHz, and at the lower rates in proportion to their last moves (0.13 and 0.34 mV), the
-line error at ss_cold would rise from 0.096 % to 0.21 %, well inside the 2 % criterion (a
-calculation on the long records' means, not a run).
+The DC step's mean over each window, less the last value of its record, shows that recovery
+(`settle_C`, `tester_step`, extracted, section "Settling"):
 
-The testbench's window sees 0.853 of a settled DC input-current step at tt, 0.807 at ss_cold and
-0.889 at ff_hot (`tester_step`, extracted), but only 0.806 to 0.807 at tt, 0.709 to 0.721 at
-ss_cold and 0.866 to 0.868 at ff_hot of the settled step of the pulsed injector (the long
-records). The dump pulses add a slow part to the step that a DC current of the same mean does
-not, so dividing the testbench's steps by the DC share, as the first version of this procedure
-did, left the settled steps 2.4 to 12.2 % short. The line error of the settled means is 0.267 %
-at tt, 0.096 % at ss_cold and 0.187 % at ff_hot, against 0.258, 0.274 and 0.173 % on the
-testbench's window means.
+| window (us) | tt (mV) | ss_cold (mV) | ff_hot (mV) |
+|---|---|---|---|
+| 0.3 to 0.7 | +0.3276 | +0.3166 | +0.3387 |
+| 2 to 4 | -0.1955 | -0.0422 | -0.2952 |
+| 4 to 8 | -0.1389 | -0.1232 | -0.1402 |
+| 8 to 12 | -0.0320 | -0.0709 | -0.0221 |
+| 12 to 16 | -0.0031 | -0.0214 | -0.0013 |
+| 30 to 60 | -0.0000 | +0.0000 | +0.0000 |
+
+In the testbench's 300 to 700 ns window the step stands 0.33 mV above its settled value, a share
+of 1.008 at every corner (`tester_step.window_share`). It then dips below it, by about 0.2 mV at
+2 to 4 us at tt and 0.3 mV at ff_hot. At ss_cold the dip is shallower and later (0.12 mV at 4 to
+8 us). By 12 to 16 us the step is back within 0.003 mV of its settled value at tt and within
+0.02 mV at ss_cold, and over 30 to 60 us, where the tester reads, less than 0.0001 mV is left.
+
+The testmode testbench averages from 300 to 700 ns after the clock starts, before the gates have
+recovered, so its means are not what a tester reads after 30 us. The expected readings below are
+settled ones. A long record runs the tester clock for 12 us from clock off (`tester_long`,
+extracted, section "Settled readings") at 100 MHz at every corner (`long_C`) and at 25 and 50
+MHz at tt (`long_tt_25`, `long_tt_50`). It averages the output over 300 to 700 ns (early), 8 to
+10 us (mid) and 10 to 12 us (late). Between the mid and the late window the output still moves
+by +0.007 to +0.046 mV, most at ss_cold and 100 MHz. The long records run at a 50 ps step limit
+against the testbench's 10 ps, and their early windows lie within 0.008 mV of the testbench's
+100 MHz means.
+
+The pulsed share is the early step as a part of the late one. At 100 MHz it is 1.0117 at tt,
+1.0136 at ss_cold and 1.0114 at ff_hot, and at tt it is 1.0101 at 25 MHz and 1.0107 at 50 MHz,
+so the shares at tt lie within 0.0016 of each other. The testbench's window sees
+slightly more than the settled step of the pulsed injector, as it does of a DC current. A
+corner's settled mean at each rate is its testbench window step divided by its 100 MHz pulsed
+share, added to the clock-off level. A common factor on every step leaves the line as it is, so
+the settled line errors equal those of the window means, 0.044 % at tt, 0.029 % at ss_cold and
+0.042 % at ff_hot. The line therefore rests on the share holding at every rate. The tt records
+at 25 and 50 MHz test that, and with each rate taken from its own record the tt line error is
+0.075 %.
+
+A DC step of the same size as a corner's 100 MHz step would still move by +0.0168 mV at tt,
++0.0612 mV at ss_cold and +0.0087 mV at ff_hot between the late window and the tester's 30 to
+60 us reading. The expected readings leave this out, because the pulsed step's tail need not
+have the DC step's shape, and the test-mode figures hold no pulsed record longer than 12 us. At
+ss_cold the DC step's remainder is more than the 0.04 mV band, but it is 0.14 % of the 45.01 mV
+step.
 
 Each reading is averaged for 30 us, for two reasons. The output carries one dump pulse per
 clock period, and an average over a window that is not a whole number of periods errs by at
 most the ripple's integral over one period divided by the window. From the testbench's records
-that keeps the error under 0.04 mV after 9.0 to 11.6 us at any rate. A 30 us window is also a
-whole number of periods at 25, 50 and 100 MHz. The second reason is noise.
+(`testmode_C`, extracted, section "Testbench means") that keeps the error under 0.04 mV after
+9.38 us at tt, 10.7 us at ss_cold and 8.27 us at ff_hot, at the worst rate. A 30 us window is
+also a whole number of periods at 25, 50 and 100 MHz. The second reason is noise.
 
-With the DC loop parked nothing holds down the low-frequency noise of the sink and its mirrors,
-and the differential output carries about 3.5 uV/rtHz at 1 kHz and 0.6 uV/rtHz at 100 kHz with
-the clock off (`tester_noise`, `.noise` at tt). ngspice has no periodic noise analysis, so this
-is an estimate from `.noise` with the clock held off. The noise is flicker noise, so a longer
-average hardly helps (one off-on pair read for 30 us gives 258 to 266 uV rms on the step at the
-three corners, and for 1 ms still 185 to 194 uV). Repeating the off-on pair does help, because
-each difference rejects the noise below its own rate: 16 cycles give 60 to 61 uV rms. The
-largest residual of the line fit carries 0.838 times the noise of one step, so with 16 cycles
-three sigma of the line error is 0.31 % of the settled step at tt and 0.40 % at ff_hot, where
-the step is smallest. One pair per rate would give 1.3 to 1.7 %, too close to the criterion.
+With the DC loop parked nothing holds down the low-frequency noise of the sink and its mirrors.
+With the clock off the differential output carries 3.42 to 4.29 uV/rtHz at 1 kHz and 0.414 to
+0.543 uV/rtHz at 100 kHz at the three corners (`settle_C`, `tester_noise`, extracted, section
+"Noise and averaging"). ngspice has no periodic noise analysis, so this is an estimate from
+`.noise` with the clock held off. The noise is flicker noise, so a longer average hardly helps.
+One off-on pair read for 30 us gives 229 to 288 uV rms on the step at the three corners, and
+read for 1 ms it still gives 182 to 228 uV. Repeating the off-on pair does help, because each
+difference rejects the noise below its own rate, and 16 cycles give 52 to 66 uV rms. With the
+clock-off reading as the reference, the largest residual of the line fit carries 0.838 times
+the noise of one step. With 16 cycles three sigma of the line error is 0.376 % of the settled
+step at tt, 0.290 % at ss_cold and 0.497 % at ff_hot, where the step is smallest. One pair per
+rate would give 1.655 %, 1.279 % and 2.184 %, which is above the 2 % criterion at ff_hot. One
+pair is therefore not enough, and the sequence keeps its 16 cycles.
 
 ## Leaving test mode
 
@@ -177,47 +206,54 @@ These runs used 200 uA only, and other photocurrents were not simulated.
 
 | reading | tt | ss_cold | ff_hot | sigma (mismatch) | window |
 |---|---|---|---|---|---|
-| differential output, clock off (mV) | 39.49 | 57.84 | 15.53 | 19.5 | -42.95 to 116.3 |
-| differential output, clock 25 MHz (mV) | 51.74 | 74.51 | 25.33 | 20 | -34.73 to 134.6 |
-| differential output, clock 50 MHz (mV) | 63.94 | 91.32 | 35.07 | 20.5 | -26.55 to 152.9 |
-| differential output, clock 100 MHz (mV) | 87.96 | 125.0 | 54.37 | 21.6 | -10.37 to 189.7 |
-| step from clock off to 25 MHz (mV) | 12.26 | 16.68 | 9.79 | 0.58 | 8.05 to 18.42 |
-| step from clock off to 50 MHz (mV) | 24.45 | 33.48 | 19.54 | 1.16 | 16.07 to 36.95 |
-| step from clock off to 100 MHz (mV) | 48.48 | 67.16 | 38.83 | 2.3 | 31.94 to 74.05 |
-| line error (% of the step) | 0.267 | 0.096 | 0.187 | 0.018 | at most 2 |
-| vref_t current, clock off (pA) | 36.6 | 8.49 | 153 | 0.344 | 7.46 to 154; read against 10 nA |
-| vref_t current, clock 25 MHz (uA) | 7.06 | 8.29 | 6.15 | 0.0999 | 5.85 to 8.59 |
-| vref_t current, clock 50 MHz (uA) | 14.10 | 16.56 | 12.29 | 0.2 | 11.69 to 17.16 |
-| vref_t current, clock 100 MHz (uA) | 28.10 | 33.00 | 24.49 | 0.4 | 23.29 to 34.20 |
-| outp, clock off (mV) | 417.7 | 310.4 | 534.2 | 4.89 | 295.8 to 548.8 |
-| outn, clock off (mV) | 378.2 | 252.6 | 518.6 | 15.7 | 205.4 to 565.8 |
-| supply current, clock off (mA) | 2.043 | 1.903 | 2.166 | 0.0393 | 1.786 to 2.283 |
-| supply current, clock 100 MHz (mA) | 2.063 | 1.928 | 2.186 | 0.0402 | 1.807 to 2.306 |
+| differential output, clock off (mV) | 48.38 | 61.88 | 35.75 | 31.6 | -58.99 to 156.6 |
+| differential output, clock 25 MHz (mV) | 58.07 | 73.14 | 44.07 | 31.7 | -50.94 to 168.1 |
+| differential output, clock 50 MHz (mV) | 67.76 | 84.4 | 52.38 | 31.8 | -42.89 to 179.7 |
+| differential output, clock 100 MHz (mV) | 87.08 | 106.9 | 68.96 | 31.9 | -26.84 to 202.7 |
+| step from clock off to 25 MHz (mV) | 9.69 | 11.26 | 8.316 | 0.142 | 7.891 to 11.69 |
+| step from clock off to 50 MHz (mV) | 19.38 | 22.52 | 16.63 | 0.284 | 15.78 to 23.37 |
+| step from clock off to 100 MHz (mV) | 38.7 | 45.01 | 33.21 | 0.566 | 31.51 to 46.71 |
+| line error (% of the step) | 0.04387 | 0.02861 | 0.04208 | not sampled | at most 2 |
+| vref_t current, clock off (pA) | 36.62 | 8.489 | 153.1 | 0.393 | 7.31 to 154.3, read against 10 nA |
+| vref_t current, clock 25 MHz (uA) | 6.954 | 8.228 | 5.931 | 0.109 | 5.603 to 8.556 |
+| vref_t current, clock 50 MHz (uA) | 13.9 | 16.45 | 11.86 | 0.218 | 11.2 to 17.1 |
+| vref_t current, clock 100 MHz (uA) | 27.74 | 32.83 | 23.66 | 0.436 | 22.36 to 34.14 |
+| outp, clock off (mV) | 417 | 310.2 | 532.4 | 10 | 280.1 to 562.5 |
+| outn, clock off (mV) | 368.6 | 248.3 | 496.6 | 24.2 | 175.6 to 569.3 |
+| supply current, clock off (mA) | 2.485 | 2.326 | 2.655 | 0.0569 | 2.155 to 2.826 |
+| supply current, clock 100 MHz (mA) | 2.502 | 2.341 | 2.673 | 0.0564 | 2.172 to 2.842 |
 
-The corner columns are settled readings of the extracted core: the clock-off value is the long
-record's operating point, and each rate's value the long record's mean over 26 to 30 us. Sigma is
-that of 20 fixed-seed mismatch samples at tt on the schematic (`mismatch`). Those samples ran the
-testmode testbench and the DC step, not long records, so each sample's steps are its window steps
-divided by its own DC share and multiplied by the tt corner's DC share over its pulsed share
-(1.058 at 25 and 50 MHz, 1.057 at 100 MHz). Each window runs from the lowest corner less 3 sigma to the highest corner plus
-3 sigma: the corner and mismatch spreads are added linearly, which is wider than a joint
-simulation of both would give.
+The corner columns are settled readings of the extracted core (section "Expected readings").
+The clock-off levels and currents are the testbench's (`testmode_C`), and each rate's output is
+the clock-off level plus the settled step described under Timing. The vref_t and supply
+currents at 100 MHz are the long record's late means (`long_C`). The vref_t currents at 25 and
+50 MHz are the testbench's, scaled by the ratio of the long record's current to the testbench's
+at 100 MHz.
 
-The clock-off output spreads more with mismatch than across the corners, 19.5 mV sigma
-(20 samples, 22.7 to 85.8 mV). With the DC loop parked it is the difference between M1's own
+Sigma is taken over 12 fixed-seed mismatch samples at tt on the schematic (`mismatch_0` to
+`mismatch_5`, two samples each). Each sample is the clock-off operating point and a 3 us record
+at 100 MHz. A sample's step is its mean over 2 to 3 us plus the +0.1460 mV that the tt corner's
+long record still moves after that window, and its steps and vref_t currents at 25 and 50 MHz
+are its own at 100 MHz times the tt corner's ratios. The samples therefore carry no line error
+of their own, and the line error was not sampled over mismatch. Each window runs from the
+lowest corner less 3 sigma to the highest corner plus 3 sigma. The corner and mismatch spreads
+are added linearly, which is wider than a joint simulation of both would give.
+
+The clock-off output spreads more with mismatch than across the corners, 31.6 mV sigma (12
+samples, -12.45 to 82.6 mV). With the DC loop parked it is the difference between M1's own
 standing current, set by the common-mode servo's 0.32 vdd across RD1, and the fixed 400 uA of
-the sink, times about 2 RD1, and both sides spread with mismatch; the estimate of 14 mV sigma in
-the first version of this procedure was low. The clock-off window therefore only rejects gross
-faults. The steps depend on C_inj, on vref_t - v_in and on RD1 and the followers' gain, so they
-are much tighter (0.58, 1.16 and 2.30 mV sigma), but the slow part of the step also moves with the
-operating point: over the samples the DC share runs from 0.797 to 0.878, and the samples with the
-largest clock-off output have the largest DC steps. The line criterion needs no window,
-because it compares a part with itself; its spread over the samples is 0.018 % sigma.
+the sink, times about 2 RD1, and both sides spread with mismatch. The clock-off window
+therefore only rejects gross faults. The steps depend on C_inj, on vref_t - v_in and on RD1 and
+the followers' gain, so they are much tighter (0.142, 0.284 and 0.566 mV sigma, and 37.92 to
+39.98 mV over the samples at 100 MHz). The testbench's window holds 1.0096 to 1.0144 of a
+sample's step (sigma 0.0013), which shows how the part of the step that settles late moves with
+mismatch. The line criterion needs no window, because it compares a part with itself.
 
-The vref_t pin current with the clock off is the leakage of the idle injector, 8.5 pA at ss_cold
-to 153 pA at ff_hot; the window printed for it is the simulated spread, and a tester that cannot
-resolve tens of pA should read it against an upper limit instead: 10 nA, 65 times the largest
-simulated value and 1/60 of a leaking dump switch's current (see failing parts). The supply
+The vref_t pin current with the clock off is the leakage of the idle injector, 8.489 pA at
+ss_cold to 153.1 pA at ff_hot (`testmode_C`, extracted). The window printed for it is the
+simulated spread. A tester that cannot resolve tens of pA should read it against an upper limit
+of 10 nA instead, which is 65 times the largest corner value and about a sixtieth of the 0.6176
+uA of a leaking dump switch (`fault_dump_leak`, schematic, see Failing parts). The supply
 current includes the 20 uA of iref.
 
 ## Line fit
@@ -226,71 +262,80 @@ Fit a least-squares line to the four means against the clock rate (clock off is 
 take the largest distance of a mean from the line as a share of the step from clock off to
 100 MHz. The specification's limit is 2 %.
 
-As an example, the settled readings at tt (the long records, extracted) are:
+As an example, the settled means at tt (section "Settled readings", extracted) lie on the line
+48.388 mV plus 0.38701 mV/MHz:
 
 | clock | reading (mV) | line (mV) | residual (mV) |
 |---|---|---|---|
-| off | 39.487 | 39.585 | -0.098 |
-| 25 MHz | 51.743 | 51.698 | 0.045 |
-| 50 MHz | 63.941 | 63.812 | 0.129 |
-| 100 MHz | 87.963 | 88.039 | -0.076 |
+| off | 48.377 | 48.388 | -0.011 |
+| 25 MHz | 58.067 | 58.063 | +0.004 |
+| 50 MHz | 67.755 | 67.738 | +0.017 |
+| 100 MHz | 87.079 | 87.089 | -0.009 |
 
-The line is 39.585 mV plus 0.48454 mV/MHz, the step is 48.476 mV, and the largest residual is
-0.129 mV at 50 MHz, so the line error is 0.266 %; `doc/tester_figures.md` prints 0.267 % from
-the unrounded means. At ss_cold and ff_hot the settled line errors are 0.096 % and 0.187 %. The
-testmode testbench's own window means (`signoff sim signoff/probalun.toml testmode --corner C`,
-extracted), which row test_linearity judges, give 0.258 %, 0.274 % and 0.173 %.
+The step is 38.70 mV and the largest residual is 0.017 mV at 50 MHz, so the line error is
+0.044 %. The test-mode figures page prints 0.04387 % from the unrounded means. At ss_cold and
+ff_hot the settled line errors are 0.029 % and 0.042 %. The testmode testbench's own window
+means (`testmode_C`, extracted, section "Testbench means"), which row test_linearity judges,
+give 0.04387 %, 0.02857 % and 0.04209 %. They match the settled ones because each corner's
+settled steps are its window steps divided by one share. The tt means taken each from its own
+long record give 0.075 %.
 
 ## Failing parts
 
-These failing parts were simulated at tt on the schematic, each a patch on a scratch copy of
-one cell (`signoff sim build/tester/fault_NAME.toml testmode --corner tt --schematic --samples
-0`). The means are the testbench's window means, not settled ones, so compare them with the
-same run without a fault: 39.49, 49.36, 59.21 and 78.60 mV, a step of 39.11 mV, 0.26 % line
-error and 37 pA of vref_t current with the clock off.
+These failing parts were simulated at tt on the schematic, each with one leaf cell broken in a
+scratch copy under `build/tester/faults/` or a pin held wrong (the `fault_NAME` jobs, section
+"Failing parts"). The means are the testbench's window means, not settled ones, so compare them
+with the healthy schematic's run (`schematic_tt`): 48.38, 58.19, 67.99 and 87.55 mV, a step of
+39.17 mV, 0.04 % line error, 36.62 pA of vref_t current with the clock off and 1.056 % of the
+charge left on C_inj at 100 MHz. The line errors here are taken from these means, because no
+sign-off row judges these configurations.
 
 | failing part | readings | caught by |
 |---|---|---|
-| dump switch leaking (1 MOhm across it) | 40.46, 49.90, 59.73, 79.09 mV, step 38.63 mV, line error 0.36 %; vref_t current 0.63 uA with the clock off | the vref_t current with the clock off |
-| dump switch stuck on (its gate at vdd) | 580.3 mV with the clock off, then 500.7, 501.2 and 502.2 mV; outn at 0 V; line error 41 %; vref_t current 224 uA with the clock off | every window and the line |
-| dump switch at a quarter of its width | 39.48, 48.95, 57.89, 62.93 mV, step 23.4 mV, line error 17.7 %; 38 % of the charge left on C_inj at 100 MHz | the step window and the line |
-| injector dead (inj_en held low) | the testbench stops with an error, because its residue measure needs a dump; the readings stay at the clock-off value | the step window |
-| outn follower's source open | outn at 0 V, so the differential output is outp: 417.7 mV with the clock off, then 422.6, 427.6 and 437.4 mV, step 19.7 mV, line error 0.10 % | the clock-off window, the outn level and the step window |
+| dump switch leaking (1 MOhm across it) | 49.28, 58.60, 68.38 and 87.88 mV, step 38.61 mV, line error 0.46 %, vref_t current 0.6176 uA with the clock off | the vref_t current with the clock off |
+| dump switch stuck on (its gate at vdd) | 353.71 mV with the clock off, then 203.73, 205.11 and 207.87 mV, step -145.85 mV, line error 41.51 %, outp 576 mV and outn 222.3 mV, vref_t current 217.4 uA with the clock off | every output and step window, the outp level, the line and the vref_t current |
+| dump switch at a quarter of its width | 48.38, 58.31, 67.66 and 72.93 mV, step 24.56 mV, line error 17.67 %, vref_t current 17.22 uA at 100 MHz, 38.03 % of the charge left on C_inj at 100 MHz | the 100 MHz step window, the line and the vref_t current at 100 MHz |
+| injector dead (inj_en held low) | every mean at the clock-off value of 48.38 mV, vref_t current 36.7 pA at 100 MHz | the step windows and the vref_t current at 100 MHz |
+| outn follower's source open | outn at 0 V, so the differential output is outp: 417.03 mV with the clock off, then 421.98, 426.92 and 436.77 mV, step 19.74 mV, line error 0.06 % | the clock-off window, the outn level and the step window |
 
-A dump switch that leaks keeps the line straight and moves each reading by less than 1 mV, so
-only the vref_t current with the clock off shows it. Read that current on every part. An open outn
-follower also keeps the line straight, since outp alone still follows the input, but it lifts the
-clock-off reading to about 418 mV, far above its window, and halves the step.
+The dead-injector run (`fault_injector_dead`) holds inj_en low in the healthy configuration.
+Its records run to their end, but ngspice voids the testbench in its own post-processing (Error:
+RHS "100 * residue_v_25 / full_v_25" invalid), because the residue measure needs a dump. The
+means in the table are read from its records.
+
+A dump switch that leaks keeps the line within the criterion and moves each reading by less
+than 1 mV, so only the vref_t current with the clock off shows it. Read that current on every
+part. An open outn follower also keeps the line straight, since outp alone still follows the
+input, but it lifts the clock-off reading to about 417 mV, far above its window, and halves the
+step.
 
 ## Runs
 
-| run | command | netlist |
-|---|---|---|
-| corner means | `signoff sim signoff/probalun.toml testmode --corner C` for C = tt, ss_cold, ff_hot | extracted |
-| settling and noise | `signoff sim build/tester/tester.toml tester_step tester_power tester_enable tester_noise --corner C --samples 0` | extracted |
-| servo crossover | `signoff sim build/tester/tester.toml servoloop --corner tt,ss_cold,ff_hot --samples 0` | extracted |
-| mismatch | `signoff sim build/tester/tester.toml testmode tester_step --corner tt --schematic --samples 20 -j 6` | schematic |
-| long records | `signoff sim build/tester/tester.toml tester_long --corner C --samples 0 --at fclk=F` for F = 25, 50 and 100 MHz | extracted |
-| long record, schematic | `signoff sim build/tester/tester.toml tester_long --corner tt --schematic` (100 MHz) | schematic |
-| failing parts | `signoff sim build/tester/fault_NAME.toml testmode --corner tt --schematic --samples 0` | schematic |
-| leaving test mode | `make tester-exit EXIT_SCHEMATIC=`, which runs `signoff sim build/tester_exit/tester_exit.toml tester_exit --corner C -j 1` for C = tt, ss_cold, ff_hot | extracted |
+| run | jobs | command | netlist |
+|---|---|---|---|
+| corner means | `testmode_C` | `signoff sim signoff/probalun.toml testmode --corner C -j 1` for C = tt, ss_cold, ff_hot | extracted |
+| schematic means | `schematic_tt` | `signoff sim signoff/probalun.toml testmode --corner tt --schematic -j 1` | schematic |
+| settling and noise | `settle_C` | `signoff sim build/tester/tester.toml tester_step tester_power tester_enable tester_noise --corner C --samples 0 -j 1` | extracted |
+| servo crossover | `servo` | `signoff sim build/tester/tester.toml servoloop --corner tt,ss_cold,ff_hot --samples 0 -j 1` | extracted |
+| long records | `long_C`, `long_tt_25`, `long_tt_50` | `signoff sim build/tester/tester.toml tester_long --corner C --at record=1.2e-05 --samples 0 -j 1` at 100 MHz, and at tt with `--at fclk=25e6` or `--at fclk=50e6` added | extracted |
+| mismatch | `mismatch_N` | `signoff sim build/tester/tester.toml tester_long --corner tt --schematic --samples 2 --seed N --at record=3e-06 -j 1` for N = 0 to 5 | schematic |
+| failing parts | `fault_NAME` | `signoff sim build/tester/fault_NAME.toml testmode --corner tt --schematic --samples 0 -j 1` | schematic |
+| dead injector | `fault_injector_dead` | `signoff sim build/tester/tester.toml testmode --corner tt --schematic --samples 0 -j 1 --at inj=0` | schematic |
+| leaving test mode | | `make tester-exit EXIT_SCHEMATIC=`, which runs `signoff sim build/tester_exit/tester_exit.toml tester_exit --corner C -j 1` for C = tt, ss_cold, ff_hot | extracted |
 
 `make tester-figures` writes the scratch configurations under `build/tester/` from
-`signoff/probalun.toml` and the locked limits, runs every job (about three hours on eight cores,
-the 100 MHz long records taking the longest) and writes `doc/tester_figures.md`. `TESTER_JOBS`
-picks jobs. The figures above are those of `doc/tester_figures.md` as committed, which names the
-commit its runs were made at and the run folder of every long record. The corner means, settling, servo, schematic,
-schematic long-record and failing-part runs were made at commit daab302; the mismatch samples and
-the extracted long records at commit 51c5c58 with the `tester_long` testbench of this version,
-which adds the 16 to 20 us window. No cell and no other testbench changed between those commits.
-The first extracted long records ran under signoff's 120-minute limit, and the 100 MHz ones hit
-it at all three corners, so the 100 MHz figures come from reruns under a 240-minute limit; the run
-folders in `doc/tester_figures.md` say which run each figure came from.
+`signoff/probalun.toml` and the locked limits, runs every job and writes the test-mode figures
+page. `TESTER_JOBS` picks jobs. The job table on that page gives every job's command, netlist,
+commit and minutes, and it is the record to consult after a rerun. The jobs behind the figures
+above took 190 minutes of one core in all, the 100 MHz long records about 19 minutes each. The
+runner starts them longest first, one a core, and `make tester-figures` at commit 00c9e83 took
+25.2 minutes on eight cores from the first job to the report. `python3 measure/tester_figures.py
+plan` lays out the same jobs from their expected minutes. The figures page also lists the runs of
+the earlier job set, which took about three hours on eight cores, that were cut or shortened,
+with the reason for each.
 
-The figures under Leaving test mode are not in `doc/tester_figures.md`. They come from
-`make tester-exit EXIT_SCHEMATIC=` at commit eae1dca, with no local changes in `cells/` or
-`benches/`, on the extracted core. A first run on the schematic at commit c8471f0 gave the same
-figures within 1.5 mV and 1.1 us. `make tester-exit` writes `build/tester_exit/tester_exit.toml`,
-which includes `signoff/probalun.toml` and adds the `tester_exit` testbench, and runs the three
-corners at once (about 3 minutes on the schematic). Its default is the schematic, and
+The figures under Leaving test mode are not on the test-mode figures page. They come from
+`make tester-exit EXIT_SCHEMATIC=` at commit d5ace11 on the extracted core. `make tester-exit`
+writes `build/tester_exit/tester_exit.toml`, which includes `signoff/probalun.toml` and adds the
+`tester_exit` testbench, and runs the three corners at once. Its default is the schematic, and
 `EXIT_SCHEMATIC=` runs it on the extracted core.
