@@ -39,7 +39,10 @@ def fit(frequencies, means):
     slope, offset = np.polyfit(frequencies, means, 1)
     residuals = means - (slope * frequencies + offset)
     step = means[np.argmax(frequencies)] - means[np.argmin(frequencies)]
-    if abs(step) <= 1e-9 * np.abs(means).max():
+
+    # A dead injector still leaves a step of ngspice's tolerance, about 1e-9 of the mean, which
+    # would read as a line error of tens of per cent, so steps below reltol count as none
+    if abs(step) <= 1e-4 * np.abs(means).max():
         raise cli.MeasureError("the mean output does not step with the tester clock")
     return 100 * np.abs(residuals).max() / abs(step), step
 

@@ -81,6 +81,13 @@ def test_zero_step():
     assert "does not step" in message
 
 
+def test_step_at_solver_tolerance():
+    # a dead injector's means, 48 mV each with a 1e-7 mV spread
+    means = [0.048377, 0.048377 + 1e-10, 0.048377 - 1e-10, 0.048377 + 2e-10]
+    with pytest.raises(cli.MeasureError, match="does not step"):
+        line.fit([0, 25e6, 50e6, 100e6], means)
+
+
 def test_short_file():
     message = refused("line.py", FILES[0], CASES / "line_short.dat", *FILES[2:], "--freqs", FREQS,
                       "--skip", "100e-9")
