@@ -89,10 +89,10 @@ def progress(message):
 
 def revision():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    state = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "layout"], cwd=ROOT,
+    state = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "layout", "measure"], cwd=ROOT,
                            capture_output=True, text=True)
     text = commit.stdout.strip() or "an unknown commit"
-    return text + (" with local changes in cells/, benches/ or layout/" if state.stdout.strip() else "")
+    return text + (" with local changes in cells/, benches/, layout/ or measure/" if state.stdout.strip() else "")
 
 
 # Scratch configurations
