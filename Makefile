@@ -59,9 +59,10 @@ build/model/probalun.osdi: model/probalun.va
 
 # Fit the model at one corner, then run its long records there, for example:
 # make model-prbs CORNER=ss_cold. A row that misses still leaves the parameters, so only a
-# bench that wrote none stops here.
+# bench that wrote none stops here; the last run's file is removed first, so it cannot stand in.
 MODEL_PARAMS = build/signoff/probalun.sim.model/spec/model/$(CORNER)/model_params.json
 model-params: layout model
+	@rm -f $(MODEL_PARAMS)
 	-signoff sim signoff/probalun.toml model --corner $(CORNER)
 	@test -f $(MODEL_PARAMS) || { echo "make: the model bench wrote no $(MODEL_PARAMS)" >&2; exit 1; }
 
