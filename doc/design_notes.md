@@ -123,7 +123,9 @@ x_ss_wcs_hot, where it was 26.7 mV. The THD at the crossings falls from 0.15 to 
 0.87 % (extracted core), and at the three CI corners it rises from 0.327 to 0.352 % to 0.353 to
 0.363 % (`signoff sim signoff/probalun.toml thd` at d5ace11, extracted core), because v_in there
 rises 4 to 22 mV. A first copy of twice the current put the idle power at 3.004 mW at tt, over
-the 3 mW aim, and was halved. M3C at x_ff_wcs_hot (-45.0 mV at 400 uA, where xn is lowest) and
+the 3 mW aim, and was halved. A first diode XMB1 of 6 um put g1b at 0.44 V, so XMP1 ran in triode
+under g1r at 0.98 V, delivered 11.8 instead of 13.6 uA and lowered v_in by 28 mV at tt (scratch
+op run, schematic). XMB1 was widened so that its Vsg leaves XMP1 saturated. M3C at x_ff_wcs_hot (-45.0 mV at 400 uA, where xn is lowest) and
 the outp follower's sink at x_ss_wcs_hot (-7.5 mV) were not addressed by this change and stay listed.
 
 ### The flat midband
