@@ -5,8 +5,8 @@ The plan of probalun was reviewed before design work began, and again by reading
 against the specification after the first circuits existed. Each row below is a fault shown
 with a concrete case. The severity says what the fault would have broken, and
 the last column names the testbench or run that now covers it. Rows C1 to C5 are cases that
-runs of the first cut showed, C6 one that runs of the folded core showed and C7 one that the
-crossings of the flat core showed. Rows R11 to R15
+runs of the first cut showed, C6 one that runs of the folded core showed, C7 one that the
+crossings of the flat core showed and C8 one found in the documents' claims. Rows R11 to R15
 come from the review of the revised core, rows R16 to R21 from the review of the folded
 balun, and rows R22 to R26 from the review of the plan for a flat midband and the modes beyond
 the specification. R23 to R26 are cases for the low-gain and power-down modes, which are not
@@ -249,6 +249,11 @@ built yet, so no testbench covers them yet.
        with RD (design notes, "Headroom on v_in"). M1 is 5.9 mV or more inside saturation at
        every crossing and THD 0.87 % or less.
      - ``make crossings`` (margins, with the DC loop's sink beside M1)
+   * - C8
+     - Dark, slow and hot, the integrator winds up in test mode.
+     - Breaks the 100 us wait after test mode
+     - Stated in the datasheet and procedure, with the windows' 27 C and the summary's corners.
+     - None yet
    * - R22
      - Between the common-mode servo's crossover (42 kHz at tt) and XCCP's coupling corner (1.3
        to 1.6 MHz) nothing carries the balun, so xn carries no signal and abs(Z) falls to 57.4

@@ -4,7 +4,9 @@ probalun is a linear, DC-coupled transimpedance front end for a PAM4 optical rec
 SG13G2 at 1.2 V. You connect a photodiode between `vdd` and `in`, and the circuit gives you a
 differential voltage on `outp` and `outn` of about 1.47 kOhm (63.3 dBOhm) times the photocurrent,
 flat within 0.7 dB from 100 kHz to 100 MHz, with a -3 dB bandwidth above 1 GHz and under 0.4 % THD
-at full swing. The input stage is a
+at full swing at tt, ss_cold and ff_hot. At the five crossing corners, where the load resistors
+sit at their extremes, the bandwidth falls to 815.7 MHz and THD rises to 0.87 % (section Crossing
+corners). The input stage is a
 noise-cancelling balun built on a regulated common gate. M1 is the common-gate device, a
 common-source booster drives its gate, and the PMOS balun device MP, its gate coupled from the
 input, turns the input voltage into the opposite current, which a cascode folds onto xn. So the
@@ -47,11 +49,12 @@ part. Keep your application within them.
 
 In normal operation you hold `test_en` and `inj_en` low and leave `tclk` still. The DC loop holds
 the differential output near zero at any DC photocurrent in the range, which sets the lower -3 dB
-corner of the response at 23 to 27 kHz. Allow 600 us after the supply reaches its value before you
+corner of the response at 23 to 27 kHz at tt, ss_cold and ff_hot, and at 15.0 to 38.2 kHz at the
+crossing corners. Allow 600 us after the supply reaches its value before you
 use the output. The start-up testbench ramps the supply in 10 us and finds both outputs at their
 operating point at the end of its 600 us transient at every corner, at 0 and at 300 uA. After
 test mode, wait 100 us before you use the output (the tester procedure, section Leaving test
-mode).
+mode). A dark part at 85 C with slow transistors fails this wait.
 
 ## Performance
 

@@ -38,6 +38,7 @@ match them.
 | pin | state | source impedance |
 |---|---|---|
 | `vdd`, `vss` | 1.2 V (the part is specified from 1.14 to 1.26 V), 0 V | supply |
+| temperature | 27 C: the windows under Expected readings hold for a typical part read at 1.2 V and 27 C | |
 | `iref` | 20 uA into the pin, from a source referred to vdd | 10 MOhm across the source |
 | `test_en` | vdd (asserted) | 1 kOhm |
 | `inj_en` | vdd (asserted) | 1 kOhm |
@@ -62,7 +63,7 @@ figure below use.
    the mean of the 16 differences (on less off). Read the vref_t pin current with the clock on.
 4. Repeat step 3 at 50 and at 100 MHz.
 5. Hold tclk low and release test_en and inj_en. Wait at least 100 us before any normal-mode
-   test.
+   test. A dark part at 85 C with slow transistors fails this wait (section Leaving test mode).
 
 The clock-off mean V0 is the mean of every clock-off average, and the mean at rate f is
 V0 plus the step at f. The whole sequence takes about 6 ms after the supply has settled.
@@ -197,10 +198,13 @@ the wait.
 
 A 1 ms stay gives the same figures as 6 ms at every corner, and a 60 us stay nearly so, so a
 longer sequence needs no longer wait. Settling is slowest at ss_cold, 61.8 us after the 6 ms of a
-sequence, and the 100 us of step 5 covers that with about 60 % to spare. Before the flat midband
+sequence, and for the runs in the table the 100 us of step 5 covers that with about 60 % to
+spare. Before the flat midband
 the common-mode servo restored xn over tens of microseconds and the output dipped through its
 normal value, so the wait was 136.5 to 190.9 us at tt and ss_cold and step 5 asked for 250 us.
-These runs used 200 uA only, and other photocurrents were not simulated.
+These runs used 200 uA. A dark part at 85 C with slow transistors and wcs passives fails the
+100 us wait: the integrator's first stage winds up in test mode, and the output is still more
+than 1 mV from its normal value after 100 us.
 
 ## Expected readings
 
@@ -238,6 +242,14 @@ are its own at 100 MHz times the tt corner's ratios. The samples therefore carry
 of their own, and the line error was not sampled over mismatch. Each window runs from the
 lowest corner less 3 sigma to the highest corner plus 3 sigma. The corner and mismatch spreads
 are added linearly, which is wider than a joint simulation of both would give.
+
+The windows hold for a typical part read at 1.2 V and 27 C. At ss_cold and ff_hot the supply,
+the temperature and the passives move together, and the resistors' temperature coefficient
+offsets their sheet corner, so these two corners hide most of the spread of RD1, and so of the
+step, that parts show at one temperature. A good part with slow or fast transistors read at 1.2 V
+and 27 C falls outside the step windows, and read hot or cold it can fall outside the clock-off
+window too. No run of slow or fast parts at one supply and temperature stands behind these
+windows yet.
 
 The clock-off output spreads more with mismatch than across the corners, 31.6 mV sigma (12
 samples, -12.45 to 82.6 mV). With the DC loop parked it is the difference between M1's own
