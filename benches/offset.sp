@@ -1,5 +1,6 @@
 * probalun output offset
 .include fixture.sp
+.include sink_current.sp
 .param iph=0
 Iph vdd in dc {iph}
 Vclk clk_drive 0 0
@@ -11,16 +12,11 @@ op
 let vos_mv = 1000 * (v(outp) - v(outn))
 echo "vos_mv = $&vos_mv"
 
-* integrator's static current error, the offset times its Gm
-let integrator_gm_us = 1e6 * @n.xdut.xopen.xloop.xpb.nsg13_lv_pmos[gm]
-let integrator_error_na = integrator_gm_us * vos_mv
-echo "integrator_gm_us = $&integrator_gm_us"
-echo "integrator_error_na = $&integrator_error_na"
-
 * M1's standing current, which mismatch moves
 * The extracted core has renumbered devices, so I1 is read at `in` as the sink current less the
 * photocurrent. The injector's leakage, a few nA, is left in.
-let i1_ua = 1e6 * (@n.xdut.xopen.xloop.xsink.nsg13_lv_nmos[ids] - @iph[current])
+let isink = v(xdut.xopen.xloop.ssrc) * @isinkreplica[dc] / v(sinkreplica)
+let i1_ua = 1e6 * (isink - @iph[current])
 let integrator_v = v(xdut.xopen.xloop.vint)
 echo "i1_ua = $&i1_ua"
 echo "integrator_v = $&integrator_v"

@@ -1,11 +1,12 @@
 * probalun power-up settling
 .include fixture.sp
+.include sink_current.sp
 .param iph=0
 Iph vdd in dc {iph}
 Vclk clk_drive 0 0
 Xdut in outp outn iref test_en inj_en tclk vref_t vdd 0 probalun
 * The drawn core's devices are renumbered, so I1 is read as the sink current less the photocurrent
-.save v(vdd) v(outp) v(outn) @n.xdut.xopen.xloop.xsink.nsg13_lv_nmos[ids]
+.save v(vdd) v(outp) v(outn) v(xdut.xopen.xloop.ssrc) v(sinkreplica)
 
 .control
 set num_threads=1
@@ -26,7 +27,7 @@ tran 10n 600u 0 100n
 * distance from the operating point at the end
 let last = length(time) - 1
 let tend = time[last]
-let isink = @n.xdut.xopen.xloop.xsink.nsg13_lv_nmos[ids]
+let isink = v(xdut.xopen.xloop.ssrc) * @isinkreplica[dc] / v(sinkreplica)
 let i1_ua = 1e6 * (isink[last] - @iph[dc])
 let dp = abs(v(outp)[last] - op1.outp_op)
 let dn = abs(v(outn)[last] - op1.outn_op)

@@ -1,5 +1,6 @@
 * probalun test-mode line
 .include fixture.sp
+.include sink_current.sp
 .param iph=0 test=1 inj=1 fclk=25e6 clkon=1
 Iph vdd in dc {iph}
 Vclk clk_drive 0 pulse(0 {clkon*vdd} 0 100p 100p {0.5/fclk - 100p} {1/fclk})
@@ -7,7 +8,7 @@ Xdut in outp outn iref test_en inj_en tclk vref_t vdd 0 probalun
 .save v(outp) v(outn) v(in) v(vref_t) v(vdd) i(vvref) i(vdd) v(xdut.xopen.xp) v(xdut.xopen.xn) v(xdut.xopen.xinjector.inj_top) v(xdut.xopen.xinjector.dump)
 * The drawn core's devices are renumbered, so M1's current is read from its load: RD1 is found from
 * xp's drop at the start, where I1 equals the sink current, and I1 then follows (vdd - xp) / RD1.
-.save @n.xdut.xopen.xloop.xsink.nsg13_lv_nmos[ids]
+.save v(xdut.xopen.xloop.ssrc) v(sinkreplica)
 
 .control
 set num_threads=1
@@ -33,7 +34,7 @@ foreach rate 0 25 50 100
 
   * largest dump of M1's current and of xn
   let vdiff = v(outp) - v(outn)
-  let isink = @n.xdut.xopen.xloop.xsink.nsg13_lv_nmos[ids]
+  let isink = v(xdut.xopen.xloop.ssrc) * @isinkreplica[dc] / v(sinkreplica)
   let drop = v(vdd) - v(xdut.xopen.xp)
   let rd1 = drop[0] / isink[0]
   let i1 = drop / rd1

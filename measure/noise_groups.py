@@ -70,47 +70,59 @@ def read_raw(path):
     return dict(zip(names, data.T))
 
 
-def core_groups(path):
-    """Group the devices of an extracted rcg_core by the nets they join.
+def core_label(model, nets):
+    """Name the group of one extracted rcg_core device from the nets it joins."""
+    if model.startswith("sg13_lv"):
+        drain, gate, source = nets[0], nets[1], nets[2]
+        pair = {drain, source}
+        if gate == "g1":
+            return "m1"
+        if gate == "gp" or "gp" in pair:
+            return "pmos"
+        if gate == "vg3":
+            return "fold_sink"
+        if gate == "vc":
+            return "cascode" if "fold" in pair else "booster"
+        return "booster"
+    if model == "rsil":
+        return "booster" if "d2" in nets[:2] else "rd"
+    return "booster"
+
+
+def loop_label(model, nets):
+    """Name the group of one extracted dc_loop device: the input sink and its degeneration, or the rest."""
+    return "sink" if "ssrc" in nets[:3] or (model.startswith("sg13_lv") and nets[0] == "in") else "loop"
+
+
+# Drawn blocks: instance in the top level, and how their extracted devices are grouped
+DRAWN = {"rcg_core": ("xcore", core_label), "dc_loop": ("xloop", loop_label)}
+
+
+def drawn_groups(path):
+    """Group the devices of the extracted blocks by the nets they join.
 
     Extraction renumbers the devices, so the schematic names above no longer apply.
     """
     rules = []
-    inside = False
+    block = None
     for line in cli.read_lines(path):
         fields = line.lower().split()
         if not fields:
             continue
         if fields[0] == ".subckt":
-            inside = len(fields) > 1 and fields[1] == "rcg_core"
+            block = fields[1] if len(fields) > 1 and fields[1] in DRAWN else None
             continue
         if fields[0] == ".ends":
-            inside = False
+            block = None
             continue
-        if not inside or not fields[0].startswith("x"):
+        if block is None or not fields[0].startswith("x"):
             continue
         model = next((field for field in fields[1:] if "=" not in field and field.startswith(("sg13", "rsil", "cap"))), "")
         nets = fields[1:fields.index(model)] if model else []
-        if model.startswith("sg13_lv"):
-            drain, gate, source = nets[0], nets[1], nets[2]
-            pair = {drain, source}
-            if gate == "g1":
-                label = "m1"
-            elif gate == "gp" or "gp" in pair:
-                label = "pmos"
-            elif gate == "vg3":
-                label = "fold_sink"
-            elif gate == "vc":
-                label = "cascode" if "fold" in pair else "booster"
-            else:
-                label = "booster"
-        elif model == "rsil":
-            label = "booster" if "d2" in nets[:2] else "rd"
-        else:
-            label = "booster"
-        rules.append((label, r"xcore\." + re.escape(fields[0]) + r"\."))
+        instance, label = DRAWN[block]
+        rules.append((label(model, nets), rf"{instance}\." + re.escape(fields[0]) + r"\."))
     if not rules:
-        raise cli.MeasureError(f"{path}: no devices of rcg_core found")
+        raise cli.MeasureError(f"{path}: no devices of a drawn block found")
     return rules
 
 
@@ -144,14 +156,14 @@ def main(argv):
     parser = cli.Parser(prog="noise_groups.py", description="Group device noise densities by block.")
     parser.add_argument("rawfile")
     parser.add_argument("output")
-    parser.add_argument("--netlist", help="the run's cell netlist, to group an extracted rcg_core by its nets")
+    parser.add_argument("--netlist", help="the run's cell netlist, to group the extracted blocks' devices by their nets")
     args = parser.parse_args(argv)
 
     vectors = read_raw(args.rawfile)
     rules = GROUPS
-    if args.netlist and any(re.search(r"xcore\.x\d+\.", name) for name in vectors):
-        rules = core_groups(args.netlist) + GROUPS
-        cli.progress("noise_groups", f"{args.netlist}: {len(rules) - len(GROUPS)} extracted core devices grouped by their nets")
+    if args.netlist and any(re.search(r"x(core|loop)\.x\d+\.", name) for name in vectors):
+        rules = drawn_groups(args.netlist) + GROUPS
+        cli.progress("noise_groups", f"{args.netlist}: {len(rules) - len(GROUPS)} extracted devices grouped by their nets")
     frequency, total, groups = group(vectors, rules)
     cli.progress("noise_groups", f"{args.rawfile}: {frequency.size} points, {len(groups)} groups")
 

@@ -5,7 +5,7 @@ import pytest
 
 import noise_groups
 import wrdata
-from conftest import CASES, measured, refused
+from conftest import CASES, INPUTS, measured, refused
 
 RAW = CASES / "groups_noise.raw"
 
@@ -65,3 +65,21 @@ def test_garbled_value_fails(tmp_path):
 def test_no_header_fails(tmp_path):
     (tmp_path / "plain.raw").write_text("1 2 3\n")
     assert "header" in refused("noise_groups.py", tmp_path / "plain.raw", tmp_path / "out.dat")
+
+
+def test_drawn_devices_grouped_by_their_nets():
+    rules = dict((pattern, label) for label, pattern in noise_groups.drawn_groups(INPUTS / "drawn_blocks.spice"))
+    assert rules[r"xcore\.x0\."] == "m1"
+    assert rules[r"xcore\.x1\."] == "pmos"
+    assert rules[r"xcore\.x2\."] == "rd"
+    assert rules[r"xcore\.x3\."] == "booster"
+    assert rules[r"xloop\.x0\."] == "sink"
+    assert rules[r"xloop\.x1\."] == "sink"
+    assert rules[r"xloop\.x2\."] == "loop"
+    assert rules[r"xloop\.x3\."] == "loop"
+
+
+def test_netlist_without_drawn_blocks_fails(tmp_path):
+    (tmp_path / "plain.spice").write_text(".subckt other a b\nR1 a b 1k\n.ends other\n")
+    with pytest.raises(noise_groups.cli.MeasureError, match="no devices of a drawn block"):
+        noise_groups.drawn_groups(tmp_path / "plain.spice")
