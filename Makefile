@@ -39,16 +39,19 @@ test: layout model pytest
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Draw the RCG core from the kit's PCells
-layout: build/gds/rcg_core.gds
+# Draw the RCG core, the output followers and the DC loop from the kit's PCells
+DRAWN := rcg_core out_buffer dc_loop
+layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/rcg_core.gds: layout/rcg_core.py
+build/gds/%.gds: layout/%.py
 	@mkdir -p $(@D)
-	@export RCG_CORE_GDS=$@; $(call KLAYOUT_RUN,layout/rcg_core.py)
+	@export LAYOUT_GDS=$@; $(call KLAYOUT_RUN,$<)
 
-# Redraw the picture of the core in doc/
-layout-plot: build/gds/rcg_core.gds layout/plot.py
-	@export PLOT_GDS=$< PLOT_PNG=doc/rcg_core_layout.png; $(call KLAYOUT_RUN,layout/plot.py)
+# Redraw the pictures of the drawn blocks in doc/
+layout-plot: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: build/gds/%.gds layout/plot.py
+	@export PLOT_GDS=$< PLOT_PNG=$@; $(call KLAYOUT_RUN,layout/plot.py)
 
 # Compile the behavioural model
 model: build/model/probalun.osdi

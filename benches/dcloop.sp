@@ -1,5 +1,12 @@
 * probalun DC loop gain
 .include fixture.sp
+* the leaves besides dc_loop, so that a configuration listing the loop alone runs this deck
+.include ../cells/rcg_core.sp
+.include ../cells/core_bias.sp
+.include ../cells/out_buffer.sp
+.include ../cells/injector.sp
+.include ../cells/bias_tree.sp
+.include ../cells/dc_loop.sp
 .param iph=0
 Iph vdd in dc {iph}
 Vclk clk_drive 0 0

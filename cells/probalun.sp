@@ -15,12 +15,15 @@ Xloop sensep sensen in test_en bn_loop bp_loop vdd vss dc_loop
 Xinjector in vref_t tclk inj_en bn_inj bp_inj vdd vss injector
 Xbias iref bp_core bn_core bn_buf bn_loop bp_loop bn_inj bp_inj vdd vss bias_tree
 
-* estimated wire loads outside the drawn core
-* in: 100 um of 2 um Metal2 from the core's edge to the sink and the injector, 0.15 fF/um
-Cwin in vss 15f
-* xp, xn: 50 um from the core's edge to the follower gates and the servo's sense, 0.15 fF/um
-Cwxp xp vss 7.5f
-Cwxn xn vss 7.5f
+* estimated wire loads between the blocks
+* The drawn blocks' own wiring comes with their extraction. These runs remain until the top level
+* is drawn: the sink's edge meets the core's in and the followers' gates meet xp and xn, so what
+* is left is the run to the injector, to the servo's sense in core_bias, and to the output pads.
+* in: 50 um of 2 um Metal2 from the core's edge to the injector, 0.15 fF/um
+Cwin in vss 7.5f
+* xp, xn: 30 um from the core's edge to the servo's sense, 0.15 fF/um
+Cwxp xp vss 4.5f
+Cwxn xn vss 4.5f
 * outp, outn: 100 um to the output pad or next stage, 0.15 fF/um
 Cwoutp outp vss 15f
 Cwoutn outn vss 15f

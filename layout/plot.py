@@ -1,4 +1,4 @@
-# rcg_core layout picture
+# Layout picture
 
 import os
 import sys

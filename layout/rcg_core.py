@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 # KLayout's -r runner leaves sys.argv to itself, so the output path may also come from the environment.
-OUT = sys.argv[1] if len(sys.argv) > 1 and sys.argv[1].endswith(".gds") else os.environ.get("RCG_CORE_GDS", "build/gds/rcg_core.gds")
+OUT = sys.argv[1] if len(sys.argv) > 1 and sys.argv[1].endswith(".gds") else os.environ.get("LAYOUT_GDS", "build/gds/rcg_core.gds")
 
 # Load the kit's PCells
 # KLayout's own runner loads SG13_dev at start, but a bare Python interpreter must import it.

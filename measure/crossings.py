@@ -179,7 +179,8 @@ def write_table(corners, measured, problems):
         "Each block's shortest testbench was run once at the five crossing corners of "
         f"`{CROSSINGS}`, where the rsil load resistors sit at their extremes. The figures below come "
         f"from `signoff sim {CONFIG} BENCH --corner CORNER` at commit {revision()}: the drawn "
-        "rcg_core extracted with its capacitances and every other block as its schematic, except the "
+        "blocks (rcg_core, out_buffer and dc_loop) extracted with their capacitances and every other block "
+        "as its schematic, except the "
         "margins testbench, which reads the vds and vdsat of named devices and so ran with "
         "`--schematic`. The offset testbench ran with `--samples 0`, so its figures carry no mismatch, "
         "and every testbench ran at the corner's own supply and temperature.",

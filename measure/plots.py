@@ -26,7 +26,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/probalun.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
-NETLIST = "drawn rcg_core extracted, other blocks schematic"
+NETLIST = "drawn rcg_core, out_buffer and dc_loop extracted, other blocks schematic"
 SOURCES = ("cells", "benches", "layout", "signoff")
 
 # Longest runs first, so two lanes finish together

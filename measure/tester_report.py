@@ -27,7 +27,7 @@ def cuts():
          "the DC step's profile under Settling and the late less mid column under Settled readings show what is "
          "left of it"),
         ("the 100 MHz long record on the schematic",
-         "`schematic_tt` gives the schematic's window means beside the extracted core's"),
+         "`schematic_tt` gives the schematic's window means beside the extracted blocks'"),
         (f"20 mismatch samples of the testmode and tester_step testbenches, now {SAMPLES} short records",
          f"a {SAMPLE_RECORD * 1e6:g} us record at {LONG_RATE} MHz gives a sample's settled step with the tt "
          "corner's tail, so the samples carry no line error of their own and their lower rates are scaled from "
@@ -101,7 +101,8 @@ def write(scratch=None, output=None):
              "These are the simulated figures behind the tester procedure (`doc/tester_procedure.md`), written at "
              f"commit {revision()} from the run folders under `{SCRATCH}` that `make tester-figures` leaves. It "
              f"writes the scratch configuration `{CONFIG}` and runs the jobs below, each at the commit given beside "
-             "it. The extracted runs simulate the drawn rcg_core with its wiring capacitance and every other block "
+             "it. The extracted runs simulate the drawn rcg_core, out_buffer and dc_loop with their wiring capacitance "
+             "and every other block "
              "as its schematic, and the mismatch samples and failing parts ran on the schematic.", ""]
     lines += job_lines(scratch)
     lines += basis_lines()
