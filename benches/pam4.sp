@@ -1,5 +1,7 @@
 * probalun PAM4 eye on transistors
 .include fixture.sp
+* KLU orders the extracted blocks' coupling capacitances with far less fill-in than Sparse
+.options klu
 .include pam4_stimulus.sp
 .include sink_current.sp
 Vclk clk_drive 0 0

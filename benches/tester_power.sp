@@ -1,5 +1,7 @@
 * probalun power-up in test mode
 .include fixture.sp
+* KLU orders the extracted blocks' coupling capacitances with far less fill-in than Sparse
+.options klu
 .param test=1 inj=1
 Iph vdd in dc 0
 Vclk clk_drive 0 0

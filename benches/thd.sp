@@ -1,5 +1,7 @@
 * probalun harmonic distortion
 .include fixture.sp
+* KLU orders the extracted blocks' coupling capacitances with far less fill-in than Sparse
+.options klu
 .param iph=200u
 Iph vdd in dc {iph} sin({iph} 200u 100e6 20n)
 Vclk clk_drive 0 0

@@ -38,7 +38,8 @@ xcm1 vz x1 cap_cmim w=91u l=91u
 xcm2 vz x1 cap_cmim w=91u l=91u
 * About 35 kOhm, above 1 / gm of xn2, so the Miller capacitor's right-half-plane zero moves to
 * the left half-plane. Without it the loop's closed-loop response rose 1.5 to 1.95 dB near 100 kHz.
-xrz vint vz vss rsil w=0.5u l=2500u
+* One rppd strip keeps it a single device with a value that holds over temperature (34.3 kOhm at 27 C).
+xrz vint vz vss rppd w=0.5u l=67.24u
 
 * park the integrator in test mode
 * vint at vss also turns the control transconductor off
@@ -68,7 +69,8 @@ xrref gsrc vss vss rsil w=0.5u l=357u
 
 * filter the sink gate
 * 30 kOhm and 8 pF put the pole near 0.5 MHz, 20 times the loop crossover
-xrf gref gate vss rsil w=0.5u l=2143u
+* One rppd strip keeps it a single device with a value that holds over temperature (29.4 kOhm at 27 C).
+xrf gref gate vss rppd w=0.5u l=57.59u
 xcf gate vss cap_cmim w=73u l=73u
 
 * input sink

@@ -30,7 +30,10 @@ FILTER_SIDE = 36.5               # four units, the area of XCF (73 x 73 um)
 INPUT_SIDE = 13.0                # four units, the area of XCIN (26 x 26 um)
 STRIP = 71.43                    # every 0.5 um rsil strip, a fifth of XRREF
 STRIP_PITCH = 0.9
-CHAINS = (("xrz", 35, "vint", "vz"), ("xrc", 22, "cs", "vss"), ("xrref", 5, "gsrc", "vss"), ("xrf", 30, "gref", "gate"))
+CHAINS = (("xrc", 22, "cs", "vss"), ("xrref", 5, "gsrc", "vss"))
+CHAIN_X = 62.5                   # XRC's first strip
+# XRZ and XRF as single rppd strips: name, l, centre, upper and lower nets
+RPPD = (("xrz", 67.24, 32.0, "vint", "vz"), ("xrf", 57.59, 87.2, "gref", "gate"))
 SINK_STRIP = 71.5                # XRSINK as two 10 um wide strips
 UNIT_GAP = 2.0
 
@@ -251,7 +254,7 @@ cf = mim_array(FILTER_SIDE, 2, 2, 119.2, BANK_Y - 0.4)
 
 # Place the rsil bank
 # Every strip has the same length, so each resistor is a whole number of strips in series.
-bank_x = [31.0 + k * STRIP_PITCH for k in range(sum(chain[1] for chain in CHAINS))]
+bank_x = [CHAIN_X + k * STRIP_PITCH for k in range(sum(chain[1] for chain in CHAINS))]
 for center in bank_x:
     place("rsil", {"w": "0.5u", "l": f"{STRIP:g}u"}, center - 0.25, BANK_Y)
 box("extblock", bank_x[0] - 0.43, BANK_Y - 0.53, bank_x[-1] + 0.43, BANK_Y + STRIP + 0.53)
@@ -272,6 +275,12 @@ for name, count, start, finish in CHAINS:
     ends[start] = (bank_x[first], HIGH_PAD)
     ends[finish + ("_" + name if finish == "vss" else "")] = (bank_x[first + count - 1], HIGH_PAD if count % 2 == 0 else LOW_PAD)
     first += count
+
+# Place XRZ and XRF beside the bank, one rppd strip each
+for name, length, center, upper, lower in RPPD:
+    place("rppd", {"w": "0.5u", "l": f"{length:g}u"}, center - 0.25, BANK_Y)
+    ends[upper] = (center, (BANK_Y + length + 0.13, BANK_Y + length + 0.43))
+    ends[lower] = (center, (BANK_Y - 0.43, BANK_Y - 0.13))
 
 # Place the lower device row: isolators, the mirror, second stage and control devices
 # The mirror XNA (A) and XNB (B) run D A B B A D, each split in two 1 um halves, so both share
@@ -438,11 +447,11 @@ box("metal1", x_rref - 0.23, BANK_Y - 1.5, VSS_COLUMN[1], BANK_Y - 0.9)
 # Join XCF's lower plate to vss
 box("metal5", VSS_COLUMN[0], cf[1], cf[0], cf[1] + 6.0)
 
-# Take the gate from XRF's end to XCF and the sink
+# Take the gate from XRF's lower end to XCF, then up to the sink
 x_gate, pad = ends["gate"]
 stack(1, 5, x_gate - 0.23, pad[0], x_gate + 0.23, pad[1] + 0.6)
 top_via(x_gate - 0.85, pad[1] + 0.6, x_gate + 0.85, pad[1] + 2.3)
-box("topmetal1", x_gate - 0.85, pad[1] + 0.6, sink.x + 10.0, pad[1] + 2.3)
+box("topmetal1", x_gate - 0.85, pad[1] + 0.6, cf[0] + 10.0, pad[1] + 2.3)
 GATE_X = sink.x - 2.6
 stack(3, 5, GATE_X - 0.4, GATE_BAR[0] - 0.3, GATE_X + 0.4, GATE_BAR[1] + 0.3)
 box("topmetal1", GATE_X - 0.9, cf[3] - 4.0, GATE_X + 0.9, GATE_BAR[1] + 0.5)

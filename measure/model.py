@@ -163,10 +163,13 @@ set numdgt=12
 """
 
 
-def transistor_deck(title, iph, source, instance, body):
+def transistor_deck(title, iph, source, instance, body, klu=True):
+    # KLU orders the extracted blocks' coupling capacitances with far less fill-in than Sparse, but
+    # it breaks .noise, so the deck with a noise analysis keeps Sparse
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    return (f"* {title}\n.include \"{header}\"\n.include \"{netlist}\"\n.include \"{FIXTURE}\"\n"
+    solver = ".options klu\n" if klu else ""
+    return (f"* {title}\n.include \"{header}\"\n.include \"{netlist}\"\n.include \"{FIXTURE}\"\n{solver}"
             f".param iph={iph:g}\n{source}\nVclk clk_drive 0 0\n{instance}\n"
             f".control\n{CONTROL}{body}.endc\n.end\n")
 
@@ -238,7 +241,7 @@ def droop_body(step, stop, name):
 def simulate_transistors(folder, iph):
     # Whole circuit: ac and noise, DC loop gain, a large sine, two tones and the square wave
     figures = ngspice(folder, "transistors_ac", transistor_deck(
-        "probalun transistors, ac and noise", iph, "Iph vdd in dc {iph} ac 1", TOP, AC_BODY),
+        "probalun transistors, ac and noise", iph, "Iph vdd in dc {iph} ac 1", TOP, AC_BODY, klu=False),
         ["ac.txt", "noise.txt"])
     for name in ("op_in", "op_cm", "op_vdiff_mv"):
         if name not in figures:

@@ -156,14 +156,23 @@ corners); the area is 9905.4 um2.
 
 ## Layout
 
-`layout/rcg_core.py` draws `rcg_core` alone from the kit's PCells (sg13_lv_nmos, sg13_lv_pmos,
-rsil, cap_cmim, ptap1 and ntap1) and writes `build/gds/rcg_core.gds`; `make layout` runs it with
-the klayout module of `$PYTHON_EXE`, or `klayout -zz`. `make layout-plot` redraws
-`doc/rcg_core_layout.png` with `layout/plot.py`. The other blocks are schematics.
+Three blocks are drawn from the kit's PCells, each by one KLayout script in `layout/` that writes
+`build/gds/BLOCK.gds`. `make layout` runs them with the klayout module of `$PYTHON_EXE`, or
+`klayout -zz`, and `make layout-plot` redraws their pictures in `doc/` with `layout/plot.py`.
+`core_bias`, `bias_tree` and `injector` are still schematics, and the top level is not drawn.
+
+| block | script | size | area |
+|---|---|---|---|
+| `rcg_core` | `layout/rcg_core.py` | 154.8 x 64.0 um | 9905 um2 |
+| `out_buffer` | `layout/out_buffer.py` | 42.6 x 15.6 um | 665 um2 |
+| `dc_loop` | `layout/dc_loop.py` | 195.1 x 217.2 um | 42359 um2 |
+
+The areas are the bounding boxes that `signoff run` of each block's configuration reports (commit
+99b986f).
 
 ![rcg_core layout](doc/rcg_core_layout.png)
 
-| matched group | how |
+| matched group in rcg_core | how |
 |---|---|
 | M1 and M2 | one row of 3 um fingers at L = 0.13 um: a dummy, one M2 finger, M1's six fingers in one island, the other M2 finger and a dummy, mirrored about M1's centre, so M2 sees M1's gradient from both sides |
 | M2C over M2 | each M2C finger sits over the M2 finger it cascodes |
@@ -177,6 +186,28 @@ signoff/rcg_core.toml` checks). The coupling capacitors (XCCP and XCG3 on the le
 on the right) each have their lower plate on the gate side. Every port is labelled on metal in the
 top cell. in, xp, xn, fold and gp are short: gp runs about 4 um from MP's gates to XCCP's plate.
 
+![out_buffer layout](doc/out_buffer_layout.png)
+
+| matched group in out_buffer | how |
+|---|---|
+| XMFP and XMFN, XMSP and XMSN | one row of 10 um fingers: a dummy, SP SN FP FN, the reference diode XMR, FN FP SN SP and a dummy, each device in two 6-finger halves mirrored about XMR, so each pair shares one centroid |
+| XMR and the sinks | XMR sits on the sinks' common centroid, so their 20:1 ratio holds against a linear gradient too |
+
+xp and xn leave at the top edge, which faces the core, and outp and outn at the bottom edge on
+equal Metal2 bars 1.2 um apart. bn_buf, vdd and vss run the full width and meet the left edge.
+
+![dc_loop layout](doc/dc_loop_layout.png)
+
+| matched group in dc_loop | how |
+|---|---|
+| XPA and XPB, the integrator's input pair | D A B B A D in 3 um halves in their own n-well on the tail, the dummies tied to the tail |
+| XNA and XNB, its mirror | D A B B A D in 1 um halves, the dummies tied to vss |
+| XCM1 and XCM2, XCIN, XCF | arrays of equal cap_cmim units (eight of 45.5 um, four of 13 um, four of 36.5 um), the area of the schematic's capacitors |
+| XRZ, XRC, XRREF and XRF | one bank of 92 equal rsil strips of 0.5 x 71.43 um, each resistor a whole number of strips in series (35, 22, 5 and 30) |
+
+The 50-finger input sink sits at the top right with in along the top edge, which meets the core,
+and its degeneration XRSINK is two 10 um wide strips under it. The Miller array fills the bottom.
+
 ## Sign-off
 
 `signoff` is the project's sign-off tool, and the project needs it; it is not part of this
@@ -186,16 +217,22 @@ figure not met stays there with its best value. `SIGNOFF FAIL` or `SIGNOFF ERROR
 
 | configuration | what it judges |
 |---|---|
-| `signoff/probalun.toml` | every row of the specification and the project's rows at tt, ss_cold and ff_hot, with the drawn `rcg_core` extracted (`parasitics = "c"`) and the other blocks as schematics; the model against the transistors; the two planted circuit faults |
-| `signoff/crossings.toml` | transimpedance, bandwidth, peaking, the balun ratio, the flatness, the square-wave droop and the servo's margin at the five crossing corners, on the extracted core |
+| `signoff/probalun.toml` | every row of the specification and the project's rows at tt, ss_cold and ff_hot, with the three drawn blocks extracted (`parasitics = "c"`) and the other blocks as schematics; the model against the transistors; the two planted circuit faults and the model fault |
+| `signoff/crossings.toml` | transimpedance, bandwidth, peaking, the balun ratio, the flatness, the square-wave droop and the servo's margin at the five crossing corners, on the drawn blocks extracted |
 | `signoff/rcg_core.toml` | `rcg_core`'s DRC (the kit's KLayout deck), LVS, area, and the RCG loop's stability on the extracted core inside the whole circuit with the sink's gate held; the planted layout fault |
+| `signoff/out_buffer.toml` | `out_buffer`'s DRC, LVS, area, and the followers' own gain and -3 dB point with the followers extracted inside the whole circuit (rows `follower_gain`, at least 0.77, and `follower_bandwidth`, at least 2500 MHz); the planted layout fault |
+| `signoff/dc_loop.toml` | `dc_loop`'s DRC, LVS, area, and the DC loop's phase margin with the loop extracted inside the whole circuit at 0 and 300 uA (row `dc_loop_stability_drawn`, at least 60 degrees); the planted layout fault |
 
-Three faults are planted in copies of the project: `tests/faults/loop_sense_on_outp.patch` ties
-both inputs of the DC loop to outp in the top level and must fail the offset row,
-`tests/faults/follower_sink_reference.patch` draws the follower sinks' reference diode four
-fingers wide and must fail the model's bandwidth row, and `tests/faults/layout_rd3_open.patch`
-leaves RD3's link from its second strip to its third out of the layout script and must fail
-LVS.
+Six faults are planted, each a patch that signoff applies to a copy of the project:
+
+| patch | what it breaks | must fail |
+|---|---|---|
+| `tests/faults/loop_sense_on_outp.patch` | both inputs of the DC loop tied to outp in the top level | row offset (`signoff/probalun.toml`) |
+| `tests/faults/follower_sink_reference.patch` | the follower sinks' reference diode four fingers wide, in the schematic and the layout alike | row follower_bandwidth (`signoff/probalun.toml`) |
+| `tests/faults/model_core_pole_scale.patch` | the model's core pole pair written without its 2 pi | row model_bandwidth (`signoff/probalun.toml`) |
+| `tests/faults/layout_rd3_open.patch` | RD3's link from its second strip to its third left out of the core's script | LVS (`signoff/rcg_core.toml`) |
+| `tests/faults/layout_out_buffer_xp_half_open.patch` | one half of XMFP cut from xp | LVS (`signoff/out_buffer.toml`) |
+| `tests/faults/layout_dc_loop_input_cap_open.patch` | XCIN's lower plate cut from inn | LVS (`signoff/dc_loop.toml`) |
 
 The specification also asks for the project's own script measuring two kit rules, the
 substrate-tie distance and the wide-metal spacing. That script is not written: signoff's DRC
@@ -212,7 +249,7 @@ with numpy, scipy, pytest and matplotlib (`.ci/run` installs the Python packages
 ```
 make          # run every sign-off configuration in signoff/
 make test     # draw the core, compile the model, pytest, signoff run on every configuration, print signoff/pending
-make layout   # draw rcg_core into build/gds/rcg_core.gds
+make layout   # draw rcg_core, out_buffer and dc_loop into build/gds/
 make model    # compile model/probalun.va into build/model/probalun.osdi
 ```
 
@@ -245,10 +282,10 @@ for some) with the Python of `build/venv` on `PATH`, from scratch configurations
 | `benches/` | plain ngspice testbenches, one per figure, and the shared fixture |
 | `measure/` | Python measurement code that the testbenches call as their post step |
 | `tests/` | pytest tests of the measurement code; `tests/cases/make_cases.py` and the decks there build the cases at test time; `tests/faults/` holds the planted faults |
-| `layout/` | the KLayout script that draws `rcg_core`, and the script of its picture |
+| `layout/` | the KLayout scripts that draw `rcg_core`, `out_buffer` and `dc_loop`, and the script of their pictures |
 | `model/` | the Verilog-A behavioural model of the whole front end |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | the datasheet and its curves (`make plots`), the tester procedure and its figures (`make tester-figures`), design review, design notes, the crossing figures (`make crossings`) and the layout picture |
+| `doc/` | the datasheet and its curves (`make plots`), the tester procedure and its figures (`make tester-figures`), design review, design notes, the crossing figures (`make crossings`) and the layout pictures |
 
 `benches/pam4_stimulus.sp` and `benches/pam4_prbs7.sym` are generated by `make stimulus`
 (`measure/pam4.py`).

@@ -497,6 +497,34 @@ loop inputs to outp in the top level, and the offset row misses with a value at 
 (on the flat midband at commit f577cb6 the 30 samples at tt read -663 to +296 mV with no
 photocurrent and -320 to +585 mV at 300 uA).
 
+**Device names on the drawn DC loop.** The offset, start-up, PAM4 and test-mode testbenches read
+the sink's current as `@n.xdut.xopen.xloop.xsink...[ids]`, and the offset testbench printed the
+integrator pair's gm from `xpb`. The extracted `dc_loop` keeps neither name. Fix: the sink's
+current is read as the drop across its degeneration (the net ssrc, which extraction keeps) over a
+replica rsil of the same size in the testbench (`benches/sink_current.sp`), which sees the run's
+corner and temperature. On the schematic at tt both ways read I1 as 423.41 uA. The pair's gm, which
+no row judged, is no longer printed.
+
+**A circuit fault in a drawn block is not seen.** The follower fault drew the sinks' reference
+diode four fingers wide in `cells/out_buffer.sp` alone. Once `out_buffer` was drawn, the extracted
+layout stood in for the schematic and the fault would have changed nothing. Fix: the patch widens
+the diode in the schematic and in `layout/out_buffer.py` alike, so LVS still passes and row
+follower_bandwidth misses.
+
+**Slow transients on the drawn DC loop.** With all three blocks extracted, the first whole run of
+`signoff/probalun.toml` took over 35 minutes, and the testmode testbench stopped at signoff's
+30-minute limit with two of its four records written. Two causes were found with ngspice's
+`rusage` on 10 to 60 ns of the thd and testmode decks. First, Sparse 1.3 filled in the matrix
+around the rsil bank's 800 or so small coupling capacitances: its factor time was 11.1 s against
+1.8 s with those capacitances removed. Fix: every testbench without a noise analysis selects KLU
+(`.options klu`), 0.8 s, with the same waveforms to 1e-9 V. KLU breaks `.noise`, so the noise
+testbenches and the model's ac and noise deck keep Sparse. Second, the load time per iteration was
+1.9 times that of the schematic blocks, because extraction gives every finger and every resistor
+strip its own model instance (the sink's 50 fingers, the followers' 48 and the bank's 92 strips).
+Fix: the followers are drawn with 20 um fingers (6 a device) and the DC loop with fewer instances
+(below), and the testmode testbench steps at 20 ps, which moved the dumps' peaks by under 0.01 %
+against 10 ps.
+
 ## Model
 
 `model/probalun.va` is the behavioural model of the whole front end, with the ports `in outp
