@@ -1,7 +1,5 @@
 * probalun ac transimpedance
 .include fixture.sp
-* KLU orders the extracted blocks' coupling capacitances with far less fill-in than Sparse
-.options klu
 .param iph=0
 Iph vdd in dc {iph} ac 1
 Vclk clk_drive 0 0

@@ -1,7 +1,5 @@
 * probalun DC loop gain
 .include fixture.sp
-* KLU orders the extracted blocks' coupling capacitances with far less fill-in than Sparse
-.options klu
 * the leaves besides dc_loop, so that a configuration listing the loop alone runs this deck
 .include ../cells/rcg_core.sp
 .include ../cells/core_bias.sp

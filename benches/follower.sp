@@ -1,7 +1,5 @@
 * probalun output followers' own response
 .include fixture.sp
-* KLU orders the extracted blocks' coupling capacitances with far less fill-in than Sparse
-.options klu
 * the leaves besides out_buffer, so that a configuration listing the followers alone runs this deck
 .include ../cells/out_buffer.sp
 .include ../cells/rcg_core.sp

@@ -1,7 +1,5 @@
 * probalun headroom margins with the sink frozen
 .include fixture.sp
-* KLU orders the extracted blocks' coupling capacitances with far less fill-in than Sparse
-.options klu
 .param iph=200u
 Iph vdd in dc {iph} pwl(0 {iph} 10n {iph} 2u 0 6u 400u)
 Vclk clk_drive 0 0

@@ -1,7 +1,5 @@
 * probalun null probe of the PMOS balun device
 .include fixture.sp
-* KLU orders the extracted blocks' coupling capacitances with far less fill-in than Sparse
-.options klu
 .param iph=200u
 Iph vdd in dc {iph} sin({iph} 200u 10e6 0)
 Vclk clk_drive 0 0

@@ -1,7 +1,5 @@
 * probalun output offset
 .include fixture.sp
-* KLU orders the extracted blocks' coupling capacitances with far less fill-in than Sparse
-.options klu
 .include sink_current.sp
 .param iph=0
 Iph vdd in dc {iph}

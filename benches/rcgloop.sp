@@ -1,7 +1,5 @@
 * probalun RCG local loop gain, sink gate held
 .include fixture.sp
-* KLU orders the extracted blocks' coupling capacitances with far less fill-in than Sparse
-.options klu
 * the leaves besides rcg_core, so that a configuration listing the core alone runs this deck
 .include ../cells/core_bias.sp
 .include ../cells/out_buffer.sp

@@ -1,7 +1,5 @@
 * probalun rsil-referred reference loop gain, sink gate held
 .include fixture.sp
-* KLU orders the extracted blocks' coupling capacitances with far less fill-in than Sparse
-.options klu
 .param iph=0
 .param vac=1 iac=0
 Iph vdd in dc {iph}

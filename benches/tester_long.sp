@@ -1,6 +1,6 @@
 * probalun test-mode long record at the tester clock fclk (100 MHz unless --at sets it), into long.txt
 .include fixture.sp
-* KLU orders the extracted blocks' coupling capacitances with far less fill-in than Sparse
+* KLU orders the extracted blocks' coupling capacitances with far less fill-in than Sparse in a transient
 .options klu
 .param test=1 inj=1 fclk=100e6 record=12u tmax=50p
 Iph vdd in dc 0

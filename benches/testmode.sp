@@ -1,6 +1,6 @@
 * probalun test-mode line
 .include fixture.sp
-* KLU orders the extracted blocks' coupling capacitances with far less fill-in than Sparse
+* KLU orders the extracted blocks' coupling capacitances with far less fill-in than Sparse in a transient
 .options klu
 .include sink_current.sp
 .param iph=0 test=1 inj=1 fclk=25e6 clkon=1
@@ -21,7 +21,8 @@ option method=gear
 
 * Each record runs 700 ns and the line uses its last 400 ns. A dump must never pull M1's current
 * or xn further than a 400 uA pp photocurrent does (200 uA, about 200 mV), or the record is dropped.
-* The 20 ps step limit moved the dumps' peaks by under 0.01 % against 10 ps.
+* A 50 ps step limit moved the dumps' peaks by 0.15 % against 10 ps, and the 12 us tester records,
+* which step at 50 ps, read the 100 MHz window means within 0.008 mV of a 10 ps run.
 
 * one record for each tester-clock rate in MHz, 0 for the clock held off
 foreach rate 0 25 50 100
@@ -33,7 +34,7 @@ foreach rate 0 25 50 100
     alterparam fclk = $&fclk
   end
   reset
-  tran 20p 700n 0 20p
+  tran 50p 700n 0 50p
 
   * largest dump of M1's current and of xn
   let vdiff = v(outp) - v(outn)

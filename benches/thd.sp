@@ -1,6 +1,6 @@
 * probalun harmonic distortion
 .include fixture.sp
-* KLU orders the extracted blocks' coupling capacitances with far less fill-in than Sparse
+* KLU orders the extracted blocks' coupling capacitances with far less fill-in than Sparse in a transient
 .options klu
 .param iph=200u
 Iph vdd in dc {iph} sin({iph} 200u 100e6 20n)

@@ -6,7 +6,8 @@ against the specification after the first circuits existed. Each row below is a 
 with a concrete case. The severity says what the fault would have broken, and
 the last column names the testbench or run that now covers it. Rows C1 to C5 are cases that
 runs of the first cut showed, C6 one that runs of the folded core showed, C7 one that the
-crossings of the flat core showed and C8 one found in the documents' claims. Rows R11 to R15
+crossings of the flat core showed, C8 one found in the documents' claims and C9 one that the drawn
+followers and DC loop showed. Rows R11 to R15
 come from the review of the revised core, rows R16 to R21 from the review of the folded
 balun, and rows R22 to R26 from the review of the plan for a flat midband and the modes beyond
 the specification. R23 to R26 are cases for the low-gain and power-down modes, which are not
@@ -254,6 +255,14 @@ built yet, so no testbench covers them yet.
      - Breaks the 100 us wait after test mode
      - Stated in the datasheet and procedure, with the windows' 27 C and the summary's corners.
      - None yet
+   * - C9
+     - With the followers and the DC loop drawn, every transient ran about three times slower, and
+       the testmode testbench stopped at signoff's 30-minute limit.
+     - Breaks CI's time and the tester figures' 30 minutes
+     - KLU in every transient testbench, fewer extracted instances (20 um follower
+       fingers, rppd for XRZ and XRF) and a 50 ps step in testmode (design notes, "Slow
+       transients on the drawn DC loop").
+     - ``make test`` and ``make tester-figures`` times
    * - R22
      - Between the common-mode servo's crossover (42 kHz at tt) and XCCP's coupling corner (1.3
        to 1.6 MHz) nothing carries the balun, so xn carries no signal and abs(Z) falls to 57.4

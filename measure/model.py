@@ -164,8 +164,9 @@ set numdgt=12
 
 
 def transistor_deck(title, iph, source, instance, body, klu=True):
-    # KLU orders the extracted blocks' coupling capacitances with far less fill-in than Sparse, but
-    # it breaks .noise, so the deck with a noise analysis keeps Sparse
+    # KLU orders the extracted blocks' coupling capacitances with far less fill-in than Sparse, so
+    # the transients use it. It breaks .noise and failed an operating point that Sparse's gmin
+    # stepping found, so the ac decks keep Sparse.
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     solver = ".options klu\n" if klu else ""
@@ -249,7 +250,8 @@ def simulate_transistors(folder, iph):
     if abs(figures["op_vdiff_mv"]) > 1000 * SETTLED_V:
         raise cli.MeasureError(f"the DC loop did not settle ({figures['op_vdiff_mv']:.4g} mV between the outputs)")
     ngspice(folder, "transistors_loop", transistor_deck(
-        "probalun transistors, DC loop gain", iph, "Iph vdd in dc {iph}", OPEN + BREAK, LOOP_BODY), ["loop.txt"])
+        "probalun transistors, DC loop gain", iph, "Iph vdd in dc {iph}", OPEN + BREAK, LOOP_BODY, klu=False),
+        ["loop.txt"])
     ngspice(folder, "transistors_sine", transistor_deck(
         "probalun transistors, large sine", iph, sine_source(iph, SINE_AMPLITUDE), f"{TOP}\n{NODES}",
         transient_body(10e-12, SINE_STOP, "sine", TRANSISTOR_NODES)), ["sine.txt"])

@@ -138,7 +138,7 @@ def section(settled, means):
     offsets = [f"{settled.records[corner].early - means.corners[corner][f'mean_{LONG_RATE}_mv']:+.4f} mV at {corner}"
                for corner in CORNERS]
     lines += ["", f"The early window of each {LONG_RATE} MHz record lies " + ", ".join(offsets)
-              + f" from the testbench's `mean_{LONG_RATE}_mv`, which runs at a 20 ps step limit."]
+              + f" from the testbench's `mean_{LONG_RATE}_mv`, which runs at a 50 ps step limit."]
 
     # Settled means from the shares at the highest rate
     lines += ["", f"A corner's settled mean at each rate is its testbench window step divided by the corner's "

@@ -164,11 +164,11 @@ Three blocks are drawn from the kit's PCells, each by one KLayout script in `lay
 | block | script | size | area |
 |---|---|---|---|
 | `rcg_core` | `layout/rcg_core.py` | 154.8 x 64.0 um | 9905 um2 |
-| `out_buffer` | `layout/out_buffer.py` | 42.6 x 15.6 um | 665 um2 |
+| `out_buffer` | `layout/out_buffer.py` | 25.9 x 25.6 um | 664 um2 |
 | `dc_loop` | `layout/dc_loop.py` | 195.1 x 217.2 um | 42359 um2 |
 
 The areas are the bounding boxes that `signoff run` of each block's configuration reports (commit
-99b986f).
+de74888).
 
 ![rcg_core layout](doc/rcg_core_layout.png)
 
@@ -190,7 +190,7 @@ top cell. in, xp, xn, fold and gp are short: gp runs about 4 um from MP's gates 
 
 | matched group in out_buffer | how |
 |---|---|
-| XMFP and XMFN, XMSP and XMSN | one row of 10 um fingers: a dummy, SP SN FP FN, the reference diode XMR, FN FP SN SP and a dummy, each device in two 6-finger halves mirrored about XMR, so each pair shares one centroid |
+| XMFP and XMFN, XMSP and XMSN | one row of 20 um fingers: a dummy, SP SN FP FN, the reference diode XMR, FN FP SN SP and a dummy, each device in two 3-finger halves mirrored about XMR, so each pair shares one centroid |
 | XMR and the sinks | XMR sits on the sinks' common centroid, so their 20:1 ratio holds against a linear gradient too |
 
 xp and xn leave at the top edge, which faces the core, and outp and outn at the bottom edge on
@@ -203,7 +203,7 @@ equal Metal2 bars 1.2 um apart. bn_buf, vdd and vss run the full width and meet 
 | XPA and XPB, the integrator's input pair | D A B B A D in 3 um halves in their own n-well on the tail, the dummies tied to the tail |
 | XNA and XNB, its mirror | D A B B A D in 1 um halves, the dummies tied to vss |
 | XCM1 and XCM2, XCIN, XCF | arrays of equal cap_cmim units (eight of 45.5 um, four of 13 um, four of 36.5 um), the area of the schematic's capacitors |
-| XRZ, XRC, XRREF and XRF | one bank of 92 equal rsil strips of 0.5 x 71.43 um, each resistor a whole number of strips in series (35, 22, 5 and 30) |
+| XRC and XRREF | one bank of 27 equal rsil strips of 0.5 x 71.43 um, each resistor a whole number of strips in series (22 and 5), beside the single rppd strips of XRZ and XRF |
 
 The 50-finger input sink sits at the top right with in along the top edge, which meets the core,
 and its degeneration XRSINK is two 10 um wide strips under it. The Miller array fills the bottom.

@@ -87,7 +87,7 @@ signoff/probalun.toml ac --corner ss_cold`.
 | PAM4 level-mismatch ratio on the model (stretch) | >= 0.95 | 0.994 (tt) | model | `model` | met |
 | injector leakage at 85 C (stretch) | <= 5 nA | 1.71 nA (ff_hot) | extracted | `leak` | met |
 | core area (stretch) | none | 9905 um2 | drawn layout | `signoff/rcg_core.toml` | reported |
-| output followers' area | none | 665 um2 | drawn layout | `signoff/out_buffer.toml` | reported |
+| output followers' area | none | 664 um2 | drawn layout | `signoff/out_buffer.toml` | reported |
 | DC loop's area | none | 42359 um2 | drawn layout | `signoff/dc_loop.toml` | reported |
 
 THD is 0.35 to 0.36 % at the three corners. At the skewed sf and fs corners it read 0.35 to 0.36 %
@@ -304,15 +304,15 @@ Each device of the drawn core, from `cells/rcg_core.sp`, with the reason for its
 ## Layout
 
 The core, the output followers and the DC loop are drawn from the kit's PCells. Each passes DRC
-with no error and LVS in its own configuration (`signoff run signoff/BLOCK.toml`, commit 99b986f),
+with no error and LVS in its own configuration (`signoff run signoff/BLOCK.toml`, commit de74888),
 and the pictures were drawn by `make layout-plot`. `core_bias`, `bias_tree` and the injector are
 schematics, and the top level is not drawn yet.
 
 | block | size | area | extracted wiring capacitance |
 |---|---|---|---|
 | `rcg_core` | 154.8 x 64.0 um | 9905 um2 | 270.7 fF |
-| `out_buffer` | 42.6 x 15.6 um | 665 um2 | 104.2 fF |
-| `dc_loop` | 195.1 x 217.2 um | 42359 um2 | 1478 fF |
+| `out_buffer` | 25.9 x 25.6 um | 664 um2 | 102.2 fF |
+| `dc_loop` | 195.1 x 217.2 um | 42359 um2 | 960.0 fF |
 
 ![rcg_core layout](rcg_core_layout.png)
 
@@ -330,6 +330,7 @@ that faces the core, outp and outn at the opposite edge.
 ![dc_loop layout](dc_loop_layout.png)
 
 The integrator's input pair and its mirror are each drawn A B B A with dummies. The Miller, input
-and sink-gate capacitors are arrays of equal MIM units, and the loop's long rsil resistors are
-chains of equal strips in one bank. The 100 um input sink sits with `in` on the edge that meets
+and sink-gate capacitors are arrays of equal MIM units, the rsil resistors that must track the
+core's are chains of equal strips in one bank, and the nulling and gate-filter resistors are single
+rppd strips. The 100 um input sink sits with `in` on the edge that meets
 the core.

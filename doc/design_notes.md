@@ -429,6 +429,41 @@ at the crest of xn the bleed and M1 reach the edge of saturation (`make crossing
 distortion doubles there. The row stays open on the pending list. A square-law estimate shows
 that 2 % by current alone needs I1 of 1.2 to 1.6 mA, which the ss_cold stack cannot hold.
 
+## out_buffer and dc_loop, drawn
+
+`layout/out_buffer.py` and `layout/dc_loop.py` draw the followers and the DC loop, and each passes
+DRC, LVS and its own row in `signoff/out_buffer.toml` and `signoff/dc_loop.toml`. The figures below
+are from those runs on the extracted block, inside the whole circuit with the other blocks as
+today.
+
+**outp and outn coupled.** The first followers' row ran outp's and outn's Metal2 bars side by side,
+with 8.5 fF between them, which counts twice in the differential output. The followers' own -3 dB
+point was 3291 MHz at tt against 3643 MHz on the schematic. Fix: the bars keep 1.2 um apart,
+3.8 fF, and 3418 MHz. Drawn with 20 um fingers instead of 10 um (see Testbenches, "Slow transients
+on the drawn DC loop"), the followers read 3884 to 4070 MHz and a gain of 0.859 to 0.866 at the
+three corners.
+
+**The sink's finger width sets its mirror ratio.** A trial redrew the 50 two-micron fingers of the
+input sink as 10 fingers of 10 um, to cut 40 transistor instances from the extraction. The sink
+then carried 19 to 39 % more current than 50 times the 2 um reference XREF at the same gate
+voltage (an operating-point deck of the mirror alone), about 330 uA instead of 250 uA of fixed
+current at tt and about 500 uA in test mode. Fix: the sink keeps 2 um fingers, so each of its
+fingers matches XREF.
+
+**The loop's long resistors as rsil chains.** XRZ (2500 um) and XRF (2143 um) of rsil took 65 of the
+bank's 92 strips of 71.43 um, each its own model instance with its own internal node. Fix: each is
+one rppd strip (67.24 um and 57.59 um at w = 0.5 um, 34.29 and 29.39 kOhm at tt and 27 C, equal to
+the drawn chains within 0.01 %). Neither needs matching, and rppd's value holds over temperature,
+which leaves the Miller zero and the gate filter's pole where they were at 27 C. XRC and XRREF stay
+rsil, because XRREF must track XRSINK and XRC sets the loop's gain with the core's rsil. The DC
+loop's phase margin with the loop drawn is 82.4 to 86.0 degrees at the three corners, at 0 and 300
+uA.
+
+**Coupling to the Miller array.** The bank's lower links sit 2 um above the Miller array, and
+extraction put 130 to 150 tiny coupling capacitances on x1 and on vz. Moving the array 5 um
+further down left the factor time as it was (11.2 s against 11.1 s), so the array stays where it
+was and KLU handles the fill-in.
+
 ## dc_loop
 
 **Low first-stage gain at ff_hot.** A W4/L5 mirror put the first-stage output at 0.085 V, with
@@ -516,14 +551,17 @@ follower_bandwidth misses.
 30-minute limit with two of its four records written. Two causes were found with ngspice's
 `rusage` on 10 to 60 ns of the thd and testmode decks. First, Sparse 1.3 filled in the matrix
 around the rsil bank's 800 or so small coupling capacitances: its factor time was 11.1 s against
-1.8 s with those capacitances removed. Fix: every testbench without a noise analysis selects KLU
-(`.options klu`), 0.8 s, with the same waveforms to 1e-9 V. KLU breaks `.noise`, so the noise
-testbenches and the model's ac and noise deck keep Sparse. Second, the load time per iteration was
+1.8 s with those capacitances removed. Fix: every transient testbench selects KLU (`.options klu`),
+0.8 s, with the same waveforms to 1e-9 V. KLU breaks `.noise`, and at x_ff_bcs_cold with 300 uA
+its gmin and source stepping failed the servo loop testbench's operating point, which Sparse's
+dynamic gmin stepping finds. The ac, loop and noise testbenches, and the model's ac decks, therefore
+keep Sparse, where each frequency point costs one factorisation. Second, the load time per iteration was
 1.9 times that of the schematic blocks, because extraction gives every finger and every resistor
 strip its own model instance (the sink's 50 fingers, the followers' 48 and the bank's 92 strips).
-Fix: the followers are drawn with 20 um fingers (6 a device) and the DC loop with fewer instances
-(below), and the testmode testbench steps at 20 ps, which moved the dumps' peaks by under 0.01 %
-against 10 ps.
+Fix: the followers are drawn with 20 um fingers (6 a device) and the DC loop's two longest resistors
+as single rppd strips (section "out_buffer and dc_loop, drawn"), and the testmode testbench steps at 50 ps, as the tester figures' long records already did. Against
+10 ps that moved the dumps' peaks by 0.15 % (60 ns at 100 MHz, tt), and the long records had read
+the testbench's window means within 0.008 mV.
 
 ## Model
 
