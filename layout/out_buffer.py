@@ -25,10 +25,10 @@ layout.technology_name = "sg13g2"
 top = layout.create_cell("out_buffer")
 
 # Set the device sizes
-# Each follower and each sink is drawn as two 3-finger halves of 20 um fingers, which LVS
-# merges back into the schematic's 6-finger device.
-FINGER = 20.0
-HALF_FINGERS = 3
+# Each follower and each sink is drawn as two 6-finger halves of 10 um fingers, which LVS
+# merges back into the schematic's 12-finger device.
+FINGER = 10.0
+HALF_FINGERS = 6
 FOLLOWER_LENGTH = 0.13
 SINK_LENGTH = 0.5
 MIRROR_WIDTH = 6.0
