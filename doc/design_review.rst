@@ -259,8 +259,8 @@ built yet, so no testbench covers them yet.
      - With the followers and the DC loop drawn, every transient ran about three times slower, and
        the testmode testbench stopped at signoff's 30-minute limit.
      - Breaks CI's time and the tester figures' 30 minutes
-     - KLU in every transient testbench, fewer extracted instances (20 um follower
-       fingers, rppd for XRZ and XRF) and a 50 ps step in testmode (design notes, "Slow
+     - KLU in every transient testbench, fewer extracted instances (rppd for XRZ
+       and XRF) and a 50 ps step in testmode (design notes, "Slow
        transients on the drawn DC loop").
      - ``make test`` and ``make tester-figures`` times
    * - R22

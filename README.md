@@ -59,7 +59,7 @@ they hold it within 10 mV of its target.
 | `dc_loop` | `cells/dc_loop.sp` | Gm-C Miller integrator, control transconductor, filtered sink gate, test-mode switches, the sink on `in` (250 uA fixed, 400 uA test reference) |
 | `injector` | `cells/injector.sp` | C_inj (cap_cmim), charge and bootstrapped dump switches, non-overlapping phases |
 | `bias_tree` | `cells/bias_tree.sp` | cascoded mirrors from `iref`, one 10 uA line per consumer |
-| `probalun` | `cells/probalun.sp` | the top level, and `probalun_open` with the loops broken out to ports and the estimated wire loads outside the drawn core |
+| `probalun` | `cells/probalun.sp` | the top level, and `probalun_open` with the loops broken out to ports and the estimated wire loads between the blocks |
 
 ## Ports
 
@@ -76,75 +76,76 @@ they hold it within 10 mV of its target.
 
 ## Results
 
-The figures below come from one `signoff run signoff/probalun.toml` at commit 81a59e6, at tt
+The figures below come from one `signoff run signoff/probalun.toml` at commit 5fbbe60, at tt
 (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, wcs passives) and ff_hot (ff, 1.26 V, 85 C, bcs
-passives). Every testbench simulated the drawn `rcg_core` extracted with its wiring capacitance,
-and the other blocks as schematics with estimated wire loads (signoff's table calls such a mixed
-netlist "schematic"). Where a row is taken at 0 and 300 uA DC, the worst of the two is given.
-Offset, I1's spread and the balun ratio's spread are |mean| + 3 sigma (or mean +/- 3 sigma) of 30
-fixed-seed mismatch samples at tt.
+passives). Every testbench simulated the drawn `rcg_core`, `out_buffer` and `dc_loop` extracted
+with their wiring capacitance, and the other blocks as schematics with the estimated wire loads
+between the blocks (signoff's table calls such a mixed netlist "schematic"). Where a row is taken
+at 0 and 300 uA DC, the worst of the two is given. Offset, I1's spread and the balun ratio's spread
+are |mean| + 3 sigma (or mean +/- 3 sigma) of 30 fixed-seed mismatch samples at tt.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| transimpedance (dBOhm) | >= 60 | 63.34 | 62.93 | 63.66 | met, extracted |
-| bandwidth (MHz) | >= 600 | 1107 | 1192 | 1044 | met, extracted |
+| transimpedance (dBOhm) | >= 60 | 63.33 | 62.93 | 63.65 | met, extracted |
+| bandwidth (MHz) | >= 600 | 1031 | 1109 | 973 | met, extracted |
 | peaking (dB) | <= 1.5 | 0 | 0 | 0 | met, extracted |
-| THD, 400 uA pp at 100 MHz (%) | <= 2 | 0.353 | 0.363 | 0.362 | met, extracted |
-| input noise, 0.1 to 1000 MHz (uA rms) | <= 1.2 | 0.495 | 0.470 | 0.526 | met, extracted |
-| offset, 30 seeds (mV) | -20 to 20 | -3.19 to 3.89 | | | met, extracted |
-| DC loop phase margin (deg) | >= 60 | 84.0 | 85.0 | 83.0 | met, extracted |
+| THD, 400 uA pp at 100 MHz (%) | <= 2 | 0.352 | 0.364 | 0.362 | met, extracted |
+| input noise, 0.1 to 1000 MHz (uA rms) | <= 1.2 | 0.491 | 0.465 | 0.523 | met, extracted |
+| offset, 30 seeds (mV) | -20 to 20 | -4.25 to 4.49 | | | met, extracted |
+| DC loop phase margin (deg) | >= 60 | 84.1 | 85.8 | 82.5 | met, extracted |
 | RCG loop phase margin (deg) | >= 45 | 180 | 180 | 180 | met, extracted |
-| test-mode line error (%) | <= 2 | 0.044 | 0.029 | 0.042 | met, extracted |
+| test-mode line error (%) | <= 2 | 0.043 | 0.028 | 0.043 | met, extracted |
 | idle power (mW) | <= 6 | 2.99 | | | met, extracted |
-| start-up, distance from the operating point (mV) | <= 20 | < 1e-6 | < 1e-6 | < 1e-6 | met, extracted |
-| PAM4 eye, smallest of three (mV) | >= 60 | 189.3 | 179.9 | 196.8 | met, extracted |
+| start-up, distance from the operating point (mV) | <= 20 | 6.7e-7 | 2.8e-6 | 1.4e-6 | met, extracted |
+| PAM4 eye, smallest of three (mV) | >= 60 | 189.1 | 179.6 | 196.3 | met, extracted |
 | injector leakage at 85 C (nA), stretch | <= 5 | 0.37 | 0.04 | 1.71 | met, extracted |
 | core area (um2), stretch | | 9905 | | | drawn |
-| model bandwidth error (%) | <= 10 | 0.08 | 0.23 | 0.20 | met, model against extracted |
-| PAM4 level-mismatch ratio on the model, stretch | >= 0.95 | 0.994 | 0.995 | 0.995 | met, model |
+| model bandwidth error (%) | <= 10 | 0.35 | 0.56 | 0.40 | met, model against extracted |
+| PAM4 level-mismatch ratio on the model, stretch | >= 0.95 | 0.995 | 0.995 | 0.994 | met, model |
 
 The project's own rows hold at the same run:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| flatness, \|Z\| from 0.1 to 100 MHz against 10 MHz (dB) | within 1 | 0.52 | 0.66 | 0.37 |
-| square-wave droop, 1 MHz, 400 uA pp (%) | <= 10 | 2.85 | 1.00 | 4.73 |
-| I1, standing current (uA) | 355 to 475 | 423.4 | 415.7 | 432.9 |
-| I1 over 30 seeds (uA) | 355 to 475 | 386.0 to 464.6 | | |
-| I1 at the end of start-up (uA) | 355 to 475 | 423.4 | 415.7 | 432.9 |
+| flatness, \|Z\| from 0.1 to 100 MHz against 10 MHz (dB) | within 1 | 0.52 | 0.59 | 0.44 |
+| square-wave droop, 1 MHz, 400 uA pp (%) | <= 10 | 2.80 | 0.96 | 4.59 |
+| I1, standing current (uA) | 355 to 475 | 427.2 to 429.7 | 418.9 to 421.1 | 437.4 to 440.3 |
+| I1 over 30 seeds (uA) | 355 to 475 | 389.8 to 463.7 | | |
+| I1 at the end of start-up (uA) | 355 to 475 | 427.2 to 429.7 | 418.9 to 421.1 | 437.4 to 440.3 |
 | balun ratio \|v(xn)/v(xp)\| at 10 MHz | 0.9 to 1.1 | 1.004 | 0.962 | 1.040 |
-| balun ratio over 30 seeds | 0.9 to 1.1 | 0.914 to 1.089 | | |
+| balun ratio over 30 seeds | 0.9 to 1.1 | 0.915 to 1.088 | | |
 | common-mode servo phase margin (deg) | >= 60 | 89.5 | 88.9 | 90.4 |
 | reference amplifier phase margin (deg) | >= 60 | 89.0 | 88.6 | 90.7 |
-| integrator output (V) | 0.1 to 1 | 0.44 to 0.82 | 0.52 to 0.89 | 0.35 to 0.74 |
-| largest dump of I1 at 100 MHz (uA) | <= 200 | 147.4 | 173.8 | 131.7 |
-| largest fall of xn at 100 MHz (mV) | <= 200 | 137.0 | 153.8 | 126.2 |
+| integrator output (V) | 0.1 to 1 | 0.44 to 0.82 | 0.53 to 0.90 | 0.35 to 0.74 |
+| largest dump of I1 at 100 MHz (uA) | <= 200 | 148.2 | 174.7 | 132.6 |
+| largest fall of xn at 100 MHz (mV) | <= 200 | 136.2 | 153.1 | 125.5 |
 
 The model rows come from the same run, where the model bench fits the model at each corner from
-the whole circuit at the same corner (extracted core) and then runs it beside the transistors; the
-design notes, "Model", list the parameters. The project holds the model to its own, tighter rows:
+the whole circuit at the same corner (drawn blocks extracted) and then runs it beside the
+transistors; the design notes, "Model", list the parameters. The project holds the model to its
+own, tighter rows:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| model bandwidth error (%) | <= 2 | 0.08 | 0.23 | 0.20 |
-| model THD over the transistors', 400 uA pp at 100 MHz | 0.769 to 1.3 | 0.979 | 0.985 | 0.941 |
-| model IM3 against the transistors', 90 and 110 MHz tones (dB) | <= 3 | 0.91 | 0.90 | 1.58 |
-| model input noise against the transistors', 0.1 to 1000 MHz (%) | -10 to 10 | -0.16 | -0.19 | -0.11 |
-| model \|Z\| against the transistors', 1 kHz to 10 MHz (dB) | <= 1 | 0.10 | 0.05 | 0.12 |
-| model square-wave droop less the transistors' (points) | -2 to 2 | -1.85 | -0.08 | **-2.04** |
-| output followers' own -3 dB point (MHz) | >= 2500 | 3643 | 3570 | 3690 |
+| model bandwidth error (%) | <= 2 | 0.35 | 0.56 | 0.40 |
+| model THD over the transistors', 400 uA pp at 100 MHz | 0.769 to 1.3 | 0.965 | 0.975 | 0.928 |
+| model IM3 against the transistors', 90 and 110 MHz tones (dB) | <= 3 | 1.03 | 0.99 | 1.74 |
+| model input noise against the transistors', 0.1 to 1000 MHz (%) | -10 to 10 | -0.13 | -0.15 | -0.08 |
+| model \|Z\| against the transistors', 1 kHz to 10 MHz (dB) | <= 1 | 0.09 | 0.05 | 0.08 |
+| model square-wave droop less the transistors' (points) | -2 to 2 | -1.85 | -0.11 | -1.97 |
+| output followers' own -3 dB point (MHz) | >= 2500 | 3323 | 3294 | 3331 |
 
-The model's droop misses at ff_hot (2.69 % against the transistors' 4.73 %) and is listed in
-`signoff/pending`: the model carries the linear low end, but not a large-signal drift of the low
-run at 400 uA pp. The low -3 dB corner, which the DC loop sets, is 23.5 to 27.1 kHz, and the
-common-mode servo crosses over at 1.38 / 1.57 / 1.13 MHz (tt / ss_cold / ff_hot).
+The model's droop at ff_hot lies 1.97 points below the transistors' 4.59 %, just inside its row:
+the model carries the linear low end, but not a large-signal drift of the low run at 400 uA pp.
+The low -3 dB corner, which the DC loop sets, is 23.0 to 26.9 kHz, and the common-mode servo
+crosses over at 1.38 / 1.57 / 1.13 MHz (tt / ss_cold / ff_hot).
 
 Beyond the specification's limits, the design aims at THD of at most 1 %, power of at most 3 mW,
 noise of at most 0.6 uA and a bandwidth of at least 900 MHz, and the run above meets all four at
-the three corners. At the hot crossings with wcs passives the bandwidth falls to 816 MHz, below
-that aim, and the THD rises to 0.87 % at x_ff_wcs_hot (`make crossings` at commit d5ace11). An RCG phase
-margin of 180 degrees means the local loop gain stays below unity at every frequency, so the loop
-has no crossover.
+the three corners. At the hot crossings with wcs passives the bandwidth falls to 763 MHz, below
+that aim, and the THD rises to 0.87 % at x_ff_wcs_hot (`make crossings` at commit 5fbbe60). An RCG
+phase margin of 180 degrees means the local loop gain stays below unity at every frequency, so the
+loop has no crossover.
 
 At the five crossing corners (`signoff run signoff/crossings.toml` at commit 81a59e6, extracted
 core) the transimpedance is 60.57 to 65.93 dBOhm, the bandwidth 816 to 1444 MHz, the peaking 0 dB,
@@ -164,11 +165,11 @@ Three blocks are drawn from the kit's PCells, each by one KLayout script in `lay
 | block | script | size | area |
 |---|---|---|---|
 | `rcg_core` | `layout/rcg_core.py` | 154.8 x 64.0 um | 9905 um2 |
-| `out_buffer` | `layout/out_buffer.py` | 25.9 x 25.6 um | 664 um2 |
+| `out_buffer` | `layout/out_buffer.py` | 42.6 x 15.6 um | 665 um2 |
 | `dc_loop` | `layout/dc_loop.py` | 195.1 x 217.2 um | 42359 um2 |
 
 The areas are the bounding boxes that `signoff run` of each block's configuration reports (commit
-de74888).
+5fbbe60).
 
 ![rcg_core layout](doc/rcg_core_layout.png)
 
@@ -190,7 +191,7 @@ top cell. in, xp, xn, fold and gp are short: gp runs about 4 um from MP's gates 
 
 | matched group in out_buffer | how |
 |---|---|
-| XMFP and XMFN, XMSP and XMSN | one row of 20 um fingers: a dummy, SP SN FP FN, the reference diode XMR, FN FP SN SP and a dummy, each device in two 3-finger halves mirrored about XMR, so each pair shares one centroid |
+| XMFP and XMFN, XMSP and XMSN | one row of 10 um fingers: a dummy, SP SN FP FN, the reference diode XMR, FN FP SN SP and a dummy, each device in two 6-finger halves mirrored about XMR, so each pair shares one centroid |
 | XMR and the sinks | XMR sits on the sinks' common centroid, so their 20:1 ratio holds against a linear gradient too |
 
 xp and xn leave at the top edge, which faces the core, and outp and outn at the bottom edge on

@@ -5,7 +5,7 @@ SG13G2 at 1.2 V. You connect a photodiode between `vdd` and `in`, and the circui
 differential voltage on `outp` and `outn` of about 1.47 kOhm (63.3 dBOhm) times the photocurrent,
 flat within 0.7 dB from 100 kHz to 100 MHz, with a -3 dB bandwidth above 1 GHz and under 0.4 % THD
 at full swing at tt, ss_cold and ff_hot. At the five crossing corners, where the load resistors
-sit at their extremes, the bandwidth falls to 815.7 MHz and THD rises to 0.87 % (section Crossing
+sit at their extremes, the bandwidth falls to 762.8 MHz and THD rises to 0.87 % (section Crossing
 corners). The input stage is a
 noise-cancelling balun built on a regulated common gate. M1 is the common-gate device, a
 common-source booster drives its gate, and the PMOS balun device MP, its gate coupled from the
@@ -49,7 +49,7 @@ part. Keep your application within them.
 
 In normal operation you hold `test_en` and `inj_en` low and leave `tclk` still. The DC loop holds
 the differential output near zero at any DC photocurrent in the range, which sets the lower -3 dB
-corner of the response at 23 to 27 kHz at tt, ss_cold and ff_hot, and at 15.0 to 38.2 kHz at the
+corner of the response at 23 to 27 kHz at tt, ss_cold and ff_hot, and at 14.7 to 38.4 kHz at the
 crossing corners. Allow 600 us after the supply reaches its value before you
 use the output. The start-up testbench ramps the supply in 10 us and finds both outputs at their
 operating point at the end of its 600 us transient at every corner, at 0 and at 300 uA. After
@@ -58,11 +58,11 @@ mode). A dark part at 85 C with slow transistors fails this wait.
 
 ## Performance
 
-The figures come from `signoff run signoff/probalun.toml` at commit 81a59e6, at tt (1.2 V,
+The figures come from `signoff run signoff/probalun.toml` at commit 5fbbe60, at tt (1.2 V,
 27 C), ss_cold (ss, 1.14 V, -20 C, wcs passives) and ff_hot (ff, 1.26 V, 85 C, bcs passives). In
-that run every testbench simulated the drawn `rcg_core` extracted with its wiring capacitance, and
-the other blocks as schematics with estimated wire loads, so every row that rests on the core is
-tagged "extracted". The worst figure over the three corners is given with the corner where it
+that run every testbench simulated the drawn `rcg_core`, `out_buffer` and `dc_loop` extracted with
+their wiring capacitance, and the other blocks as schematics with the estimated wire loads between
+the blocks, so every row that rests on them is tagged "extracted". The worst figure over the three corners is given with the corner where it
 occurred. Where a row is taken at 0 and 300 uA DC, the worst of the two is given. The offset is
 untrimmed, and it and the other spreads are taken over 30 fixed-seed mismatch samples at tt. To
 repeat one figure, run its testbench at one corner, for example `signoff sim
@@ -71,23 +71,23 @@ signoff/probalun.toml ac --corner ss_cold`.
 | row | limit | worst figure | tag | testbench | status |
 |---|---|---|---|---|---|
 | transimpedance, midband | >= 60 dBOhm | 62.93 dBOhm (ss_cold) | extracted | `ac` | met |
-| -3 dB bandwidth | >= 600 MHz | 1044 MHz (ff_hot) | extracted | `ac` | met |
+| -3 dB bandwidth | >= 600 MHz | 973 MHz (ff_hot) | extracted | `ac` | met |
 | peaking | <= 1.5 dB | 0 dB (every corner) | extracted | `ac` | met |
-| THD, 400 uA pp at 100 MHz on 200 uA DC | <= 2 % | 0.363 % (ss_cold) | extracted | `thd` | met |
-| input noise, 0.1 to 1000 MHz, 300 uA DC | <= 1.2 uA rms | 0.526 uA rms (ff_hot) | extracted | `noise` | met |
-| output offset, \|mean\| + 3 sigma, 30 seeds | -20 to 20 mV | -3.19 to 3.89 mV (tt) | extracted | `offset` | met |
-| DC loop phase margin | >= 60 deg | 83.0 deg (ff_hot) | extracted | `dcloop` | met |
+| THD, 400 uA pp at 100 MHz on 200 uA DC | <= 2 % | 0.364 % (ss_cold) | extracted | `thd` | met |
+| input noise, 0.1 to 1000 MHz, 300 uA DC | <= 1.2 uA rms | 0.523 uA rms (ff_hot) | extracted | `noise` | met |
+| output offset, \|mean\| + 3 sigma, 30 seeds | -20 to 20 mV | -4.25 to 4.49 mV (tt) | extracted | `offset` | met |
+| DC loop phase margin | >= 60 deg | 82.5 deg (ff_hot) | extracted | `dcloop` | met |
 | RCG loop phase margin | >= 45 deg | 180 deg, no crossover (every corner) | extracted | `rcgloop` | met |
-| test-mode line error | <= 2 % | 0.044 % (tt) | extracted | `testmode` | met |
+| test-mode line error | <= 2 % | 0.043 % (tt) | extracted | `testmode` | met |
 | idle power | <= 6 mW | 2.99 mW (tt) | extracted | `power` | met |
-| start-up, distance from the operating point | <= 20 mV | 3e-7 mV (tt) | extracted | `startup` | met |
-| PAM4 eye at 1 Gbaud, smallest of three, at tt | >= 60 mV | 189.3 mV (tt) | extracted | `pam4` | met |
-| PAM4 eye at 1 Gbaud, smallest of three | >= 60 mV | 179.9 mV (ss_cold) | extracted | `pam4` | met |
-| model bandwidth error against the transistors | <= 10 % | 0.23 % (ss_cold) | model against extracted | `model` | met |
-| PAM4 level-mismatch ratio on the model (stretch) | >= 0.95 | 0.994 (tt) | model | `model` | met |
+| start-up, distance from the operating point | <= 20 mV | 2.8e-6 mV (ss_cold) | extracted | `startup` | met |
+| PAM4 eye at 1 Gbaud, smallest of three, at tt | >= 60 mV | 189.1 mV (tt) | extracted | `pam4` | met |
+| PAM4 eye at 1 Gbaud, smallest of three | >= 60 mV | 179.6 mV (ss_cold) | extracted | `pam4` | met |
+| model bandwidth error against the transistors | <= 10 % | 0.56 % (ss_cold) | model against extracted | `model` | met |
+| PAM4 level-mismatch ratio on the model (stretch) | >= 0.95 | 0.994 (ff_hot) | model | `model` | met |
 | injector leakage at 85 C (stretch) | <= 5 nA | 1.71 nA (ff_hot) | extracted | `leak` | met |
 | core area (stretch) | none | 9905 um2 | drawn layout | `signoff/rcg_core.toml` | reported |
-| output followers' area | none | 664 um2 | drawn layout | `signoff/out_buffer.toml` | reported |
+| output followers' area | none | 665 um2 | drawn layout | `signoff/out_buffer.toml` | reported |
 | DC loop's area | none | 42359 um2 | drawn layout | `signoff/dc_loop.toml` | reported |
 
 THD is 0.35 to 0.36 % at the three corners. At the skewed sf and fs corners it read 0.35 to 0.36 %
@@ -99,30 +99,30 @@ The circuit also holds its own checks of the bias and the loops, from the same r
 
 | check | limit | worst figure | tag |
 |---|---|---|---|
-| flatness, \|Z\| from 0.1 to 100 MHz against its 10 MHz value | within 1 dB | 0.66 dB (ss_cold) | extracted |
-| droop of a 1 MHz square wave, 400 uA pp on 200 uA DC, 15 to 490 ns into each run | <= 10 % of the step | 4.73 % (ff_hot) | extracted |
-| M1's standing current | 355 to 475 uA | 415.6 to 432.9 uA | extracted |
-| M1's standing current over 30 seeds at tt | 355 to 475 uA | 386.0 to 464.6 uA | extracted |
-| M1's current at the end of start-up | 355 to 475 uA | 415.6 to 432.9 uA | extracted |
+| flatness, \|Z\| from 0.1 to 100 MHz against its 10 MHz value | within 1 dB | 0.59 dB (ss_cold) | extracted |
+| droop of a 1 MHz square wave, 400 uA pp on 200 uA DC, 15 to 490 ns into each run | <= 10 % of the step | 4.59 % (ff_hot) | extracted |
+| M1's standing current | 355 to 475 uA | 418.9 to 440.3 uA | extracted |
+| M1's standing current over 30 seeds at tt | 355 to 475 uA | 389.8 to 463.7 uA | extracted |
+| M1's current at the end of start-up | 355 to 475 uA | 418.9 to 440.3 uA | extracted |
 | balun ratio \|v(xn)/v(xp)\| at 10 MHz | 0.9 to 1.1 | 0.962 to 1.040 | extracted |
-| balun ratio over 30 seeds at tt | 0.9 to 1.1 | 0.914 to 1.089 | extracted |
+| balun ratio over 30 seeds at tt | 0.9 to 1.1 | 0.915 to 1.088 | extracted |
 | common-mode servo phase margin | >= 60 deg | 88.9 deg (ss_cold) | extracted |
 | reference amplifier phase margin | >= 60 deg | 88.6 deg (ss_cold) | extracted |
-| integrator output with the loop settled | 0.1 to 1 V | 0.35 to 0.89 V | extracted |
-| largest dump of M1's current at 100 MHz in test mode | <= 200 uA | 173.8 uA (ss_cold) | extracted |
-| largest fall of xn at 100 MHz in test mode | <= 200 mV | 153.8 mV (ss_cold) | extracted |
+| integrator output with the loop settled | 0.1 to 1 V | 0.35 to 0.90 V | extracted |
+| largest dump of M1's current at 100 MHz in test mode | <= 200 uA | 174.7 uA (ss_cold) | extracted |
+| largest fall of xn at 100 MHz in test mode | <= 200 mV | 153.1 mV (ss_cold) | extracted |
 
 ### Crossing corners
 
 At the five crossing corners the rsil load resistors sit at their extremes against the
-transistors. `signoff run signoff/crossings.toml` (commit 81a59e6) judges the transimpedance, the
-bandwidth, the peaking, the balun ratio, the flatness, the square-wave droop and the servo's
-margin there, and `make crossings` (commit d5ace11, the same circuits) runs each block's shortest
-testbench, both on the extracted core. There the transimpedance is 60.57 to 65.93 dBOhm, the
-bandwidth 816 to 1444 MHz, the peaking 0 dB, the balun ratio 0.971 to 1.046, the flatness 0.24 to
-0.77 dB, the droop 0.87 to 4.55 %, THD 0.25 to 0.87 %, and the DC loop and servo margins at least
-83.1 and 88.2 degrees. M1's current follows 1/RD and leaves its 355 to 475 uA window at four of
-the five crossings (302.1 to 598.2 uA). Over the headroom sweep (schematic), M1 and the DC loop's
+transistors. `make crossings` (commit 5fbbe60) runs each block's shortest testbench there,
+on the drawn blocks extracted, and `signoff run signoff/crossings.toml` judges the
+transimpedance, the bandwidth, the peaking, the balun ratio, the flatness, the square-wave droop
+and the servo's margin. In the `make crossings` run the transimpedance is 60.56 to 65.92 dBOhm,
+the bandwidth 763 to 1343 MHz, the peaking 0 dB, the balun ratio 0.971 to 1.046, the flatness
+0.25 to 0.79 dB, the droop 0.75 to 4.79 %, THD 0.25 to 0.87 %, and the DC loop and servo margins at least
+82.6 and 88.2 degrees. M1's current follows 1/RD and leaves its 355 to 475 uA window at four
+of the five crossings (304.6 to 607.5 uA). Over the headroom sweep (schematic), M1 and the DC loop's
 sink stay at least 5.9 and 6.0 mV inside saturation, while M3C falls 45.0 mV below the edge at
 x_ff_wcs_hot and the outp follower's sink 7.5 mV at x_ss_wcs_hot. The page "Crossing corners" lists every figure.
 
@@ -133,22 +133,22 @@ each corner from the whole circuit by the model bench. It carries the input's co
 capacitance, the core's poles and low-end shelves, the followers' pole, the DC loop, the
 curvature at the input and in the core, and the input noise with the common-mode servo's plateau.
 The table compares it with the transistors in the same run as the Performance table (commit
-81a59e6, model against the extracted core). Each comparison is a row of the project's own.
+5fbbe60, model against the drawn blocks extracted). Each comparison is a row of the project's own.
 
 | comparison | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| bandwidth error | <= 2 % | 0.08 % | 0.23 % | 0.20 % |
-| THD, model over transistors, 400 uA pp at 100 MHz | 0.769 to 1.3 | 0.979 | 0.985 | 0.941 |
-| IM3 at 70 and 130 MHz, tones at 90 and 110 MHz, 200 uA pp each | within 3 dB | 0.91 dB | 0.90 dB | 1.58 dB |
-| input noise, 0.1 to 1000 MHz | within 10 % | -0.16 % | -0.19 % | -0.11 % |
-| \|Z\| from 1 kHz to 10 MHz | within 1 dB | 0.10 dB | 0.05 dB | 0.12 dB |
-| square-wave droop, model less transistors | within 2 points | -1.85 | -0.08 | -2.04, missed |
+| bandwidth error | <= 2 % | 0.35 % | 0.56 % | 0.40 % |
+| THD, model over transistors, 400 uA pp at 100 MHz | 0.769 to 1.3 | 0.965 | 0.975 | 0.928 |
+| IM3 at 70 and 130 MHz, tones at 90 and 110 MHz, 200 uA pp each | within 3 dB | 1.03 dB | 0.99 dB | 1.74 dB |
+| input noise, 0.1 to 1000 MHz | within 10 % | -0.13 % | -0.15 % | -0.08 % |
+| \|Z\| from 1 kHz to 10 MHz | within 1 dB | 0.09 dB | 0.05 dB | 0.08 dB |
+| square-wave droop, model less transistors | within 2 points | -1.85 | -0.11 | -1.97 |
 
-The model droops less than the transistors on the 400 uA pp square wave, by 2.04 points at
-ff_hot (2.69 against 4.73 %), because the transistors' low run drifts with the square of the
+The model droops less than the transistors on the 400 uA pp square wave, by 1.97 points at
+ff_hot (2.62 against 4.59 %), because the transistors' low run drifts with the square of the
 amplitude and the model is linear at the low end. Read baseline wander at full swing from the
 transistors. On a whole PRBS15 period (32767 symbols, 0 to 400 uA, 1 Gbaud, `make model-prbs
-CORNER=C` on the tree of commit effd021), the model's smallest eye is 183.6 mV at tt, 176.3 mV at
+CORNER=C` on the tree of commit effd021, fitted with only `rcg_core` drawn), the model's smallest eye is 183.6 mV at tt, 176.3 mV at
 ss_cold and 188.7 mV at ff_hot, with RLM 0.994 to 0.995. The long pattern closes the eye by 7.7 to
 8.5 mV against the model's own 300-symbol PRBS7 eye, which is the baseline wander of the long
 runs in the pattern.
@@ -304,14 +304,14 @@ Each device of the drawn core, from `cells/rcg_core.sp`, with the reason for its
 ## Layout
 
 The core, the output followers and the DC loop are drawn from the kit's PCells. Each passes DRC
-with no error and LVS in its own configuration (`signoff run signoff/BLOCK.toml`, commit de74888),
+with no error and LVS in its own configuration (`signoff run signoff/BLOCK.toml`, commit 5fbbe60),
 and the pictures were drawn by `make layout-plot`. `core_bias`, `bias_tree` and the injector are
 schematics, and the top level is not drawn yet.
 
 | block | size | area | extracted wiring capacitance |
 |---|---|---|---|
 | `rcg_core` | 154.8 x 64.0 um | 9905 um2 | 270.7 fF |
-| `out_buffer` | 25.9 x 25.6 um | 664 um2 | 102.2 fF |
+| `out_buffer` | 42.6 x 15.6 um | 665 um2 | 104.2 fF |
 | `dc_loop` | 195.1 x 217.2 um | 42359 um2 | 960.0 fF |
 
 ![rcg_core layout](rcg_core_layout.png)

@@ -439,9 +439,14 @@ today.
 **outp and outn coupled.** The first followers' row ran outp's and outn's Metal2 bars side by side,
 with 8.5 fF between them, which counts twice in the differential output. The followers' own -3 dB
 point was 3291 MHz at tt against 3643 MHz on the schematic. Fix: the bars keep 1.2 um apart,
-3.8 fF, and 3418 MHz. Drawn with 20 um fingers instead of 10 um (see Testbenches, "Slow transients
-on the drawn DC loop"), the followers read 3884 to 4070 MHz and a gain of 0.859 to 0.866 at the
+3.8 fF, and 3418 MHz. The followers read 3387 to 3429 MHz and a gain of 0.855 to 0.863 at the
 three corners.
+
+**Wider follower fingers.** To cut 24 transistor instances from the extraction, a trial drew the
+followers and their sinks with 20 um fingers, six a device. Their own -3 dB point rose to 3884 to
+4070 MHz, but in the headroom sweep at x_ss_wcs_hot (schematic) the outp follower's sink fell to
+13.2 mV out of saturation, against 7.5 mV with 10 um fingers, a listed miss made worse. The trial
+was left out, and the followers keep 10 um fingers.
 
 **The sink's finger width sets its mirror ratio.** A trial redrew the 50 two-micron fingers of the
 input sink as 10 fingers of 10 um, to cut 40 transistor instances from the extraction. The sink
@@ -458,6 +463,24 @@ which leaves the Miller zero and the gate filter's pole where they were at 27 C.
 rsil, because XRREF must track XRSINK and XRC sets the loop's gain with the core's rsil. The DC
 loop's phase margin with the loop drawn is 82.4 to 86.0 degrees at the three corners, at 0 and 300
 uA.
+
+**Figures that moved.** Between `signoff run signoff/probalun.toml` at commit 81a59e6 (only
+`rcg_core` drawn) and at commit 5fbbe60 (all three drawn), these figures moved by more than their
+run-to-run spread:
+
+| figure | 81a59e6 | 5fbbe60 | why |
+|---|---|---|---|
+| bandwidth, tt / ss_cold / ff_hot (MHz) | 1107 / 1192 / 1044 | 1031 / 1109 / 973 | the followers' own pole and the input pole, below |
+| followers' own -3 dB point in the whole circuit (MHz) | 3643 / 3570 / 3690 | 3323 / 3294 / 3331 | 32 to 33 fF of extracted wiring on each output, about 15 fF of it between the PCells' Metal1 source and drain strips, on top of the 15 fF estimate that stays for the run to the pads |
+| bandwidth at the crossings, lowest (MHz) | 815.7 | 762.8 | the same two poles, at x_ff_wcs_hot |
+| offset over 30 seeds (mV) | -3.19 to 3.89 | -4.25 to 4.49 | the seeds now draw mismatch for the drawn blocks' fingers and halves, so the samples are new ones; a 3-sigma figure from 30 samples spreads by about 13 % |
+| square-wave droop at ff_hot (%) | 4.73 | 4.59 | the model's row moved with it, from -2.04 to -1.97 points, and is now met |
+
+The input node carries 27.6 fF of extracted wiring from the drawn sink (most of it the 69 um
+stacked `in` bar over the sink's drains), where the 100 um estimate of 15 fF stood, and 7.5 fF
+remain in `cells/probalun.sp` for the run to the injector. xp and xn carry 7.0 and 6.5 fF of the
+followers' extracted gate wiring beside 4.5 fF left for the run to the servo's sense. Every row
+still holds at every corner and crossing.
 
 **Coupling to the Miller array.** The bank's lower links sit 2 um above the Miller array, and
 extraction put 130 to 150 tiny coupling capacitances on x1 and on vz. Moving the array 5 um
@@ -558,8 +581,8 @@ dynamic gmin stepping finds. The ac, loop and noise testbenches, and the model's
 keep Sparse, where each frequency point costs one factorisation. Second, the load time per iteration was
 1.9 times that of the schematic blocks, because extraction gives every finger and every resistor
 strip its own model instance (the sink's 50 fingers, the followers' 48 and the bank's 92 strips).
-Fix: the followers are drawn with 20 um fingers (6 a device) and the DC loop's two longest resistors
-as single rppd strips (section "out_buffer and dc_loop, drawn"), and the testmode testbench steps at 50 ps, as the tester figures' long records already did. Against
+Fix: the DC loop's two longest resistors are single rppd strips (section "out_buffer and dc_loop,
+drawn"), and the testmode testbench steps at 50 ps, as the tester figures' long records already did. Against
 10 ps that moved the dumps' peaks by 0.15 % (60 ns at 100 MHz, tt), and the long records had read
 the testbench's window means within 0.008 mV.
 
