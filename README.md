@@ -147,13 +147,17 @@ that aim, and the THD rises to 0.87 % at x_ff_wcs_hot (`make crossings` at commi
 phase margin of 180 degrees means the local loop gain stays below unity at every frequency, so the
 loop has no crossover.
 
-At the five crossing corners (`signoff run signoff/crossings.toml` at commit 81a59e6, extracted
-core) the transimpedance is 60.57 to 65.93 dBOhm, the bandwidth 816 to 1444 MHz, the peaking 0 dB,
-the balun ratio 0.971 to 1.046, the flatness 0.24 to 0.77 dB, the square-wave droop 0.87 to 4.55 %
-and the servo's margin 88.2 to 91.0 degrees. `doc/crossings.md` holds every block's shortest
-testbench at the crossings, THD among them (`make crossings`). `signoff run
-signoff/rcg_core.toml` passes DRC with no error, LVS, and its RCG row (180 degrees at the three
-corners); the area is 9905.4 um2.
+At the five crossing corners (`signoff run signoff/crossings.toml` at commit 5fbbe60, drawn blocks
+extracted) the transimpedance is 60.56 to 65.92 dBOhm, the bandwidth 763 to 1343 MHz, the peaking
+0 dB, the balun ratio 0.971 to 1.046, the flatness 0.25 to 0.79 dB, the square-wave droop 0.75 to
+4.79 % and the servo's margin 88.2 to 91.0 degrees. `doc/crossings.md` holds every block's shortest
+testbench at the crossings, THD among them (`make crossings`).
+
+Each drawn block also passes its own configuration at commit 5fbbe60: DRC with no error, LVS, its
+row and its layout fault. `signoff/rcg_core.toml` holds the RCG loop at 180 degrees at the three
+corners. `signoff/out_buffer.toml` gives the followers' own -3 dB point as 3387 to 3429 MHz and
+their gain as 0.855 to 0.863. `signoff/dc_loop.toml` gives the DC loop's phase margin as 82.5 to
+86.0 degrees at 0 and 300 uA.
 
 ## Layout
 

@@ -461,8 +461,8 @@ one rppd strip (67.24 um and 57.59 um at w = 0.5 um, 34.29 and 29.39 kOhm at tt 
 the drawn chains within 0.01 %). Neither needs matching, and rppd's value holds over temperature,
 which leaves the Miller zero and the gate filter's pole where they were at 27 C. XRC and XRREF stay
 rsil, because XRREF must track XRSINK and XRC sets the loop's gain with the core's rsil. The DC
-loop's phase margin with the loop drawn is 82.4 to 86.0 degrees at the three corners, at 0 and 300
-uA.
+loop's phase margin with the loop drawn is 82.5 to 86.0 degrees at the three corners, at 0 and 300
+uA (`signoff run signoff/dc_loop.toml`, commit 5fbbe60).
 
 **Figures that moved.** Between `signoff run signoff/probalun.toml` at commit 81a59e6 (only
 `rcg_core` drawn) and at commit 5fbbe60 (all three drawn), these figures moved by more than their
