@@ -26,22 +26,12 @@ signoff: layout model
 	done
 
 # Run the measurement tests, then every configuration, then print what is open
-# The whole circuit's configuration runs on five cores beside the others, one after another on
-# three, because its longest testbench, not its core count, sets its time. Each log is printed
-# when both lanes are done.
-WIDE := signoff/probalun.toml
 test: layout model pytest
-	@mkdir -p build/logs; status=0; \
-	signoff run -j 5 $(WIDE) > build/logs/probalun.log 2>&1 & wide=$$!; \
-	for config in $(filter-out $(WIDE),$(CONFIGS)); do \
-	  name=$$(basename $$config .toml); \
+	@status=0; \
+	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config (started $$(date +%T))"; \
-	  signoff run -j 3 $$config > build/logs/$$name.log 2>&1 || status=1; \
-	  cat build/logs/$$name.log; \
+	  signoff run $$config || status=1; \
 	done; \
-	wait $$wide || status=1; \
-	echo "== signoff run $(WIDE)"; \
-	cat build/logs/probalun.log; \
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status

@@ -232,7 +232,7 @@ Six faults are planted, each a patch that signoff applies to a copy of the proje
 
 | patch | what it breaks | must fail |
 |---|---|---|
-| `tests/faults/loop_sense_on_outp.patch` | both inputs of the DC loop tied to outp in the top level | row offset (`signoff/probalun.toml`) |
+| `tests/faults/loop_sense_on_outp.patch` | both inputs of the DC loop tied to outp in the top level | row standing_current (`signoff/probalun.toml`) |
 | `tests/faults/follower_sink_reference.patch` | the follower sinks' reference diode four fingers wide, in the schematic and the layout alike | row follower_bandwidth (`signoff/probalun.toml`) |
 | `tests/faults/model_core_pole_scale.patch` | the model's core pole pair written without its 2 pi | row model_bandwidth (`signoff/probalun.toml`) |
 | `tests/faults/layout_rd3_open.patch` | RD3's link from its second strip to its third left out of the core's script | LVS (`signoff/rcg_core.toml`) |

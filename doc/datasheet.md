@@ -155,30 +155,31 @@ runs in the pattern.
 
 ## Curves
 
-Each curve below was drawn by `make plots` (`measure/plots.py`) from its own `signoff sim
-signoff/probalun.toml BENCH --corner C --samples 0` runs at commit 56f5016, whose circuits,
-testbenches and layout are those of the Performance run (commit 81a59e6). The drawn `rcg_core` is extracted and
-the other blocks are schematics, and every picture's caption names its command. The figures
-printed on the curves match the table above at the same corner.
+Each curve below was drawn by `make plots PLOTS_ARGS=--reuse` (`measure/plots.py`) from the
+run folders of the Performance run (commit 5fbbe60), copied into `build/plots`. Those folders are
+what `signoff sim signoff/probalun.toml BENCH --corner C --samples 0` writes, and `make plots`
+without `--reuse` simulates them afresh. The drawn `rcg_core`, `out_buffer` and `dc_loop` are
+extracted and the other blocks are schematics, and every picture's caption names its command. The
+figures printed on the curves match the table above at the same corner.
 
 ### Transimpedance
 
 ![Differential transimpedance at tt, ss_cold and ff_hot](transimpedance.png)
 
-The response stays within 0.66 dB of its 10 MHz value from 100 kHz to 100 MHz at all three
-corners and falls 3 dB at 1044 to 1202 MHz. The DC loop sets the lower corner at 23.5 to 27.1 kHz.
+The response stays within 0.59 dB of its 10 MHz value from 100 kHz to 100 MHz at all three
+corners and falls 3 dB at 973 to 1116 MHz. The DC loop sets the lower corner at 23.0 to 26.9 kHz.
 The balun has two paths to xn, the PMOS balun device through its coupling capacitor above 65 to
 190 kHz and the common-mode servo below 1.1 to 1.6 MHz, and the two overlap, so the midband has
-no dip. The largest deviation is a rise of at most 0.66 dB near 200 kHz, the DC loop's own
+no dip. The largest deviation is a rise of at most 0.59 dB near 200 kHz, the DC loop's own
 closed-loop response above its crossover. Over the 30 mismatch samples at tt the flatness reads
-up to 0.92 dB. The curves at 0 and 300 uA DC lie on top of each other. Data: `ac` at tt, ss_cold
+up to 0.82 dB. The curves at 0 and 300 uA DC lie on top of each other. Data: `ac` at tt, ss_cold
 and ff_hot.
 
 ### Baseline wander
 
 ![1 MHz square wave at tt, ss_cold and ff_hot](lf_droop.png)
 
-A 1 MHz square wave of 400 uA pp on 200 uA DC holds each 500 ns run within 4.8 % of its step from
+A 1 MHz square wave of 400 uA pp on 200 uA DC holds each 500 ns run within 4.6 % of its step from
 15 to 490 ns after the edge at all three corners (a positive figure is a sag toward the other
 level). A first-order high-pass at the DC loop's 25 kHz corner would by itself droop by about
 3.7 % over that span (half the span over the time constant, computed from the corner rather
@@ -198,8 +199,8 @@ differential output, and xp and xn each carry more than their difference. THD is
 ![Input-referred noise density at tt with the largest device groups](noise_density.png)
 
 The curve is the output noise density divided by the midband transimpedance, so the area under its
-square from 0.1 to 1000 MHz is the row's 0.495 uA rms at tt. Above 30 MHz the density eases from
-17 to 11 pA/rtHz. Below 10 MHz it rises, from the common-mode servo's noise up to its crossover
+square from 0.1 to 1000 MHz is the row's 0.491 uA rms at tt. Above 30 MHz the density eases from
+17 to 10 pA/rtHz. Below 10 MHz it rises, from the common-mode servo's noise up to its crossover
 and from the flicker noise of the DC loop, the booster group and the bias, and the band below
 10 MHz holds 35 % of the noise power.
 Data: `noise` at tt, 300 uA DC.
@@ -210,7 +211,7 @@ Data: `noise` at tt, 300 uA DC.
 
 A 300-symbol PRBS7 at 1 Gbaud, 0 to 400 uA with 100 ps edges, is folded about the sampling instant
 that the eye row picks, over the 296 symbols whose samples lie in the record. The smallest of the
-three openings is 189.3 mV at tt. The same run prints a level-mismatch ratio of 0.993 on the
+three openings is 189.1 mV at tt. The same run prints a level-mismatch ratio of 0.994 on the
 transistors, which no row judges (the stretch row judges the model's). Data: `pam4` at tt.
 
 ### Test mode
@@ -220,10 +221,10 @@ transistors, which no row judges (the stretch row judges the model's). Data: `pa
 With `test_en` and `inj_en` high, the injector dumps a packet of charge into `in` on every
 tester-clock cycle, so the mean input current and the mean output rise in proportion to the clock
 rate. The DC loop is parked and the sink takes a fixed 400 uA reference, so the mean output with
-the clock off is not zero (48.4 mV at tt, 35.8 mV at ff_hot and 61.9 mV at ss_cold). The means at
-0, 25, 50 and 100 MHz lie within 0.044 % of the 0-to-100 MHz step from their least-squares line at
-every corner, and the step is 33.6 to 45.6 mV. A dump pulls M1's current down by at most 173.8 uA
-and xn by at most 153.8 mV (ss_cold), inside the range of a 400 uA pp signal. Data: `testmode` at
+the clock off is not zero (47.3 mV at tt, 34.6 mV at ff_hot and 60.9 mV at ss_cold). The means at
+0, 25, 50 and 100 MHz lie within 0.043 % of the 0-to-100 MHz step from their least-squares line at
+every corner, and the step is 33.6 to 45.6 mV. A dump pulls M1's current down by at most 174.7 uA
+and xn by at most 153.1 mV (ss_cold), inside the range of a 400 uA pp signal. Data: `testmode` at
 tt, ss_cold and ff_hot, each record 700 ns long and averaged over whole clock periods after its
 first 300 ns. These window means are not settled, and a tester waits 30 us after each change of
 clock. The settled steps that the tester procedure expects (`make tester-figures`, extracted core,

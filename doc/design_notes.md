@@ -553,7 +553,11 @@ inputs in `core_bias`, but at 0 uA the DC loop then did not settle, the ac testb
 response, and a run with no value is an error rather than a miss. Fix: the fault ties both DC
 loop inputs to outp in the top level, and the offset row misses with a value at every run
 (on the flat midband at commit f577cb6 the 30 samples at tt read -663 to +296 mV with no
-photocurrent and -320 to +585 mV at 300 uA).
+photocurrent and -320 to +585 mV at 300 uA). With all three blocks drawn, each operating point
+costs more, and the offset row reruns 186 of them for this fault (30 samples and the nominal
+part, at three corners and two photocurrents), so it is now judged by row standing_current,
+which has no samples: I1 reads 2.4 to 293 uA
+at the three corners against its 355 to 475 uA window.
 
 **Device names on the drawn DC loop.** The offset, start-up, PAM4 and test-mode testbenches read
 the sink's current as `@n.xdut.xopen.xloop.xsink...[ids]`, and the offset testbench printed the
