@@ -275,8 +275,9 @@ make tester-exit     # the recovery of the DC loop after test mode, three corner
 
 `doc/tester_procedure.md` is the production tester's procedure for test mode: pin states, waits
 and averaging, expected readings with their tolerances, the line fit and what failing parts
-read. `make tester-figures` runs its jobs (about 25 minutes on eight cores, `TESTER_JOBS=...`
-for some) with the Python of `build/venv` on `PATH`, from scratch configurations that
+read. `make tester-figures` runs its jobs (`TESTER_JOBS=...` for some). It took about 25 minutes
+on eight cores with only `rcg_core` drawn. With all three blocks drawn its 12 us records run past
+30 minutes each, so its page still rests on commit 00c9e83 (listed in `signoff/pending`). It runs with the Python of `build/venv` on `PATH`, from scratch configurations that
 `measure/tester_figures.py` writes under `build/tester/`.
 
 ## Layout of the repository

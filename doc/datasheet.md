@@ -227,7 +227,8 @@ every corner, and the step is 33.6 to 45.6 mV. A dump pulls M1's current down by
 and xn by at most 153.1 mV (ss_cold), inside the range of a 400 uA pp signal. Data: `testmode` at
 tt, ss_cold and ff_hot, each record 700 ns long and averaged over whole clock periods after its
 first 300 ns. These window means are not settled, and a tester waits 30 us after each change of
-clock. The settled steps that the tester procedure expects (`make tester-figures`, extracted core,
+clock. The settled steps that the tester procedure expects (`make tester-figures` at commit
+00c9e83, with only `rcg_core` drawn,
 the test-mode figures page, section "Settled readings") are 1.1 to 1.4 % below the window steps,
 because the coupled gates overshoot in the window and recover within about 12 us.
 

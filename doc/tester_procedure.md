@@ -23,9 +23,13 @@ simulate the drawn rcg_core with its wiring capacitance and every other block as
 healthy schematic run (`schematic_tt`). The recovery from test mode ran on the extracted core.
 All runs and their commands are listed under Runs at the end.
 
-All of these figures were simulated on the present core. The test-mode figures ran at commit
-00c9e83 and the recovery from test mode at commit d5ace11, and no file in cells/ or layout/
-changes between the two. The testmode testbench reads the
+The test-mode figures ran at commit 00c9e83 and the recovery from test mode at commit d5ace11,
+with only `rcg_core` drawn and the followers and the DC loop as schematics. They were not rerun
+with those two blocks drawn as well: the 12 us records then ran past 30 minutes each and were
+stopped. With all three drawn (the Performance run of the datasheet, commit 5fbbe60) the
+testbench's window means at clock off read 47.29, 60.86 and 34.61 mV at tt, ss_cold and ff_hot,
+against 48.38, 61.88 and 35.75 mV below, and its 0-to-100 MHz window steps 39.15, 45.62 and
+33.59 mV, against 39.16 mV at tt in the figures below. The testmode testbench reads the
 0-to-100 MHz step in its own window, 300 to 700 ns after the clock starts, as 39.16 mV at tt
 (`testmode_tt`, extracted, section "Testbench means"). That is a little more than the settled
 step that you read (see Timing).
