@@ -589,7 +589,8 @@ Fix: the DC loop's two longest resistors are single rppd strips (section "out_bu
 drawn"), and the testmode testbench steps at 50 ps, as the tester figures' long records already did. Against
 10 ps that moved the dumps' peaks by 0.15 % (60 ns at 100 MHz, tt), and the long records had read
 the testbench's window means within 0.008 mV. The tester figures' own 12 us records still ran past
-30 minutes each with all three blocks drawn, on a machine shared with the make test jobs, and were
+30 minutes each with all three blocks drawn (seven jobs at once on eight cores, beside other sign-off
+runs for its first 12 minutes) and were
 stopped, so `make tester-figures` no longer fits in 30 minutes and its page stays at commit
 00c9e83 (listed in `signoff/pending`).
 
