@@ -261,8 +261,9 @@ built yet, so no testbench covers them yet.
      - Breaks CI's time and the tester figures' 30 minutes
      - KLU in every transient testbench, fewer extracted instances (rppd for XRZ
        and XRF) and a 50 ps step in testmode (design notes, "Slow
-       transients on the drawn DC loop").
-     - ``make test`` and ``make tester-figures`` times
+       transients on the drawn DC loop"). The tester figures' 12 us records still run past 30
+       minutes, which ``signoff/pending`` lists.
+     - ``make test`` time; ``make tester-figures`` open
    * - R22
      - Between the common-mode servo's crossover (42 kHz at tt) and XCCP's coupling corner (1.3
        to 1.6 MHz) nothing carries the balun, so xn carries no signal and abs(Z) falls to 57.4
