@@ -251,7 +251,7 @@ built yet, so no testbench covers them yet.
        every crossing and THD 0.87 % or less.
      - ``make crossings`` (margins, with the DC loop's sink beside M1)
    * - C8
-     - Dark, slow and hot, the integrator winds up in test mode.
+     - Dark, hot or with high-value load resistors, the integrator winds up in test mode.
      - Breaks the 100 us wait after test mode
      - Stated in the datasheet and procedure, with the windows' 27 C and the summary's corners.
      - None yet

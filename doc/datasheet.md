@@ -54,7 +54,8 @@ crossing corners. Allow 600 us after the supply reaches its value before you
 use the output. The start-up testbench ramps the supply in 10 us and finds both outputs at their
 operating point at the end of its 600 us transient at every corner, at 0 and at 300 uA. After
 test mode, wait 100 us before you use the output (the tester procedure, section Leaving test
-mode). A dark part at 85 C with slow transistors fails this wait.
+mode). A dark part can fail this wait when hot, or where its load resistors lie at the high
+end of their spread, whatever its transistors.
 
 ## Performance
 

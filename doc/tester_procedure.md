@@ -67,7 +67,8 @@ figure below use.
    the mean of the 16 differences (on less off). Read the vref_t pin current with the clock on.
 4. Repeat step 3 at 50 and at 100 MHz.
 5. Hold tclk low and release test_en and inj_en. Wait at least 100 us before any normal-mode
-   test. A dark part at 85 C with slow transistors fails this wait (section Leaving test mode).
+   test. A dark part can fail this wait when hot, or where its load resistors lie at the high end
+   of their spread, whatever its transistors (section Leaving test mode).
 
 The clock-off mean V0 is the mean of every clock-off average, and the mean at rate f is
 V0 plus the step at f. The whole sequence takes about 6 ms after the supply has settled.
@@ -206,9 +207,9 @@ sequence, and for the runs in the table the 100 us of step 5 covers that with ab
 spare. Before the flat midband
 the common-mode servo restored xn over tens of microseconds and the output dipped through its
 normal value, so the wait was 136.5 to 190.9 us at tt and ss_cold and step 5 asked for 250 us.
-These runs used 200 uA. A dark part at 85 C with slow transistors and wcs passives fails the
-100 us wait: the integrator's first stage winds up in test mode, and the output is still more
-than 1 mV from its normal value after 100 us.
+These runs used 200 uA. A dark part can fail the 100 us wait when hot, or where its load
+resistors lie high (wcs), whatever its transistors: the integrator's first stage winds up in
+test mode, and the output is still more than 1 mV from its normal value after 100 us.
 
 ## Expected readings
 
