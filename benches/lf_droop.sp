@@ -1,7 +1,6 @@
 * probalun droop of a 1 MHz square wave
 .include fixture.sp
-* KLU orders the extracted blocks' coupling capacitances with far less fill-in than Sparse in a transient
-.options klu
+.include transient_solver.sp
 
 * 200 uA for the operating point, then 0 to 400 uA at 1 MHz from a first rise at 100 ns
 * with 100 ps edges centred on each boundary

@@ -1,7 +1,6 @@
 * probalun PAM4 eye on transistors
 .include fixture.sp
-* KLU orders the extracted blocks' coupling capacitances with far less fill-in than Sparse in a transient
-.options klu
+.include transient_solver.sp
 .include pam4_stimulus.sp
 .include sink_current.sp
 Vclk clk_drive 0 0

@@ -1,7 +1,6 @@
 * probalun power-up settling
 .include fixture.sp
-* KLU orders the extracted blocks' coupling capacitances with far less fill-in than Sparse in a transient
-.options klu
+.include transient_solver.sp
 .include sink_current.sp
 .param iph=0
 Iph vdd in dc {iph}

@@ -1,7 +1,6 @@
 * probalun recovery from test mode
 .include fixture.sp
-* KLU orders the extracted blocks' coupling capacitances with far less fill-in than Sparse in a transient
-.options klu
+.include transient_solver.sp
 .param iph=200u
 Iph vdd in dc {iph}
 Vclk clk_drive 0 0

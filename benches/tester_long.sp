@@ -1,7 +1,6 @@
 * probalun test-mode long record at the tester clock fclk (100 MHz unless --at sets it), into long.txt
 .include fixture.sp
-* KLU orders the extracted blocks' coupling capacitances with far less fill-in than Sparse in a transient
-.options klu
+.include transient_solver.sp
 .param test=1 inj=1 fclk=100e6 record=12u tmax=50p
 Iph vdd in dc 0
 Vclk clk_drive 0 pulse(0 {vdd} 0 100p 100p {0.5/fclk - 100p} {1/fclk})

@@ -1,7 +1,6 @@
 * probalun power-up in test mode
 .include fixture.sp
-* KLU orders the extracted blocks' coupling capacitances with far less fill-in than Sparse in a transient
-.options klu
+.include transient_solver.sp
 .param test=1 inj=1
 Iph vdd in dc 0
 Vclk clk_drive 0 0

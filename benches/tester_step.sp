@@ -1,7 +1,6 @@
 * probalun test-mode step settling
 .include fixture.sp
-* KLU orders the extracted blocks' coupling capacitances with far less fill-in than Sparse in a transient
-.options klu
+.include transient_solver.sp
 .param test=1 inj=1 istep=28u
 Iph vdd in pwl(0 0 1n {istep})
 Vclk clk_drive 0 0

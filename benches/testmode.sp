@@ -1,7 +1,6 @@
 * probalun test-mode line
 .include fixture.sp
-* KLU orders the extracted blocks' coupling capacitances with far less fill-in than Sparse in a transient
-.options klu
+.include transient_solver.sp
 .include sink_current.sp
 .param iph=0 test=1 inj=1 fclk=25e6 clkon=1
 Iph vdd in dc {iph}

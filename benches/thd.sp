@@ -1,7 +1,6 @@
 * probalun harmonic distortion
 .include fixture.sp
-* KLU orders the extracted blocks' coupling capacitances with far less fill-in than Sparse in a transient
-.options klu
+.include transient_solver.sp
 .param iph=200u
 Iph vdd in dc {iph} sin({iph} 200u 100e6 20n)
 Vclk clk_drive 0 0

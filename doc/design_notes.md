@@ -578,7 +578,7 @@ follower_bandwidth misses.
 30-minute limit with two of its four records written. Two causes were found with ngspice's
 `rusage` on 10 to 60 ns of the thd and testmode decks. First, Sparse 1.3 filled in the matrix
 around the rsil bank's 800 or so small coupling capacitances: its factor time was 11.1 s against
-1.8 s with those capacitances removed. Fix: every transient testbench selects KLU (`.options klu`),
+1.8 s with those capacitances removed. Fix: every transient testbench selects KLU (`benches/transient_solver.sp`),
 0.8 s, with the same waveforms to 1e-9 V. KLU breaks `.noise`, and at x_ff_bcs_cold with 300 uA
 its gmin and source stepping failed the servo loop testbench's operating point, which Sparse's
 dynamic gmin stepping finds. The ac, loop and noise testbenches, and the model's ac decks, therefore
